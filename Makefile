@@ -1,0 +1,52 @@
+# ============================================================================
+# Makefile  builds, benches and tests of the slope ADC
+# ============================================================================
+SIGNOFF  ?= signoff
+PYTHON   ?= python3
+CONFIG   := signoff/slope_adc.toml
+CORNER   ?= tt
+JOBS     ?= $(shell nproc)
+RTL      := rtl/ramp_sequencer.sv rtl/column_counter.sv rtl/slope_adc_logic.sv
+COSIM    := benches/logic_cosim.sv
+LOGIC    := build/logic/slope_adc_logic.vvp
+
+.PHONY: all logic conv sim ramp-settle test signoff pytest clean
+
+all: logic
+
+# ----------------------------------------------------------------------------
+# Logic for d_cosim
+# ----------------------------------------------------------------------------
+logic: $(LOGIC)
+
+$(LOGIC): $(RTL) $(COSIM)
+	mkdir -p $(dir $@)
+	iverilog -g2012 -Wall -s logic_cosim -o $@ $(RTL) $(COSIM)
+
+# ----------------------------------------------------------------------------
+# Benches
+# ----------------------------------------------------------------------------
+conv: logic
+	$(SIGNOFF) sim $(CONFIG) conv --corner $(CORNER) --out build/run/conv
+
+sim: logic
+	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER) --out build/run/$(BENCH)
+
+ramp-settle:
+	$(SIGNOFF) sim $(CONFIG) ramp_settle --corner ss_cold --out build/run/ramp_settle
+
+# ----------------------------------------------------------------------------
+# Tests
+# ----------------------------------------------------------------------------
+test: signoff pytest
+
+signoff: logic
+	$(SIGNOFF) run $(CONFIG) -j $(JOBS)
+	@echo "Pending items (signoff/pending):"
+	@cat signoff/pending
+
+pytest: logic
+	$(PYTHON) -m pytest -q tests
+
+clean:
+	rm -rf build

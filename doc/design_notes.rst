@@ -1,0 +1,7 @@
+============
+Design notes
+============
+
+Each entry records a design failure met while the circuit was built, with
+its cause and the fix that was made.
+

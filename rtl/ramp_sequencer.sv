@@ -1,0 +1,81 @@
+// ============================================================================
+// ramp_sequencer.sv  frame sequencer and Gray-coded ramp code
+// ============================================================================
+`timescale 1ns / 1ns
+
+module ramp_sequencer (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       hold,
+    input  logic       full,
+    output logic [7:0] gray,
+    output logic       azi,
+    output logic       azo,
+    output logic       sr_rst,
+    output logic       count_enable,
+    output logic       load,
+    output logic       done
+);
+
+    // ------------------------------------------------------------------------
+    // Frame layout in clocks
+    // ------------------------------------------------------------------------
+    localparam int AUTOZERO_CLOCKS = 32;
+    localparam int TRANSFER_CLOCKS = 16;
+    localparam int RAMP_CLOCKS     = 256;
+    localparam int DONE_CLOCKS     = 2;
+
+    localparam int RAMP_FIRST      = AUTOZERO_CLOCKS + TRANSFER_CLOCKS;
+    localparam int RAMP_LAST       = RAMP_FIRST + RAMP_CLOCKS - 1;
+    localparam int FRAME_LAST      = RAMP_LAST + DONE_CLOCKS;
+
+    logic [8:0] frame_clock;
+    logic [8:0] next_clock;
+    logic [7:0] next_code;
+    logic       next_ramp;
+
+    // Frame position of the clock that the next rising edge starts
+    always_comb begin
+        next_clock = (frame_clock == 9'(FRAME_LAST)) ? 9'd0 : frame_clock + 9'd1;
+        next_ramp  = (next_clock >= 9'(RAMP_FIRST)) && (next_clock <= 9'(RAMP_LAST));
+        next_code  = next_ramp ? 8'(next_clock - 9'(RAMP_FIRST)) : 8'd0;
+    end
+
+    // Every output is registered, so the DAC tree never sees a decoding glitch.
+    // Reset and hold park the frame in its last clock, so the first rising edge
+    // after either is released starts auto-zero clock 0.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            frame_clock  <= 9'(FRAME_LAST);
+            gray         <= 8'd0;
+            azi          <= 1'b0;
+            azo          <= 1'b0;
+            sr_rst       <= 1'b1;
+            count_enable <= 1'b0;
+            load         <= 1'b0;
+            done         <= 1'b0;
+        end else if (hold) begin
+            // code 255 is 1000_0000 in Gray code
+            frame_clock  <= 9'(FRAME_LAST);
+            gray         <= full ? 8'b1000_0000 : 8'd0;
+            azi          <= 1'b0;
+            azo          <= 1'b0;
+            sr_rst       <= 1'b1;
+            count_enable <= 1'b0;
+            load         <= 1'b0;
+            done         <= 1'b0;
+        end else begin
+            frame_clock  <= next_clock;
+            gray         <= next_code ^ (next_code >> 1);
+            azi          <= next_clock < 9'(AUTOZERO_CLOCKS - 1);
+            azo          <= next_clock < 9'(AUTOZERO_CLOCKS);
+            sr_rst       <= !next_ramp;
+            // The decision of code c is counted at the edge that ends clock c,
+            // and the decision of code 0 is never counted.
+            count_enable <= next_ramp && (next_code != 8'd0);
+            load         <= next_clock == 9'(RAMP_LAST);
+            done         <= next_clock > 9'(RAMP_LAST);
+        end
+    end
+
+endmodule

@@ -1,0 +1,65 @@
+* ============================================================================
+* bias_gen.spice  beta-multiplier bias with replica clamp levels
+* ============================================================================
+* Unit currents of the column lines: VBP biases a pfet_01v8 l=0.5 source at
+* 1 uA per 0.84 um finger (0.77 uA a finger in a 13-finger device), VBN an
+* nfet_01v8 l=0.5 sink at 2 uA per um.
+
+.subckt bias_gen VDDA VSSA IBUF VBP VBN VCMI VCML
+
+* ----------------------------------------------------------------------------
+* Beta multiplier, 2 uA a branch
+* ----------------------------------------------------------------------------
+XMp1 vn  vp  VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMp2 vp  vp  VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMn1 vn  vn  VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* eight units against one
+XMn2 vp  vn  vs   VSSA sky130_fd_pr__nfet_01v8 w=16 l=1 nf=8 ad=2.32 as=2.61 pd=18.32 ps=20.61
+XRs  vs  VSSA VSSA sky130_fd_pr__res_high_po w=0.35 l=41
+
+* ----------------------------------------------------------------------------
+* Start-up
+* ----------------------------------------------------------------------------
+* Three long PMOS in series hold kick high while vn is low, and XMs3 then
+* pulls vp down until the loop carries current. XMs2 sinks far more than the
+* pull-up supplies at any corner once vn is up, which turns XMs3 off. Do not
+* move XMs3 between vp and vn, because that holds both gates together in a
+* second stable state at ss and -20 C.
+XMs1 ks1  VSSA VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMs4 ks2  VSSA ks1  VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMs0 kick VSSA ks2  VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMs2 kick vn   VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMs3 vp   kick VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* ----------------------------------------------------------------------------
+* Ramp buffer bias, 10 uA
+* ----------------------------------------------------------------------------
+XMbuf IBUF vp VDDA VDDA sky130_fd_pr__pfet_01v8 w=11 l=2 nf=5 ad=1.6 as=1.91 pd=12.7 ps=15.2
+
+* ----------------------------------------------------------------------------
+* Column lines, 1 uA each
+* ----------------------------------------------------------------------------
+XMqn  VBN vp  VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMdn  VBN VBN VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.6 ps=1.6
+
+XMqp  VBP vn  VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMdp  VBP VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+* ----------------------------------------------------------------------------
+* VCMI, replica of the preamp pair and its tail headroom
+* ----------------------------------------------------------------------------
+* XRh drops the tail headroom. XMr runs at the current density of one pair
+* device, with its body at VDDA like the pair.
+XRh  VDDA hs   VSSA sky130_fd_pr__res_high_po w=0.35 l=180
+XMr  VCMI VCMI hs   VDDA sky130_fd_pr__pfet_01v8_lvt w=0.8 l=0.8 ad=0.23 as=0.23 pd=2.18 ps=2.18
+XMri VCMI vn   VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCi  VCMI VSSA sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+
+* ----------------------------------------------------------------------------
+* VCML, replica of the latch input and its tail headroom
+* ----------------------------------------------------------------------------
+XMlq VCML vp   VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMl  VCML VCML ls   VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XRl  ls   VSSA VSSA sky130_fd_pr__res_high_po w=0.35 l=200
+XCl  VCML VSSA sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+.ends bias_gen

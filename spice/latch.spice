@@ -1,0 +1,40 @@
+* ============================================================================
+* latch.spice  constant-current regenerative latch
+* ============================================================================
+* QP and QN sit high while LCLK or HOLD is high. After the fall, QP stays high and
+* QN falls when INP was above INN. The tail draws 10 uA from VBN at all times.
+
+.subckt latch VDDA VSSA INP INN LCLK HOLD VBN QP QN
+
+* ----------------------------------------------------------------------------
+* Reset drive, NOR(LCLK, HOLD)
+* ----------------------------------------------------------------------------
+* HOLD keeps the latch in reset through output auto-zero. A decision in the
+* last auto-zero clock would otherwise swing one output as the clamps open
+* and leave its kickback on the storage capacitor.
+XMc1 lclkb LCLK VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMc2 lclkb HOLD VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMc3 nc1   HOLD VDDA VDDA sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+XMc4 lclkb LCLK nc1  VDDA sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+
+* ----------------------------------------------------------------------------
+* Tail and input pair
+* ----------------------------------------------------------------------------
+* tail, ten times the VBN unit of bias_gen
+XMt  tail VBN VSSA VSSA sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=2 ad=0.73 as=1.45 pd=6.16 ps=12.32
+
+* input area sets most of the latch offset
+XMip QN INP tail VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMin QP INN tail VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* ----------------------------------------------------------------------------
+* Regenerative loads and reset
+* ----------------------------------------------------------------------------
+XMxp QP QN VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMxn QN QP VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* reset carries the tail current while LCLK is high, so the tail never stops
+XMrp QP lclkb VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMrn QN lclkb VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMeq QP lclkb QN   VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+.ends latch

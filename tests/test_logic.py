@@ -1,0 +1,123 @@
+# ============================================================================
+# test_logic.py  Icarus testbench of the sequencer and counters
+# ============================================================================
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+RTL = [ROOT / "rtl" / name for name in ("ramp_sequencer.sv", "column_counter.sv", "slope_adc_logic.sv")]
+BENCH = ROOT / "tests" / "cases" / "tb_slope_adc_logic.sv"
+
+# The bench runs about 0.5 s, so 60 s only catches a hang.
+TIMEOUT_S = 60
+
+
+def tool(name):
+    path = shutil.which(name)
+    if path is None:
+        pytest.fail(f"{name} is not installed, so the logic bench cannot run")
+    return path
+
+
+def compile_bench(sources, work):
+    image = work / "tb.vvp"
+    result = subprocess.run(
+        [tool("iverilog"), "-g2012", "-Wall", "-s", "tb_slope_adc_logic", "-o", str(image),
+         *map(str, sources), str(BENCH)],
+        capture_output=True, text=True, timeout=TIMEOUT_S)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert not re.search(r"warning|sorry", result.stderr, re.IGNORECASE), result.stderr
+    return image
+
+
+def run_bench(image):
+    result = subprocess.run([tool("vvp"), "-n", str(image)],
+                            capture_output=True, text=True, timeout=TIMEOUT_S)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return result.stdout
+
+
+def figures(log):
+    """Figures printed as 'name = integer'; the bench must print all three and its verdict."""
+    values = {name: int(value) for name, value in re.findall(r"^(\w+) = (-?\d+)\s*$", log, re.MULTILINE)}
+    for name in ("frames", "failures", "unknown_outputs"):
+        if name not in values:
+            raise ValueError(f"the bench did not print {name}")
+    verdicts = re.findall(r"^(PASS|FAIL)\s*$", log, re.MULTILINE)
+    if len(verdicts) != 1:
+        raise ValueError("the bench printed no single verdict")
+    values["passed"] = verdicts[0] == "PASS"
+    return values
+
+
+# ----------------------------------------------------------------------------
+# Bench on the RTL
+# ----------------------------------------------------------------------------
+def test_logic_bench_passes(tmp_path):
+    log = run_bench(compile_bench(RTL, tmp_path))
+    result = figures(log)
+    assert "FAIL" not in log, log
+    assert result["failures"] == 0, log
+    assert result["unknown_outputs"] == 0, log
+    assert result["frames"] == 3, log
+    assert result["passed"], log
+
+
+# ----------------------------------------------------------------------------
+# Bench against deliberate faults in a copy of the RTL
+# ----------------------------------------------------------------------------
+def faulty_copy(tmp_path, file_name, original, replacement):
+    copies = []
+    for source in RTL:
+        text = source.read_text()
+        if source.name == file_name:
+            assert original in text, f"{original!r} is no longer in {file_name}"
+            text = "// deliberate test bug, never to be used as design\n" + text.replace(original, replacement, 1)
+        copy = tmp_path / source.name
+        copy.write_text(text)
+        copies.append(copy)
+    return copies
+
+
+def test_bench_catches_counting_code_zero(tmp_path):
+    sources = faulty_copy(tmp_path, "ramp_sequencer.sv", "next_ramp && (next_code != 8'd0)", "next_ramp")
+    result = figures(run_bench(compile_bench(sources, tmp_path)))
+    assert result["failures"] > 0
+    assert not result["passed"]
+
+
+def test_bench_catches_an_unreset_output(tmp_path):
+    sources = faulty_copy(tmp_path, "slope_adc_logic.sv", "valid <= 1'b0;", "valid <= valid;")
+    result = figures(run_bench(compile_bench(sources, tmp_path)))
+    assert result["unknown_outputs"] > 0
+    assert not result["passed"]
+
+
+def test_bench_catches_a_binary_hold_code(tmp_path):
+    sources = faulty_copy(tmp_path, "ramp_sequencer.sv", "8'b1000_0000", "8'hff")
+    result = figures(run_bench(compile_bench(sources, tmp_path)))
+    assert result["failures"] > 0
+
+
+# ----------------------------------------------------------------------------
+# Reading the bench log
+# ----------------------------------------------------------------------------
+def test_log_figures_are_read():
+    log = "frames = 3\nfailures = 2\nunknown_outputs = 0\nFAIL\n"
+    assert figures(log) == {"frames": 3, "failures": 2, "unknown_outputs": 0, "passed": False}
+
+
+@pytest.mark.parametrize("log", [
+    "",
+    "frames = 3\nfailures = 0\nPASS\n",
+    "frames = 3\nfailures = zero\nunknown_outputs = 0\nPASS\n",
+    "frames = 3\nfailures = 0\nunknown_outputs = 0\n",
+    "FAIL: bench did not finish\n",
+])
+def test_incomplete_log_is_refused(log):
+    with pytest.raises(ValueError):
+        figures(log)
