@@ -10,15 +10,9 @@ boundary: decision levels at both slope boundaries from the latch inputs
 * ----------------------------------------------------------------------------
 * Frame timing and pixel levels
 * ----------------------------------------------------------------------------
-* CLK starts to fall 135 ns after frame clock 0 starts; the latch inputs
-* are read there, just before LCLK falls.
 .param tclk   = 50n
 .param tframe = 110n
 .param tstep  = {tframe + 33*tclk}
-.param tfall  = {tframe + 25n}
-.param t64    = {tfall + (48 + 64)*tclk}
-.param t128   = {tfall + (48 + 128)*tclk}
-.param t192   = {tfall + (48 + 192)*tclk}
 .param lsb    = {1.0/512}
 .param preset = 1.30
 
@@ -35,6 +29,7 @@ boundary: decision levels at both slope boundaries from the latch inputs
 .param dv9  = {256 - 0.25}
 .param dv10 = {256 + 0.25}
 .param dv11 = {256 + 0.75}
+
 * ----------------------------------------------------------------------------
 * Supplies and references
 * ----------------------------------------------------------------------------
@@ -119,7 +114,7 @@ Xcol11 vdda 0 pix11 ramp azi azo lclk sr_rst vbp vbn vcmi vcml trip11 column
 
 * The lumped load stands for 124 columns; four of the bench's are counted
 * twice, which only loads the ramp line a little more.
-Xload ramp lclk azi vcmi 0 column_load
+Xload ramp lclk azi vcmi vdda 0 column_load
 
 * ----------------------------------------------------------------------------
 * Logic
@@ -141,30 +136,39 @@ Xlogic vddl 0 clk rst_n hold full
 + d11_0 d11_1 d11_2 d11_3 d11_4 d11_5 d11_6 d11_7
 + logic_cosim vsupply={vdd}
 
-* ----------------------------------------------------------------------------
-* Latch inputs at the deciding falling edges
-* ----------------------------------------------------------------------------
-.meas tran y0  find v(xadc.xcol0.decp,xadc.xcol0.decn) at={t64}
-.meas tran y1  find v(xadc.xcol1.decp,xadc.xcol1.decn) at={t64}
-.meas tran y2  find v(xadc.xcol2.decp,xadc.xcol2.decn) at={t64}
-.meas tran y3  find v(xadc.xcol3.decp,xadc.xcol3.decn) at={t64}
-.meas tran y4  find v(xcol4.decp,xcol4.decn) at={t128}
-.meas tran y5  find v(xcol5.decp,xcol5.decn) at={t128}
-.meas tran y6  find v(xcol6.decp,xcol6.decn) at={t128}
-.meas tran y7  find v(xcol7.decp,xcol7.decn) at={t128}
-.meas tran y8  find v(xcol8.decp,xcol8.decn) at={t192}
-.meas tran y9  find v(xcol9.decp,xcol9.decn) at={t192}
-.meas tran y10 find v(xcol10.decp,xcol10.decn) at={t192}
-.meas tran y11 find v(xcol11.decp,xcol11.decn) at={t192}
-
 .control
 save v(xadc.xcol0.decp) v(xadc.xcol0.decn) v(xadc.xcol1.decp) v(xadc.xcol1.decn)
 + v(xadc.xcol2.decp) v(xadc.xcol2.decn) v(xadc.xcol3.decp) v(xadc.xcol3.decn)
 + v(xcol4.decp) v(xcol4.decn) v(xcol5.decp) v(xcol5.decn) v(xcol6.decp) v(xcol6.decn)
 + v(xcol7.decp) v(xcol7.decn) v(xcol8.decp) v(xcol8.decn) v(xcol9.decp) v(xcol9.decn)
 + v(xcol10.decp) v(xcol10.decn) v(xcol11.decp) v(xcol11.decn)
-* tstop: 110 ns of reset, then the frame to the decision of code 200
+
+* XSPICE drops trtol to 1 when an A device is present, which more than
+* doubles the time points; the analog parts keep the default of 7.
+set xtrtol=7
+option klu
+
+* 110 ns of reset, then the frame to the decision of code 200
 tran 2n 12.56u
+
+* CLK starts to fall 135 ns after frame clock 0 starts; each group's latch
+* inputs are read there in the clock of its deciding code, just before LCLK
+let tfall = 110e-9 + 25e-9
+let t64  = tfall + (48 + 64)*50e-9
+let t128 = tfall + (48 + 128)*50e-9
+let t192 = tfall + (48 + 192)*50e-9
+meas tran y0 find v(xadc.xcol0.decp,xadc.xcol0.decn) at=$&t64
+meas tran y1 find v(xadc.xcol1.decp,xadc.xcol1.decn) at=$&t64
+meas tran y2 find v(xadc.xcol2.decp,xadc.xcol2.decn) at=$&t64
+meas tran y3 find v(xadc.xcol3.decp,xadc.xcol3.decn) at=$&t64
+meas tran y4 find v(xcol4.decp,xcol4.decn) at=$&t128
+meas tran y5 find v(xcol5.decp,xcol5.decn) at=$&t128
+meas tran y6 find v(xcol6.decp,xcol6.decn) at=$&t128
+meas tran y7 find v(xcol7.decp,xcol7.decn) at=$&t128
+meas tran y8 find v(xcol8.decp,xcol8.decn) at=$&t192
+meas tran y9 find v(xcol9.decp,xcol9.decn) at=$&t192
+meas tran y10 find v(xcol10.decp,xcol10.decn) at=$&t192
+meas tran y11 find v(xcol11.decp,xcol11.decn) at=$&t192
 
 * Least-squares line through each group of four, in local steps about the
 * nominal level, and its zero: the decision level's error in local steps.

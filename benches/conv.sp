@@ -13,8 +13,6 @@ conv: one frame, eight columns on one ramp, codes read from DOUT
 .param tclk   = 50n
 .param tframe = 110n
 .param tstep  = {tframe + 33*tclk}
-.param tread  = {tframe + 305.5*tclk}
-.param tstop  = {tframe + 306*tclk}
 .param lsb    = {1.0/512}
 .param preset = 1.30
 
@@ -95,7 +93,7 @@ Xcol5 vddc 0 pix5 ramp azi azo lclk sr_rst vbp vbn vcmi vcml trip5 column
 Xcol6 vddc 0 pix6 ramp azi azo lclk sr_rst vbp vbn vcmi vcml trip6 column
 Xcol7 vddc 0 pix7 ramp azi azo lclk sr_rst vbp vbn vcmi vcml trip7 column
 
-Xload ramp lclk azi vcmi 0 column_load
+Xload ramp lclk azi vcmi vdda 0 column_load
 
 * ----------------------------------------------------------------------------
 * Logic, with four unused counters
@@ -131,53 +129,67 @@ Bw6 w6 0 v = (v(d6_0)>vth) + 2*(v(d6_1)>vth) + 4*(v(d6_2)>vth) + 8*(v(d6_3)>vth)
 Bw7 w7 0 v = (v(d7_0)>vth) + 2*(v(d7_1)>vth) + 4*(v(d7_2)>vth) + 8*(v(d7_3)>vth) + 16*(v(d7_4)>vth) + 32*(v(d7_5)>vth) + 64*(v(d7_6)>vth) + 128*(v(d7_7)>vth)
 
 * ----------------------------------------------------------------------------
-* Figures
+* Run and figures
 * ----------------------------------------------------------------------------
-* SR_RST is high in the done phase, so the read must land there
-.meas tran done_level find v(sr_rst) at={tread}
-.meas tran code0 find v(w0) at={tread}
-.meas tran code1 find v(w1) at={tread}
-.meas tran code2 find v(w2) at={tread}
-.meas tran code3 find v(w3) at={tread}
-.meas tran code4 find v(w4) at={tread}
-.meas tran code5 find v(w5) at={tread}
-.meas tran code6 find v(w6) at={tread}
-.meas tran code7 find v(w7) at={tread}
-
-* ramp generator and one column: the IP less three of its columns
-.meas tran iadc  avg i(vdda)  from={tframe} to={tstop}
-.meas tran icol  avg i(vddc)  from={tframe} to={tstop}
-.meas tran irefh avg i(vrefh) from={tframe} to={tstop}
-.meas tran irefl avg i(vrefl) from={tframe} to={tstop}
-.meas tran power_mw param='1e3*(-(iadc - 0.75*icol)*vdd - irefh*0.65 - irefl*0.15)'
-
 .control
-save v(w0) v(w1) v(w2) v(w3) v(w4) v(w5) v(w6) v(w7) v(sr_rst)
+save v(w0) v(w1) v(w2) v(w3) v(w4) v(w5) v(w6) v(w7) v(sr_rst) v(vdda)
 + i(vdda) i(vddc) i(vrefh) i(vrefl)
-* tstop: 110 ns of reset and 306 clocks
+
+* XSPICE drops trtol to 1 when an A device is present, which more than
+* doubles the time points; the analog parts keep the default of 7.
+set xtrtol=7
+option klu
 tran 2n 15.41u
 
-let codes = vector(8)
-let codes[0] = code0
-let codes[1] = code1
-let codes[2] = code2
-let codes[3] = code3
-let codes[4] = code4
-let codes[5] = code5
-let codes[6] = code6
-let codes[7] = code7
-let ideal = vector(8)
-let ideal[0] = 127
-let ideal[1] = 128
-let ideal[2] = 191
-let ideal[3] = 192
-let ideal[4] = 0
-let ideal[5] = 64
-let ideal[6] = 217
-let ideal[7] = 255
-let code_error_max = vecmax(abs(codes - ideal))
-let b1_code_step = code1 - code0
-let b2_code_step = code3 - code2
-print code_error_max b1_code_step b2_code_step
+* frame clock 0 starts at tframe; DOUT is read in the middle of done clock 1
+let tframe = 110e-9
+let tread  = tframe + 305.5*50e-9
+let tstop  = tframe + 306*50e-9
+meas tran done_level find v(sr_rst) at=$&tread
+meas tran code0 find v(w0) at=$&tread
+meas tran code1 find v(w1) at=$&tread
+meas tran code2 find v(w2) at=$&tread
+meas tran code3 find v(w3) at=$&tread
+meas tran code4 find v(w4) at=$&tread
+meas tran code5 find v(w5) at=$&tread
+meas tran code6 find v(w6) at=$&tread
+meas tran code7 find v(w7) at=$&tread
+
+* ramp generator and one column: the IP less three of its columns
+meas tran supply avg v(vdda)  from=$&tframe to=$&tstop
+meas tran iadc   avg i(vdda)  from=$&tframe to=$&tstop
+meas tran icol   avg i(vddc)  from=$&tframe to=$&tstop
+meas tran irefh  avg i(vrefh) from=$&tframe to=$&tstop
+meas tran irefl  avg i(vrefl) from=$&tframe to=$&tstop
+let power_mw = 1e3*(-(iadc - 0.75*icol)*supply - irefh*0.65 - irefl*0.15)
+
+* each column against its ideal code, misses listed by name
+let code_error_max = 0
+let column = 0
+foreach expected 127 128 191 192 0 64 217 255
+  set name = code$&column
+  let read = $name
+  let error = read - $expected
+  if abs(error) > abs(code_error_max)
+    let code_error_max = abs(error)
+  end
+  if error <> 0
+    echo "miss: column $&column read $&read, expected $expected"
+  end
+  let column = column + 1
+end
+print power_mw
+
+* SR_RST is high only in the done and auto-zero phases, so a low level
+* means that the read missed DOUT and no code figure may be given
+if done_level > supply/2
+  let b1_code_step = code1 - code0
+  let b2_code_step = code3 - code2
+  print code_error_max
+  print b1_code_step
+  print b2_code_step
+else
+  echo "conv: DOUT was not read in the done phase"
+end
 .endc
 .end

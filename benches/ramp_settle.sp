@@ -68,7 +68,7 @@ Xramp vdda vssa refhi reflo clk g7 g6 g5 g4 g3 g2 g1 g0 t5 t4 t3 t2 t1 t0
 + ramp lclk vbp vbn vcmi vcml ramp_gen
 
 Vazi  azi  0 0
-Xload ramp lclk azi vcmi vssa column_load
+Xload ramp lclk azi vcmi vdda vssa column_load
 
 .option num_threads=1
 .save v(ramp) v(vdda)
@@ -185,7 +185,7 @@ alter vo1 dc=0
 alter vo0 dc=0
 
 * steps into codes 64, 128, 192 and 217, read at the falling clock edge
-tran 0.05n 2.05u
+tran 0.2n 2.05u
 meas tran r64  find v(ramp) at=280.5n
 meas tran r128 find v(ramp) at=830.5n
 meas tran r192 find v(ramp) at=1380.5n

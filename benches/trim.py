@@ -43,7 +43,7 @@ Rclk  clks clk 50
 Xramp vdda vssa refhi reflo clk g7 g6 g5 g4 g3 g2 g1 g0 t5 t4 t3 t2 t1 t0
 + ramp lclk vbp vbn vcmi vcml ramp_gen
 Vazi  azi  0 0
-Xload ramp lclk azi vcmi vssa column_load
+Xload ramp lclk azi vcmi vdda vssa column_load
 Ctest ramp vssa 30p
 .option num_threads=1
 """

@@ -49,6 +49,10 @@ XRr2 rr1  rr2 VSSA sky130_fd_pr__res_high_po w=0.35 l=200
 XRr3 rr2  rr3 VSSA sky130_fd_pr__res_high_po w=0.35 l=200
 XRr4 rr3  cm  VSSA sky130_fd_pr__res_high_po w=0.35 l=200
 
+
+* level shift: current into cm drops the outputs below the load gates
+XMsh cm VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
 * ----------------------------------------------------------------------------
 * Output offset storage, 40 fF each
 * ----------------------------------------------------------------------------

@@ -71,8 +71,14 @@ XRB bot VSSA VSSA sky130_fd_pr__res_high_po w=4 l=2137.4
 * true bits select the lower child, so the code counts taps downwards
 Xtree lo hi FB T5 t5b T4 t4b T3 t3b T2 t2b T1 t1b T0 t0b VSSA ramp_trim64
 
-* MIM divider in the resistor ratio; C2 is short by the input gate and
-* tree junctions so that the two halves match at the crossover
+* MIM capacitors across the divider ends, in the resistor ratio. Each end
+* resistor puts about 0.45 pF of poly-to-substrate capacitance on hi and on
+* bot, so the top capacitor is larger by both to keep code 32 at one half.
+XCT OUT hi   sky130_fd_pr__cap_mim_m3_1 w=38.1 l=38.1
+XCB bot VSSA sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+
+* a second MIM divider at the inverting gate, so that the tree resistance
+* does not set a pole there; C2 is short by the gate and tree junctions
 XC1 OUT FB sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 XC2 FB VSSA sky130_fd_pr__cap_mim_m3_1 w=15.2 l=15.2
 
@@ -119,7 +125,7 @@ XP7 OUT pb VDDA VDDA sky130_fd_pr__pfet_01v8 w=144 l=1 nf=36 ad=20.9 as=21.5 pd=
 
 * Miller capacitor with its zero resistor
 XRZ x2 cz VSSA sky130_fd_pr__res_high_po w=1 l=12
-XCC cz OUT sky130_fd_pr__cap_mim_m3_1 w=19 l=19
+XCC cz OUT sky130_fd_pr__cap_mim_m3_1 w=21 l=21
 .ends ramp_amp
 
 * ----------------------------------------------------------------------------

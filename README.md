@@ -1,0 +1,79 @@
+# nyala-slope
+
+nyala-slope is a column-parallel single-slope ADC for CMOS image sensors in
+SKY130 at 1.8 V. One ramp generator serves 128 columns. Each column turns a
+1.0 V pixel swing into an 8-bit word that spans a 9-bit range of 512 LSB
+(1 LSB = 1.953 mV). The ramp falls in 1 LSB steps for 128 codes, 2 LSB steps
+for 64 codes and 4 LSB steps for 64 codes, while the counter advances one
+code a clock, so the quantization step follows the photon shot noise. A
+conversion takes 12.8 us of ramp at 20 MHz plus 2.4 us of auto-zero and
+transfer.
+
+The DAC tree is addressed in reflected Gray code, so each step switches one
+level of the tree and the branch that is switched in already holds the
+adjacent tap. The code changes on the rising clock edge and the column latch
+decides on the falling edge, half a clock later, so every decision belongs to
+the step that made it in all three slope regions.
+
+## Block diagram
+
+```
+             VREFHI VREFLO                   TRIM[5:0]
+               |      |                          |
+ GRAY[7:0] -> +--------------------+    +---------------------+
+              | ramp_dac           |--->| ramp_buffer         |--+-- RAMP
+              | 512 res_high_po    |    | gain 2 about VSSA,  |  |   (128 columns)
+              | units, 0.65-0.15 V,|    | 64 trim taps at the |  |
+              | Gray-coded tree    |    | inverting input     |  |
+              +--------------------+    +---------------------+  |
+ bias_gen --- IBUF, VBP, VBN, VCMI (replica), VCML --------+      |
+ CLK -> clock_buffer -> LCLK ----------------------+       |      |
+                                                   v       v      v
+ PIX[n] -----------------------------------> +--------------------------+
+ AZI, AZO, SR_RST ---------------------------> | preamp > latch > sr_latch|--> TRIP[n]
+                                             +--------------------------+
+ TRIP[n] -> slope_adc_logic (ramp_sequencer, column_counter[n]) -> GRAY, AZI, AZO, SR_RST, DOUT[n]
+```
+
+## Results
+
+The table below lists every row of the specification with its present
+figure. All figures come from schematic simulations (no block is laid out
+yet) in the run named beside them. Rows that are not met, and parts not built
+yet, are listed in `signoff/pending` with their reasons.
+
+@RESULTS@
+
+## Running it
+
+The project needs the SKY130 PDK at `$PDK_ROOT` (sky130A), ngspice 45 with
+XSPICE d_cosim and Icarus Verilog 13 (its `ivlng` link), Yosys, Python 3
+with pytest, GNU make, and `signoff`, the project's sign-off tool. Only a
+last line of `SIGNOFF PASS` from `signoff` is signed off. `SIGNOFF OPEN`
+means that every failing item is listed in `signoff/pending`.
+
+The main job, one frame of the whole circuit at typical with four columns on
+one ramp and four range columns, printing the codes read from DOUT:
+
+    make conv
+
+The tests, which build the logic from source, run `signoff run` on
+`signoff/slope_adc.toml` and then the Python and logic tests:
+
+    make test
+
+`.ci/run` installs what these need and runs `make test`.
+
+## Layout of the repository
+
+The folders are listed below.
+
+| Folder | Contents |
+|---|---|
+| spice/ | one block a file, and the levels column, ramp_gen and slope_adc |
+| rtl/ | ramp_sequencer, column_counter and slope_adc_logic in SystemVerilog |
+| benches/ | ngspice decks, the trim command bench and the d_cosim wrapper |
+| python/ | the production trim |
+| tests/ | tests of the trim and the logic, with their inputs in tests/cases/ |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| doc/ | datasheet, design review and design notes |
