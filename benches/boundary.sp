@@ -157,18 +157,30 @@ let tfall = 110e-9 + 25e-9
 let t64  = tfall + (48 + 64)*50e-9
 let t128 = tfall + (48 + 128)*50e-9
 let t192 = tfall + (48 + 192)*50e-9
-meas tran y0 find v(xadc.xcol0.decp,xadc.xcol0.decn) at=$&t64
-meas tran y1 find v(xadc.xcol1.decp,xadc.xcol1.decn) at=$&t64
-meas tran y2 find v(xadc.xcol2.decp,xadc.xcol2.decn) at=$&t64
-meas tran y3 find v(xadc.xcol3.decp,xadc.xcol3.decn) at=$&t64
-meas tran y4 find v(xcol4.decp,xcol4.decn) at=$&t128
-meas tran y5 find v(xcol5.decp,xcol5.decn) at=$&t128
-meas tran y6 find v(xcol6.decp,xcol6.decn) at=$&t128
-meas tran y7 find v(xcol7.decp,xcol7.decn) at=$&t128
-meas tran y8 find v(xcol8.decp,xcol8.decn) at=$&t192
-meas tran y9 find v(xcol9.decp,xcol9.decn) at=$&t192
-meas tran y10 find v(xcol10.decp,xcol10.decn) at=$&t192
-meas tran y11 find v(xcol11.decp,xcol11.decn) at=$&t192
+let d0 = v(xadc.xcol0.decp) - v(xadc.xcol0.decn)
+meas tran y0 find d0 at=$&t64
+let d1 = v(xadc.xcol1.decp) - v(xadc.xcol1.decn)
+meas tran y1 find d1 at=$&t64
+let d2 = v(xadc.xcol2.decp) - v(xadc.xcol2.decn)
+meas tran y2 find d2 at=$&t64
+let d3 = v(xadc.xcol3.decp) - v(xadc.xcol3.decn)
+meas tran y3 find d3 at=$&t64
+let d4 = v(xcol4.decp) - v(xcol4.decn)
+meas tran y4 find d4 at=$&t128
+let d5 = v(xcol5.decp) - v(xcol5.decn)
+meas tran y5 find d5 at=$&t128
+let d6 = v(xcol6.decp) - v(xcol6.decn)
+meas tran y6 find d6 at=$&t128
+let d7 = v(xcol7.decp) - v(xcol7.decn)
+meas tran y7 find d7 at=$&t128
+let d8 = v(xcol8.decp) - v(xcol8.decn)
+meas tran y8 find d8 at=$&t192
+let d9 = v(xcol9.decp) - v(xcol9.decn)
+meas tran y9 find d9 at=$&t192
+let d10 = v(xcol10.decp) - v(xcol10.decn)
+meas tran y10 find d10 at=$&t192
+let d11 = v(xcol11.decp) - v(xcol11.decn)
+meas tran y11 find d11 at=$&t192
 
 * Least-squares line through each group of four, in local steps about the
 * nominal level, and its zero: the decision level's error in local steps.

@@ -28,7 +28,78 @@ The first review found the cases below.
      - Fix
      - Covered by
      - State
-@R_ROWS@
+   * - R1
+     - The counter counted the decision at code 0, so every code read one high, a pixel beyond full scale wrapped to 0, and the counter ran again in the done phase once SR_RST cleared TRIP.
+     - blocks conversion rows
+     - The counter counts only the decisions of codes 1 to 255 that leave TRIP low, only in the ramp phase, and saturates at 255.
+     - Icarus bench of the logic at dV = -5, 0.5, 127.5, 506, 510, 530 LSB (tests/test_logic.py); conv columns at -5 and 530 LSB
+     - fixed. The Icarus bench passes; conv reads 0 and 255 at tt. Counting in the done phase and counting past 255 cannot be seen at DOUT, because DOUT is loaded at the end of the ramp.
+   * - R2
+     - The conv inputs were 1.5 and 2 local steps apart and one sat on a decision level, so a boundary shifted by most of a step still passed, and no run reached codes 0, 217 or 255.
+     - rows not measured
+     - Inputs at 127.5, 128.5, 255 and 257 LSB, and range columns at -5, 64.5, 358 and 530 LSB in the same frame.
+     - conv
+     - fixed. conv at tt reads 126, 127, 191, 192, 0, 64, 217, 255.
+   * - R3
+     - In a binary tree the branch switched in at 127 to 128 and 191 to 192 still held tap 255, and charge sharing left 1 to 2.7 LSB on the ramp at the falling edge.
+     - blocks boundary rows
+     - Tree addressed in reflected Gray code with mirrored branches, so one level switches a step and the new branch holds the adjacent tap.
+     - make ramp-settle at ss_cold; boundary
+     - built. ramp-settle still shows an overshoot of about one step after the bench's jumps of 22 to 61 codes (open, see doc/ramp_settle.rst).
+   * - R4
+     - Taps at 0.8 to 1.3 V left both standard switches off from 0.88 to 1.0 V at ss_cold.
+     - blocks DAC settling
+     - String at 0.15 to 0.65 V with an NMOS tree and a buffer of gain 2 about VSSA; auto-zero removes the trim's shift of RAMP(0).
+     - make ramp-settle at code 217; buffer_ac at code 255
+     - built. The tree conducts at every code at ss_cold; the settling at 217 is open with R3.
+   * - R5
+     - The feedback divider and trim switches made a pole near 50 MHz and cut the phase margin to 34 to 47 degrees.
+     - blocks phase margin
+     - Divider compensated with MIM capacitors in the resistor ratio at the inverting input.
+     - buffer_ac, worst of DAC codes 0, 128, 255 and trim codes 0, 32, 63
+     - fixed. Worst margin 59.1 degrees at ff_hot.
+   * - R6
+     - During auto-zero each column loads the ramp with its whole coupling capacitor, and no bench looked at that phase.
+     - blocks phase margin
+     - Ramp line sized for 128 columns; the buffer holds its margin with the auto-zero load too.
+     - buffer_ac with both loads
+     - fixed. The auto-zero load sets the worst margin.
+   * - R7
+     - VCMI = VDDA - 0.6 V starved the pair's tail during auto-zero at ss_cold, and both gates fall by the coupling ratio times 1 V during a frame.
+     - blocks conversion, boundary and offset rows at ss_cold
+     - VCMI from a replica of the pair and its tail; the gate window checked at both ends of the range.
+     - noise prints the preamp gain at dV = 0 and 1.0 V at every corner; conv at ss_cold
+     - open. The pair lost its gain at the bright end (doc/design_notes.rst, 2.7). The first fix holds at tt only.
+   * - R8
+     - The offset budget left out the input coupling ratio and the output storage ratio, so mean plus three sigma reached 4.2 to 7.6 mV.
+     - blocks offset row
+     - Chain gain of at least 13.6 at 85 C, latch sigma at most 8 mV, AZI released before AZO, benches driven at PIX and RAMP.
+     - offset
+     - open. The row is not met at tt.
+   * - R9
+     - Mismatch ran at typical only, where the weak-inversion gain is highest.
+     - blocks offset row unseen
+     - The offset row runs its 30 samples at all four corners.
+     - offset row
+     - built. The row runs at all four corners.
+   * - R10
+     - A boundary search of 5 to 7 conversions ran 40 to 55 CPU minutes a corner, and CI reached 50 to 60 minutes.
+     - blocks CI
+     - One frame with four columns a level and interpolation of the latch input; model INL apart from the transistors; faults aimed at short benches; 8 CPU minutes a frame.
+     - CI time in README; bench times in doc/datasheet.rst
+     - open. One frame takes @FRAME@ at tt, over the 8 minutes.
+   * - R11
+     - The latch clock into the columns was booked at 0.02 mW and no bench loaded LCLK beyond four columns.
+     - degrades power margin
+     - Lumped LCLK load for the other columns in every whole-circuit bench, 0.06 mW booked for 128 columns.
+     - conv.power_mw
+     - fixed. 0.741 mW at tt with the lumped load.
+   * - R12
+     - .noise cannot show the kT/C noise sampled at auto-zero, so the stretch row reads low.
+     - misleading figure
+     - The noise bench prints the kT/C estimate beside the .noise figure.
+     - noise
+     - fixed. Both are printed.
 
 3. Second review
 ================
@@ -46,4 +117,33 @@ them, so each was first checked with the shortest run that would show it.
      - Fix
      - Covered by
      - State
-@S_ROWS@
+   * - S1
+     - Two codes wired to one tap leave a missing decision level, yet every transistor row passes, because they judge only eight codes and the model may not read every tap.
+     - missing level unseen
+     - The model takes the 256 ramp levels sampled at the falling edges of a conv frame and its bench fails on any missing or out-of-order code from 0 to 255.
+     - model bench (not built)
+     - not built yet. The rule is written into the model's pending row.
+   * - S2
+     - Auto-zero stores the pair's offset at the gain it has at VCMI, but a bright pixel is decided at a lower gain, so a bench run near dV = 0 understates the offset.
+     - blocks offset row
+     - The offset bench measures each sample near dV = 0 and near dV = 1.0 V and reports the larger magnitude. The offset budget carries the term Vos,pair (A0/A1 - 1).
+     - offset (offset_dv0_mv, offset_dv1_mv)
+     - fixed in the bench. The case held: before the preamp's load level was shifted, dV = 1.0 V spread to +-15 mV at tt. The row is still open.
+   * - S3
+     - The sequencer has no hold mode, so a tester cannot read RAMP at code 255, which lasts one clock after a 7.8 mV step.
+     - blocks production trim
+     - ramp_sequencer has inputs hold and full that park the DAC at code 0 or 255. The trim bench reads RAMP held static with a 30 pF tester load beside the column load.
+     - logic bench (hold mode); trim
+     - fixed.
+   * - S4
+     - A difference of 0.5 fF between the pixel and ramp gate nodes moves the decision level of code 255 by 4 mV, and a trim that reads only RAMP cannot see it.
+     - blocks full-scale row after layout
+     - Measure the decision levels of codes 1 and 255 through an extracted column at each corner and include the column's gain error in fs_error_mv and in the trim code.
+     - trim with an extracted column (not built)
+     - not built yet. The comparator core is not drawn; listed in signoff/pending.
+   * - S5
+     - The pixel may step on the clock edge that drops AZO, before the column switches open, which stores an input-dependent error.
+     - conversion error
+     - PIX must hold its reset level until one clock after AZO falls and settle before the ramp starts (datasheet, section 3). conv steps the pixels at that earliest time.
+     - conv
+     - fixed. conv steps the pixels 33 clocks into the frame.
