@@ -163,7 +163,8 @@ meas tran irefh  avg i(vrefh) from=$&tframe to=$&tstop
 meas tran irefl  avg i(vrefl) from=$&tframe to=$&tstop
 let power_mw = 1e3*(-(iadc - 0.75*icol)*supply - irefh*0.65 - irefl*0.15)
 
-* each column against its ideal code, misses listed by name
+* each column against its ideal code, misses listed by name; DOUT words
+* are whole numbers, and 0.01 only absorbs the measure's interpolation
 let code_error_max = 0
 let column = 0
 foreach expected 127 128 191 192 0 64 217 255
@@ -173,7 +174,7 @@ foreach expected 127 128 191 192 0 64 217 255
   if abs(error) > abs(code_error_max)
     let code_error_max = abs(error)
   end
-  if error <> 0
+  if abs(error) > 0.01
     echo "miss: column $&column read $&read, expected $expected"
   end
   let column = column + 1

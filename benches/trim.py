@@ -58,21 +58,12 @@ def ramp_gen_subckt():
     return match.group(0)
 
 
-def code_sources():
-    """Gray bits, each a source vbJ behind 1 kohm."""
+def static_sources(source, node, pin, count):
+    """Static logic bits, each a source behind 1 kohm."""
     lines = []
-    for bit in range(8):
-        lines.append(f"Vb{bit} b{bit} 0 0")
-        lines.append(f"Rb{bit} b{bit} g{bit} 1k")
-    return "\n".join(lines)
-
-
-def trim_sources():
-    """Static trim bits, each a source vtJ behind 1 kohm."""
-    lines = []
-    for bit in range(6):
-        lines.append(f"Vt{bit} ts{bit} 0 0")
-        lines.append(f"Rt{bit} ts{bit} t{bit} 1k")
+    for bit in range(count):
+        lines.append(f"V{source}{bit} {node}{bit} 0 0")
+        lines.append(f"R{source}{bit} {node}{bit} {pin}{bit} 1k")
     return "\n".join(lines)
 
 
@@ -92,10 +83,9 @@ def deck(header, title, control):
         title,
         header,
         f".include {netlist}",
-        f".include {ROOT / 'spice' / 'clock_buffer.spice'}",
         f".include {ROOT / 'benches' / 'column_load.spice'}",
         ramp_gen_subckt(),
-        BENCH.format(code_bits=code_sources(), trim_bits=trim_sources()),
+        BENCH.format(code_bits=static_sources("b", "b", "g", 8), trim_bits=static_sources("t", "ts", "t", 6)),
         ".control",
         control,
         ".endc",
