@@ -125,9 +125,55 @@ span outside the 64 codes.
 The figures below are the worst over the corners named in the column "At"
 (tt: 1.8 V, 27 C; ss_cold: ss, 1.7 V, -20 C; ss_hot: ss, 1.7 V, 85 C;
 ff_hot: ff, 1.9 V, 85 C; resistors and capacitors high at ss and low at ff).
-They were made by the sign-off run named in section 6.
+They were made by the sign-off run named in section 6, except the boundary
+levels, which come from runs of the boundary bench alone with `signoff sim`
+on the same netlist.
 
-@CHARACTERISTICS@
+=====================  ==================  ========================  ========  ======
+Row                    Limit               Figure                    At        State
+=====================  ==================  ========================  ========  ======
+conversion_typical     at most 1 code      1 code                    tt        met
+conversion             at most 2 codes     3 codes                   ff_hot    unmet
+boundary1_distinct     at least 1 code     0 codes                   ff_hot    unmet
+boundary2_distinct     at least 1 code     1 code                    all       met
+boundary1_level        within 0.5 step     +0.25 step                ss_hot    met
+boundary2_level        within 0.5 step     +0.98 step                ff_hot    unmet
+offset                 within 4 mV, 3 sd   -5.8 to +3.4 mV           tt        unmet
+noise (stretch)        at most 0.5 mV rms  0.42 mV rms               ff_hot    met
+full_scale             within 3 mV         -1.32 mV                  ff_hot    met
+trim_step              at most 1 mV        0.85 mV                   ss_cold   met
+buffer_phase_margin    at least 55 deg     59.1 deg                  ff_hot    met
+bias_startup           at least 1.0 uA     1.70 uA                   ss_cold   met
+power                  at most 0.8 mW      0.741 mW                  tt        met
+=====================  ==================  ========================  ========  ======
+
+The rows of the model (inl, model_agreement) and of the logic's bench and
+flow have no figure yet, because those parts are not built. The figures of
+the blocks at each corner are listed below (sign-off run, schematic).
+
+==========================  ========  ========  ========  ========
+Figure                      tt        ss_cold   ss_hot    ff_hot
+==========================  ========  ========  ========  ========
+conv code error (codes)     1         1         1         3
+boundary 1 error, steps     -0.23     -0.01     +0.25     -0.09
+boundary 2 error, steps     +0.08     +0.12     +0.56     +0.98
+common offset, mV           -0.07     +0.19     +0.01     +0.22
+full scale before trim, mV  -1.37     -0.77     -1.94     -3.71
+full scale after trim, mV   +0.24     +0.03     -1.16     -1.32
+trim code                   34        33        33        35
+trim step, mV               0.84      0.85      0.83      0.84
+phase margin, deg           65.5      71.4      70.2      59.1
+crossover, MHz              21.3      23.9      18.2      21.2
+master current, uA          2.05      1.70      2.05      2.57
+input noise, mV rms         0.29      0.27      0.29      0.42
+kT/C noise, mV rms          0.30      0.28      0.33      0.38
+preamp gain at dV = 0       17.7      18.2      17.2      3.7
+power, mW                   0.741     0.612     0.714     0.938
+==========================  ========  ========  ========  ========
+
+The preamp gain collapses at ff_hot because its lvt loads leave saturation
+at the lowered output level (design notes, section 2.7). The power limit
+holds at tt, where the specification states it.
 
 5. Budgets
 ==========

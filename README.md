@@ -42,7 +42,36 @@ figure. All figures come from schematic simulations (no block is laid out
 yet) in the run named beside them. Rows that are not met, and parts not built
 yet, are listed in `signoff/pending` with their reasons.
 
-@RESULTS@
+The sign-off run is `signoff run signoff/slope_adc.toml` (`make test`), made
+on 2026-12-21 at the four corners of the locked limits. The boundary levels
+at ss_cold, ss_hot and ff_hot come from `signoff sim` runs of the same bench
+on the same day, because the sign-off run was stopped while that bench was
+being mended. The worst figure and its corner are given.
+
+| Row | Limit | Figure (worst) | Corner | Run | State |
+|---|---|---|---|---|---|
+| conversion_typical | at most 1 code | 1 code (127.5 and 128.5 LSB read 126 and 127) | tt | sign-off run, schematic | met |
+| conversion | at most 2 codes | 3 codes (1 at tt, ss_cold, ss_hot) | ff_hot | sign-off run, schematic | unmet |
+| boundary1_distinct | at least 1 code | 0 codes (1 or 2 elsewhere) | ff_hot | sign-off run, schematic | unmet |
+| boundary2_distinct | at least 1 code | 1 code | tt, ss_hot, ff_hot | sign-off run, schematic | met |
+| boundary1_level | within 0.5 local step | +0.25 local step (-0.23 at tt, -0.01 at ss_cold, -0.09 at ff_hot) | ss_hot | boundary, schematic | met |
+| boundary2_level | within 0.5 local step | +0.98 local step (+0.08 at tt, +0.12 at ss_cold, +0.56 at ss_hot) | ff_hot | boundary, schematic | unmet |
+| offset | within 4 mV at 3 sigma | -5.8 to +3.4 mV at tt (mean -1.2, sigma 1.5), wider elsewhere | all | sign-off run, schematic, 30 seeds | unmet |
+| noise (stretch) | at most 0.5 mV rms | 0.42 mV rms (0.29 at tt), kT/C 0.30 to 0.38 mV | ff_hot | sign-off run, schematic, .noise | met |
+| full_scale | within 3 mV | -1.32 mV after trim (pre-trim -3.71 mV) | ff_hot | sign-off run, schematic | met |
+| trim_step | at most 1 mV | 0.85 mV | ss_cold | sign-off run, schematic | met |
+| buffer_phase_margin | at least 55 deg | 59.1 deg, crossover 21.2 MHz | ff_hot | sign-off run, schematic | met |
+| bias_startup | at least 1.0 uA | 1.70 uA | ss_cold | sign-off run, schematic | met |
+| power | at most 0.8 mW | 0.741 mW | tt | sign-off run, schematic | met |
+| inl | within 1 local step | none, the model is not built | | | not built |
+| model_agreement | at most 1 code | none, the model is not built | | | not built |
+| logic_bench, logic_reset | 0 | none, the bench around the model is not built | | | not built |
+| flow_violations, flow_setup, flow_hold | 0, 0 ns, 0 ns | none, the flow script is not written | | | not built |
+
+One whole-circuit frame (conv: eight columns, 1,865 kit devices, 7,970
+circuit equations) took @FRAME@ at
+tt, against a budget of 8 CPU minutes. The sign-off run took @SIGNOFF_TIME@
+on 8 cores.
 
 ## Running it
 
