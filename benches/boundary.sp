@@ -144,12 +144,9 @@ save v(xadc.xcol0.decp) v(xadc.xcol0.decn) v(xadc.xcol1.decp) v(xadc.xcol1.decn)
 + v(xcol10.decp) v(xcol10.decn) v(xcol11.decp) v(xcol11.decn)
 
 * XSPICE drops trtol to 1 when an A device is present, which more than
-* doubles the time points; the analog parts keep the default of 7. Device
-* bypass skips the idle switches of the DAC tree and trims a third of the
-* frame's time.
+* doubles the time points; the analog parts keep the default of 7.
 set xtrtol=7
 option klu
-option bypass=1
 
 * 110 ns of reset, then the frame to the decision of code 200
 tran 2n 12.56u

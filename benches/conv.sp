@@ -136,12 +136,9 @@ save v(w0) v(w1) v(w2) v(w3) v(w4) v(w5) v(w6) v(w7) v(sr_rst) v(vdda)
 + i(vdda) i(vddc) i(vrefh) i(vrefl)
 
 * XSPICE drops trtol to 1 when an A device is present, which more than
-* doubles the time points; the analog parts keep the default of 7. Device
-* bypass skips the idle switches of the DAC tree and trims a third of the
-* frame's time.
+* doubles the time points; the analog parts keep the default of 7.
 set xtrtol=7
 option klu
-option bypass=1
 tran 2n 15.41u
 
 * frame clock 0 starts at tframe; DOUT is read in the middle of done clock 1
