@@ -32,7 +32,7 @@ The first review found the cases below.
      - The counter counted the decision at code 0, so every code read one high, a pixel beyond full scale wrapped to 0, and the counter ran again in the done phase once SR_RST cleared TRIP.
      - blocks conversion rows
      - The counter counts only the decisions of codes 1 to 255 that leave TRIP low, only in the ramp phase, and saturates at 255.
-     - Icarus bench of the logic at dV = -5, 0.5, 127.5, 506, 510, 530 LSB (tests/test_logic.py); conv columns at -5 and 530 LSB
+     - Icarus bench of the logic at dV = -5, 0.5, 127.5, 506, 510, 530 LSB (the logic's own test); conv columns at -5 and 530 LSB
      - fixed. The Icarus bench passes; conv reads 0 and 255 at tt. Counting in the done phase and counting past 255 cannot be seen at DOUT, because DOUT is loaded at the end of the ramp.
    * - R2
      - The conv inputs were 1.5 and 2 local steps apart and one sat on a decision level, so a boundary shifted by most of a step still passed, and no run reached codes 0, 217 or 255.
@@ -45,7 +45,7 @@ The first review found the cases below.
      - blocks boundary rows
      - Tree addressed in reflected Gray code with mirrored branches, so one level switches a step and the new branch holds the adjacent tap.
      - make ramp-settle at ss_cold; boundary
-     - built. ramp-settle still shows an overshoot of about one step after the bench's jumps of 22 to 61 codes (open, see doc/ramp_settle.rst).
+     - built. ramp-settle still shows an overshoot of about one step after the bench's jumps of 22 to 61 codes (open, see Ramp settling runs, section 3).
    * - R4
      - Taps at 0.8 to 1.3 V left both standard switches off from 0.88 to 1.0 V at ss_cold.
      - blocks DAC settling
@@ -69,7 +69,7 @@ The first review found the cases below.
      - blocks conversion, boundary and offset rows at ss_cold
      - VCMI from a replica of the pair and its tail; the gate window checked at both ends of the range.
      - noise prints the preamp gain at dV = 0 and 1.0 V at every corner; conv at ss_cold
-     - open. The pair lost its gain at the bright end (doc/design_notes.rst, 2.7). The first fix holds at tt only.
+     - open. The pair lost its gain at the bright end (Design notes, section 2.7). The first fix holds at tt only.
    * - R8
      - The offset budget left out the input coupling ratio and the output storage ratio, so mean plus three sigma reached 4.2 to 7.6 mV.
      - blocks offset row
@@ -86,7 +86,7 @@ The first review found the cases below.
      - A boundary search of 5 to 7 conversions ran 40 to 55 CPU minutes a corner, and CI reached 50 to 60 minutes.
      - blocks CI
      - One frame with four columns a level and interpolation of the latch input; model INL apart from the transistors; faults aimed at short benches; 8 CPU minutes a frame.
-     - CI time in README; bench times in doc/datasheet.rst
+     - CI time in README; frame time in the datasheet, section 6
      - open. One frame takes @FRAME@ at tt, over the 8 minutes.
    * - R11
      - The latch clock into the columns was booked at 0.02 mW and no bench loaded LCLK beyond four columns.
