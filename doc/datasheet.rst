@@ -223,4 +223,18 @@ trim           production trim at 27 C and 1.8 V, then full scale over all
                64 codes at the corner
 =============  ==================================================================
 
-@BENCH_TIMES@
+The CPU time of one run of each bench at tt, on one thread, is listed below
+(schematic). The whole-circuit frame is over its budget of 8 CPU minutes.
+
+=============  ========================================
+Bench          CPU time at tt
+=============  ========================================
+conv           11.5 min (one frame, eight columns)
+boundary       10.8 min (to code 200, twelve columns, machine shared)
+offset         about 9 s a sample
+trim           about 150 s (280 s at ss_cold)
+buffer_ac      about 5 s
+noise          about 2 s
+startup        about 2 s
+ramp_settle    about 3 min at ss_cold
+=============  ========================================

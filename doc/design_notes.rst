@@ -138,10 +138,22 @@ bridge with one inverter a pin halved that.
 The first whole-circuit frame did not finish in 20 minutes. The deck capped
 the time step at 0.2 ns, and XSPICE lowers trtol from 7 to 1 for the whole
 circuit once an A device is present, which more than doubled the time
-points. The decks now set `xtrtol=7` and use KLU, and the frame took
-@FRAME_TIME@.
+points. The decks now set `xtrtol=7` and use KLU, and the frame takes 11.5
+CPU minutes at tt on a quiet machine (`make conv`, schematic, 1,865 kit
+devices and 7,970 circuit equations), still over the budget of 8 minutes.
+With the DAC's tree replaced by a resistor, a window of the same frame ran
+about three times faster, so the 510 switches of the tree and their drivers
+take most of the time.
 
-4.2 Measures in a control block
+4.2 Device bypass
+-----------------
+
+Device bypass (`option bypass=1`) cut the frame to 8.2 CPU minutes, but the
+codes moved by up to 4 (128.5 LSB read 129 and 257 LSB read 188 at tt),
+because bypassed switches of the tree kept stale charge. It was taken out
+again.
+
+4.3 Measures in a control block
 -------------------------------
 
 `.meas` lines of the netlist are evaluated, but their results are not

@@ -87,7 +87,7 @@ The first review found the cases below.
      - blocks CI
      - One frame with four columns a level and interpolation of the latch input; model INL apart from the transistors; faults aimed at short benches; 8 CPU minutes a frame.
      - CI time in README; frame time in the datasheet, section 6
-     - open. One frame takes @FRAME@ at tt, over the 8 minutes.
+     - open. One frame takes 11.5 CPU minutes at tt, over the 8 minutes.
    * - R11
      - The latch clock into the columns was booked at 0.02 mW and no bench loaded LCLK beyond four columns.
      - degrades power margin

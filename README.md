@@ -69,8 +69,8 @@ being mended. The worst figure and its corner are given.
 | flow_violations, flow_setup, flow_hold | 0, 0 ns, 0 ns | none, the flow script is not written | | | not built |
 
 One whole-circuit frame (conv: eight columns, 1,865 kit devices, 7,970
-circuit equations) took @FRAME@ at
-tt, against a budget of 8 CPU minutes. The sign-off run took @SIGNOFF_TIME@
+circuit equations) took 11.5 CPU minutes at tt on one thread (`make conv`,
+schematic), against a budget of 8 CPU minutes. The sign-off run took @SIGNOFF_TIME@
 on 8 cores.
 
 ## Running it
