@@ -125,9 +125,8 @@ span outside the 64 codes.
 The figures below are the worst over the corners named in the column "At"
 (tt: 1.8 V, 27 C; ss_cold: ss, 1.7 V, -20 C; ss_hot: ss, 1.7 V, 85 C;
 ff_hot: ff, 1.9 V, 85 C; resistors and capacitors high at ss and low at ff).
-They were made by the sign-off run named in section 6, except the boundary
-levels, which come from runs of the boundary bench alone with `signoff sim`
-on the same netlist.
+They were made by the sign-off run named in section 6, in a fresh clone on
+2026-12-21.
 
 =====================  ==================  ========================  ========  ======
 Row                    Limit               Figure                    At        State

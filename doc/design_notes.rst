@@ -3,7 +3,9 @@ Design notes
 ============
 
 Each note records a design failure met while the first whole circuit was
-built, with its cause and the fix. Figures are from schematic simulations.
+built, with its cause and the fix. Every figure is from a schematic
+simulation: the bench named beside it, or else a short transient or
+operating point of the block alone, run outside the committed benches.
 
 1. Ramp generator
 =================
@@ -153,7 +155,17 @@ codes moved by up to 4 (128.5 LSB read 129 and 257 LSB read 188 at tt),
 because bypassed switches of the tree kept stale charge. It was taken out
 again.
 
-4.3 Measures in a control block
+4.3 Looser time-step control
+----------------------------
+
+On a 4.5 us window of the frame, `chgtol=1e-13` took 13% less CPU time and
+`xtrtol=10` took 5% less, together short of the third that the budget needs.
+Neither was adopted, because both loosen the error control of a circuit that
+must resolve a quarter of an LSB. With these three attempts the budget of 8
+CPU minutes a frame is out of reach for a tree of 510 BSIM4 switches in
+ngspice, and the frame time stays listed as unmet.
+
+4.4 Measures in a control block
 -------------------------------
 
 `.meas` lines of the netlist are evaluated, but their results are not

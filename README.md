@@ -42,11 +42,9 @@ figure. All figures come from schematic simulations (no block is laid out
 yet) in the run named beside them. Rows that are not met, and parts not built
 yet, are listed in `signoff/pending` with their reasons.
 
-The sign-off run is `signoff run signoff/slope_adc.toml` (`make test`), made
-on 2026-12-21 at the four corners of the locked limits. The boundary levels
-at ss_cold, ss_hot and ff_hot come from `signoff sim` runs of the same bench
-on the same day, because the sign-off run was stopped while that bench was
-being mended. The worst figure and its corner are given.
+The sign-off run is `signoff run signoff/slope_adc.toml`, made by `.ci/run`
+(`make test`) in a fresh clone on 2026-12-21 at the four corners of the
+locked limits. The worst figure and its corner are given.
 
 | Row | Limit | Figure (worst) | Corner | Run | State |
 |---|---|---|---|---|---|
@@ -54,8 +52,8 @@ being mended. The worst figure and its corner are given.
 | conversion | at most 2 codes | 3 codes (1 at tt, ss_cold, ss_hot) | ff_hot | sign-off run, schematic | unmet |
 | boundary1_distinct | at least 1 code | 0 codes (1 or 2 elsewhere) | ff_hot | sign-off run, schematic | unmet |
 | boundary2_distinct | at least 1 code | 1 code | tt, ss_hot, ff_hot | sign-off run, schematic | met |
-| boundary1_level | within 0.5 local step | +0.25 local step (-0.23 at tt, -0.01 at ss_cold, -0.09 at ff_hot) | ss_hot | boundary, schematic | met |
-| boundary2_level | within 0.5 local step | +0.98 local step (+0.08 at tt, +0.12 at ss_cold, +0.56 at ss_hot) | ff_hot | boundary, schematic | unmet |
+| boundary1_level | within 0.5 local step | +0.25 local step (-0.23 at tt, -0.01 at ss_cold, -0.09 at ff_hot) | ss_hot | sign-off run, schematic | met |
+| boundary2_level | within 0.5 local step | +0.98 local step (+0.08 at tt, +0.12 at ss_cold, +0.56 at ss_hot) | ff_hot | sign-off run, schematic | unmet |
 | offset | within 4 mV at 3 sigma | -5.8 to +3.4 mV at tt (mean -1.2, sigma 1.5), wider elsewhere | all | sign-off run, schematic, 30 seeds | unmet |
 | noise (stretch) | at most 0.5 mV rms | 0.42 mV rms (0.29 at tt), kT/C 0.30 to 0.38 mV | ff_hot | sign-off run, schematic, .noise | met |
 | full_scale | within 3 mV | -1.32 mV after trim (pre-trim -3.71 mV) | ff_hot | sign-off run, schematic | met |
@@ -70,8 +68,8 @@ being mended. The worst figure and its corner are given.
 
 One whole-circuit frame (conv: eight columns, 1,865 kit devices, 7,970
 circuit equations) took 11.5 CPU minutes at tt on one thread (`make conv`,
-schematic), against a budget of 8 CPU minutes. The sign-off run took @SIGNOFF_TIME@
-on 8 cores.
+schematic), against a budget of 8 CPU minutes. The sign-off run with the
+tests took 17.5 minutes on 8 cores.
 
 ## Running it
 
