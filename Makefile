@@ -10,7 +10,7 @@ RTL      := rtl/ramp_sequencer.sv rtl/column_counter.sv rtl/slope_adc_logic.sv
 COSIM    := benches/logic_cosim.sv
 LOGIC    := build/logic/slope_adc_logic.vvp
 
-.PHONY: all logic conv sim ramp-settle test signoff pytest clean
+.PHONY: all logic conv sim ramp-settle plots test signoff pytest clean
 
 all: logic
 
@@ -34,6 +34,11 @@ sim: logic
 
 ramp-settle:
 	$(SIGNOFF) sim $(CONFIG) ramp_settle --corner ss_cold --out build/run/ramp_settle
+
+# Figure 1 of the datasheet from the last `make conv`; needs matplotlib
+plots:
+	$(PYTHON) doc/plots/plot_transfer.py build/run/conv/spec/conv/tt/run.log \
+	    doc/plots/transfer_tt.png "conv at tt, schematic"
 
 # ----------------------------------------------------------------------------
 # Tests

@@ -106,6 +106,15 @@ L(c) <= dV. Codes 0 to 127 are 1 LSB wide, 128 to 191 are 2 LSB wide and 192
 to 255 are 4 LSB wide. Full scale is RAMP(0) - RAMP(255) = 508 LSB
 (992.19 mV).
 
+Figure 1 shows the codes that the eight columns of the conv bench read from
+DOUT at tt against the ideal transfer function. It was drawn by
+doc/plots/plot_transfer.py (`make plots`) from the conv log of the sign-off
+run of 2026-12-21 (schematic).
+
+.. figure:: plots/transfer_tt.png
+
+   Figure 1. Codes of the conv bench at tt against the ideal transfer.
+
 3.3 Production trim
 -------------------
 
