@@ -50,8 +50,13 @@ signoff: logic
 	@echo "Pending items (signoff/pending):"
 	@cat signoff/pending
 
-pytest: logic
+pytest: logic build/requirements.stamp
 	$(PYTHON) -m pytest -q tests
+
+build/requirements.stamp: requirements.txt
+	mkdir -p $(dir $@)
+	$(PYTHON) -m pip install --no-cache-dir -q --disable-pip-version-check -r requirements.txt
+	touch $@
 
 clean:
 	rm -rf build

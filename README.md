@@ -85,11 +85,13 @@ one ramp and four range columns, printing the codes read from DOUT:
     make conv
 
 The tests, which build the logic from source, run `signoff run` on
-`signoff/slope_adc.toml` and then the Python and logic tests:
+`signoff/slope_adc.toml`, install pytest from requirements.txt and run the
+Python and logic tests:
 
     make test
 
-`.ci/run` installs what these need and runs `make test`.
+`.ci/run` installs GNU make and checks for the tools of the image before it
+runs `make test`.
 
 ## Layout of the repository
 
