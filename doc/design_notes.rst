@@ -152,8 +152,11 @@ take most of the time.
 
 Device bypass (`option bypass=1`) cut the frame to 8.2 CPU minutes, but the
 codes moved by up to 4 (128.5 LSB read 129 and 257 LSB read 188 at tt),
-because bypassed switches of the tree kept stale charge. It was taken out
-again.
+because bypassed switches of the tree kept stale charge: a tap moves by
+only 1 mV a code, below the default tolerance of a 0.5 V node. With reltol
+tightened to 3e-4 or 1e-4, so that bypass would see a step, a 4.5 us window
+of the frame took 28% and 70% longer than without bypass. Bypass was taken
+out again.
 
 4.3 Looser time-step control
 ----------------------------
