@@ -27,31 +27,12 @@ conv: one frame, eight columns on one ramp, codes read from DOUT
 .param dv7 = 530
 
 * ----------------------------------------------------------------------------
-* Supplies and references
+* Supplies, references, clock, reset and trim code 32
 * ----------------------------------------------------------------------------
-Vdda  vdda  0 {vdd}
-Vddc  vddc  0 {vdd}
-Vddl  vddl  0 {vdd}
-Vrefh refh  0 0.65
-Vrefl refl  0 0.15
-Rrefh refh  vrefhi 10
-Rrefl refl  vreflo 10
+.include frame_drive.spice
 
-* ----------------------------------------------------------------------------
-* Clock, reset, test pins and trim code 32
-* ----------------------------------------------------------------------------
-Vclk  clks 0 pulse(0 {vdd} 10n 1n 1n 24n {tclk})
-Rclk  clks clk 50
-Vrst  rsts 0 pwl(0 0 100n 0 101n {vdd})
-Rrst  rsts rst_n 1k
-Rhold hold 0 1k
-Rfull full 0 1k
-Rt5   vdda t5 1k
-Rt4   t4 0 1k
-Rt3   t3 0 1k
-Rt2   t2 0 1k
-Rt1   t1 0 1k
-Rt0   t0 0 1k
+* the four range columns have their own supply, for the power figure
+Vddc  vddc  0 {vdd}
 
 * ----------------------------------------------------------------------------
 * Pixels, 10 kohm and 1 pF of column line, stepped one clock after AZO falls

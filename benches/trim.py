@@ -17,11 +17,8 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, "python")
-from nyala_slope.trim import TrimError, choose_code  # noqa: E402
+from nyala_slope.trim import CODES, PRESENT, TARGET_MV, TrimError, choose_code  # noqa: E402
 
-TARGET_MV = 992.1875
-CODES = 64
-PRESENT = 32
 ROOT = Path.cwd()
 
 # ----------------------------------------------------------------------------
@@ -95,9 +92,7 @@ def deck(header, title, control):
 
 
 def header_text():
-    """The corner's header without its own title line."""
-    text = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-    return text
+    return Path(os.environ["SIGNOFF_HEADER"]).read_text()
 
 
 def typical_header(text):

@@ -192,7 +192,8 @@ holds at tt, where the specification states it.
 The ramp generator and one column draw 0.741 mW at tt (conv, schematic),
 against a limit of 0.8 mW. The ramp buffer takes about 250 uA, the bias
 generator 19 uA, the string 13.4 uA from the references and each column
-about 20 uA.
+about 20 uA (operating points and short transients of the blocks at tt,
+schematic).
 
 5.2 Offset
 ----------
@@ -204,7 +205,8 @@ store the pair's offset times the gain A0 that the pair has at VCMI, but a
 bright pixel is decided at the gain A1 that the pair has with both gates
 about 0.95 V lower. The residue referred to the input is
 Vos,pair (A0 / A1 - 1). The pfet_01v8_lvt pair of the first cut has about
-8.6 mV of input offset (sigma), so A1 must stay within a few percent of A0.
+8.6 mV of input offset (sigma, from the kit's mismatch coefficient for its
+area), so A1 must stay within a few percent of A0.
 This is why the offset bench measures every sample at both ends of the range.
 
 6. Verification

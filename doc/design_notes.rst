@@ -173,4 +173,15 @@ ngspice, and the frame time stays listed as unmet.
 
 `.meas` lines of the netlist are evaluated, but their results are not
 vectors that a `.control` block can use after its own `tran`. The figures of
-the whole-circuit benches are measured in the control block.
+the whole-circuit benches are measured in the control block. In the
+boundary bench, `meas` in a control block also refused the
+differential form v(a,b) ("no such vector"), so each difference is formed
+with `let` first.
+
+4.5 Comparing codes
+-------------------
+
+The first list of misses in conv reported "column 7 read 255, expected 255",
+because a measured DOUT word is interpolated between time points and need
+not be an exact integer. A code now counts as a miss only when it is more
+than 0.01 from its ideal.
