@@ -4,13 +4,14 @@
 SIGNOFF  ?= signoff
 PYTHON   ?= python3
 CONFIG   := signoff/slope_adc.toml
+CORE     := signoff/comparator_core.toml
 CORNER   ?= tt
 JOBS     ?= $(shell nproc)
 RTL      := rtl/ramp_sequencer.sv rtl/column_counter.sv rtl/slope_adc_logic.sv
 COSIM    := benches/logic_cosim.sv
 LOGIC    := build/logic/slope_adc_logic.vvp
 
-.PHONY: all logic conv sim ramp-settle plots test signoff pytest clean
+.PHONY: all logic conv sim ramp-settle latch-offset crossings plots test signoff pytest clean
 
 all: logic
 
@@ -35,6 +36,24 @@ sim: logic
 ramp-settle:
 	$(SIGNOFF) sim $(CONFIG) ramp_settle --corner ss_cold --out build/run/ramp_settle
 
+latch-offset:
+	$(SIGNOFF) sim $(CONFIG) latch_offset --corner $(CORNER) --out build/run/latch_offset
+
+# ----------------------------------------------------------------------------
+# Crossings of the ranges, outside CI
+# ----------------------------------------------------------------------------
+CROSSINGS        := benches/crossings.toml
+CROSSING_CORNERS := ss_cold_hv ff_hot_lv ss_rc_low ff_rc_high
+CROSSING_BENCHES := startup buffer_ac trim offset conv
+
+crossings: logic
+	mkdir -p build/run/crossings
+	for bench in $(CROSSING_BENCHES); do for corner in $(CROSSING_CORNERS); do \
+	    echo "$$bench $$corner"; done; done | \
+	  xargs -P $(JOBS) -L 1 sh -c '$(SIGNOFF) sim $(CROSSINGS) $$0 --corner $$1 \
+	    --out build/run/crossings/$$0_$$1 > build/run/crossings/$$0_$$1.log 2>&1; true'
+	grep -h "^[a-z_]* [a-z_0-9]*:" build/run/crossings/*.log
+
 # Figure 1 of the datasheet from the last `make conv`; needs matplotlib
 plots:
 	$(PYTHON) doc/plots/plot_transfer.py build/run/conv/spec/conv/tt/run.log \
@@ -47,6 +66,7 @@ test: signoff pytest
 
 signoff: logic
 	$(SIGNOFF) run $(CONFIG) -j $(JOBS)
+	$(SIGNOFF) run $(CORE) -j $(JOBS)
 	@echo "Pending items (signoff/pending):"
 	@cat signoff/pending
 

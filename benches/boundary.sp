@@ -31,7 +31,7 @@ boundary: decision levels at both slope boundaries from the latch inputs
 .param dv11 = {256 + 0.75}
 
 * ----------------------------------------------------------------------------
-* Supplies, references, clock, reset and trim code 32
+* Supplies, references, clock, reset and trim code
 * ----------------------------------------------------------------------------
 .include frame_drive.spice
 
@@ -79,28 +79,28 @@ Cp11 pix11 0 1p
 * Circuit: the IP, eight more columns and the other 120 columns lumped
 * ----------------------------------------------------------------------------
 Xadc vdda 0 vrefhi vreflo clk g7 g6 g5 g4 g3 g2 g1 g0 t5 t4 t3 t2 t1 t0
-+ azi azo sr_rst pix3 pix2 pix1 pix0 trip3 trip2 trip1 trip0
++ azi azm azo sr_rst pix3 pix2 pix1 pix0 trip3 trip2 trip1 trip0
 + ramp lclk vbp vbn vcmi vcml slope_adc
 
-Xcol4 vdda 0 pix4 ramp azi azo lclk sr_rst vbp vbn vcmi vcml trip4 column
-Xcol5 vdda 0 pix5 ramp azi azo lclk sr_rst vbp vbn vcmi vcml trip5 column
-Xcol6 vdda 0 pix6 ramp azi azo lclk sr_rst vbp vbn vcmi vcml trip6 column
-Xcol7 vdda 0 pix7 ramp azi azo lclk sr_rst vbp vbn vcmi vcml trip7 column
-Xcol8 vdda 0 pix8 ramp azi azo lclk sr_rst vbp vbn vcmi vcml trip8 column
-Xcol9 vdda 0 pix9 ramp azi azo lclk sr_rst vbp vbn vcmi vcml trip9 column
-Xcol10 vdda 0 pix10 ramp azi azo lclk sr_rst vbp vbn vcmi vcml trip10 column
-Xcol11 vdda 0 pix11 ramp azi azo lclk sr_rst vbp vbn vcmi vcml trip11 column
+Xcol4 vdda 0 pix4 ramp azi azm azo lclk sr_rst vbp vbn vcmi vcml trip4 column
+Xcol5 vdda 0 pix5 ramp azi azm azo lclk sr_rst vbp vbn vcmi vcml trip5 column
+Xcol6 vdda 0 pix6 ramp azi azm azo lclk sr_rst vbp vbn vcmi vcml trip6 column
+Xcol7 vdda 0 pix7 ramp azi azm azo lclk sr_rst vbp vbn vcmi vcml trip7 column
+Xcol8 vdda 0 pix8 ramp azi azm azo lclk sr_rst vbp vbn vcmi vcml trip8 column
+Xcol9 vdda 0 pix9 ramp azi azm azo lclk sr_rst vbp vbn vcmi vcml trip9 column
+Xcol10 vdda 0 pix10 ramp azi azm azo lclk sr_rst vbp vbn vcmi vcml trip10 column
+Xcol11 vdda 0 pix11 ramp azi azm azo lclk sr_rst vbp vbn vcmi vcml trip11 column
 
 * The lumped load stands for 124 columns; four of the bench's are counted
 * twice, which only loads the ramp line a little more.
-Xload ramp lclk azi vcmi vdda 0 column_load
+Xload ramp lclk azi pixl vcmi vdda 0 column_load
 
 * ----------------------------------------------------------------------------
 * Logic
 * ----------------------------------------------------------------------------
 Xlogic vddl 0 clk rst_n hold full
 + trip0 trip1 trip2 trip3 trip4 trip5 trip6 trip7 trip8 trip9 trip10 trip11
-+ g7 g6 g5 g4 g3 g2 g1 g0 azi azo sr_rst
++ g7 g6 g5 g4 g3 g2 g1 g0 azi azm azo sr_rst
 + d0_0 d0_1 d0_2 d0_3 d0_4 d0_5 d0_6 d0_7
 + d1_0 d1_1 d1_2 d1_3 d1_4 d1_5 d1_6 d1_7
 + d2_0 d2_1 d2_2 d2_3 d2_4 d2_5 d2_6 d2_7
@@ -195,6 +195,12 @@ let common_offset_mv = level64_steps*1e3/512
 let b1_error_steps = level128_steps - level64_steps
 let b2_error_steps = level256_steps - level64_steps/2
 print slope64 slope128 slope256
+
+* chain gain from PIX at each level; a larger pixel fall lowers DECP - DECN
+let chain_gain_b64  = -slope64/(1.0/512)
+let chain_gain_b128 = -slope128/(1.0/512)
+let chain_gain_b256 = -slope256/(2.0/512)
+print chain_gain_b64 chain_gain_b128 chain_gain_b256
 print level64_steps level128_steps level256_steps
 print common_offset_mv b1_error_steps b2_error_steps
 .endc

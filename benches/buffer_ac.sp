@@ -16,20 +16,25 @@ Vdd   vdda 0 {vdd}
 Vss   vssa 0 0
 Ibias vdda ibias 10u
 
+* VCMI of bias_gen at tt; the clamps conduct least at ss_cold
+Vcmi  vcmi 0 0.77
+Vpix  pixl 0 1.3
+
 * ----------------------------------------------------------------------------
 * DAC output, set by alter to the taps of codes 0, 128 and 255
 * ----------------------------------------------------------------------------
 * 10 kohm stands for the string and tree impedance.
-Vtap  tap  0 0.65
+Vtap  tap  0 0.15
 Rtap  tap  vin 10k
 
-* trim bits, set by alter
+* trim bits and the column clamps, set by alter
 Vt5 t5 0 0
 Vt4 t4 0 0
 Vt3 t3 0 0
 Vt2 t2 0 0
 Vt1 t1 0 0
 Vt0 t0 0 0
+Vazi azi 0 0
 
 * ----------------------------------------------------------------------------
 * Opened loop
@@ -41,40 +46,49 @@ Cbrk inn inj 1
 Vinj inj 0 dc 0 ac 1
 
 * ----------------------------------------------------------------------------
-* Column load
+* Columns
 * ----------------------------------------------------------------------------
-* 128 columns behind 60 ohm of line. During the ramp each column shows
-* 40 fF (5.12 pF). During auto-zero the gates are clamped and each column
-* shows its whole 100 fF coupling capacitor (12.8 pF); alter sets it.
-Rline ramp far 60
-Cload far vssa 5.12p
+* 124 columns lumped and four at the far end of their own 60 ohm. A column
+* shows C = 200 fF while AZI clamps its gate and C in series with C + Cgate
+* (105.9 fF) during the ramp; alter sets the four.
+Xload ramp lclk azi pixl vcmi vdda vssa column_load
+Rfour ramp four 60
+Cfour four vssa 0.424p
 
-.option num_threads=1
+* The summing gates float during the ramp and the operating point fails
+* without a DC path, and the transient fallback leaves the choke unsettled.
+* rshunt gives every node 1 Tohm to ground.
+.option num_threads=1 rshunt=1e12
 
 .control
+set num_threads=1
 op
 let vd = v(vdda)
 set vdd_value = "$&vd"
 set pm_worst = 1000
 set fc_worst = 0
+set fc_ramp = 1e6
+set failed = 0
 
 foreach azload 0 1
   if $azload = 1
-    alter cload 12.8p
-    set load = az
+    alter cfour 0.8p
+    alter vazi dc = $vdd_value
+    set state = az
   else
-    alter cload 5.12p
-    set load = ramp
+    alter cfour 0.424p
+    alter vazi dc = 0
+    set state = ramp
   end
   foreach code 0 128 255
     if $code eq 0
-      alter vtap dc = 0.65
+      alter vtap dc = 0.15
     end
     if $code eq 128
-      alter vtap dc = 0.525
+      alter vtap dc = 0.275
     end
     if $code eq 255
-      alter vtap dc = 0.1539062
+      alter vtap dc = 0.6460938
     end
     foreach trim 0 32 63
       let k = $trim
@@ -100,20 +114,40 @@ foreach azload 0 1
       let loop = -v(fb)/v(inn)
       let mag = db(loop)
       let ph = 180/pi*cph(loop)
-      meas ac fc when mag=0
+
+      * a failed meas keeps its old value, so both are cleared first
+      let fc = -1
+      let phc = -1000
+      meas ac fc when mag=0 fall=1
       meas ac phc find ph at=fc
-      let pm = 180 + phc
-      let fcm = fc/1e6
-      echo "pm_c{$code}_t{$trim}_{$load} = $&pm"
-      echo "crossover_c{$code}_t{$trim}_{$load}_mhz = $&fcm"
-      if pm < $pm_worst
-        set pm_worst = "$&pm"
-        set fc_worst = "$&fcm"
+      if fc < 0
+        echo "buffer_ac: no crossover at code $code, trim $trim, $state load"
+        set failed = 1
+      else
+        let pm = 180 + phc
+        let fcm = fc/1e6
+        echo "pm_c{$code}_t{$trim}_{$state} = $&pm"
+        echo "crossover_c{$code}_t{$trim}_{$state}_mhz = $&fcm"
+        if pm < $pm_worst
+          set pm_worst = "$&pm"
+          set fc_worst = "$&fcm"
+        end
+        if $azload = 0
+          if fcm < $fc_ramp
+            set fc_ramp = "$&fcm"
+          end
+        end
       end
     end
   end
 end
-echo "pm_deg = $pm_worst"
-echo "crossover_mhz = $fc_worst"
+
+if $failed = 0
+  echo "pm_deg = $pm_worst"
+  echo "crossover_mhz = $fc_ramp"
+  echo "crossover_at_worst_pm_mhz = $fc_worst"
+else
+  echo "buffer_ac: a case had no crossover, so no worst margin is printed"
+end
 .endc
 .end

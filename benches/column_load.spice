@@ -4,25 +4,52 @@
 * Not a part of the IP. The whole-circuit benches hang this on the ramp line
 * and the latch clock so that the ramp generator sees 128 columns.
 
-.subckt column_load RAMP LCLK AZI VCMI VDDA VSSA
+.subckt column_load RAMP LCLK AZI PIXL VCMI VDDA VSSA
 
-* line, 60 ohm split as a pi
-Rline RAMP far 60
+* ----------------------------------------------------------------------------
+* Column values
+* ----------------------------------------------------------------------------
+* Update these with the comparator's sizes.
+.param columns   = 124
+.param col_c     = 200f
+.param col_cgate = 25f
+.param col_lclk  = 4f
+.param lclk_line = 0.3p
+
+* side of a square MIM, 2 fF/um2 at tt over the drawn side plus 0.15 um
+.param side_c     = {sqrt(columns*col_c/2f) - 0.15}
+.param side_cgate = {sqrt(columns*col_cgate/2f) - 0.15}
+.param side_lclk  = {sqrt((columns*col_lclk + lclk_line)/2f) - 0.15}
+
+* ----------------------------------------------------------------------------
+* Ramp line, 60 ohm as a pi
+* ----------------------------------------------------------------------------
+Rline RAMP far  60
 Cnear RAMP VSSA 0.3p
 Cfar  far  VSSA 0.3p
 
-* coupling capacitors, 124 x 100 fF in one MIM plate
-XCc far gate sky130_fd_pr__cap_mim_m3_1 w=78.7 l=78.7
-* gate nodes, sized so that each column shows 40 fF once the clamps open
-XCg gate VSSA sky130_fd_pr__cap_mim_m3_1 w=64.2 l=64.2
+* ----------------------------------------------------------------------------
+* Summing gates of 124 columns, lumped
+* ----------------------------------------------------------------------------
+* During auto-zero the clamps hold the gate node, so RAMP sees C a column
+* (24.8 pF). During the ramp it sees C in series with C + Cgate (13.1 pF).
+* The bench steps PIXL with the row's pixels at transfer.
+XCr far  gate sky130_fd_pr__cap_mim_m3_1 w={side_c} l={side_c}
+XCp PIXL gate sky130_fd_pr__cap_mim_m3_1 w={side_c} l={side_c}
+XCg gate VSSA sky130_fd_pr__cap_mim_m3_1 w={side_cgate} l={side_cgate}
 
-* auto-zero clamps of 124 columns, transmission gates because VCMI lies
-* between 0.8 and 1.2 V
-XSwn gate AZI  VCMI VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 m=124 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XSwp gate azib VCMI VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 m=124 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* clamps to VCMI, transmission gates because VCMI lies between 0.8 and 1.2 V
+XSwn gate AZI  VCMI VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=124 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSwp gate azib VCMI VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=124 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XIn  azib AZI  VSSA VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=5.16 ps=10.32
 XIp  azib AZI  VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
 
-* latch clock: 124 column clock inputs and 1.5 mm of line
-XCk LCLK VSSA sky130_fd_pr__cap_mim_m3_1 w=36 l=36
+* ----------------------------------------------------------------------------
+* Latch clock
+* ----------------------------------------------------------------------------
+* One column's LCLK pin is the NOR input pair of its latch, nfet 0.42/0.15
+* and pfet 1.68/0.15. That is 0.32 um2 of gate, 2.6 fF at 8.3 fF/um2, and
+* with the overlap of both devices about 4 fF. 124 pins and 0.3 pF of line
+* give 0.8 pF.
+XCk LCLK VSSA sky130_fd_pr__cap_mim_m3_1 w={side_lclk} l={side_lclk}
 .ends column_load

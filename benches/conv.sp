@@ -27,7 +27,7 @@ conv: one frame, eight columns on one ramp, codes read from DOUT
 .param dv7 = 530
 
 * ----------------------------------------------------------------------------
-* Supplies, references, clock, reset and trim code 32
+* Supplies, references, clock, reset and trim code
 * ----------------------------------------------------------------------------
 .include frame_drive.spice
 
@@ -66,22 +66,22 @@ Cp7 pix7 0 1p
 * Circuit: the IP, four range columns and the other 124 columns lumped
 * ----------------------------------------------------------------------------
 Xadc vdda 0 vrefhi vreflo clk g7 g6 g5 g4 g3 g2 g1 g0 t5 t4 t3 t2 t1 t0
-+ azi azo sr_rst pix3 pix2 pix1 pix0 trip3 trip2 trip1 trip0
++ azi azm azo sr_rst pix3 pix2 pix1 pix0 trip3 trip2 trip1 trip0
 + ramp lclk vbp vbn vcmi vcml slope_adc
 
-Xcol4 vddc 0 pix4 ramp azi azo lclk sr_rst vbp vbn vcmi vcml trip4 column
-Xcol5 vddc 0 pix5 ramp azi azo lclk sr_rst vbp vbn vcmi vcml trip5 column
-Xcol6 vddc 0 pix6 ramp azi azo lclk sr_rst vbp vbn vcmi vcml trip6 column
-Xcol7 vddc 0 pix7 ramp azi azo lclk sr_rst vbp vbn vcmi vcml trip7 column
+Xcol4 vddc 0 pix4 ramp azi azm azo lclk sr_rst vbp vbn vcmi vcml trip4 column
+Xcol5 vddc 0 pix5 ramp azi azm azo lclk sr_rst vbp vbn vcmi vcml trip5 column
+Xcol6 vddc 0 pix6 ramp azi azm azo lclk sr_rst vbp vbn vcmi vcml trip6 column
+Xcol7 vddc 0 pix7 ramp azi azm azo lclk sr_rst vbp vbn vcmi vcml trip7 column
 
-Xload ramp lclk azi vcmi vdda 0 column_load
+Xload ramp lclk azi pixl vcmi vdda 0 column_load
 
 * ----------------------------------------------------------------------------
 * Logic, with four unused counters
 * ----------------------------------------------------------------------------
 Xlogic vddl 0 clk rst_n hold full
 + trip0 trip1 trip2 trip3 trip4 trip5 trip6 trip7 0 0 0 0
-+ g7 g6 g5 g4 g3 g2 g1 g0 azi azo sr_rst
++ g7 g6 g5 g4 g3 g2 g1 g0 azi azm azo sr_rst
 + d0_0 d0_1 d0_2 d0_3 d0_4 d0_5 d0_6 d0_7
 + d1_0 d1_1 d1_2 d1_3 d1_4 d1_5 d1_6 d1_7
 + d2_0 d2_1 d2_2 d2_3 d2_4 d2_5 d2_6 d2_7
@@ -114,7 +114,8 @@ Bw7 w7 0 v = (v(d7_0)>vth) + 2*(v(d7_1)>vth) + 4*(v(d7_2)>vth) + 8*(v(d7_3)>vth)
 * ----------------------------------------------------------------------------
 .control
 save v(w0) v(w1) v(w2) v(w3) v(w4) v(w5) v(w6) v(w7) v(sr_rst) v(vdda)
-+ i(vdda) i(vddc) i(vrefh) i(vrefl)
++ i(vdda) i(vddc) i(vrefh) i(vrefl) v(ramp)
++ v(xcol5.decp) v(xcol5.decn) v(xcol6.decp) v(xcol6.decn)
 
 * XSPICE drops trtol to 1 when an A device is present, which more than
 * doubles the time points; the analog parts keep the default of 7.
@@ -161,6 +162,28 @@ foreach expected 127 128 191 192 0 64 217 255
   let column = column + 1
 end
 print power_mw
+
+* Chain gain from the latch inputs at the two falling edges around a
+* decision, near the dark end (64.5 LSB, codes 64 and 65) and the bright end
+* (358 LSB, codes 217 and 218). CLK falls 25 ns into each clock.
+let tfall = tframe + 25e-9
+let d5 = v(xcol5.decp) - v(xcol5.decn)
+let d6 = v(xcol6.decp) - v(xcol6.decn)
+let ta = tfall + (48 + 64)*50e-9
+let tb = tfall + (48 + 65)*50e-9
+meas tran d5a find d5 at=$&ta
+meas tran d5b find d5 at=$&tb
+meas tran r5a find v(ramp) at=$&ta
+meas tran r5b find v(ramp) at=$&tb
+let ta = tfall + (48 + 217)*50e-9
+let tb = tfall + (48 + 218)*50e-9
+meas tran d6a find d6 at=$&ta
+meas tran d6b find d6 at=$&tb
+meas tran r6a find v(ramp) at=$&ta
+meas tran r6b find v(ramp) at=$&tb
+let chain_gain_dark = (d5b - d5a)/(r5b - r5a)
+let chain_gain_bright = (d6b - d6a)/(r6b - r6a)
+print chain_gain_dark chain_gain_bright
 
 * SR_RST is high only in the done and auto-zero phases, so a low level
 * means that the read missed DOUT and no code figure may be given

@@ -3,7 +3,7 @@
 * ============================================================================
 .subckt logic_cosim VDDA VSSA CLK RST_N HOLD FULL
 + TRIP0 TRIP1 TRIP2 TRIP3 TRIP4 TRIP5 TRIP6 TRIP7 TRIP8 TRIP9 TRIP10 TRIP11
-+ G7 G6 G5 G4 G3 G2 G1 G0 AZI AZO SR_RST
++ G7 G6 G5 G4 G3 G2 G1 G0 AZI AZM AZO SR_RST
 + D0_0 D0_1 D0_2 D0_3 D0_4 D0_5 D0_6 D0_7 D1_0 D1_1 D1_2 D1_3 D1_4 D1_5 D1_6
 + D1_7 D2_0 D2_1 D2_2 D2_3 D2_4 D2_5 D2_6 D2_7 D3_0 D3_1 D3_2 D3_3 D3_4 D3_5
 + D3_6 D3_7 D4_0 D4_1 D4_2 D4_3 D4_4 D4_5 D4_6 D4_7 D5_0 D5_1 D5_2 D5_3 D5_4
@@ -41,7 +41,7 @@ Alogic [
 + clk_d rst_n_d hold_d full_d trip0_d trip1_d trip2_d trip3_d trip4_d trip5_d
 + trip6_d trip7_d trip8_d trip9_d trip10_d trip11_d
 + ] [
-+ g7_d g6_d g5_d g4_d g3_d g2_d g1_d g0_d azi_d azo_d sr_rst_d
++ g7_d g6_d g5_d g4_d g3_d g2_d g1_d g0_d azi_d azm_d azo_d sr_rst_d
 + d0_7_d d0_6_d d0_5_d d0_4_d d0_3_d d0_2_d d0_1_d d0_0_d d1_7_d d1_6_d
 + d1_5_d d1_4_d d1_3_d d1_2_d d1_1_d d1_0_d d2_7_d d2_6_d d2_5_d d2_4_d
 + d2_3_d d2_2_d d2_1_d d2_0_d d3_7_d d3_6_d d3_5_d d3_4_d d3_3_d d3_2_d
@@ -64,11 +64,11 @@ Alogic [
 * inverter restores the polarity. A second inverter would double the BSIM4
 * cost of this block and add nothing the pins can see.
 Acontrol [
-+ g7_d g6_d g5_d g4_d g3_d g2_d g1_d g0_d azi_d azo_d sr_rst_d
++ g7_d g6_d g5_d g4_d g3_d g2_d g1_d g0_d azi_d azm_d azo_d sr_rst_d
 + ] [
 + %vd(g7_n VSSA) %vd(g6_n VSSA) %vd(g5_n VSSA) %vd(g4_n VSSA) %vd(g3_n VSSA)
 + %vd(g2_n VSSA) %vd(g1_n VSSA) %vd(g0_n VSSA) %vd(azi_n VSSA)
-+ %vd(azo_n VSSA) %vd(sr_rst_n VSSA)
++ %vd(azm_n VSSA) %vd(azo_n VSSA) %vd(sr_rst_n VSSA)
 + ] control
 .model control dac_bridge out_low={vsupply} out_high=0 out_undef={vsupply/2}
 + t_rise=200p t_fall=200p
@@ -85,6 +85,7 @@ XG0     g0_n     VSSA VSSA VDDA VDDA G0     sky130_fd_sc_hd__inv_1
 
 * phase drivers, sized for the clamp gates of 128 columns (about 0.3 pF)
 XAZI    azi_n    VSSA VSSA VDDA VDDA AZI    sky130_fd_sc_hd__inv_4
+XAZM    azm_n    VSSA VSSA VDDA VDDA AZM    sky130_fd_sc_hd__inv_4
 XAZO    azo_n    VSSA VSSA VDDA VDDA AZO    sky130_fd_sc_hd__inv_4
 XSR_RST sr_rst_n VSSA VSSA VDDA VDDA SR_RST sky130_fd_sc_hd__inv_4
 

@@ -1,22 +1,34 @@
-offset: comparator offset after auto-zero at dV = 0 and dV = 1.0 V
+offset: comparator offset after auto-zero near dV = 0 and dV = 1.0 V
 * ============================================================================
 * offset.sp  comparator offset of one column with its bias
 * ============================================================================
 .include ../spice/bias_gen.spice
 .include ../spice/column.spice
 
-.param tclk   = 50n
-.param tedge  = 0.5n
-.param vreset = 1.3
+* ----------------------------------------------------------------------------
+* Timing and sweeps
+* ----------------------------------------------------------------------------
+* Each sweep is a rising staircase of 0.5 mV steps from 14 mV below the
+* balance point to 14 mV above it, one step a clock. The code changes on
+* the rising edge and the latch decides on the falling edge 25 ns later.
+.param tclk    = 50n
+.param tedge   = 1n
+.param vreset  = 1.3
 .param vbright = 0.3
-.param span   = 5m
-.param step   = 0.25m
-.param nsteps = 41
-.param span2  = 15m
-.param step2  = 0.5m
-.param nsteps2 = 61
-.param sweep1 = {10*tclk}
-.param sweep2 = {55*tclk}
+.param vramp0  = 0.3
+.param vstart  = -14m
+.param vstep   = 0.5m
+.param nsteps  = 57
+.param tazi    = {6*tclk}
+.param tazm    = {7*tclk}
+.param tazo    = {8*tclk}
+.param tpix1   = {9*tclk}
+.param tsweep1 = {10*tclk}
+.param tend1   = {tsweep1+nsteps*tclk}
+.param tpix2   = {tend1+tclk}
+.param tjump2  = {tend1+2*tclk}
+.param tsweep2 = {tend1+4*tclk}
+.param tend2   = {tsweep2+nsteps*tclk}
 
 * ----------------------------------------------------------------------------
 * Supply and bias
@@ -29,90 +41,130 @@ XMload ibuf ibuf 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=
 Xbias vdda 0 ibuf vbp vbn vcmi vcml bias_gen
 
 * ----------------------------------------------------------------------------
-* Control lines, 200 ohm drivers with 0.5 ns edges
+* Control lines
 * ----------------------------------------------------------------------------
-* auto-zero as in the frame but shortened to 8 clocks, AZI low one clock
-* before AZO
+* Each line is driven by two kit inverters from a source with 1 ns edges, as
+* the logic drives it. The clamps open at rising edges, one clock apart.
+.subckt driver in out vdda
+XMn1 mid in  0    0    sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMp1 mid in  vdda vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+XMn2 out mid 0    0    sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+XMp2 out mid vdda vdda sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.97 as=0.97 pd=7.3 ps=7.3
+.ends driver
+
 Vlclk lclksrc 0 pulse({vdd} 0 {tclk/2} {tedge} {tedge} {tclk/2-tedge} {tclk})
-Vazi  azisrc  0 pwl(0 {vdd} {7*tclk-tedge} {vdd} {7*tclk} 0)
-Vazo  azosrc  0 pwl(0 {vdd} {8*tclk-tedge} {vdd} {8*tclk} 0)
-Vsr   srsrc   0 pwl(0 {vdd} {sweep1-tedge} {vdd} {sweep1} 0
-+                   {sweep1+nsteps*tclk-tedge} 0 {sweep1+nsteps*tclk} {vdd}
-+                   {sweep2-tedge} {vdd} {sweep2} 0)
-Rlclk lclksrc lclk 50
-Razi  azisrc  azi  200
-Razo  azosrc  azo  200
-Rsr   srsrc   sr   200
+Vazi  azisrc  0 pwl(0 {vdd} {tazi} {vdd} {tazi+tedge} 0)
+Vazm  azmsrc  0 pwl(0 {vdd} {tazm} {vdd} {tazm+tedge} 0)
+Vazo  azosrc  0 pwl(0 {vdd} {tazo} {vdd} {tazo+tedge} 0)
+Vsr   srsrc   0 pwl(0 {vdd} {tsweep1} {vdd} {tsweep1+tedge} 0
++                   {tend1} 0 {tend1+tedge} {vdd}
++                   {tsweep2} {vdd} {tsweep2+tedge} 0)
+
+Xdlclk lclksrc lclk vdda driver
+Xdazi  azisrc  azi  vdda driver
+Xdazm  azmsrc  azm  vdda driver
+Xdazo  azosrc  azo  vdda driver
+Xdsr   srsrc   sr   vdda driver
 
 * ----------------------------------------------------------------------------
 * Pixel, 10 kohm and 1 pF of column line
 * ----------------------------------------------------------------------------
-* the pixel drops by 1.0 V between the two sweeps
-Vpix pixsrc 0 pwl(0 {vreset} {sweep1+nsteps*tclk} {vreset} {sweep1+nsteps*tclk+20n} {vbright})
+* Held at its reset level through the first sweep, then stepped to the
+* bright limit one clock after the first sweep ends.
+Vpix pixsrc 0 pwl(0 {vreset} {tpix2} {vreset} {tpix2+tedge} {vbright})
 Rpix pixsrc pix 10k
 Cpix pix 0 1p
 
 * ----------------------------------------------------------------------------
 * Ramp, 60 ohm and 12 pF of line
 * ----------------------------------------------------------------------------
-* Staircase from 5 mV above the pixel to 5 mV below in 0.25 mV steps at the
-* reset level, and from 15 mV above to 15 mV below in 0.5 mV steps 1.0 V
-* lower, where the spread is wider. The line filters the edges.
-* The ramp steps 5 mV up when AZO falls, so that no decision is pending
-* when SR_RST falls.
-Bramp rampsrc 0 v = {vreset}
-+ - (time >= sweep1+nsteps*tclk ? (vreset-vbright) : 0)
-+ + (time >= 8*tclk && time < sweep1 ? span : 0)
-+ + (time >= sweep1 && time < sweep1+nsteps*tclk ? span - step*floor((time-sweep1)/tclk) : 0)
-+ + (time >= sweep1+nsteps*tclk && time < sweep2 ? span2 : 0)
-+ + (time >= sweep2 ? span2 - step2*min(floor((time-sweep2)/tclk), nsteps2-1) : 0)
+* At code 0 during auto-zero, at the foot of the first staircase from AZO
+* onwards, and 1.0 V higher for the second. The jump comes two clocks before
+* SR_RST falls, because it kicks PIX up through the summing capacitors and
+* the pixel line needs a few of its 10 ns time constants to recover.
+Bramp rampsrc 0 v = {vramp0}
++ + (time >= tazo+tclk/2 ? vstart : 0)
++ + (time >= tsweep1 && time < tend1 ? vstep*floor((time-tsweep1)/tclk) : 0)
++ + (time >= tjump2 ? vreset-vbright : 0)
++ + (time >= tsweep2 ? vstep*min(floor((time-tsweep2)/tclk), nsteps-1) : 0)
 Rramp rampsrc ramp 60
 Cramp ramp 0 12p
 
 * ----------------------------------------------------------------------------
 * Column under test
 * ----------------------------------------------------------------------------
-Xcol vdda 0 pix ramp azi azo lclk sr vbp vbn vcmi vcml trip column
+Xcol vdda 0 pix ramp azi azm azo lclk sr vbp vbn vcmi vcml trip column
 
 .control
 set num_threads=1
-save v(trip) v(pix) v(ramp)
-tran 0.5n 5.8u
+save v(trip) v(pix) v(ramp) v(xcol.decp) v(xcol.decn)
+tran 0.2n 6.45u 0 0.5n
 
-* auto-zero levels
-meas tran pix0  find v(pix)  at=380n
-meas tran ramp0 find v(ramp) at=380n
+let tclk    = 50n
+let tsweep1 = 500n
+let nsteps  = 57
+let tend1   = tsweep1 + nsteps*tclk
+let tsweep2 = tend1 + 4*tclk
+let tend2   = tsweep2 + nsteps*tclk
+let vstep   = 0.5m
 
-* First trip of each sweep. The latch decides at the fall in the middle of
-* each clock, so the step that tripped is the one whose fall precedes TRIP.
-meas tran trip1 when v(trip)=0.9 rise=1
-meas tran trip2 when v(trip)=0.9 rise=2
-let t1 = 500n + 50n*floor((trip1 - 500n - 25n)/50n)
-let t2 = 2750n + 50n*floor((trip2 - 2750n - 25n)/50n)
-if (t1 > 500n) & (t1 < 2550n) & (t2 > 2750n) & (t2 < 5800n)
-  * input difference beyond the ideal at the falls before and at the trip
-  let ta = t1 - 50n + 24n
-  let tb = t1 + 24n
-  meas tran pa1 find v(pix)  at=$&ta
-  meas tran ra1 find v(ramp) at=$&ta
-  meas tran pb1 find v(pix)  at=$&tb
-  meas tran rb1 find v(ramp) at=$&tb
-  let ta = t2 - 50n + 24n
-  let tb = t2 + 24n
-  meas tran pa2 find v(pix)  at=$&ta
-  meas tran ra2 find v(ramp) at=$&ta
-  meas tran pb2 find v(pix)  at=$&tb
-  meas tran rb2 find v(ramp) at=$&tb
-  * offset = how far RAMP had to fall beyond PIX, midway between the steps
-  let offset_dv0_mv = 1e3*(((ramp0-ra1)-(pix0-pa1)) + ((ramp0-rb1)-(pix0-pb1)))/2
-  let offset_dv1_mv = 1e3*(((ramp0-ra2)-(pix0-pa2)) + ((ramp0-rb2)-(pix0-pb2)))/2
+* inputs while the gates are clamped
+meas tran pix0  find v(pix)  at=290n
+meas tran ramp0 find v(ramp) at=290n
+
+* the summed input: how far RAMP has risen beyond the fall of PIX
+let vin = (v(ramp) - ramp0) - (pix0 - v(pix))
+let vdec = v(xcol.decp) - v(xcol.decn)
+
+let nfound = 0
+let sweep = 1
+while sweep <= 2
+  if sweep = 1
+    let tstart = tsweep1
+  else
+    let tstart = tsweep2
+  end
+  let tstop = tstart + nsteps*tclk
+  let ttrip = -1
+  meas tran ttrip when v(trip)=0.9 rise=1 td=$&tstart
+  if (ttrip > tstart) & (ttrip < tstop)
+    * The deciding edge is the last fall before TRIP rose.
+    let step = floor((ttrip - tstart - tclk/2)/tclk)
+    if step >= 3
+      let tdec = tstart + step*tclk + tclk/2 - 1n
+      let tprev = tdec - tclk
+      let tback = tdec - 3*tclk
+      meas tran vin_dec find vin at=$&tdec
+      meas tran vin_prev find vin at=$&tprev
+      meas tran vin_back find vin at=$&tback
+      meas tran vdec_prev find vdec at=$&tprev
+      meas tran vdec_back find vdec at=$&tback
+      * decision level midway between the last step kept and the one that tripped
+      let offset = 1e3*(vin_dec + vin_prev)/2
+      let gain = (vdec_prev - vdec_back)/(vin_prev - vin_back)
+      if sweep = 1
+        let offset_dv0_mv = offset
+        let chain_gain_dv0 = gain
+      else
+        let offset_dv1_mv = offset
+        let chain_gain_dv1 = gain
+      end
+      let nfound = nfound + 1
+    else
+      echo "offset: sweep $&sweep tripped on its first steps, below -12.5 mV"
+    end
+  else
+    echo "offset: sweep $&sweep never tripped, offset above +14 mV"
+  end
+  let sweep = sweep + 1
+end
+
+if nfound = 2
   let offset_mv = offset_dv0_mv
   if abs(offset_dv1_mv) > abs(offset_dv0_mv)
     let offset_mv = offset_dv1_mv
   end
-  print offset_mv offset_dv0_mv offset_dv1_mv
-else
-  echo "offset: TRIP did not rise inside both sweeps"
+  print offset_mv offset_dv0_mv offset_dv1_mv chain_gain_dv0 chain_gain_dv1
 end
 .endc
 .end

@@ -1,9 +1,18 @@
-ramp generator settling at the slope boundaries
+ramp generator settling through a whole ramp
 * ============================================================================
-* ramp_settle.sp  ramp line error 25 ns after a code step
+* ramp_settle.sp  ramp line error at every falling edge of a ramp
 * ============================================================================
 .include ../spice/ramp_gen.spice
 .include column_load.spice
+
+* ----------------------------------------------------------------------------
+* Timing
+* ----------------------------------------------------------------------------
+* Code c is set at the rising edge tstart + c tclk and read at the falling
+* edge half a clock later.
+.param tclk   = 50n
+.param tstart = 300n
+.param tedge  = 1n
 
 * ----------------------------------------------------------------------------
 * Supplies and references
@@ -20,21 +29,20 @@ Clo   reflo 0 10n
 * ----------------------------------------------------------------------------
 * Clock and code
 * ----------------------------------------------------------------------------
-* The code steps on every rising edge, 62 to 65, 126 to 129, 190 to 193 and
-* 215 to 218, with eight clocks after each jump between groups. Each Gray
-* bit reaches the DAC through a kit inverter, and a series source Vo lets
-* the operating points below set any other code.
-Vclk  clks 0 PULSE(0 {vdd} 5n 1n 1n 24n 50n)
+Vclk  clks 0 pulse(0 {vdd} {tstart} {tedge} {tedge} {tclk/2-tedge} {tclk})
 Rclk  clks clk 50
 
-Vb7 b7 0 PWL(0n {vdd} 805n {vdd} 806n 0)
-Vb6 b6 0 PWL(0n {vdd} 255n {vdd} 256n 0 1355n 0 1356n {vdd})
-Vb5 b5 0 PWL(0n 0 355n 0 356n {vdd} 905n {vdd} 906n 0)
-Vb4 b4 0 PWL(0n {vdd} 1455n {vdd} 1456n 0)
-Vb3 b3 0 PWL(0n {vdd} 1455n {vdd} 1456n 0 1855n 0 1856n {vdd})
-Vb2 b2 0 PWL(0n {vdd} 1455n {vdd} 1456n 0)
-Vb1 b1 0 PWL(0n {vdd} 1955n {vdd} 1956n 0)
-Vb0 b0 0 PWL(0n 0 205n 0 206n {vdd} 305n {vdd} 306n 0 755n 0 756n {vdd} 855n {vdd} 856n 0 1305n 0 1306n {vdd} 1405n {vdd} 1406n 0 1455n 0 1456n {vdd} 1905n {vdd} 1906n 0)
+* Gray bit k is high for codes 2^k to 3 2^k - 1 of every 2^(k+2). Each
+* source drives the complement into a kit inverter, so that G[7:0] has real
+* edges. The series sources Vo set any static code for the operating points.
+Vb7 b7 0 pulse({vdd} 0 {tstart+128*tclk} {tedge} {tedge} {256*tclk-tedge} {512*tclk})
+Vb6 b6 0 pulse({vdd} 0 {tstart+64*tclk}  {tedge} {tedge} {128*tclk-tedge} {256*tclk})
+Vb5 b5 0 pulse({vdd} 0 {tstart+32*tclk}  {tedge} {tedge} {64*tclk-tedge}  {128*tclk})
+Vb4 b4 0 pulse({vdd} 0 {tstart+16*tclk}  {tedge} {tedge} {32*tclk-tedge}  {64*tclk})
+Vb3 b3 0 pulse({vdd} 0 {tstart+8*tclk}   {tedge} {tedge} {16*tclk-tedge}  {32*tclk})
+Vb2 b2 0 pulse({vdd} 0 {tstart+4*tclk}   {tedge} {tedge} {8*tclk-tedge}   {16*tclk})
+Vb1 b1 0 pulse({vdd} 0 {tstart+2*tclk}   {tedge} {tedge} {4*tclk-tedge}   {8*tclk})
+Vb0 b0 0 pulse({vdd} 0 {tstart+tclk}     {tedge} {tedge} {2*tclk-tedge}   {4*tclk})
 
 Vo7 b7a b7 dc 0
 Xi7 b7a vssa vssa vdda vdda g7 sky130_fd_sc_hd__inv_2
@@ -64,139 +72,119 @@ Rt0 t0 vssa 1k
 * ----------------------------------------------------------------------------
 * Ramp generator and the columns in their ramp state
 * ----------------------------------------------------------------------------
-Xramp vdda vssa refhi reflo clk g7 g6 g5 g4 g3 g2 g1 g0 t5 t4 t3 t2 t1 t0
-+ ramp lclk vbp vbn vcmi vcml ramp_gen
-
 Vazi  azi  0 0
-Xload ramp lclk azi vcmi vdda vssa column_load
+Vpix  pixl 0 1.3
+Xramp vdda vssa refhi reflo clk g7 g6 g5 g4 g3 g2 g1 g0 t5 t4 t3 t2 t1 t0
++ azi ramp lclk vbp vbn vcmi vcml ramp_gen
+Xload ramp lclk azi pixl vcmi vdda vssa column_load
 
 .option num_threads=1
 .save v(ramp) v(vdda)
 
 .control
-* settled levels
-* each op opens a new plot, so levels are kept as shell variables
-op
-let level = v(vdda)
+set num_threads=1
+
+* ----------------------------------------------------------------------------
+* Staircase through codes 0 to 255
+* ----------------------------------------------------------------------------
+tran 1n 13.08u
+set ramp_plot = $curplot
+let level = v(vdda)[0]
 set vd = "$&level"
-alter vo7 dc=0
-alter vo6 dc=0
-alter vo5 dc=0
-alter vo4 dc=0
-alter vo3 dc=0
-alter vo2 dc=0
-alter vo1 dc=0
-alter vo0 dc=$vd
-op
-let level = v(ramp)
-set v63 = "$&level"
 
-alter vo7 dc=0
-alter vo6 dc=-$vd
-alter vo5 dc=0
-alter vo4 dc=0
-alter vo3 dc=0
-alter vo2 dc=0
-alter vo1 dc=0
-alter vo0 dc=$vd
-op
-let level = v(ramp)
-set v64 = "$&level"
+* ----------------------------------------------------------------------------
+* Settled level of each code, then the sample at its falling edge
+* ----------------------------------------------------------------------------
+* Each op opens a new plot, so levels and results are kept as shell
+* variables and every meas runs on the transient's plot.
+set worst1 = 0
+set worst2 = 0
+set worst4 = 0
+set code1 = -1
+set code2 = -1
+set code4 = -1
+set failed = 0
+set previous = 0
+set code = 0
+while $code < 256
+  let c  = $code
+  let b0 = floor(c/1)   - 2*floor(c/2)
+  let b1 = floor(c/2)   - 2*floor(c/4)
+  let b2 = floor(c/4)   - 2*floor(c/8)
+  let b3 = floor(c/8)   - 2*floor(c/16)
+  let b4 = floor(c/16)  - 2*floor(c/32)
+  let b5 = floor(c/32)  - 2*floor(c/64)
+  let b6 = floor(c/64)  - 2*floor(c/128)
+  let b7 = floor(c/128) - 2*floor(c/256)
+  let u7 = -$vd*b7
+  let u6 = -$vd*abs(b6 - b7)
+  let u5 = -$vd*abs(b5 - b6)
+  let u4 = -$vd*abs(b4 - b5)
+  let u3 = -$vd*abs(b3 - b4)
+  let u2 = -$vd*abs(b2 - b3)
+  let u1 = -$vd*abs(b1 - b2)
+  let u0 = -$vd*abs(b0 - b1)
+  alter vo7 dc = $&u7
+  alter vo6 dc = $&u6
+  alter vo5 dc = $&u5
+  alter vo4 dc = $&u4
+  alter vo3 dc = $&u3
+  alter vo2 dc = $&u2
+  alter vo1 dc = $&u1
+  alter vo0 dc = $&u0
+  op
+  let level = v(ramp)
+  set settled = "$&level"
+  setplot $ramp_plot
 
-alter vo7 dc=0
-alter vo6 dc=-$vd
-alter vo5 dc=$vd
-alter vo4 dc=0
-alter vo3 dc=0
-alter vo2 dc=0
-alter vo1 dc=0
-alter vo0 dc=$vd
-op
-let level = v(ramp)
-set v127 = "$&level"
+  if $code > 0
+    let at_edge = 300n + $code*50n + 25.5n
+    let sample = -1000
+    meas tran sample find v(ramp) at=$&at_edge
+    if sample < -100
+      echo "ramp_settle: no sample at code $code"
+      set failed = 1
+    else
+      let error = (sample - $settled)/($settled - $previous)
+      if $code <= 128
+        if abs(error) > abs($worst1)
+          set worst1 = "$&error"
+          set code1 = $code
+        end
+      else
+        if $code <= 192
+          if abs(error) > abs($worst2)
+            set worst2 = "$&error"
+            set code2 = $code
+          end
+        else
+          if abs(error) > abs($worst4)
+            set worst4 = "$&error"
+            set code4 = $code
+          end
+        end
+      end
+    end
+  end
 
-alter vo7 dc=-$vd
-alter vo6 dc=-$vd
-alter vo5 dc=$vd
-alter vo4 dc=0
-alter vo3 dc=0
-alter vo2 dc=0
-alter vo1 dc=0
-alter vo0 dc=$vd
-op
-let level = v(ramp)
-set v128 = "$&level"
+  set previous = $settled
+  let next = $code + 1
+  set code = "$&next"
+end
 
-alter vo7 dc=-$vd
-alter vo6 dc=-$vd
-alter vo5 dc=0
-alter vo4 dc=0
-alter vo3 dc=0
-alter vo2 dc=0
-alter vo1 dc=0
-alter vo0 dc=$vd
-op
-let level = v(ramp)
-set v191 = "$&level"
-
-alter vo7 dc=-$vd
-alter vo6 dc=0
-alter vo5 dc=0
-alter vo4 dc=0
-alter vo3 dc=0
-alter vo2 dc=0
-alter vo1 dc=0
-alter vo0 dc=$vd
-op
-let level = v(ramp)
-set v192 = "$&level"
-
-alter vo7 dc=-$vd
-alter vo6 dc=0
-alter vo5 dc=0
-alter vo4 dc=-$vd
-alter vo3 dc=0
-alter vo2 dc=-$vd
-alter vo1 dc=0
-alter vo0 dc=$vd
-op
-let level = v(ramp)
-set v216 = "$&level"
-
-alter vo7 dc=-$vd
-alter vo6 dc=0
-alter vo5 dc=0
-alter vo4 dc=-$vd
-alter vo3 dc=0
-alter vo2 dc=-$vd
-alter vo1 dc=0
-alter vo0 dc=0
-op
-let level = v(ramp)
-set v217 = "$&level"
-
-alter vo7 dc=0
-alter vo6 dc=0
-alter vo5 dc=0
-alter vo4 dc=0
-alter vo3 dc=0
-alter vo2 dc=0
-alter vo1 dc=0
-alter vo0 dc=0
-
-* steps into codes 64, 128, 192 and 217, read at the falling clock edge
-tran 0.2n 2.05u
-meas tran r64  find v(ramp) at=280.5n
-meas tran r128 find v(ramp) at=830.5n
-meas tran r192 find v(ramp) at=1380.5n
-meas tran r217 find v(ramp) at=1930.5n
-let s64 = (r64 - $v64) / ($v63 - $v64)
-let s128 = (r128 - $v128) / ($v127 - $v128)
-let s192 = (r192 - $v192) / ($v191 - $v192)
-let s217 = (r217 - $v217) / ($v216 - $v217)
-echo "settle_64 = $&s64"
-echo "settle_128 = $&s128"
-echo "settle_192 = $&s192"
-echo "settle_217 = $&s217"
+if $code4 < 0
+  set failed = 1
+  echo "ramp_settle: the staircase did not reach the 4 LSB region"
+end
+if $failed = 0
+  echo "settle_1lsb = $worst1"
+  echo "settle_1lsb_code = $code1"
+  echo "settle_2lsb = $worst2"
+  echo "settle_2lsb_code = $code2"
+  echo "settle_4lsb = $worst4"
+  echo "settle_4lsb_code = $code4"
+else
+  echo "ramp_settle: a falling edge was not sampled, so no worst error is printed"
+end
 .endc
 .end

@@ -4,10 +4,14 @@
 # ============================================================================
 """Production trim of the ramp generator, run by signoff once a corner.
 
-The ramp is read at DAC codes 0 and 255 with TRIM at 32, at 27 C and 1.8 V
-with the corner's process models and a tester load on RAMP. The code is
-chosen from those two readings, and full scale is then swept over every
-trim code at the corner's own temperature and supply.
+The ramp is read in hold mode at DAC codes 0 and 255 with TRIM at 32, at
+27 C and 1.8 V with the corner's process models and a tester load on RAMP.
+The code is chosen from those two readings, and full scale, the reading at
+code 255 less the reading at code 0, is then swept over every trim code at
+the corner's own temperature and supply.
+
+The whole-circuit benches import this module and call read_typical() to
+run at the code that the trim chooses for their corner.
 """
 
 import os
@@ -16,16 +20,17 @@ import subprocess
 import sys
 from pathlib import Path
 
-sys.path.insert(0, "python")
-from nyala_slope.trim import CODES, PRESENT, TARGET_MV, TrimError, choose_code  # noqa: E402
+ROOT = Path(__file__).resolve().parents[1]
 
-ROOT = Path.cwd()
+sys.path.insert(0, str(ROOT / "python"))
+from nyala_slope.trim import CODES, PRESENT, TARGET_MV, TrimError, choose_code  # noqa: E402
 
 # ----------------------------------------------------------------------------
 # Bench around ramp_gen
 # ----------------------------------------------------------------------------
 # The static Gray code and trim bits reach the pins through 1 kohm. The
-# tester adds 30 pF beside the column load, which rests in its ramp state.
+# tester adds 30 pF beside the column load, which rests in its ramp state
+# with the pixels at their reset level.
 BENCH = """
 Vdd   vdda 0 {{vdd}}
 Vss   vssa 0 0
@@ -37,10 +42,11 @@ Vclk  clks 0 0
 Rclk  clks clk 50
 {code_bits}
 {trim_bits}
-Xramp vdda vssa refhi reflo clk g7 g6 g5 g4 g3 g2 g1 g0 t5 t4 t3 t2 t1 t0
-+ ramp lclk vbp vbn vcmi vcml ramp_gen
 Vazi  azi  0 0
-Xload ramp lclk azi vcmi vdda vssa column_load
+Vpix  pixl 0 1.3
+Xramp vdda vssa refhi reflo clk g7 g6 g5 g4 g3 g2 g1 g0 t5 t4 t3 t2 t1 t0
++ azi ramp lclk vbp vbn vcmi vcml ramp_gen
+Xload ramp lclk azi pixl vcmi vdda vssa column_load
 Ctest ramp vssa 30p
 .option num_threads=1
 """
@@ -131,7 +137,11 @@ def run(name, text):
 # Steps
 # ----------------------------------------------------------------------------
 def read_typical(header):
-    """Step 1: RAMP at codes 0 and 255, trim 32, 27 C and 1.8 V."""
+    """Step 1: RAMP at codes 0 and 255, trim 32, 27 C and 1.8 V.
+
+    header is the text of the corner's $SIGNOFF_HEADER. Returns the two
+    readings in volts, None for a reading that the run did not give.
+    """
     control = "\n".join([
         set_trim(PRESENT, 1.8),
         set_code(0, 1.8), "op", "let r0 = v(ramp)",
@@ -149,8 +159,8 @@ def sweep_corner(header):
     lines = []
     for code in range(CODES):
         lines += [set_trim(code, vdd),
-                  set_code(0, vdd), "op", "let r0 = v(ramp)", 'set high = "$&r0"',
-                  set_code(255, vdd), "op", "let fs = 1e3*($high - v(ramp))",
+                  set_code(0, vdd), "op", "let r0 = v(ramp)", 'set start = "$&r0"',
+                  set_code(255, vdd), "op", "let fs = 1e3*(v(ramp) - $start)",
                   f'echo "fs_{code} = $&fs"']
     values = run("sweep", deck(header, "trim sweep at the corner", "\n".join(lines)))
     full_scale = []

@@ -10,6 +10,7 @@ module ramp_sequencer (
     input  logic       full,
     output logic [7:0] gray,
     output logic       azi,
+    output logic       azm,
     output logic       azo,
     output logic       sr_rst,
     output logic       count_enable,
@@ -49,6 +50,7 @@ module ramp_sequencer (
             frame_clock  <= 9'(FRAME_LAST);
             gray         <= 8'd0;
             azi          <= 1'b0;
+            azm          <= 1'b0;
             azo          <= 1'b0;
             sr_rst       <= 1'b1;
             count_enable <= 1'b0;
@@ -59,6 +61,7 @@ module ramp_sequencer (
             frame_clock  <= 9'(FRAME_LAST);
             gray         <= full ? 8'b1000_0000 : 8'd0;
             azi          <= 1'b0;
+            azm          <= 1'b0;
             azo          <= 1'b0;
             sr_rst       <= 1'b1;
             count_enable <= 1'b0;
@@ -67,7 +70,10 @@ module ramp_sequencer (
         end else begin
             frame_clock  <= next_clock;
             gray         <= next_code ^ (next_code >> 1);
-            azi          <= next_clock < 9'(AUTOZERO_CLOCKS - 1);
+            // clamps open one clock apart, gates first, so that each release
+            // is stored by the stage behind it
+            azi          <= next_clock < 9'(AUTOZERO_CLOCKS - 2);
+            azm          <= next_clock < 9'(AUTOZERO_CLOCKS - 1);
             azo          <= next_clock < 9'(AUTOZERO_CLOCKS);
             sr_rst       <= !next_ramp;
             // The decision of code c is counted at the edge that ends clock c,

@@ -1,10 +1,6 @@
 * ============================================================================
 * bias_gen.spice  beta-multiplier bias with replica clamp levels
 * ============================================================================
-* Unit currents of the column lines: VBP biases a pfet_01v8 l=0.5 source at
-* 1 uA per 0.84 um finger (0.77 uA a finger in a 13-finger device), VBN an
-* nfet_01v8 l=0.5 sink at 2 uA per um.
-
 .subckt bias_gen VDDA VSSA IBUF VBP VBN VCMI VCML
 
 * ----------------------------------------------------------------------------
@@ -39,20 +35,24 @@ XMbuf IBUF vp VDDA VDDA sky130_fd_pr__pfet_01v8 w=11 l=2 nf=5 ad=1.6 as=1.91 pd=
 * ----------------------------------------------------------------------------
 * Column lines, 1 uA each
 * ----------------------------------------------------------------------------
-XMqn  VBN vp  VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMdn  VBN VBN VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.6 ps=1.6
+* The VBN unit is an nfet_01v8 w=2 l=2, the VBP unit a pfet_01v8 w=2.8 l=1.4.
+* Both lines and the VCMI sink come from vp through strong-inversion
+* mirrors. Weak-inversion copies of vn varied by 14% sigma from sample to
+* sample, which moved VCMI by 60 mV and starved the preamp tails.
+XMqn  VBN vp  VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMdn  VBN VBN VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-XMqp  VBP vn  VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMdp  VBP VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMqp  VBP VBN VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMdp  VBP VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=2.8 l=1.4 ad=0.81 as=0.81 pd=6.18 ps=6.18
 
 * ----------------------------------------------------------------------------
 * VCMI, replica of the preamp pair and its tail headroom
 * ----------------------------------------------------------------------------
-* XRh drops the tail headroom. XMr runs at the current density of one pair
-* device, with its body at VDDA like the pair.
-XRh  VDDA hs   VSSA sky130_fd_pr__res_high_po w=0.35 l=180
-XMr  VCMI VCMI hs   VDDA sky130_fd_pr__pfet_01v8_lvt w=0.8 l=0.8 ad=0.23 as=0.23 pd=2.18 ps=2.18
-XMri VCMI vn   VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* XRh drops 0.35 V of tail headroom. XMr is one finger of the first-stage
+* pair at its current density, with its body at VDDA like the pair.
+XRh  VDDA hs   VSSA sky130_fd_pr__res_high_po w=0.35 l=350
+XMr  VCMI VCMI hs   VDDA sky130_fd_pr__pfet_01v8_lvt w=4.8 l=1.2 ad=1.39 as=1.39 pd=10.2 ps=10.2
+XMri VCMI VBN  VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XCi  VCMI VSSA sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * ----------------------------------------------------------------------------

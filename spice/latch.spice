@@ -20,8 +20,8 @@ XMc4 lclkb LCLK nc1  VDDA sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 
 * ----------------------------------------------------------------------------
 * Tail and input pair
 * ----------------------------------------------------------------------------
-* tail, ten times the VBN unit of bias_gen
-XMt  tail VBN VSSA VSSA sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=2 ad=0.73 as=1.45 pd=6.16 ps=12.32
+* tail, ten VBN units sharing one mismatch draw
+XMt  tail VBN VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=2 m=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * input area sets most of the latch offset
 XMip QN INP tail VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58

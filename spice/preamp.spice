@@ -1,75 +1,91 @@
 * ============================================================================
-* preamp.spice  auto-zeroed PMOS preamplifier with offset storage
+* preamp.spice  summing-input two-stage auto-zeroed preamplifier
 * ============================================================================
-* DECP - DECN is positive when RAMP has fallen further below its auto-zero
-* level than PIX has below its own. One column draws 10 uA from VBP.
-
-.subckt preamp VDDA VSSA PIX RAMP AZI AZO VBP VCMI VCML DECP DECN
+.subckt preamp VDDA VSSA PIX RAMP AZI AZM AZO VBP VCMI VCML DECP DECN
 
 * ----------------------------------------------------------------------------
-* Input coupling, 100 fF each
+* Summing and reference capacitors, 200 fF each
 * ----------------------------------------------------------------------------
-XCpix  PIX  gpix sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-XCramp RAMP gramp sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+* The reference gate carries two units to VSSA, so that the four units can
+* be drawn as one common-centroid group and both gates see the same load.
+XCpix  PIX  gsum sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+XCramp RAMP gsum sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+XCref1 VSSA gref sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+XCref2 VSSA gref sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 
-* Input clamps to VCMI, minimum size to keep the gate nodes small. VCMI
-* ranges from 0.7 to 1.3 V over the corners, so each clamp is a full
-* transmission gate.
-XSpixn  gpix  AZI  VCMI VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XSpixp  gpix  azib VCMI VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XSrampn gramp AZI  VCMI VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XSrampp gramp azib VCMI VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-
-* ----------------------------------------------------------------------------
-* Tail and input pair
-* ----------------------------------------------------------------------------
-* tail of 13 fingers, 10 uA from the 1 uA VBP unit of bias_gen
-XMt   src VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=10.92 l=0.5 nf=13 ad=1.46 as=1.7 pd=15.26 ps=17.8
-
-* pair in moderate inversion at 5 uA, gate area held to about 13 fF
-XMpix  outp gpix  src VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.8 nf=2 ad=0.58 as=1.16 pd=5.16 ps=10.32
-XMramp outr gramp src VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.8 nf=2 ad=0.58 as=1.16 pd=5.16 ps=10.32
+* gate clamps to VCMI
+XSsn gsum AZI  VCMI VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSsp gsum azib VCMI VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSrn gref AZI  VCMI VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSrp gref azib VCMI VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * ----------------------------------------------------------------------------
-* Loads with resistive common-mode sensing
+* First stage
 * ----------------------------------------------------------------------------
-* Wide lvt loads hold the output common mode near 0.55 V, so that the pair
-* can stay saturated after both gates have fallen by 0.85 V (marginal at 1.7 V).
-XMlp outp cm VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=8 l=4 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
-XMlr outr cm VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=8 l=4 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
+* tail, seven copies of the 1 uA VBP unit
+XM1t  s1 VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=2.8 l=1.4 m=8 ad=0.81 as=0.81 pd=6.18 ps=6.18
 
-* 800 kohm a side sets the differential gain. Four segments model the
-* distributed substrate capacitance of the meander.
-XRp1 outp rp1 VSSA sky130_fd_pr__res_high_po w=0.35 l=200
-XRp2 rp1  rp2 VSSA sky130_fd_pr__res_high_po w=0.35 l=200
-XRp3 rp2  rp3 VSSA sky130_fd_pr__res_high_po w=0.35 l=200
-XRp4 rp3  cm  VSSA sky130_fd_pr__res_high_po w=0.35 l=200
-XRr1 outr rr1 VSSA sky130_fd_pr__res_high_po w=0.35 l=200
-XRr2 rr1  rr2 VSSA sky130_fd_pr__res_high_po w=0.35 l=200
-XRr3 rr2  rr3 VSSA sky130_fd_pr__res_high_po w=0.35 l=200
-XRr4 rr3  cm  VSSA sky130_fd_pr__res_high_po w=0.35 l=200
+* lvt pair in weak inversion; 16 um2 keeps its 3-sigma offset times the
+* gain inside the linear range
+XM1s o1s gsum s1 VDDA sky130_fd_pr__pfet_01v8_lvt w=16 l=1.2 nf=4 ad=2.32 as=3.48 pd=18.3 ps=25.9
+XM1r o1r gref s1 VDDA sky130_fd_pr__pfet_01v8_lvt w=16 l=1.2 nf=4 ad=2.32 as=3.48 pd=18.3 ps=25.9
 
+* loads held at their own common mode by the resistor midpoint
+XM1ls o1s c1 VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=1 l=5 ad=0.44 as=0.44 pd=3.58 ps=3.58
+XM1lr o1r c1 VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=1 l=5 ad=0.44 as=0.44 pd=3.58 ps=3.58
 
-* level shift: current into cm drops the outputs below the load gates
-XMsh cm VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* 240 kohm a side sets the stage gain
+XR1s1 o1s r1s VSSA sky130_fd_pr__res_high_po w=0.35 l=120
+XR1s2 r1s c1  VSSA sky130_fd_pr__res_high_po w=0.35 l=120
+XR1r1 o1r r1r VSSA sky130_fd_pr__res_high_po w=0.35 l=120
+XR1r2 r1r c1  VSSA sky130_fd_pr__res_high_po w=0.35 l=120
 
 * ----------------------------------------------------------------------------
-* Output offset storage, 40 fF each
+* First storage, 100 fF each
 * ----------------------------------------------------------------------------
-XCsp outr DECP sky130_fd_pr__cap_mim_m3_1 w=4.32 l=4.32
-XCsn outp DECN sky130_fd_pr__cap_mim_m3_1 w=4.32 l=4.32
+XC1s o1s g2s sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XC1r o1r g2r sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 
-* latch-side clamps to VCML
-XSdpn DECP AZO  VCML VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XSdpp DECP azob VCML VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XSdnn DECN AZO  VCML VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XSdnp DECN azob VCML VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XS2sn g2s AZM  VCMI VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XS2sp g2s azmb VCMI VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XS2rn g2r AZM  VCMI VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XS2rp g2r azmb VCMI VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* ----------------------------------------------------------------------------
+* Second stage
+* ----------------------------------------------------------------------------
+XM2t  s2 VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=2.8 l=1.4 m=7 ad=0.81 as=0.81 pd=6.18 ps=6.18
+
+XM2s o2s g2s s2 VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=0.8 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
+XM2r o2r g2r s2 VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=0.8 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
+
+XM2ls o2s c2 VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=1.5 l=5 ad=0.44 as=0.44 pd=3.58 ps=3.58
+XM2lr o2r c2 VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=1.5 l=5 ad=0.44 as=0.44 pd=3.58 ps=3.58
+
+XR2s1 o2s r2s VSSA sky130_fd_pr__res_high_po w=0.35 l=120
+XR2s2 r2s c2  VSSA sky130_fd_pr__res_high_po w=0.35 l=120
+XR2r1 o2r r2r VSSA sky130_fd_pr__res_high_po w=0.35 l=120
+XR2r2 r2r c2  VSSA sky130_fd_pr__res_high_po w=0.35 l=120
+
+* ----------------------------------------------------------------------------
+* Output storage, 100 fF each
+* ----------------------------------------------------------------------------
+* A rising summing gate lowers o1s, raises o2s and so raises DECP.
+XC2s o2s DECP sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XC2r o2r DECN sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+
+XS3pn DECP AZO  VCML VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XS3pp DECP azob VCML VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XS3nn DECN AZO  VCML VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XS3np DECN azob VCML VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * ----------------------------------------------------------------------------
 * Clamp drivers
 * ----------------------------------------------------------------------------
 XMain azib AZI VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMaip azib AZI VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMamn azmb AZM VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMamp azmb AZM VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMaon azob AZO VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMaop azob AZO VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 .ends preamp

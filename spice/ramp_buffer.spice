@@ -75,12 +75,15 @@ Xtree lo hi FB T5 t5b T4 t4b T3 t3b T2 t2b T1 t1b T0 t0b VSSA ramp_trim64
 * resistor puts about 0.45 pF of poly-to-substrate capacitance on hi and on
 * bot, so the top capacitor is larger by both to keep code 32 at one half.
 XCT OUT hi   sky130_fd_pr__cap_mim_m3_1 w=38.1 l=38.1
-XCB bot VSSA sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+XCB bot VSSA sky130_fd_pr__cap_mim_m3_1 w=30.1 l=30.1
 
-* a second MIM divider at the inverting gate, so that the tree resistance
-* does not set a pole there; C2 is short by the gate and tree junctions
-XC1 OUT FB sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
-XC2 FB VSSA sky130_fd_pr__cap_mim_m3_1 w=15.2 l=15.2
+* A second MIM divider at the inverting gate, about 2 pF a side, so that the
+* tree resistance sets no pole there. The trim string between the end
+* capacitors is not bypassed, and with 0.5 pF a side the taps far from code
+* 32 put a doublet at 3 to 15 MHz into the loop. C2 is short by the gate and
+* tree junctions.
+XC1 OUT FB sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+XC2 FB VSSA sky130_fd_pr__cap_mim_m3_1 w=30.8 l=30.8
 
 * trim complements
 XN5 t5b T5 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -123,9 +126,15 @@ XN4 x2 x1 VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=4 ad=2.9 as=3.6 pd=2
 XN6 OUT x2 VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=90 l=0.5 nf=18 ad=13.1 as=13.8 pd=100 ps=106
 XP7 OUT pb VDDA VDDA sky130_fd_pr__pfet_01v8 w=144 l=1 nf=36 ad=20.9 as=21.5 pd=161 ps=167
 
-* Miller capacitor with its zero resistor
-XRZ x2 cz VSSA sky130_fd_pr__res_high_po w=1 l=12
-XCC cz OUT sky130_fd_pr__cap_mim_m3_1 w=21 l=21
+* ----------------------------------------------------------------------------
+* Compensation
+* ----------------------------------------------------------------------------
+* Miller capacitor with a zero resistor far above 1/gm of the output stage.
+* The zero then sits below the crossover, and the output pole of the column
+* load sets the slope there, so one network holds its margin with both the
+* ramp load (14 pF) and the auto-zero load (25.6 pF).
+XRZ x2 cz  VSSA sky130_fd_pr__res_high_po w=1 l=40
+XCC cz OUT sky130_fd_pr__cap_mim_m3_1 w=19 l=19
 .ends ramp_amp
 
 * ----------------------------------------------------------------------------

@@ -1,10 +1,12 @@
 * ============================================================================
 * ramp_dac.spice  res_high_po string DAC with a Gray-coded NMOS tree
 * ============================================================================
-* The string holds 512 equal units from VREFHI down to VREFLO. Codes 0 to 127
-* tap every unit, 128 to 191 every second and 192 to 255 every fourth unit.
-* A wider step is always that many units in series, never a longer resistor,
-* because the head resistance of res_high_po has no temperature coefficient.
+* The string holds 512 equal units from VREFLO up to VREFHI, and code 0 is
+* tapped at VREFLO, so the ramp rises with the code. Codes 0 to 127 tap every
+* unit, 128 to 191 every second and 192 to 255 every fourth unit, and the
+* last four units above code 255 are never tapped. A wider step is always
+* that many units in series, never a longer resistor, because the head
+* resistance of res_high_po has no temperature coefficient.
 *
 * The tree is addressed in reflected Gray code. At every level the second
 * child gets its select pair swapped, so one level switches per code step and
@@ -21,162 +23,162 @@ XR A B VSSA sky130_fd_pr__res_high_po w=8 l=0.5
 * ----------------------------------------------------------------------------
 * Two-tap cells, one a pitch
 * ----------------------------------------------------------------------------
-* TOP is the upper tap and the top of the cell's string. BOT is the upper
-* tap of the next cell down.
-.subckt dac2_p1 TOP BOT OUT S0 S1 VSSA
-XU0 TOP tap VSSA dac_unit
-XU1 tap BOT VSSA dac_unit
-XS0 OUT S0 TOP VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* LO is the cell's first tap and the low end of its string. HI is the first
+* tap of the next cell up.
+.subckt dac2_p1 LO HI OUT S0 S1 VSSA
+XU0 LO  tap VSSA dac_unit
+XU1 tap HI  VSSA dac_unit
+XS0 OUT S0 LO VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XS1 OUT S1 tap VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends dac2_p1
 
-.subckt dac2_p2 TOP BOT OUT S0 S1 VSSA
-XU0 TOP u1  VSSA dac_unit
+.subckt dac2_p2 LO HI OUT S0 S1 VSSA
+XU0 LO  u1  VSSA dac_unit
 XU1 u1  tap VSSA dac_unit
 XU2 tap u3  VSSA dac_unit
-XU3 u3  BOT VSSA dac_unit
-XS0 OUT S0 TOP VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XU3 u3  HI  VSSA dac_unit
+XS0 OUT S0 LO VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XS1 OUT S1 tap VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends dac2_p2
 
-.subckt dac2_p4 TOP BOT OUT S0 S1 VSSA
-XU0 TOP u1  VSSA dac_unit
+.subckt dac2_p4 LO HI OUT S0 S1 VSSA
+XU0 LO  u1  VSSA dac_unit
 XU1 u1  u2  VSSA dac_unit
 XU2 u2  u3  VSSA dac_unit
 XU3 u3  tap VSSA dac_unit
 XU4 tap u5  VSSA dac_unit
 XU5 u5  u6  VSSA dac_unit
 XU6 u6  u7  VSSA dac_unit
-XU7 u7  BOT VSSA dac_unit
-XS0 OUT S0 TOP VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XU7 u7  HI  VSSA dac_unit
+XS0 OUT S0 LO VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XS1 OUT S1 tap VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends dac2_p4
 
 * ----------------------------------------------------------------------------
 * Level cells
 * ----------------------------------------------------------------------------
-* S0 and S1 pick the upper and the lower child. Nj and Pj carry Gray bit j
+* S0 and S1 pick the lower and the upper child. Nj and Pj carry Gray bit j
 * complemented and true, and each cell hands its second child that pair
 * swapped.
 
-.subckt dac4_p1 TOP BOT OUT S0 S1 N0 P0 VSSA
-X0 TOP mid a N0 P0 VSSA dac2_p1
-X1 mid BOT b P0 N0 VSSA dac2_p1
+.subckt dac4_p1 LO HI OUT S0 S1 N0 P0 VSSA
+X0 LO mid a N0 P0 VSSA dac2_p1
+X1 mid HI b P0 N0 VSSA dac2_p1
 XS0 OUT S0 a VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XS1 OUT S1 b VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends dac4_p1
 
-.subckt dac8_p1 TOP BOT OUT S0 S1 N1 P1 N0 P0 VSSA
-X0 TOP mid a N1 P1 N0 P0 VSSA dac4_p1
-X1 mid BOT b P1 N1 N0 P0 VSSA dac4_p1
+.subckt dac8_p1 LO HI OUT S0 S1 N1 P1 N0 P0 VSSA
+X0 LO mid a N1 P1 N0 P0 VSSA dac4_p1
+X1 mid HI b P1 N1 N0 P0 VSSA dac4_p1
 XS0 OUT S0 a VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XS1 OUT S1 b VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends dac8_p1
 
-.subckt dac16_p1 TOP BOT OUT S0 S1 N2 P2 N1 P1 N0 P0 VSSA
-X0 TOP mid a N2 P2 N1 P1 N0 P0 VSSA dac8_p1
-X1 mid BOT b P2 N2 N1 P1 N0 P0 VSSA dac8_p1
+.subckt dac16_p1 LO HI OUT S0 S1 N2 P2 N1 P1 N0 P0 VSSA
+X0 LO mid a N2 P2 N1 P1 N0 P0 VSSA dac8_p1
+X1 mid HI b P2 N2 N1 P1 N0 P0 VSSA dac8_p1
 XS0 OUT S0 a VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XS1 OUT S1 b VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends dac16_p1
 
-.subckt dac32_p1 TOP BOT OUT S0 S1 N3 P3 N2 P2 N1 P1 N0 P0 VSSA
-X0 TOP mid a N3 P3 N2 P2 N1 P1 N0 P0 VSSA dac16_p1
-X1 mid BOT b P3 N3 N2 P2 N1 P1 N0 P0 VSSA dac16_p1
+.subckt dac32_p1 LO HI OUT S0 S1 N3 P3 N2 P2 N1 P1 N0 P0 VSSA
+X0 LO mid a N3 P3 N2 P2 N1 P1 N0 P0 VSSA dac16_p1
+X1 mid HI b P3 N3 N2 P2 N1 P1 N0 P0 VSSA dac16_p1
 XS0 OUT S0 a VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XS1 OUT S1 b VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends dac32_p1
 
-.subckt dac64_p1 TOP BOT OUT S0 S1 N4 P4 N3 P3 N2 P2 N1 P1 N0 P0 VSSA
-X0 TOP mid a N4 P4 N3 P3 N2 P2 N1 P1 N0 P0 VSSA dac32_p1
-X1 mid BOT b P4 N4 N3 P3 N2 P2 N1 P1 N0 P0 VSSA dac32_p1
+.subckt dac64_p1 LO HI OUT S0 S1 N4 P4 N3 P3 N2 P2 N1 P1 N0 P0 VSSA
+X0 LO mid a N4 P4 N3 P3 N2 P2 N1 P1 N0 P0 VSSA dac32_p1
+X1 mid HI b P4 N4 N3 P3 N2 P2 N1 P1 N0 P0 VSSA dac32_p1
 XS0 OUT S0 a VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XS1 OUT S1 b VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends dac64_p1
 
-.subckt dac128_p1 TOP BOT OUT S0 S1 N5 P5 N4 P4 N3 P3 N2 P2 N1 P1 N0 P0 VSSA
-X0 TOP mid a N5 P5 N4 P4 N3 P3 N2 P2 N1 P1 N0 P0 VSSA dac64_p1
-X1 mid BOT b P5 N5 N4 P4 N3 P3 N2 P2 N1 P1 N0 P0 VSSA dac64_p1
+.subckt dac128_p1 LO HI OUT S0 S1 N5 P5 N4 P4 N3 P3 N2 P2 N1 P1 N0 P0 VSSA
+X0 LO mid a N5 P5 N4 P4 N3 P3 N2 P2 N1 P1 N0 P0 VSSA dac64_p1
+X1 mid HI b P5 N5 N4 P4 N3 P3 N2 P2 N1 P1 N0 P0 VSSA dac64_p1
 XS0 OUT S0 a VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XS1 OUT S1 b VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends dac128_p1
 
-.subckt dac4_p2 TOP BOT OUT S0 S1 N0 P0 VSSA
-X0 TOP mid a N0 P0 VSSA dac2_p2
-X1 mid BOT b P0 N0 VSSA dac2_p2
+.subckt dac4_p2 LO HI OUT S0 S1 N0 P0 VSSA
+X0 LO mid a N0 P0 VSSA dac2_p2
+X1 mid HI b P0 N0 VSSA dac2_p2
 XS0 OUT S0 a VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XS1 OUT S1 b VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends dac4_p2
 
-.subckt dac8_p2 TOP BOT OUT S0 S1 N1 P1 N0 P0 VSSA
-X0 TOP mid a N1 P1 N0 P0 VSSA dac4_p2
-X1 mid BOT b P1 N1 N0 P0 VSSA dac4_p2
+.subckt dac8_p2 LO HI OUT S0 S1 N1 P1 N0 P0 VSSA
+X0 LO mid a N1 P1 N0 P0 VSSA dac4_p2
+X1 mid HI b P1 N1 N0 P0 VSSA dac4_p2
 XS0 OUT S0 a VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XS1 OUT S1 b VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends dac8_p2
 
-.subckt dac16_p2 TOP BOT OUT S0 S1 N2 P2 N1 P1 N0 P0 VSSA
-X0 TOP mid a N2 P2 N1 P1 N0 P0 VSSA dac8_p2
-X1 mid BOT b P2 N2 N1 P1 N0 P0 VSSA dac8_p2
+.subckt dac16_p2 LO HI OUT S0 S1 N2 P2 N1 P1 N0 P0 VSSA
+X0 LO mid a N2 P2 N1 P1 N0 P0 VSSA dac8_p2
+X1 mid HI b P2 N2 N1 P1 N0 P0 VSSA dac8_p2
 XS0 OUT S0 a VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XS1 OUT S1 b VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends dac16_p2
 
-.subckt dac32_p2 TOP BOT OUT S0 S1 N3 P3 N2 P2 N1 P1 N0 P0 VSSA
-X0 TOP mid a N3 P3 N2 P2 N1 P1 N0 P0 VSSA dac16_p2
-X1 mid BOT b P3 N3 N2 P2 N1 P1 N0 P0 VSSA dac16_p2
+.subckt dac32_p2 LO HI OUT S0 S1 N3 P3 N2 P2 N1 P1 N0 P0 VSSA
+X0 LO mid a N3 P3 N2 P2 N1 P1 N0 P0 VSSA dac16_p2
+X1 mid HI b P3 N3 N2 P2 N1 P1 N0 P0 VSSA dac16_p2
 XS0 OUT S0 a VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XS1 OUT S1 b VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends dac32_p2
 
-.subckt dac64_p2 TOP BOT OUT S0 S1 N4 P4 N3 P3 N2 P2 N1 P1 N0 P0 VSSA
-X0 TOP mid a N4 P4 N3 P3 N2 P2 N1 P1 N0 P0 VSSA dac32_p2
-X1 mid BOT b P4 N4 N3 P3 N2 P2 N1 P1 N0 P0 VSSA dac32_p2
+.subckt dac64_p2 LO HI OUT S0 S1 N4 P4 N3 P3 N2 P2 N1 P1 N0 P0 VSSA
+X0 LO mid a N4 P4 N3 P3 N2 P2 N1 P1 N0 P0 VSSA dac32_p2
+X1 mid HI b P4 N4 N3 P3 N2 P2 N1 P1 N0 P0 VSSA dac32_p2
 XS0 OUT S0 a VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XS1 OUT S1 b VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends dac64_p2
 
-.subckt dac4_p4 TOP BOT OUT S0 S1 N0 P0 VSSA
-X0 TOP mid a N0 P0 VSSA dac2_p4
-X1 mid BOT b P0 N0 VSSA dac2_p4
+.subckt dac4_p4 LO HI OUT S0 S1 N0 P0 VSSA
+X0 LO mid a N0 P0 VSSA dac2_p4
+X1 mid HI b P0 N0 VSSA dac2_p4
 XS0 OUT S0 a VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XS1 OUT S1 b VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends dac4_p4
 
-.subckt dac8_p4 TOP BOT OUT S0 S1 N1 P1 N0 P0 VSSA
-X0 TOP mid a N1 P1 N0 P0 VSSA dac4_p4
-X1 mid BOT b P1 N1 N0 P0 VSSA dac4_p4
+.subckt dac8_p4 LO HI OUT S0 S1 N1 P1 N0 P0 VSSA
+X0 LO mid a N1 P1 N0 P0 VSSA dac4_p4
+X1 mid HI b P1 N1 N0 P0 VSSA dac4_p4
 XS0 OUT S0 a VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XS1 OUT S1 b VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends dac8_p4
 
-.subckt dac16_p4 TOP BOT OUT S0 S1 N2 P2 N1 P1 N0 P0 VSSA
-X0 TOP mid a N2 P2 N1 P1 N0 P0 VSSA dac8_p4
-X1 mid BOT b P2 N2 N1 P1 N0 P0 VSSA dac8_p4
+.subckt dac16_p4 LO HI OUT S0 S1 N2 P2 N1 P1 N0 P0 VSSA
+X0 LO mid a N2 P2 N1 P1 N0 P0 VSSA dac8_p4
+X1 mid HI b P2 N2 N1 P1 N0 P0 VSSA dac8_p4
 XS0 OUT S0 a VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XS1 OUT S1 b VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends dac16_p4
 
-.subckt dac32_p4 TOP BOT OUT S0 S1 N3 P3 N2 P2 N1 P1 N0 P0 VSSA
-X0 TOP mid a N3 P3 N2 P2 N1 P1 N0 P0 VSSA dac16_p4
-X1 mid BOT b P3 N3 N2 P2 N1 P1 N0 P0 VSSA dac16_p4
+.subckt dac32_p4 LO HI OUT S0 S1 N3 P3 N2 P2 N1 P1 N0 P0 VSSA
+X0 LO mid a N3 P3 N2 P2 N1 P1 N0 P0 VSSA dac16_p4
+X1 mid HI b P3 N3 N2 P2 N1 P1 N0 P0 VSSA dac16_p4
 XS0 OUT S0 a VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XS1 OUT S1 b VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends dac32_p4
 
-.subckt dac64_p4 TOP BOT OUT S0 S1 N4 P4 N3 P3 N2 P2 N1 P1 N0 P0 VSSA
-X0 TOP mid a N4 P4 N3 P3 N2 P2 N1 P1 N0 P0 VSSA dac32_p4
-X1 mid BOT b P4 N4 N3 P3 N2 P2 N1 P1 N0 P0 VSSA dac32_p4
+.subckt dac64_p4 LO HI OUT S0 S1 N4 P4 N3 P3 N2 P2 N1 P1 N0 P0 VSSA
+X0 LO mid a N4 P4 N3 P3 N2 P2 N1 P1 N0 P0 VSSA dac32_p4
+X1 mid HI b P4 N4 N3 P3 N2 P2 N1 P1 N0 P0 VSSA dac32_p4
 XS0 OUT S0 a VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XS1 OUT S1 b VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends dac64_p4
 
 * ----------------------------------------------------------------------------
-* Lower half of the tree, codes 128 to 255
+* Upper half of the tree, codes 128 to 255
 * ----------------------------------------------------------------------------
-.subckt dac128_hi TOP BOT OUT S0 S1 N5 P5 N4 P4 N3 P3 N2 P2 N1 P1 N0 P0 VSSA
-X0 TOP mid a N5 P5 N4 P4 N3 P3 N2 P2 N1 P1 N0 P0 VSSA dac64_p2
-X1 mid BOT b P5 N5 N4 P4 N3 P3 N2 P2 N1 P1 N0 P0 VSSA dac64_p4
+.subckt dac128_hi LO HI OUT S0 S1 N5 P5 N4 P4 N3 P3 N2 P2 N1 P1 N0 P0 VSSA
+X0 LO mid a N5 P5 N4 P4 N3 P3 N2 P2 N1 P1 N0 P0 VSSA dac64_p2
+X1 mid HI b P5 N5 N4 P4 N3 P3 N2 P2 N1 P1 N0 P0 VSSA dac64_p4
 XS0 OUT S0 a VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XS1 OUT S1 b VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends dac128_hi
@@ -215,9 +217,9 @@ Xd2 VDDA VSSA G2 n2 p2 dac_driver
 Xd1 VDDA VSSA G1 n1 p1 dac_driver_wide
 Xd0 VDDA VSSA G0 n0 p0 dac_driver_wide
 
-* codes 0 to 127 above, 128 to 255 below; code 128 is the shared tap
-Xupper VREFHI mid a n6 p6 n5 p5 n4 p4 n3 p3 n2 p2 n1 p1 n0 p0 VSSA dac128_p1
-Xlower mid VREFLO b p6 n6 n5 p5 n4 p4 n3 p3 n2 p2 n1 p1 n0 p0 VSSA dac128_hi
+* codes 0 to 127 below, 128 to 255 above; code 128 is the shared tap
+Xlower VREFLO mid a n6 p6 n5 p5 n4 p4 n3 p3 n2 p2 n1 p1 n0 p0 VSSA dac128_p1
+Xupper mid VREFHI b p6 n6 n5 p5 n4 p4 n3 p3 n2 p2 n1 p1 n0 p0 VSSA dac128_hi
 XS0 VDAC n7 a VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XS1 VDAC p7 b VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends ramp_dac

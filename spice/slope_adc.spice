@@ -5,22 +5,22 @@
 .include column.spice
 
 .subckt slope_adc VDDA VSSA VREFHI VREFLO CLK G7 G6 G5 G4 G3 G2 G1 G0
-+ T5 T4 T3 T2 T1 T0 AZI AZO SR_RST PIX3 PIX2 PIX1 PIX0 TRIP3 TRIP2 TRIP1 TRIP0
++ T5 T4 T3 T2 T1 T0 AZI AZM AZO SR_RST PIX3 PIX2 PIX1 PIX0 TRIP3 TRIP2 TRIP1 TRIP0
 + RAMP LCLK VBP VBN VCMI VCML
 
 * ----------------------------------------------------------------------------
 * Ramp generator
 * ----------------------------------------------------------------------------
 Xramp VDDA VSSA VREFHI VREFLO CLK G7 G6 G5 G4 G3 G2 G1 G0 T5 T4 T3 T2 T1 T0
-+ RAMP LCLK VBP VBN VCMI VCML ramp_gen
++ AZI RAMP LCLK VBP VBN VCMI VCML ramp_gen
 
 * ----------------------------------------------------------------------------
 * Columns
 * ----------------------------------------------------------------------------
-Xcol0 VDDA VSSA PIX0 ramp0 AZI AZO lclk0 SR_RST VBP VBN VCMI VCML TRIP0 column
-Xcol1 VDDA VSSA PIX1 ramp1 AZI AZO lclk1 SR_RST VBP VBN VCMI VCML TRIP1 column
-Xcol2 VDDA VSSA PIX2 ramp2 AZI AZO lclk2 SR_RST VBP VBN VCMI VCML TRIP2 column
-Xcol3 VDDA VSSA PIX3 ramp3 AZI AZO lclk3 SR_RST VBP VBN VCMI VCML TRIP3 column
+Xcol0 VDDA VSSA PIX0 ramp0 AZI AZM AZO lclk0 SR_RST VBP VBN VCMI VCML TRIP0 column
+Xcol1 VDDA VSSA PIX1 ramp1 AZI AZM AZO lclk1 SR_RST VBP VBN VCMI VCML TRIP1 column
+Xcol2 VDDA VSSA PIX2 ramp2 AZI AZM AZO lclk2 SR_RST VBP VBN VCMI VCML TRIP2 column
+Xcol3 VDDA VSSA PIX3 ramp3 AZI AZM AZO lclk3 SR_RST VBP VBN VCMI VCML TRIP3 column
 
 * ----------------------------------------------------------------------------
 * Estimated wiring, one 20 um column pitch a segment

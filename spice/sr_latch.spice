@@ -17,6 +17,14 @@ XMa2 qph  QP  VDDA VDDA sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd
 
 XMa3 qnl  QN  VSSA VSSA sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 XMa4 qnl  QN  VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=1    ad=0.12 as=0.12 pd=1.42 ps=1.42
+* Dummies give QN the high-threshold input and QP the low-threshold one as
+* well, so that both latch outputs carry the same load through a
+* regeneration. Unequal loads gave 11 mV of systematic latch offset.
+XMx1 qpx  QN  VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=1    ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMx2 qpx  QN  VDDA VDDA sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+XMx3 qnx  QP  VSSA VSSA sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+XMx4 qnx  QP  VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=1    ad=0.12 as=0.12 pd=1.42 ps=1.42
+
 XMa5 qnh  qnl VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMa6 qnh  qnl VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 

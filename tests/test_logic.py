@@ -97,6 +97,14 @@ def test_bench_catches_an_unreset_output(tmp_path):
     assert not result["passed"]
 
 
+def test_bench_catches_azm_released_with_azi(tmp_path):
+    sources = faulty_copy(tmp_path, "ramp_sequencer.sv", "azm          <= next_clock < 9'(AUTOZERO_CLOCKS - 1);",
+                          "azm          <= next_clock < 9'(AUTOZERO_CLOCKS - 2);")
+    result = figures(run_bench(compile_bench(sources, tmp_path)))
+    assert result["failures"] > 0
+    assert not result["passed"]
+
+
 def test_bench_catches_a_binary_hold_code(tmp_path):
     sources = faulty_copy(tmp_path, "ramp_sequencer.sv", "8'b1000_0000", "8'hff")
     result = figures(run_bench(compile_bench(sources, tmp_path)))

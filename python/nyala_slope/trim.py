@@ -4,7 +4,9 @@
 """Choose the full-scale trim code from RAMP read at code 0 and code 255.
 
 Both readings are taken at 27 C and 1.8 V with TRIM at its present code.
-The code moves full scale by FS_STEP_MV a code, upwards with the code.
+The ramp rises with the DAC code, and full scale is the reading at code 255
+less the reading at code 0. The trim code moves full scale by FS_STEP_MV a
+code, upwards with the code.
 """
 
 import math
@@ -37,9 +39,9 @@ def reading(value, name):
 
 def choose_code(code0_volts, code255_volts, present=PRESENT, step_mv=FS_STEP_MV):
     """The trim code nearest to TARGET_MV of full scale."""
-    high = reading(code0_volts, "code 0")
-    low = reading(code255_volts, "code 255")
-    span_mv = 1e3 * (high - low)
+    start = reading(code0_volts, "code 0")
+    end = reading(code255_volts, "code 255")
+    span_mv = 1e3 * (end - start)
 
     # references swapped or one pin stuck
     if span_mv <= 0:

@@ -10,7 +10,7 @@ module tb_slope_adc_logic;
     localparam int RAMP_FIRST   = 48;
     localparam int RAMP_LAST    = 303;
     localparam int TRIP_DELAY   = 15;
-    localparam int OUTPUT_BITS  = 8 + 3 + 8 * COLUMNS + 2;
+    localparam int OUTPUT_BITS  = 8 + 4 + 8 * COLUMNS + 2;
 
     // ------------------------------------------------------------------------
     // Pixel steps in LSB and their codes
@@ -25,6 +25,7 @@ module tb_slope_adc_logic;
     logic [COLUMNS-1:0]     trip = '0;
     logic [7:0]             gray;
     logic                   azi;
+    logic                   azm;
     logic                   azo;
     logic                   sr_rst;
     logic [8*COLUMNS-1:0]   dout;
@@ -39,6 +40,7 @@ module tb_slope_adc_logic;
         .trip   (trip),
         .gray   (gray),
         .azi    (azi),
+        .azm    (azm),
         .azo    (azo),
         .sr_rst (sr_rst),
         .dout   (dout),
@@ -115,7 +117,7 @@ module tb_slope_adc_logic;
     end
 
     // outputs move only on a rising edge or at reset
-    always @(gray, azi, azo, sr_rst, dout, done, valid)
+    always @(gray, azi, azm, azo, sr_rst, dout, done, valid)
         if (rst_n && $time != last_edge)
             fail("an output changed away from a rising edge");
 
@@ -138,7 +140,7 @@ module tb_slope_adc_logic;
     always @(negedge clk) begin
         // Reset is asserted from time 0, so every output must be known from
         // the first falling edge on.
-        outputs = {gray, azi, azo, sr_rst, dout, done, valid};
+        outputs = {gray, azi, azm, azo, sr_rst, dout, done, valid};
         for (int bit_index = 0; bit_index < OUTPUT_BITS; bit_index++)
             if (outputs[bit_index] !== 1'b0 && outputs[bit_index] !== 1'b1)
                 unknown_seen[bit_index] = 1'b1;
@@ -146,9 +148,9 @@ module tb_slope_adc_logic;
         // parked by reset release or by hold
         if (rst_n && frame_clock < 0) begin
             parked_gray = (hold_sampled && full_sampled) ? 8'h80 : 8'h00;
-            if (gray !== parked_gray || azi !== 1'b0 || azo !== 1'b0 || sr_rst !== 1'b1 || done !== 1'b0)
-                fail($sformatf("parked: gray %b azi %b azo %b sr_rst %b done %b, hold %b full %b",
-                               gray, azi, azo, sr_rst, done, hold_sampled, full_sampled));
+            if (gray !== parked_gray || azi !== 1'b0 || azm !== 1'b0 || azo !== 1'b0 || sr_rst !== 1'b1 || done !== 1'b0)
+                fail($sformatf("parked: gray %b azi %b azm %b azo %b sr_rst %b done %b, hold %b full %b",
+                               gray, azi, azm, azo, sr_rst, done, hold_sampled, full_sampled));
             if (hold_sampled)
                 hold_checks++;
         end
@@ -157,8 +159,10 @@ module tb_slope_adc_logic;
         if (rst_n && frame_clock >= 0) begin
             if (gray !== frame_gray(frame_clock))
                 fail($sformatf("clock %0d: gray %b, expected %b", frame_clock, gray, frame_gray(frame_clock)));
-            if (azi !== (frame_clock < 31))
+            if (azi !== (frame_clock < 30))
                 fail($sformatf("clock %0d: azi %b", frame_clock, azi));
+            if (azm !== (frame_clock < 31))
+                fail($sformatf("clock %0d: azm %b", frame_clock, azm));
             if (azo !== (frame_clock < 32))
                 fail($sformatf("clock %0d: azo %b", frame_clock, azo));
             if (sr_rst !== !(frame_clock >= RAMP_FIRST && frame_clock <= RAMP_LAST))
@@ -205,7 +209,7 @@ module tb_slope_adc_logic;
         // reset, released at a falling edge
         repeat (3) @(negedge clk);
         #1;
-        if ({gray, azi, azo, sr_rst, dout, done, valid} !== {8'd0, 1'b0, 1'b0, 1'b1, {8*COLUMNS{1'b0}}, 1'b0, 1'b0})
+        if ({gray, azi, azm, azo, sr_rst, dout, done, valid} !== {8'd0, 1'b0, 1'b0, 1'b0, 1'b1, {8*COLUMNS{1'b0}}, 1'b0, 1'b0})
             fail("outputs in reset");
         rst_n = 1'b1;
 
@@ -234,7 +238,7 @@ module tb_slope_adc_logic;
         @(negedge clk);
         #1 rst_n = 1'b0;
         #1;
-        if ({gray, azi, azo, sr_rst, dout, done, valid} !== {8'd0, 1'b0, 1'b0, 1'b1, {8*COLUMNS{1'b0}}, 1'b0, 1'b0})
+        if ({gray, azi, azm, azo, sr_rst, dout, done, valid} !== {8'd0, 1'b0, 1'b0, 1'b0, 1'b1, {8*COLUMNS{1'b0}}, 1'b0, 1'b0})
             fail("outputs after a second reset");
 
         if (hold_checks != 16)

@@ -1,0 +1,145 @@
+#!/usr/bin/env python3
+# ============================================================================
+# frame.py  whole-circuit frame at the production trim code
+# ============================================================================
+"""Run a whole-circuit deck at the trim code that production would choose.
+
+The production trim first reads the ramp at 27 C and 1.8 V with the corner's
+process models (benches/trim.py). The deck named on the command line is then
+run at the corner with that code on TRIM[5:0], through the netlist that
+signoff supplies for the leaf cells.
+
+    python3 benches/frame.py benches/conv.sp
+"""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
+import trim as trim_bench  # noqa: E402
+from nyala_slope.trim import TrimError, choose_code  # noqa: E402
+
+ROOT = Path.cwd()
+TRIM_LINE = re.compile(r"^\.param\s+trim_code\s*=\s*\S+\s*$", re.M | re.I)
+INCLUDE_LINE = re.compile(r"^\.include\s+(\S+)\s*$", re.I)
+SUBCKT_START = re.compile(r"^\.subckt\s+(\S+)", re.I)
+SUBCKT_END = re.compile(r"^\.ends\b", re.I)
+
+
+# ----------------------------------------------------------------------------
+# Deck assembly
+# ----------------------------------------------------------------------------
+def expand(path, seen):
+    """The text of a deck with its .include files inlined once each."""
+    lines = []
+    for line in path.read_text().splitlines():
+        match = INCLUDE_LINE.match(line.strip())
+        if match:
+            target = (path.parent / match.group(1).strip("'\"")).resolve()
+            if not target.is_file():
+                raise SystemExit(f"frame: {path} includes {target}, which does not exist")
+            if target not in seen:
+                seen.add(target)
+                lines += expand(target, seen)
+            continue
+        lines.append(line)
+    return lines
+
+
+def drop_subckts(lines, names):
+    """Remove the subcircuits that the signoff netlist defines."""
+    kept = []
+    skipping = False
+    for line in lines:
+        start = SUBCKT_START.match(line.strip())
+        if start and start.group(1).lower() in names:
+            skipping = True
+        if not skipping:
+            kept.append(line)
+        if skipping and SUBCKT_END.match(line.strip()):
+            skipping = False
+    if skipping:
+        raise SystemExit("frame: a subcircuit of the deck has no .ends")
+    return kept
+
+
+def netlist_subckts(netlist):
+    return {match.group(1).lower()
+            for match in re.finditer(r"^\.subckt\s+(\S+)", Path(netlist).read_text(), re.M | re.I)}
+
+
+def kit_cells(text):
+    """The kit's standard cells that the text instantiates, as subcircuits."""
+    names = set(re.findall(r"\b(sky130_fd_sc_hd__\w+)", text))
+    if not names:
+        return ""
+    library = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+    blocks = {}
+    for match in re.finditer(r"^\.subckt\s+(\S+).*?^\.ends", library.read_text(), re.M | re.S | re.I):
+        if match.group(1) in names:
+            blocks[match.group(1)] = match.group(0)
+    missing = names - set(blocks)
+    if missing:
+        raise SystemExit(f"frame: the kit has no standard cell {sorted(missing)}")
+    return "\n".join(blocks[name] for name in sorted(blocks))
+
+
+def frame_deck(deck_path, header, netlist, code):
+    lines = expand(deck_path.resolve(), {deck_path.resolve()})
+    title, body = lines[0], lines[1:]
+    body = drop_subckts(body, netlist_subckts(netlist))
+    text = "\n".join(body).replace("$ROOT", str(ROOT))
+    text, count = TRIM_LINE.subn(f".param trim_code = {code}", text)
+    if count != 1:
+        raise SystemExit(f"frame: {deck_path} must set trim_code once, found {count}")
+    return "\n".join([title, header, f".include {netlist}", kit_cells(text), text, ""])
+
+
+# ----------------------------------------------------------------------------
+# Run
+# ----------------------------------------------------------------------------
+def simulate(name, text):
+    """Run the frame in $SIGNOFF_DIR and return ngspice's output."""
+    work = Path(os.environ["SIGNOFF_DIR"])
+    path = work / f"{name}.sp"
+    path.write_text(text)
+    result = subprocess.run(["ngspice", "-b", str(path)], cwd=work, capture_output=True, text=True)
+    output = result.stdout + result.stderr
+    (work / f"{name}.log").write_text(output)
+    if result.returncode != 0 or re.search(r"^\s*error", output, re.M | re.I):
+        raise SystemExit(f"frame: ngspice failed on {name}, see {name}.log")
+    return result.stdout
+
+
+def main(arguments):
+    if len(arguments) != 1:
+        print("usage: python3 benches/frame.py DECK", file=sys.stderr)
+        return 2
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        if not os.environ.get(name):
+            print(f"frame: ${name} is not set", file=sys.stderr)
+            return 2
+    deck_path = Path(arguments[0])
+    header = trim_bench.header_text()
+
+    code0, code255 = trim_bench.read_typical(header)
+    try:
+        code = choose_code(code0, code255)
+    except TrimError as error:
+        print(f"frame: trim refused, {error}", file=sys.stderr)
+        return 1
+
+    text = frame_deck(deck_path, header, os.environ["SIGNOFF_NETLIST"], code)
+    for line in simulate(deck_path.stem, text).splitlines():
+        if line.startswith("miss:") or re.match(r"^\w+ = \S+$", line):
+            print(line)
+    print(f"trim_code = {code}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
