@@ -3,6 +3,7 @@
 # ============================================================================
 SIGNOFF  ?= signoff
 PYTHON   ?= python3
+KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 CONFIG   := signoff/slope_adc.toml
 CORE     := signoff/comparator_core.toml
 CORNER   ?= tt
@@ -11,9 +12,9 @@ RTL      := rtl/ramp_sequencer.sv rtl/column_counter.sv rtl/slope_adc_logic.sv
 COSIM    := benches/logic_cosim.sv
 LOGIC    := build/logic/slope_adc_logic.vvp
 
-.PHONY: all logic conv sim ramp-settle latch-offset crossings plots test signoff pytest clean
+.PHONY: all logic layout conv sim ramp-settle latch-offset crossings plots test signoff pytest clean
 
-all: logic
+all: logic layout
 
 # ----------------------------------------------------------------------------
 # Logic for d_cosim
@@ -23,6 +24,18 @@ logic: $(LOGIC)
 $(LOGIC): $(RTL) $(COSIM)
 	mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -s logic_cosim -o $@ $(RTL) $(COSIM)
+
+# ----------------------------------------------------------------------------
+# Comparator core layout
+# ----------------------------------------------------------------------------
+CORE_CELLS := preamp latch sr_latch
+CORE_GDS   := $(CORE_CELLS:%=build/gds/%.gds)
+
+layout: $(CORE_GDS)
+
+$(CORE_GDS) &: layout/comparator_core.py
+	mkdir -p build/gds
+	$(KLAYOUT_PYTHON) layout/comparator_core.py build/gds
 
 # ----------------------------------------------------------------------------
 # Benches
@@ -64,7 +77,7 @@ plots:
 # ----------------------------------------------------------------------------
 test: signoff pytest
 
-signoff: logic
+signoff: logic layout
 	$(SIGNOFF) run $(CONFIG) -j $(JOBS)
 	$(SIGNOFF) run $(CORE) -j $(JOBS)
 	@echo "Pending items (signoff/pending):"

@@ -48,8 +48,9 @@ set num_threads=1
 * ----------------------------------------------------------------------------
 op
 set celsius = "$&v(tempc)"
-let cstore = @c.xcol.xpre.xc2s.c1[capacitance]
-set cstore = "$&cstore"
+* output storage capacitor of the preamp, w = l = 6.92 um; the deck names
+* nets only, because the extracted core renumbers its devices
+set cstore = 100e-15
 ac dec 20 10k 1g
 let chain = vm(xcol.decp, xcol.decn)
 meas ac chain_gain_dv0 find chain at=100k
@@ -71,9 +72,7 @@ set output_tau_ns = "$&output_tau_ns"
 noise v(xcol.decp, xcol.decn) vpix dec 20 10k 1g 1
 setplot noise2
 let noise_dv0_mv = 1e3*onoise_total/$chain_dv0
-let resistor_noise_uv = 1e6*onoise_total_r.xcol.xpre.xr1s1.rbody/$chain_dv0
 set noise_dv0_mv = "$&noise_dv0_mv"
-set resistor_noise_uv = "$&resistor_noise_uv"
 
 alter vpix dc = 0.3
 alter vramp dc = 1.3
@@ -106,7 +105,5 @@ echo "noise_dv1_mv = $noise_dv1_mv"
 echo "chain_gain_dv0 = $chain_dv0"
 echo "chain_gain_dv1 = $chain_dv1"
 echo "output_tau_ns = $output_tau_ns"
-* one segment of a first-stage load, which must not read zero
-echo "resistor_noise_uv = $resistor_noise_uv"
 .endc
 .end

@@ -8,10 +8,13 @@ Design review
 The plan of the slope ADC was reviewed before design by reviewers who saw
 only the specification and the plan. They worked concrete cases through it
 and reported only faults that they could show. A second reading of the plan
-and the specification followed once the first circuit was under way. The
-tables below keep each failing case, its severity, the fix, the test or run
-that covers it and its state with the first whole circuit on transistors.
-A state of "open" means that the case is listed in signoff/pending.
+and the specification followed once the first circuit was under way (cases
+P1 to P5). The first whole circuit was then run at the corners and reviewed
+(cases C1 to C6), and the summing input that replaced its comparator input
+was reviewed before it was designed (cases S1 to S5). The tables below keep
+each failing case, its severity, the fix, the test or run that covers it and
+its state. A state of "open" means that the case is listed in
+signoff/pending.
 
 2. First review
 ===============
@@ -117,31 +120,31 @@ them, so each was first checked with the shortest run that would show it.
      - Fix
      - Covered by
      - State
-   * - S1
+   * - P1
      - Two codes wired to one tap leave a missing decision level, yet every transistor row passes, because they judge only eight codes and the model may not read every tap.
      - missing level unseen
      - The model takes the 256 ramp levels sampled at the falling edges of a conv frame and its bench fails on any missing or out-of-order code from 0 to 255.
      - model bench (not built)
      - not built yet. The rule is written into the model's pending row.
-   * - S2
+   * - P2
      - Auto-zero stores the pair's offset at the gain it has at VCMI, but a bright pixel is decided at a lower gain, so a bench run near dV = 0 understates the offset.
      - blocks offset row
      - The offset bench measures each sample near dV = 0 and near dV = 1.0 V and reports the larger magnitude. The offset budget carries the term Vos,pair (A0/A1 - 1).
      - offset (offset_dv0_mv, offset_dv1_mv)
      - fixed in the bench. The case held: before the preamp's load level was shifted, dV = 1.0 V spread to +-15 mV at tt. The row is still open.
-   * - S3
+   * - P3
      - The sequencer has no hold mode, so a tester cannot read RAMP at code 255, which lasts one clock after a 7.8 mV step.
      - blocks production trim
      - ramp_sequencer has inputs hold and full that park the DAC at code 0 or 255. The trim bench reads RAMP held static with a 30 pF tester load beside the column load.
      - logic bench (hold mode); trim
      - fixed.
-   * - S4
+   * - P4
      - A difference of 0.5 fF between the pixel and ramp gate nodes moves the decision level of code 255 by 4 mV, and a trim that reads only RAMP cannot see it.
      - blocks full-scale row after layout
      - Measure the decision levels of codes 1 and 255 through an extracted column at each corner and include the column's gain error in fs_error_mv and in the trim code.
      - trim with an extracted column (not built)
      - not built yet. The comparator core is not drawn; listed in signoff/pending.
-   * - S5
+   * - P5
      - The pixel may step on the clock edge that drops AZO, before the column switches open, which stores an input-dependent error.
      - conversion error
      - PIX must hold its reset level until one clock after AZO falls and settle before the ramp starts (datasheet, section 3). conv steps the pixels at that earliest time.

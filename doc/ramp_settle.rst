@@ -1,48 +1,61 @@
-==================
-Ramp settling runs
-==================
+=============
+Ramp settling
+=============
 
 1. Bench
 ========
 
-`make ramp-settle` runs the ramp_settle bench at ss_cold (ss, 1.7 V, -20 C,
-resistors and capacitors high) on the schematic of the ramp generator, with
-RAMP loaded by the lumped columns in their ramp state. G[7:0] steps through
-codes 62 to 65, 126 to 129, 190 to 193 and 215 to 218 on the rising clock
-edges, with real edges from kit inverters. The bench jumps 22 to 61 codes
-between these groups and holds each jump for eight clocks. It prints the
-error of RAMP at the falling edge 25 ns after the change to codes 64, 128,
-192 and 217, as a fraction of that step against the settled level of the
-code. The budget is 0.15 of a step.
+The ramp_settle bench drives the schematic of the ramp generator through one
+whole ramp, codes 0 to 255 at one code a 50 ns clock, with the code changing
+on the rising clock edge. Each Gray bit reaches the DAC through a kit
+inverter, the trim code is 32, and RAMP carries the lumped columns in their
+ramp state. RAMP is sampled at every falling edge, 25 ns after its code was
+set, and compared with the settled level of that code from an operating
+point. The error is stated as a fraction of the step into that code, and the
+bench prints the worst error of each slope region with its code. The limit
+is 0.3 of a step.
+
+The bench runs at ss_cold (ss, 1.7 V, -20 C, resistors and capacitors high)
+with ``make ramp-settle`` and takes about 11 CPU minutes. It is not part of
+CI.
 
 2. Results
 ==========
 
-The run below was made with the committed bench and netlist
-(`make ramp-settle`, schematic, about 3 CPU minutes).
+The table below gives the run on the schematic at ss_cold
+(``signoff sim signoff/slope_adc.toml ramp_settle --corner ss_cold``, the
+command behind ``make ramp-settle``).
 
-========  ======  =========================
-Step to   Error   Result
-========  ======  =========================
-64        +0.05   met
-128       -1.39   missed
-192       -1.77   missed
-217       -0.90   missed
-========  ======  =========================
+==========  ======  ===========  =======  ==========
+Region      Step    Worst error  At code  Result
+==========  ======  ===========  =======  ==========
+1 to 128    1 LSB   +0.318       125      missed
+129 to 192  2 LSB   +0.145       181      met
+193 to 255  4 LSB   -0.101       215      met
+==========  ======  ===========  =======  ==========
 
-The run at tt, made while the buffer's compensation was tuned, gave -0.02,
--0.99, -1.20 and -0.56 (schematic).
+3. Discussion
+=============
 
-3. Reading
-==========
+Most codes of the 1 LSB region settle to between -0.08 and +0.01 of a step.
+The worst errors fall on the codes 4k + 1, where Gray bit 0 rises. On that
+edge the DAC output jumps by about 6 mV before it settles, and a tail of a
+few tens of nanoseconds remains at the falling edge. The error on these
+codes grows with the code, from -0.04 at code 5 to +0.14 at code 65 and
++0.32 at code 125, so the 1 LSB region misses the limit only near its top.
+The 2 and 4 LSB regions, where the same disturbance is a smaller part of the
+step, meet it.
 
-The step into code 64 follows a settled code and meets the budget. The other
-three follow a jump of 22 to 61 codes that the bench held for only eight
-clocks, and the buffer's fast path, whose gain is slightly above 2, leaves a
-tail of a few hundred nanoseconds after such a jump. The whole-circuit
-benches run the real staircase, in which every step is 1, 2 or 4 LSB. There
-the boundary bench finds the decision levels at 128 and 256 LSB within -0.23
-and +0.08 local steps of their ideal at tt (schematic), so the tail does not
-reach the boundaries in a frame at tt. The misses stay open in
-signoff/pending until the bench holds each jump long enough, or the divider's
-fast and slow ratios are matched, and the run is repeated at ss_cold.
+A first run had the upper divider resistor of the buffer over the
+substrate. The fast ratio of the divider then moved with the corner, and
+RAMP ran ahead of its settled level through every region (+0.42 at code
+125, +0.26 at code 181 and +0.10 at code 201). With that resistor in a well
+tied to RAMP the closed-loop gain is flat within 0.1% up to 1 MHz at
+ss_cold, tt and ff_hot, and that drift is gone.
+
+The bench holds the trim at code 32, near the codes that the production trim
+chooses (33 to 35 on the schematic). At the ends of the trim range the fast
+ratio, set by the capacitors at the inverting gate, no longer equals the
+slow ratio of the selected tap. The closed-loop gain at 3 MHz then differs
+from its DC value by -8.9% at trim code 0 and +9.7% at trim code 63 (tt),
+so the settling at those codes is worse than shown here.

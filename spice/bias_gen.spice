@@ -35,15 +35,15 @@ XMbuf IBUF vp VDDA VDDA sky130_fd_pr__pfet_01v8 w=11 l=2 nf=5 ad=1.6 as=1.91 pd=
 * ----------------------------------------------------------------------------
 * Column lines, 1 uA each
 * ----------------------------------------------------------------------------
-* The VBN unit is an nfet_01v8 w=2 l=2, the VBP unit a pfet_01v8 w=2.8 l=1.4.
+* The VBN unit is an nfet_01v8 w=2 l=7.5, the VBP unit a pfet_01v8 w=2.8 l=2.8.
 * Both lines and the VCMI sink come from vp through strong-inversion
 * mirrors. Weak-inversion copies of vn varied by 14% sigma from sample to
 * sample, which moved VCMI by 60 mV and starved the preamp tails.
 XMqn  VBN vp  VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMdn  VBN VBN VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMdn  VBN VBN VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=7.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-XMqp  VBP VBN VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMdp  VBP VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=2.8 l=1.4 ad=0.81 as=0.81 pd=6.18 ps=6.18
+XMqp  VBP VBN VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=7.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMdp  VBP VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=2.8 l=2.8 ad=0.81 as=0.81 pd=6.18 ps=6.18
 
 * ----------------------------------------------------------------------------
 * VCMI, replica of the preamp pair and its tail headroom
@@ -52,14 +52,14 @@ XMdp  VBP VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=2.8 l=1.4 ad=0.81 as=0.81 pd=6
 * pair at its current density, with its body at VDDA like the pair.
 XRh  VDDA hs   VSSA sky130_fd_pr__res_high_po w=0.35 l=350
 XMr  VCMI VCMI hs   VDDA sky130_fd_pr__pfet_01v8_lvt w=4.8 l=1.2 ad=1.39 as=1.39 pd=10.2 ps=10.2
-XMri VCMI VBN  VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMri VCMI VBN  VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=7.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XCi  VCMI VSSA sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * ----------------------------------------------------------------------------
 * VCML, replica of the latch input and its tail headroom
 * ----------------------------------------------------------------------------
 XMlq VCML vp   VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMl  VCML VCML ls   VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XRl  ls   VSSA VSSA sky130_fd_pr__res_high_po w=0.35 l=200
+XMl  VCML VCML ls   VSSA sky130_fd_pr__nfet_01v8_lvt w=0.8 l=0.5 ad=0.23 as=0.23 pd=2.18 ps=2.18
+XRl  ls   VSSA VSSA sky130_fd_pr__res_high_po w=0.35 l=140
 XCl  VCML VSSA sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 .ends bias_gen

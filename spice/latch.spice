@@ -20,12 +20,16 @@ XMc4 lclkb LCLK nc1  VDDA sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 
 * ----------------------------------------------------------------------------
 * Tail and input pair
 * ----------------------------------------------------------------------------
-* tail, ten VBN units sharing one mismatch draw
-XMt  tail VBN VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=2 m=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* About ten times the VBN unit at a quarter of its length, which keeps the
+* tail in saturation below the input pair at VCML.
+XMt  tail VBN VSSA VSSA sky130_fd_pr__nfet_01v8 w=5.4 l=2 ad=1.57 as=1.57 pd=11.4 ps=11.4
 
-* input area sets most of the latch offset
-XMip QN INP tail VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMin QP INN tail VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* The lvt pair lets VCML sit low enough that the preamp's full output swing
+* plus kickback stays below VDDA at the inputs, where the clamps' PMOS
+* junctions would otherwise conduct at ss_cold. Its area sets most of the
+* latch offset.
+XMip QN INP tail VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMin QP INN tail VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ----------------------------------------------------------------------------
 * Regenerative loads and reset

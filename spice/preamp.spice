@@ -22,15 +22,18 @@ XSrp gref azib VCMI VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 p
 * ----------------------------------------------------------------------------
 * First stage
 * ----------------------------------------------------------------------------
-* tail, seven copies of the 1 uA VBP unit
-XM1t  s1 VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=2.8 l=1.4 m=8 ad=0.81 as=0.81 pd=6.18 ps=6.18
+* tail, eight VBP units sharing one mismatch draw
+XM1t  s1 VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=2.8 l=2.8 m=8 ad=0.81 as=0.81 pd=6.18 ps=6.18
 
-* lvt pair in weak inversion; 16 um2 keeps its 3-sigma offset times the
-* gain inside the linear range
+* lvt pair near weak inversion, 19 um2 a side, so that its 3-sigma offset
+* times the stage gain (about 100 mV) stays in the linear range
 XM1s o1s gsum s1 VDDA sky130_fd_pr__pfet_01v8_lvt w=16 l=1.2 nf=4 ad=2.32 as=3.48 pd=18.3 ps=25.9
 XM1r o1r gref s1 VDDA sky130_fd_pr__pfet_01v8_lvt w=16 l=1.2 nf=4 ad=2.32 as=3.48 pd=18.3 ps=25.9
 
-* loads held at their own common mode by the resistor midpoint
+* Loads held at their own common mode by the resistor midpoint. The lvt
+* threshold leaves the pair 0.4 V of drain-source voltage at ss_hot, where
+* the standard nfet squeezed it into triode in low-VCMI mismatch samples.
+* The length keeps their noise current down.
 XM1ls o1s c1 VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=1 l=5 ad=0.44 as=0.44 pd=3.58 ps=3.58
 XM1lr o1r c1 VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=1 l=5 ad=0.44 as=0.44 pd=3.58 ps=3.58
 
@@ -54,14 +57,17 @@ XS2rp g2r azmb VCMI VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 p
 * ----------------------------------------------------------------------------
 * Second stage
 * ----------------------------------------------------------------------------
-XM2t  s2 VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=2.8 l=1.4 m=7 ad=0.81 as=0.81 pd=6.18 ps=6.18
+* tail, seven VBP units
+XM2t  s2 VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=2.8 l=2.8 m=7 ad=0.81 as=0.81 pd=6.18 ps=6.18
 
+* short pair, whose gate capacitance loads the first storage little
 XM2s o2s g2s s2 VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=0.8 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
 XM2r o2r g2r s2 VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=0.8 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
 
 XM2ls o2s c2 VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=1.5 l=5 ad=0.44 as=0.44 pd=3.58 ps=3.58
 XM2lr o2r c2 VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=1.5 l=5 ad=0.44 as=0.44 pd=3.58 ps=3.58
 
+* 240 kohm a side
 XR2s1 o2s r2s VSSA sky130_fd_pr__res_high_po w=0.35 l=120
 XR2s2 r2s c2  VSSA sky130_fd_pr__res_high_po w=0.35 l=120
 XR2r1 o2r r2r VSSA sky130_fd_pr__res_high_po w=0.35 l=120

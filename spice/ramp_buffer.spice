@@ -63,19 +63,20 @@ XS1 OUT S1 b VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 p
 
 .subckt ramp_feedback VDDA VSSA OUT FB T5 T4 T3 T2 T1 T0
 
-* divider ends, 1208 units each (173.8 kohm at tt)
-XRT OUT hi   VSSA sky130_fd_pr__res_high_po w=4 l=2137.4
+* Divider ends, 1208 units each (173.8 kohm at tt). XRT sits in an n-well
+* tied to OUT, so that its poly capacitance lies across it as that of XRB
+* lies across XRB, and the fast ratio of the divider holds at every corner.
+XRT OUT hi   OUT  sky130_fd_pr__res_high_po w=4 l=2137.4
 XRU lo  bot  VSSA sky130_fd_pr__res_high_po w=4 l=0.5
 XRB bot VSSA VSSA sky130_fd_pr__res_high_po w=4 l=2137.4
 
 * true bits select the lower child, so the code counts taps downwards
 Xtree lo hi FB T5 t5b T4 t4b T3 t3b T2 t2b T1 t1b T0 t0b VSSA ramp_trim64
 
-* MIM capacitors across the divider ends, in the resistor ratio. Each end
-* resistor puts about 0.45 pF of poly-to-substrate capacitance on hi and on
-* bot, so the top capacitor is larger by both to keep code 32 at one half.
+* MIM capacitors across the divider ends, in the resistor ratio. XCB is
+* short by the trim string, XRU and the tree junctions on the lower side.
 XCT OUT hi   sky130_fd_pr__cap_mim_m3_1 w=38.1 l=38.1
-XCB bot VSSA sky130_fd_pr__cap_mim_m3_1 w=30.1 l=30.1
+XCB bot VSSA sky130_fd_pr__cap_mim_m3_1 w=36.7 l=36.7
 
 * A second MIM divider at the inverting gate, about 2 pF a side, so that the
 * tree resistance sets no pole there. The trim string between the end
@@ -83,7 +84,7 @@ XCB bot VSSA sky130_fd_pr__cap_mim_m3_1 w=30.1 l=30.1
 * 32 put a doublet at 3 to 15 MHz into the loop. C2 is short by the gate and
 * tree junctions.
 XC1 OUT FB sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
-XC2 FB VSSA sky130_fd_pr__cap_mim_m3_1 w=30.8 l=30.8
+XC2 FB VSSA sky130_fd_pr__cap_mim_m3_1 w=31.2 l=31.2
 
 * trim complements
 XN5 t5b T5 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42

@@ -12,7 +12,7 @@
 * Ramp generator
 * ----------------------------------------------------------------------------
 Xramp VDDA VSSA VREFHI VREFLO CLK G7 G6 G5 G4 G3 G2 G1 G0 T5 T4 T3 T2 T1 T0
-+ AZI RAMP LCLK VBP VBN VCMI VCML ramp_gen
++ RAMP LCLK VBP VBN VCMI VCML ramp_gen
 
 * ----------------------------------------------------------------------------
 * Columns

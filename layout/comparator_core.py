@@ -1,0 +1,798 @@
+# ============================================================================
+# comparator_core.py  preamp, latch and sr_latch drawn in klayout.db
+# ============================================================================
+import math
+import os
+import sys
+
+import klayout.db as db
+
+# ----------------------------------------------------------------------------
+# Device sizes, named as in the schematics
+# ----------------------------------------------------------------------------
+# w and l as written in the schematic, the fingers drawn for each unit and
+# the units (m). A finger is w / fingers wide.
+SIZE = {
+    "preamp": {
+        #           w      l      fingers  units
+        "XCpix":  (9.85,  9.85,  1,       1),
+        "XCramp": (9.85,  9.85,  1,       1),
+        "XCref1": (9.85,  9.85,  1,       1),
+        "XCref2": (9.85,  9.85,  1,       1),
+        "XSsn":   (0.42,  0.15,  1,       1),
+        "XSsp":   (0.42,  0.15,  1,       1),
+        "XSrn":   (0.42,  0.15,  1,       1),
+        "XSrp":   (0.42,  0.15,  1,       1),
+        "XM1t":   (2.8,   2.8,   1,       8),
+        "XM1s":   (16,    1.2,   4,       1),
+        "XM1r":   (16,    1.2,   4,       1),
+        "XM1ls":  (1,     5,     1,       1),
+        "XM1lr":  (1,     5,     1,       1),
+        "XR1s1":  (0.35,  120,   1,       1),
+        "XR1s2":  (0.35,  120,   1,       1),
+        "XR1r1":  (0.35,  120,   1,       1),
+        "XR1r2":  (0.35,  120,   1,       1),
+        "XC1s":   (6.92,  6.92,  1,       1),
+        "XC1r":   (6.92,  6.92,  1,       1),
+        "XS2sn":  (0.42,  0.15,  1,       1),
+        "XS2sp":  (0.42,  0.15,  1,       1),
+        "XS2rn":  (0.42,  0.15,  1,       1),
+        "XS2rp":  (0.42,  0.15,  1,       1),
+        "XM2t":   (2.8,   2.8,   1,       7),
+        "XM2s":   (8,     0.8,   2,       1),
+        "XM2r":   (8,     0.8,   2,       1),
+        "XM2ls":  (1.5,   5,     1,       1),
+        "XM2lr":  (1.5,   5,     1,       1),
+        "XR2s1":  (0.35,  120,   1,       1),
+        "XR2s2":  (0.35,  120,   1,       1),
+        "XR2r1":  (0.35,  120,   1,       1),
+        "XR2r2":  (0.35,  120,   1,       1),
+        "XC2s":   (6.92,  6.92,  1,       1),
+        "XC2r":   (6.92,  6.92,  1,       1),
+        "XS3pn":  (0.42,  0.15,  1,       1),
+        "XS3pp":  (0.42,  0.15,  1,       1),
+        "XS3nn":  (0.42,  0.15,  1,       1),
+        "XS3np":  (0.42,  0.15,  1,       1),
+        "XMain":  (0.42,  0.15,  1,       1),
+        "XMaip":  (0.84,  0.15,  1,       1),
+        "XMamn":  (0.42,  0.15,  1,       1),
+        "XMamp":  (0.84,  0.15,  1,       1),
+        "XMaon":  (0.42,  0.15,  1,       1),
+        "XMaop":  (0.84,  0.15,  1,       1),
+    },
+    "latch": {
+        "XMc1":   (0.42,  0.15,  1,       1),
+        "XMc2":   (0.42,  0.15,  1,       1),
+        "XMc3":   (1.68,  0.15,  1,       1),
+        "XMc4":   (1.68,  0.15,  1,       1),
+        "XMt":    (5.4,   2,     3,       1),
+        "XMip":   (4,     0.5,   1,       1),
+        "XMin":   (4,     0.5,   1,       1),
+        "XMxp":   (1,     0.5,   1,       1),
+        "XMxn":   (1,     0.5,   1,       1),
+        "XMrp":   (0.84,  0.15,  1,       1),
+        "XMrn":   (0.84,  0.15,  1,       1),
+        "XMeq":   (0.42,  0.15,  1,       1),
+    },
+    "sr_latch": {
+        "XMa1":   (0.42,  1,     1,       1),
+        "XMa2":   (1.68,  0.15,  1,       1),
+        "XMa3":   (1.68,  0.15,  1,       1),
+        "XMa4":   (0.42,  1,     1,       1),
+        "XMx1":   (0.42,  1,     1,       1),
+        "XMx2":   (1.68,  0.15,  1,       1),
+        "XMx3":   (1.68,  0.15,  1,       1),
+        "XMx4":   (0.42,  1,     1,       1),
+        "XMa5":   (0.42,  0.15,  1,       1),
+        "XMa6":   (0.84,  0.15,  1,       1),
+        "XMb1":   (0.42,  0.15,  1,       1),
+        "XMb2":   (0.42,  0.15,  1,       1),
+        "XMb3":   (0.84,  0.15,  1,       1),
+        "XMb4":   (0.84,  0.15,  1,       1),
+        "XMc1":   (0.42,  0.15,  1,       1),
+        "XMc2":   (0.42,  0.15,  1,       1),
+        "XMc3":   (0.84,  0.15,  1,       1),
+        "XMc4":   (0.84,  0.15,  1,       1),
+        "XMd1":   (0.42,  0.15,  1,       1),
+        "XMd2":   (0.42,  0.15,  1,       1),
+        "XMd3":   (0.84,  0.15,  1,       1),
+        "XMd4":   (0.84,  0.15,  1,       1),
+        "XMe1":   (0.42,  0.15,  1,       1),
+        "XMe2":   (0.84,  0.15,  1,       1),
+        "XMf1":   (0.84,  0.15,  1,       1),
+        "XMf2":   (1.68,  0.15,  1,       1),
+    },
+}
+SEGMENTS = 6  # straight res_high_po segments for each series pair
+
+# ----------------------------------------------------------------------------
+# Layers and rules
+# ----------------------------------------------------------------------------
+GRID = 0.005
+
+LAYERS = {
+    "nwell":   (64, 20),
+    "diff":    (65, 20),
+    "tap":     (65, 44),
+    "poly":    (66, 20),
+    "polyres": (66, 13),
+    "licon":   (66, 44),
+    "li":      (67, 20),
+    "mcon":    (67, 44),
+    "met1":    (68, 20),
+    "via":     (68, 44),
+    "met2":    (69, 20),
+    "via2":    (69, 44),
+    "met3":    (70, 20),
+    "via3":    (70, 44),
+    "met4":    (71, 20),
+    "rpm":     (86, 20),
+    "capm":    (89, 44),
+    "nsdm":    (93, 44),
+    "psdm":    (94, 20),
+    "npc":     (95, 20),
+    "lvtn":    (125, 44),
+}
+LABELS = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
+
+# cut size, cut space, enclosure below and above
+CUTS = {
+    "via":  (0.15, 0.17, 0.085, 0.085),
+    "via2": (0.20, 0.20, 0.085, 0.085),
+    "via3": (0.20, 0.20, 0.090, 0.090),
+}
+VIA_LEVELS = ["met1", "via", "met2", "via2", "met3", "via3", "met4"]
+BIG_PAD = 0.5      # met3 and met4 pads meet the minimum area
+TRACK_PITCH = 0.56
+TRUNK = 0.5        # met3 trunk width
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+def centre(box):
+    return (box[0] + box[2]) / 2
+
+
+# ============================================================================
+# Drawing primitives
+# ============================================================================
+class Drawing:
+    def __init__(self, name):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.cell = self.layout.create_cell(name)
+
+    def box(self, layer, x1, y1, x2, y2):
+        index = self.layout.layer(*LAYERS[layer])
+        box = db.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2)))
+        self.cell.shapes(index).insert(box)
+
+    def label(self, layer, name, x, y):
+        index = self.layout.layer(*LABELS[layer])
+        self.cell.shapes(index).insert(db.DText(name, db.DTrans(db.DVector(snap(x), snap(y)))))
+
+    # ------------------------------------------------------------------------
+    # Cuts and vias
+    # ------------------------------------------------------------------------
+    def cuts(self, layer, x1, y1, x2, y2, size, space):
+        pitch = size + space
+        columns = max(1, int((x2 - x1 - size) / pitch + 1e-6) + 1)
+        rows = max(1, int((y2 - y1 - size) / pitch + 1e-6) + 1)
+        width = (columns - 1) * pitch + size
+        height = (rows - 1) * pitch + size
+        left = x1 + math.floor((x2 - x1 - width) / 2 / GRID + 1e-6) * GRID
+        bottom = y1 + math.floor((y2 - y1 - height) / 2 / GRID + 1e-6) * GRID
+        for column in range(columns):
+            for row in range(rows):
+                x = left + column * pitch
+                y = bottom + row * pitch
+                self.box(layer, x, y, x + size, y + size)
+        return left, bottom, left + width, bottom + height
+
+    def via_stack(self, x, y, lower, upper):
+        first = VIA_LEVELS.index(lower)
+        last = VIA_LEVELS.index(upper)
+        for level in range(first + 1, last, 2):
+            cut = VIA_LEVELS[level]
+            size, _, below, above = CUTS[cut]
+            half = size / 2
+            self.box(cut, x - half, y - half, x + half, y + half)
+            for metal, enclosure in ((VIA_LEVELS[level - 1], below), (VIA_LEVELS[level + 1], above)):
+                pad = half + enclosure
+                if metal in ("met3", "met4"):
+                    pad = max(pad, BIG_PAD / 2)
+                self.box(metal, x - pad, y - pad, x + pad, y + pad)
+
+    def li_to_met1(self, x1, y1, x2, y2):
+        left, bottom, right, top = self.cuts("mcon", x1, y1, x2, y2, 0.17, 0.19)
+        vertical = (y2 - y1) >= (x2 - x1)
+        ex, ey = (0.03, 0.06) if vertical else (0.06, 0.03)
+        box = (left - ex, bottom - ey, right + ex, top + ey)
+        self.box("met1", *box)
+        return box
+
+    # ------------------------------------------------------------------------
+    # Hand wiring: met1 drops, met2 tracks, met3 trunks
+    # ------------------------------------------------------------------------
+    def drop(self, pin, y):
+        """Stretch a met1 pin vertically to y and put a via1 there."""
+        x = centre(pin)
+        self.box("met1", pin[0], min(pin[1], y - 0.16), pin[2], max(pin[3], y + 0.16))
+        # Narrow pads, with the wide enclosure above and below only, keep
+        # 0.14 um to the neighbouring column at a finger pitch of 0.79 um.
+        self.box("via", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+        for metal in ("met1", "met2"):
+            self.box(metal, x - 0.13, y - 0.16, x + 0.13, y + 0.16)
+        return x
+
+    def strap(self, pin, y):
+        """Stretch a met1 pin vertically to y, no via."""
+        self.box("met1", pin[0], min(pin[1], y), pin[2], max(pin[3], y))
+
+    def track(self, y, pins, trunks=(), name=None, extent=()):
+        xs = [self.drop(pin, y) for pin in pins] + list(trunks) + list(extent)
+        for x in trunks:
+            self.via_stack(x, y, "met2", "met3")
+        self.box("met2", min(xs) - 0.16, y - 0.16, max(xs) + 0.16, y + 0.16)
+        if name:
+            self.label("met2", name, min(xs), y)
+
+    def trunk(self, x, y1, y2):
+        self.box("met3", x - TRUNK / 2, min(y1, y2) - TRUNK / 2, x + TRUNK / 2, max(y1, y2) + TRUNK / 2)
+
+    # ------------------------------------------------------------------------
+    # MOSFET with a joined gate
+    # ------------------------------------------------------------------------
+    def mosfet(self, x, y, w, l, nf, polarity, lvt=False, gate_side="up"):
+        """Fingers of width w from the diffusion corner x, y. Columns run
+        source, drain, source, ... from the left, and the gate is contacted
+        on the poly bar left of the diffusion."""
+        column = 0.29
+        pitch = l + column
+        right = x + nf * pitch + column
+        self.box("diff", x, y, right, y + w)
+        implant = "nsdm" if polarity == "n" else "psdm"
+        self.box(implant, x - 0.125, y - 0.125, right + 0.125, y + w + 0.125)
+
+        columns = []
+        for index in range(nf + 1):
+            cx = x + index * pitch + 0.06
+            _, bottom, _, top = self.cuts("licon", cx, y + 0.06, cx + 0.17, y + w - 0.06, 0.17, 0.17)
+            self.box("li", cx, bottom - 0.085, cx + 0.17, top + 0.085)
+            columns.append(self.li_to_met1(cx, bottom - 0.085, cx + 0.17, top + 0.085))
+
+        if gate_side == "up":
+            bar_low, bar_high = y + w + 0.15, y + w + 0.48
+            finger_low, finger_high = y - 0.13, bar_high
+        else:
+            bar_low, bar_high = y - 0.48, y - 0.15
+            finger_low, finger_high = bar_low, y + w + 0.13
+        for index in range(nf):
+            gx = x + column + index * pitch
+            self.box("poly", gx, finger_low, gx + l, finger_high)
+        contact_x = x - 0.35
+        self.box("poly", contact_x - 0.165, bar_low, x + column + (nf - 1) * pitch + l, bar_high)
+        lx1, ly1 = contact_x - 0.085, bar_low + 0.08
+        self.box("licon", lx1, ly1, lx1 + 0.17, ly1 + 0.17)
+        self.box("npc", lx1 - 0.1, ly1 - 0.1, lx1 + 0.27, ly1 + 0.27)
+        self.box("li", lx1 - 0.085, ly1, lx1 + 0.255, ly1 + 0.17)
+        gate = self.li_to_met1(lx1 - 0.085, ly1, lx1 + 0.255, ly1 + 0.17)
+
+        if lvt:
+            gates_right = x + column + (nf - 1) * pitch + l
+            self.box("lvtn", x + column - 0.18, y - 0.18, gates_right + 0.18, y + w + 0.18)
+        return columns, gate
+
+    # ------------------------------------------------------------------------
+    # Fingers with their own gate contacts
+    # ------------------------------------------------------------------------
+    def fingers(self, x, y, w, l, count, polarity, lvt=False, gate_side="up"):
+        """One diffusion with `count` gates, each contacted on its own end.
+        Returns the column pins and the gate pins, left to right."""
+        column = 0.29
+        pitch = l + column
+        right = x + count * pitch + column
+        self.box("diff", x, y, right, y + w)
+        implant = "nsdm" if polarity == "n" else "psdm"
+        self.box(implant, x - 0.125, y - 0.125, right + 0.125, y + w + 0.125)
+
+        columns = []
+        for index in range(count + 1):
+            cx = x + index * pitch + 0.06
+            _, bottom, _, top = self.cuts("licon", cx, y + 0.06, cx + 0.17, y + w - 0.06, 0.17, 0.17)
+            self.box("li", cx, bottom - 0.085, cx + 0.17, top + 0.085)
+            columns.append(self.li_to_met1(cx, bottom - 0.085, cx + 0.17, top + 0.085))
+
+        gates = []
+        for index in range(count):
+            gx = x + column + index * pitch
+            gc = gx + l / 2
+            if gate_side == "up":
+                cy = y + w + 0.3
+                self.box("poly", gx, y - 0.13, gx + l, cy + 0.25)
+            else:
+                cy = y - 0.47
+                self.box("poly", gx, cy - 0.08, gx + l, y + w + 0.13)
+            self.box("licon", gc - 0.085, cy, gc + 0.085, cy + 0.17)
+            self.box("npc", gc - 0.185, cy - 0.1, gc + 0.185, cy + 0.27)
+            self.box("li", gc - 0.17, cy, gc + 0.17, cy + 0.17)
+            self.box("mcon", gc - 0.085, cy, gc + 0.085, cy + 0.17)
+            gates.append((gc - 0.115, cy - 0.06, gc + 0.115, cy + 0.23))
+            self.box("met1", *gates[-1])
+
+        if lvt:
+            self.box("lvtn", x + column - 0.18, y - 0.18, right - column + 0.18, y + w + 0.18)
+        return columns, gates
+
+    # ------------------------------------------------------------------------
+    # Tap rail
+    # ------------------------------------------------------------------------
+    def tap_strip(self, x1, x2, y, polarity):
+        top = y + 0.41
+        self.box("tap", x1, y, x2, top)
+        implant = "psdm" if polarity == "p" else "nsdm"
+        self.box(implant, x1 - 0.125, y - 0.125, x2 + 0.125, top + 0.125)
+        left, _, right, _ = self.cuts("licon", x1 + 0.12, y + 0.12, x2 - 0.12, top - 0.12, 0.17, 0.17)
+        self.box("li", left - 0.08, y + 0.12, right + 0.08, top - 0.12)
+        self.cuts("mcon", left - 0.08, y + 0.12, right + 0.08, top - 0.12, 0.17, 0.19)
+        self.box("met1", x1, y, x2, top)
+        return x1, y, x2, top
+
+    # ------------------------------------------------------------------------
+    # MIM unit
+    # ------------------------------------------------------------------------
+    def mim(self, x, y, w, l):
+        """cap_mim_m3_1 whose met3 plate has its lower left corner at x, y.
+        Returns the met3 plate and the met4 top plate."""
+        self.box("met3", x, y, x + w + 0.4, y + l + 0.4)
+        self.box("capm", x + 0.2, y + 0.2, x + w + 0.2, y + l + 0.2)
+        top = (x + 0.395, y + 0.395, x + w + 0.005, y + l + 0.005)
+        self.box("met4", *top)
+        self.cuts("via3", x + 0.5, y + 0.5, x + w - 0.1, y + l - 0.1, 0.2, 0.2)
+        return (x, y, x + w + 0.4, y + l + 0.4), top
+
+    # ------------------------------------------------------------------------
+    # res_high_po segment
+    # ------------------------------------------------------------------------
+    def res_high_po(self, cx, y, l, w=0.35):
+        """Straight vertical segment, body from y to y + l. Returns the met1
+        heads, lower first."""
+        half = w / 2
+        head = 2.08
+        self.box("polyres", cx - half, y, cx + half, y + l)
+        self.box("poly", cx - half, y - head, cx + half, y + l + head)
+        self.box("psdm", cx - half - 0.11, y - head - 0.11, cx + half + 0.11, y + l + head + 0.11)
+        self.box("npc", cx - half - 0.095, y - head - 0.095, cx + half + 0.095, y + l + head + 0.095)
+        self.box("rpm", cx - 0.635, y - head - 0.2, cx + 0.635, y + l + head + 0.2)
+        heads = []
+        for start in (y - 2.0, y + l):
+            self.box("licon", cx - 0.095, start, cx + 0.095, start + 2.0)
+            self.box("li", cx - half, start - 0.08, cx + half, start + 2.08)
+            self.cuts("mcon", cx - 0.085, start, cx + 0.085, start + 2.0, 0.17, 0.19)
+            heads.append((cx - 0.125, start - 0.055, cx + 0.125, start + 2.05))
+            self.box("met1", *heads[-1])
+        return heads
+
+    # ------------------------------------------------------------------------
+    # CMOS column: an nfet under a pfet with one gate net
+    # ------------------------------------------------------------------------
+    def column_pair(self, x, y_n, y_p, n_size, p_size):
+        wn, ln = n_size[:2]
+        wp, lp = p_size[:2]
+        n_cols, n_gate = self.mosfet(x, y_n, wn, ln, 1, "n", gate_side="up")
+        p_cols, p_gate = self.mosfet(x, y_p, wp, lp, 1, "p", gate_side="down")
+        self.box("met1", n_gate[0], n_gate[1], n_gate[2], p_gate[3])
+        return n_cols, p_cols, n_gate
+
+
+def write(drawing, folder):
+    drawing.layout.write(os.path.join(folder, drawing.cell.name + ".gds"))
+
+
+def rail_middle(rail):
+    return (rail[1] + rail[3]) / 2
+
+
+def multi_finger_span(size):
+    w, l, fingers, units = size
+    return fingers * units * (l + 0.29) + 0.29
+
+
+def pair_span(size):
+    w, l, fingers, units = size
+    return 2 * (2 * 0.29 + l) + 1.04 + 2 * fingers * (l + 0.29) + 0.29
+
+
+# ============================================================================
+# preamp
+# ============================================================================
+def preamp():
+    size = SIZE["preamp"]
+    d = Drawing("preamp")
+    x_pair1 = 1.0 + multi_finger_span(size["XM1t"]) + 1.0
+    x_pair2 = x_pair1 + pair_span(size["XM1s"]) + 1.0
+    x_tail2 = x_pair2 + pair_span(size["XM2s"]) + 1.2
+    width = max(x_tail2 + multi_finger_span(size["XM2t"]) + 0.6, 64.6)
+
+    # ------------------------------------------------------------------------
+    # Channel tracks
+    # ------------------------------------------------------------------------
+    tracks_a = {net: 2.5 + k * TRACK_PITCH for k, net in enumerate(
+        ["AZI", "AZM", "AZO", "VCMI", "VCML", "azib", "azmb", "azob"])}
+    # VSSA fences keep gsum and gref apart and give them the same
+    # neighbours. Each stage output runs beside its own storage node only.
+    tracks_b = {net: 15.3 + k * TRACK_PITCH for k, net in enumerate(
+        ["VBP", "s1", "s2", "fence1", "gsum", "fence2", "gref", "fence3",
+         "g2s", "o1s", "o1r", "g2r", "fence4", "DECP", "o2s", "o2r", "DECN", "c1", "c2"])}
+    channel_top = max(tracks_b.values())
+    pins_a = {net: [] for net in tracks_a}
+    pins_b = {net: [] for net in tracks_b}
+    trunks_b = {net: [] for net in tracks_b}
+
+    # ------------------------------------------------------------------------
+    # Rails and well
+    # ------------------------------------------------------------------------
+    vss_low = d.tap_strip(0.0, width, 0.0, "p")
+    vdd = d.tap_strip(0.0, width, 8.7, "n")
+    vss_high = d.tap_strip(0.0, width, channel_top + 3.06, "p")
+    d.box("nwell", -0.4, 6.6, width + 0.4, 14.4)
+    d.label("met1", "VSSA", 0.3, 0.2)
+    d.label("met1", "VDDA", 0.3, 8.9)
+    for rail in (vss_low, vss_high):
+        d.via_stack(0.6, rail_middle(rail), "met1", "met3")
+    d.trunk(0.6, rail_middle(vss_low), rail_middle(vss_high))
+
+    # ------------------------------------------------------------------------
+    # Clamp drivers and transmission-gate clamps
+    # ------------------------------------------------------------------------
+    y_n, y_p = 1.0, 7.3
+    drivers = [("XMain", "XMaip", "AZI", "azib"),
+               ("XMamn", "XMamp", "AZM", "azmb"),
+               ("XMaon", "XMaop", "AZO", "azob")]
+    clamps = [[("XSsn", "XSsp", "gsum", "VCMI"), ("XSrn", "XSrp", "gref", "VCMI")],
+              [("XS2sn", "XS2sp", "g2s", "VCMI"), ("XS2rn", "XS2rp", "g2r", "VCMI")],
+              [("XS3pn", "XS3pp", "DECP", "VCML"), ("XS3nn", "XS3np", "DECN", "VCML")]]
+    x = 3.0
+    for (n_name, p_name, control, control_b), group in zip(drivers, clamps):
+        n_cols, p_cols, gate = d.column_pair(x, y_n, y_p, size[n_name], size[p_name])
+        d.strap(n_cols[0], vss_low[3] - 0.1)
+        d.strap(p_cols[0], vdd[1] + 0.1)
+        d.box("met1", n_cols[1][0], n_cols[1][1], n_cols[1][2], p_cols[1][3])
+        pins_a[control].append(gate)
+        pins_a[control_b].append(n_cols[1])
+        x += 2.4
+
+        for n_name, p_name, node, level in group:
+            wn, ln = size[n_name][:2]
+            wp, lp = size[p_name][:2]
+            n_cols, n_gate = d.mosfet(x, y_n, wn, ln, 1, "n", gate_side="up")
+            p_cols, p_gate = d.mosfet(x, y_p, wp, lp, 1, "p", gate_side="down")
+            for index in (0, 1):
+                d.box("met1", n_cols[index][0], n_cols[index][1], n_cols[index][2], p_cols[index][3])
+            pins_a[level].append(n_cols[0])
+            pins_a[control].append(n_gate)
+            pins_a[control_b].append(p_gate)
+            riser = centre(p_cols[1])
+            d.via_stack(riser, y_p + wp / 2, "met1", "met3")
+            d.trunk(riser, y_p + wp / 2, tracks_b[node])
+            trunks_b[node].append(riser)
+            x += 2.4
+
+    for net, y in tracks_a.items():
+        d.track(y, pins_a[net], name=net if net.isupper() else None)
+
+    # ------------------------------------------------------------------------
+    # Tails and input pairs
+    # ------------------------------------------------------------------------
+    y_m = 10.0
+
+    def tail(name, x, source_net):
+        w, l, fingers, units = size[name]
+        columns, gate = d.mosfet(x, y_m, w / fingers, l, fingers * units, "p", gate_side="up")
+        for index, pin in enumerate(columns):
+            if index % 2 == 0:
+                d.strap(pin, vdd[3] - 0.1)
+            else:
+                pins_b[source_net].append(pin)
+        pins_b["VBP"].append(gate)
+
+    def pair(x, first, pattern, source, drains, gates):
+        """Both devices on one diffusion in the order of pattern, with a
+        dummy tied to VDDA at each end. Even columns are drains."""
+        w, l, fingers, units = size[first]
+        w = w / fingers
+        dummy = 2 * 0.29 + l
+        span = pair_span(size[first])
+        for dummy_x in (x, x + span - dummy):
+            dummy_cols, dummy_gates = d.fingers(dummy_x, y_m, w, l, 1, "p", lvt=True)
+            for pin in dummy_cols + dummy_gates:
+                d.strap(pin, vdd[3] - 0.1)
+        columns, gate_pins = d.fingers(x + dummy + 0.52, y_m, w, l, len(pattern), "p", lvt=True)
+        d.box("psdm", x - 0.125, y_m - 0.125, x + span + 0.125, y_m + w + 0.125)
+        for index, pin in enumerate(columns):
+            if index % 2:
+                pins_b[source].append(pin)
+            else:
+                owner = pattern[index - 1] if index else pattern[0]
+                pins_b[drains[owner]].append(pin)
+        for owner, pin in zip(pattern, gate_pins):
+            pins_b[gates[owner]].append(pin)
+
+    tail("XM1t", 1.0, "s1")
+    pair(x_pair1, "XM1s", "ABBAABBA", "s1", {"A": "o1s", "B": "o1r"}, {"A": "gsum", "B": "gref"})
+    pair(x_pair2, "XM2s", "ABBA", "s2", {"A": "o2s", "B": "o2r"}, {"A": "g2s", "B": "g2r"})
+    tail("XM2t", x_tail2, "s2")
+
+    # ------------------------------------------------------------------------
+    # Loads
+    # ------------------------------------------------------------------------
+    y_l = channel_top + 1.06
+    for name, x, drain, control in (("XM1ls", 1.6, "o1s", "c1"),
+                                    ("XM1lr", 8.3, "o1r", "c1"),
+                                    ("XM2ls", x_tail2 + 0.6, "o2s", "c2"),
+                                    ("XM2lr", x_tail2 + 7.2, "o2r", "c2")):
+        w, l = size[name][:2]
+        columns, gate = d.mosfet(x, y_l, w, l, 1, "n", lvt=True, gate_side="down")
+        d.strap(columns[0], vss_high[1] + 0.1)
+        pins_b[drain].append(columns[1])
+        pins_b[control].append(gate)
+
+    # ------------------------------------------------------------------------
+    # Sensing resistors
+    # ------------------------------------------------------------------------
+    # Each stage is one serpentine of 2 x SEGMENTS segments, o-s end on the
+    # left, o-r end on the right and the midpoint strap in the middle.
+    y_r = channel_top + 6.46
+    pitch = 2.3
+    stages = [(("XR1s1", "XR1s2"), ("XR1r1", "XR1r2"), ("o1s", "c1", "o1r")),
+              (("XR2s1", "XR2s2"), ("XR2r1", "XR2r2"), ("o2s", "c2", "o2r"))]
+    ends = []
+    for stage, (left, right, (left_net, mid_net, right_net)) in enumerate(stages):
+        heads = []
+        for k in range(2 * SEGMENTS):
+            chain = left if k < SEGMENTS else right
+            w = size[chain[0]][0]
+            length = sum(size[name][1] for name in chain) / SEGMENTS
+            x = 1.5 + (stage * 2 * SEGMENTS + k) * pitch
+            heads.append((d.res_high_po(x, y_r, length, w), length))
+        for k in range(2 * SEGMENTS - 1):
+            (low, length), (high, _) = heads[k], heads[k + 1]
+            if k % 2 == 0:
+                d.box("met1", low[1][0], y_r + length + 1.0, high[1][2], y_r + length + 1.5)
+            else:
+                d.box("met1", low[0][0], y_r - 1.5, high[0][2], y_r - 1.0)
+        mid = (centre(heads[SEGMENTS - 1][0][0]) + centre(heads[SEGMENTS][0][0])) / 2
+        ends += [(centre(heads[0][0][0]), y_r - 1.0, left_net),
+                 (mid, y_r - 1.25, mid_net),
+                 (centre(heads[-1][0][0]), y_r - 1.0, right_net)]
+    for x, y, net in ends:
+        d.via_stack(x, y, "met1", "met3")
+        d.trunk(x, y, tracks_b[net])
+        trunks_b[net].append(x)
+
+    # ------------------------------------------------------------------------
+    # Summing and reference capacitors, 2 x 2 common centroid
+    # ------------------------------------------------------------------------
+    # Summing units on one diagonal. The top-row bottom plates leave sideways
+    # and run down outside the group, the bottom-row ones straight down, so
+    # that gsum and gref are mirror images of each other.
+    y_c = channel_top + 50.86
+    gx = 4.5
+    unit = size["XCpix"][0] + 0.4
+    step = unit + 1.4
+    plate = {}
+    for name, column, row in (("XCref2", 0, 0), ("XCramp", 1, 0), ("XCpix", 0, 1), ("XCref1", 1, 1)):
+        plate[name] = d.mim(gx + column * step, y_c + row * step, *size[name][:2])
+    middle = y_c + step + unit / 2
+    # Magic wants 1.34 um from a capm to any met3 of another plate, where
+    # the KLayout deck asks only 0.5 um, so the side trunks keep 1.5 um.
+    left_trunk, right_trunk = gx - 1.75, gx + step + unit + 1.75
+    d.box("met3", left_trunk - TRUNK / 2, middle - 0.5, gx, middle + 0.5)
+    d.box("met3", gx + step + unit, middle - 0.5, right_trunk + TRUNK / 2, middle + 0.5)
+    d.trunk(left_trunk, middle, tracks_b["gsum"])
+    d.trunk(right_trunk, middle, tracks_b["gref"])
+    trunks_b["gsum"].append(left_trunk)
+    trunks_b["gref"].append(right_trunk)
+    for name, net in (("XCref2", "gref"), ("XCramp", "gsum")):
+        x = centre(plate[name][0])
+        d.trunk(x, y_c, tracks_b[net])
+        trunks_b[net].append(x)
+
+    # top plates: PIX up, RAMP down, both reference units to VSSA in the gap
+    top = plate["XCpix"][1]
+    d.box("met4", gx + 1.5, top[3] - 0.2, gx + 2.5, top[3] + 2.0)
+    d.label("met4", "PIX", gx + 2.0, top[3] + 1.5)
+    top = plate["XCramp"][1]
+    ramp_x = gx + step + unit - 2.5
+    d.box("met4", ramp_x - 0.5, y_c - 1.5, ramp_x + 0.5, top[1] + 0.2)
+    d.label("met4", "RAMP", ramp_x, y_c - 1.0)
+    gap_x = gx + unit + 0.7
+    d.box("met4", gap_x - 0.25, y_c - 2.25, gap_x + 0.25, middle + 0.5)
+    top = plate["XCref1"][1]
+    d.box("met4", gap_x - 0.25, middle - 0.5, top[0] + 0.2, middle + 0.5)
+    top = plate["XCref2"][1]
+    d.box("met4", top[2] - 0.2, y_c + unit / 2 - 0.5, gap_x + 0.25, y_c + unit / 2 + 0.5)
+    d.via_stack(gap_x, y_c - 2.0, "met3", "met4")
+    d.trunk(gap_x, y_c - 2.0, rail_middle(vss_high))
+    d.via_stack(gap_x, rail_middle(vss_high), "met1", "met3")
+
+    # ------------------------------------------------------------------------
+    # Storage capacitors, each pair mirrored
+    # ------------------------------------------------------------------------
+    unit = size["XC1s"][0] + 0.4
+    x = right_trunk + TRUNK / 2 + 1.4
+    for first, second in ((("XC1s", "o1s", "g2s"), ("XC1r", "o1r", "g2r")),
+                          (("XC2s", "o2s", "DECP"), ("XC2r", "o2r", "DECN"))):
+        for (name, upper, lower), mirrored in ((first, False), (second, True)):
+            _, top = d.mim(x, y_c, *size[name][:2])
+            bottom_x, top_x = x + 1.5, x + unit - 1.5
+            if mirrored:
+                bottom_x, top_x = top_x, bottom_x
+            d.trunk(bottom_x, y_c, tracks_b[lower])
+            trunks_b[lower].append(bottom_x)
+            d.box("met4", top_x - 0.25, y_c - 2.25, top_x + 0.25, top[1] + 0.2)
+            d.via_stack(top_x, y_c - 2.0, "met3", "met4")
+            d.trunk(top_x, y_c - 2.0, tracks_b[upper])
+            trunks_b[upper].append(top_x)
+            x += unit + 1.6
+
+    # ------------------------------------------------------------------------
+    # Channel between pairs and loads
+    # ------------------------------------------------------------------------
+    # The shorter output track of each stage is stretched to the length of
+    # the other one, so that both outputs carry the same wiring.
+    extents = {net: [centre(pin) for pin in pins_b[net]] + trunks_b[net] for net in tracks_b}
+    stretch = {net: [] for net in tracks_b}
+    for first, second in (("o1s", "o1r"), ("o2s", "o2r")):
+        spans = {net: max(extents[net]) - min(extents[net]) for net in (first, second)}
+        short, long = sorted(spans, key=spans.get)
+        stretch[short].append(max(extents[short]) - spans[long])
+    for net, y in tracks_b.items():
+        if net.startswith("fence"):
+            d.track(y, [], [0.6], extent=[width - 1.0])
+        else:
+            d.track(y, pins_b[net], trunks_b[net], name=net if net.isupper() else None,
+                    extent=stretch[net])
+    return d
+
+
+# ============================================================================
+# latch
+# ============================================================================
+def latch():
+    size = SIZE["latch"]
+    d = Drawing("latch")
+    tracks = {net: 6.2 + k * TRACK_PITCH for k, net in enumerate(
+        ["tail", "VBN", "INP", "INN", "LCLK", "HOLD", "lclkb", "QN", "QP", "nc1"])}
+    pins = {net: [] for net in tracks}
+    y_n, y_p = 1.0, 12.3
+    x_tail = 7.9
+    width = max(x_tail + multi_finger_span(size["XMt"]), 21.4) + 0.6
+
+    vss = d.tap_strip(0.0, width, 0.0, "p")
+    vdd = d.tap_strip(0.0, width, 14.6, "n")
+    d.box("nwell", -0.4, 11.6, width + 0.4, 15.4)
+    d.label("met1", "VSSA", 0.3, 0.2)
+    d.label("met1", "VDDA", 0.3, 14.8)
+
+    def single(name, x, y, polarity, nets, rail):
+        """One-finger device; nets are gate, source, drain."""
+        w, l = size[name][:2]
+        side = "up" if polarity == "n" else "down"
+        columns, gate = d.mosfet(x, y, w, l, 1, polarity, gate_side=side)
+        pins[nets[0]].append(gate)
+        for pin, net in zip(columns, nets[1:]):
+            if net in ("VSSA", "VDDA"):
+                d.strap(pin, rail)
+            else:
+                pins[net].append(pin)
+
+    # ------------------------------------------------------------------------
+    # Reset drive and input pair
+    # ------------------------------------------------------------------------
+    single("XMc1", 1.0, y_n, "n", ("LCLK", "VSSA", "lclkb"), vss[3] - 0.1)
+    single("XMc2", 2.8, y_n, "n", ("HOLD", "VSSA", "lclkb"), vss[3] - 0.1)
+
+    w, l = size["XMip"][:2]
+    columns, gates = d.fingers(4.6, y_n, w, l, 2, "n", lvt=True)
+    for pin, net in zip(columns + gates, ("QN", "tail", "QP", "INP", "INN")):
+        pins[net].append(pin)
+
+    # ------------------------------------------------------------------------
+    # Tail
+    # ------------------------------------------------------------------------
+    w, l, fingers, units = size["XMt"]
+    columns, gate = d.mosfet(x_tail, y_n, w / fingers, l, fingers * units, "n", gate_side="up")
+    for index, pin in enumerate(columns):
+        if index % 2 == 0:
+            d.strap(pin, vss[3] - 0.1)
+        else:
+            pins["tail"].append(pin)
+    pins["VBN"].append(gate)
+
+    # ------------------------------------------------------------------------
+    # Loads, reset and equaliser over the tail
+    # ------------------------------------------------------------------------
+    # Every pfet sits above the tail, whose pins end on the two lowest
+    # tracks, so that no pfet drop meets an nfet drop.
+    rail = vdd[1] + 0.1
+    single("XMc3", x_tail + 1.0, y_p, "p", ("HOLD", "VDDA", "nc1"), rail)
+    single("XMc4", x_tail + 2.8, y_p, "p", ("LCLK", "nc1", "lclkb"), rail)
+    single("XMrp", x_tail + 4.6, y_p, "p", ("lclkb", "VDDA", "QP"), rail)
+
+    w, l = size["XMxp"][:2]
+    columns, gates = d.fingers(x_tail + 6.4, y_p, w, l, 2, "p", gate_side="down")
+    d.strap(columns[1], rail)
+    for pin, net in zip([columns[0], columns[2]] + gates, ("QP", "QN", "QN", "QP")):
+        pins[net].append(pin)
+
+    single("XMrn", x_tail + 9.4, y_p, "p", ("lclkb", "VDDA", "QN"), rail)
+    single("XMeq", x_tail + 11.2, y_p, "p", ("lclkb", "QN", "QP"), rail)
+
+    for net, y in tracks.items():
+        d.track(y, pins[net], name=net if net.isupper() else None)
+    return d
+
+
+# ============================================================================
+# sr_latch
+# ============================================================================
+def sr_latch():
+    size = SIZE["sr_latch"]
+    d = Drawing("sr_latch")
+    # An nfet drain track lies below the pfet drain track of its column
+    # wherever the two differ (set under nb1, q under nc1, qb under nd1).
+    order = ["QP", "QN", "qph", "qnl", "qpx", "qnx", "qnh", "set", "q", "qb",
+             "qn2", "SR_RST", "TRIP", "nb1", "nc1", "nd1"]
+    tracks = {net: 3.7 + k * TRACK_PITCH for k, net in enumerate(order)}
+    pins = {net: [] for net in tracks}
+    y_n, y_p = 1.0, 13.1
+
+    columns = [
+        # nfet    pfet    gate      nfet drain  pfet source  pfet drain
+        ("XMa1", "XMa2", "QP",     "qph",      "VDDA",      "qph"),
+        ("XMa3", "XMa4", "QN",     "qnl",      "VDDA",      "qnl"),
+        ("XMx1", "XMx2", "QN",     "qpx",      "VDDA",      "qpx"),
+        ("XMx3", "XMx4", "QP",     "qnx",      "VDDA",      "qnx"),
+        ("XMa5", "XMa6", "qnl",    "qnh",      "VDDA",      "qnh"),
+        ("XMb1", "XMb3", "qph",    "set",      "VDDA",      "nb1"),
+        ("XMb2", "XMb4", "qnh",    "set",      "nb1",       "set"),
+        ("XMc1", "XMc3", "SR_RST", "q",        "VDDA",      "nc1"),
+        ("XMc2", "XMc4", "qb",     "q",        "nc1",       "q"),
+        ("XMd1", "XMd3", "set",    "qb",       "VDDA",      "nd1"),
+        ("XMd2", "XMd4", "q",      "qb",       "nd1",       "qb"),
+        ("XMe1", "XMe2", "q",      "qn2",      "VDDA",      "qn2"),
+        ("XMf1", "XMf2", "qn2",    "TRIP",     "VDDA",      "TRIP"),
+    ]
+    x = 1.0
+    for n_name, p_name, gate_net, n_drain, p_source, p_drain in columns:
+        n_cols, p_cols, gate = d.column_pair(x, y_n, y_p, size[n_name], size[p_name])
+        d.strap(n_cols[0], 0.31)
+        pins[gate_net].append(gate)
+        pins[n_drain].append(n_cols[1])
+        if p_source == "VDDA":
+            d.strap(p_cols[0], 15.5)
+        else:
+            pins[p_source].append(p_cols[0])
+        pins[p_drain].append(p_cols[1])
+        x += 1.85 + max(size[n_name][1], size[p_name][1])
+
+    width = x
+    d.tap_strip(0.0, width, 0.0, "p")
+    d.tap_strip(0.0, width, 15.4, "n")
+    d.box("nwell", -0.4, 12.4, width + 0.4, 16.2)
+    d.label("met1", "VSSA", 0.3, 0.2)
+    d.label("met1", "VDDA", 0.3, 15.6)
+
+    for net, y in tracks.items():
+        d.track(y, pins[net], name=net if net.isupper() else None)
+    return d
+
+
+if __name__ == "__main__":
+    folder = sys.argv[1] if len(sys.argv) > 1 else "build/gds"
+    os.makedirs(folder, exist_ok=True)
+    for build in (preamp, latch, sr_latch):
+        write(build(), folder)
