@@ -2,10 +2,13 @@
 Design notes
 ============
 
-Each note records a design failure met while the first whole circuit was
-built, with its cause and the fix. Every figure is from a schematic
-simulation: the bench named beside it, or else a short transient or
-operating point of the block alone, run outside the committed benches.
+Each note records a design failure met while the whole circuit was built,
+with its cause and the fix. Sections 1 to 4 belong to the first circuit
+(falling ramp, one-stage preamplifier), sections 5 to 8 to the rising ramp,
+the two-stage summing comparator and the drawn core. Every figure is from a
+schematic simulation unless it says extracted: the bench named beside it,
+or else a short transient, AC run or operating point of the block alone,
+run outside the committed benches.
 
 1. Ramp generator
 =================
@@ -185,3 +188,152 @@ The first list of misses in conv reported "column 7 read 255, expected 255",
 because a measured DOUT word is interpolated between time points and need
 not be an exact integer. A code now counts as a miss only when it is more
 than 0.01 from its ideal.
+
+5. Rising ramp and its buffer
+=============================
+
+5.1 Loop gain bench without an operating point
+----------------------------------------------
+
+buffer_ac gave no margin once its load held real summing gates, because
+the released gates float in the ramp state and the operating point failed.
+The transient fallback left the 1 MH choke of the opened loop unsettled and
+the measures found nothing. The bench sets `rshunt=1e12`, which defines the
+floating nodes without loading them.
+
+5.2 Trim doublet
+----------------
+
+With 0.5 pF a side in the capacitive divider at the inverting gate, the
+unbypassed trim string put a pole-zero doublet between 3 and 15 MHz into the
+loop at trim codes 0 and 63, and the crossover ranged from 12 to 23 MHz over
+the trim codes. A 2 pF gate divider fixed it.
+
+5.3 Crossover and the auto-zero load
+------------------------------------
+
+With the first circuit's 0.88 pF Miller capacitor and 12 kohm zero resistor
+the crossover fell to 10 to 17 MHz at the hot corners. A Miller capacitor
+switched in by AZI was built first. A 40 kohm zero resistor with about
+0.73 pF puts the zero below the crossover, so the output pole sets the slope
+and the margin holds with both the ramp load (14 pF) and the auto-zero load
+(25.6 pF). The switch was removed, and ramp_gen needs no AZI input.
+
+5.4 Ramp ahead of its settled level
+-----------------------------------
+
+The first ramp-settle run gave +0.42 of a step at code 125, because the
+capacitance of the upper divider resistor went to the substrate and the
+fast ratio of the divider moved by -0.8 to +0.5% between 100 kHz and 1 MHz
+from corner to corner. That resistor now sits in a well tied to RAMP, and
+the closed-loop gain is flat within 0.1% up to 1 MHz at ss_cold, tt and
+ff_hot.
+
+6. Summing comparator
+=====================
+
+6.1 Standard PMOS pair
+----------------------
+
+A pfet_01v8 pair with 2 um fingers has a threshold of about 1.07 V, so the
+replica put VCMI at 0.32 to 0.46 V and the pair ran at a gm/Id of about 14
+with a stage gain of 4.5. Both pairs are pfet_01v8_lvt, and the VCMI replica
+is one lvt finger at the pair's current density.
+
+6.2 Model bin of the tails
+--------------------------
+
+A tail of w=7 nf=7 l=1 stopped ngspice ("u0 ... is not positive"). The kit
+bins by total width, and this device fell on the corner of a bin. The tails
+are copies (kit `m`) of a w=2.8 l=2.8 unit that lies inside one bin, as the
+VBP diode does.
+
+6.3 Chain gain spread by VCMI mismatch
+--------------------------------------
+
+VBP and the VCMI sink were weak-inversion copies of vn, whose current varied
+by 14% sigma between mismatch samples. Through the headroom resistor this
+moved VCMI by about 60 mV sigma, pushed the pair into triode in low-VCMI
+samples, and spread the chain gain from 16.8 to 34.7 at tt. The lines now
+come from vp through strong-inversion units, the stage loads are lvt for
+0.1 V more pair headroom, and the headroom resistor drops 0.35 V.
+
+6.4 Systematic latch offset
+---------------------------
+
+The latch alone showed 10.9 mV of offset without mismatch, because sr_latch
+loaded QP with a high-threshold inverter and QN with a low-threshold one,
+and the two switch at different points of the regeneration. Dummy inverters
+give each output both loads, and the offset without mismatch is now -0.4 to
+-0.9 mV.
+
+6.5 False trips in the offset bench
+-----------------------------------
+
+The 1.0 V ramp jump one clock before SR_RST fell kicked PIX up through the
+summing capacitors, and the 10 ns pixel line had not recovered by the
+deciding edge, so 27 of 30 samples at ss_hot printed no figure. The jump now
+comes two clocks before SR_RST falls.
+
+6.6 Noise at ff_hot
+-------------------
+
+The input noise was 0.55 mV at ff_hot, about half of it from the
+first-stage NMOS loads. Longer lvt loads (w=1 l=5) and eight first-stage
+tail units brought it to 0.46 mV.
+
+6.7 Storage nodes above VDDA
+----------------------------
+
+With VCML at about 1.06 V, DECP and DECN reached 1.83 V at ss_cold and
+forward biased the PMOS clamp junctions. An lvt latch pair, an lvt VCML
+replica and a 140 um headroom resistor keep them below 1.64 V.
+
+7. Comparator core layout
+=========================
+
+7.1 Schematic changes under the layout
+--------------------------------------
+
+The preamp tails and the latch tail changed while the core was drawn. LVS
+caught both, and every drawn size is now kept in one table at the top of
+layout/comparator_core.py, named as in the schematic.
+
+7.2 Implant, metal and MIM spacing
+----------------------------------
+
+The separate dummy diffusions beside the input pair sat 0.52 um from it and
+broke psdm.1 in the KLayout deck, so one psdm box covers the whole row. The
+latch's 0.79 um finger pitch left gate and via pads within 0.14 um of the
+source and drain columns (met1.2 in both decks), so those pads are narrower.
+Magic's capm.11 asks 1.34 um from a MIM to any other met3, more than the
+KLayout deck, and the side trunks keep 1.5 um.
+
+7.3 Shorts and a rail joined through the substrate
+--------------------------------------------------
+
+A coordinate slip in the script ran the VSSA trunk into the capacitor
+column and shorted g2r to VSSA, and one end of the upper VSSA rail was left
+at a fixed coordinate after the channel grew, which LVS reported as a net
+reached only through the substrate. Both were mended, and a KLayout
+connectivity probe found the first.
+
+8. Whole circuit
+================
+
+8.1 Kit cells in a command bench
+--------------------------------
+
+The first frame run through benches/frame.py stopped with "unknown subckt
+sky130_fd_sc_hd__inv_1", because a command bench gets only the project's
+cells in its netlist. frame.py copies the kit's standard cells that the deck
+instantiates from the kit's library file.
+
+8.2 Device names in the extracted core
+--------------------------------------
+
+The noise bench read the storage capacitor's value and one load resistor's
+noise by device name, which the extracted core renumbers, and the run
+stopped. The bench now names nets only and takes the storage capacitance as
+its drawn 100 fF. The resistor-noise check (53 uV referred to PIX from
+one load segment at tt) was made on the schematic before the change.

@@ -103,7 +103,7 @@ SIZE = {
         "XMf2":   (1.68,  0.15,  1,       1),
     },
 }
-SEGMENTS = 6  # straight res_high_po segments for each series pair
+SEGMENTS = 4  # straight res_high_po segments for each series pair, even
 
 # ----------------------------------------------------------------------------
 # Layers and rules
@@ -414,18 +414,33 @@ def preamp():
     x_pair1 = 1.0 + multi_finger_span(size["XM1t"]) + 1.0
     x_pair2 = x_pair1 + pair_span(size["XM1s"]) + 1.0
     x_tail2 = x_pair2 + pair_span(size["XM2s"]) + 1.2
-    width = max(x_tail2 + multi_finger_span(size["XM2t"]) + 0.6, 64.6)
+
+    # capacitors and resistors side by side over the channel
+    gx = 4.5
+    input_unit = size["XCpix"][0] + 0.4
+    input_step = input_unit + 1.4
+    right_trunk = gx + input_step + input_unit + 1.75
+    x_store = right_trunk + TRUNK / 2 + 3.0
+    store_unit = size["XC1s"][0] + 0.4
+    store_step = store_unit + 3.0
+    r_pitch = 2.3
+    x_res = x_store + 3 * store_step + store_unit + 2.6
+    width = max(x_tail2 + multi_finger_span(size["XM2t"]) + 0.6,
+                x_res + (4 * SEGMENTS - 1) * r_pitch + 1.5)
 
     # ------------------------------------------------------------------------
     # Channel tracks
     # ------------------------------------------------------------------------
     tracks_a = {net: 2.5 + k * TRACK_PITCH for k, net in enumerate(
         ["AZI", "AZM", "AZO", "VCMI", "VCML", "azib", "azmb", "azob"])}
-    # VSSA fences keep gsum and gref apart and give them the same
-    # neighbours. Each stage output runs beside its own storage node only.
-    tracks_b = {net: 15.3 + k * TRACK_PITCH for k, net in enumerate(
-        ["VBP", "s1", "s2", "fence1", "gsum", "fence2", "gref", "fence3",
-         "g2s", "o1s", "o1r", "g2r", "fence4", "DECP", "o2s", "o2r", "DECN", "c1", "c2"])}
+    # Empty tracks rather than VSSA fences part the gates from each other
+    # and from the outputs, because a fence loads both neighbours. Each
+    # stage output runs beside its own storage node and its common-mode
+    # node only.
+    order = ["VBP", "s1", "s2", None, "gsum", None, None, "gref", None,
+             "g2s", None, "o1s", None, "c1", None, "o1r", None, "g2r", None,
+             "DECP", None, "o2s", None, "c2", None, "o2r", None, "DECN"]
+    tracks_b = {net: 15.3 + k * TRACK_PITCH for k, net in enumerate(order) if net}
     channel_top = max(tracks_b.values())
     pins_a = {net: [] for net in tracks_a}
     pins_b = {net: [] for net in tracks_b}
@@ -529,10 +544,11 @@ def preamp():
     # Loads
     # ------------------------------------------------------------------------
     y_l = channel_top + 1.06
-    for name, x, drain, control in (("XM1ls", 1.6, "o1s", "c1"),
-                                    ("XM1lr", 8.3, "o1r", "c1"),
-                                    ("XM2ls", x_tail2 + 0.6, "o2s", "c2"),
-                                    ("XM2lr", x_tail2 + 7.2, "o2r", "c2")):
+    # over the second tail, whose pins end on the lowest tracks
+    for name, x, drain, control in (("XM1ls", x_tail2 + 0.6, "o1s", "c1"),
+                                    ("XM1lr", x_tail2 + 7.3, "o1r", "c1"),
+                                    ("XM2ls", x_tail2 + 14.0, "o2s", "c2"),
+                                    ("XM2lr", x_tail2 + 20.7, "o2r", "c2")):
         w, l = size[name][:2]
         columns, gate = d.mosfet(x, y_l, w, l, 1, "n", lvt=True, gate_side="down")
         d.strap(columns[0], vss_high[1] + 0.1)
@@ -542,35 +558,30 @@ def preamp():
     # ------------------------------------------------------------------------
     # Sensing resistors
     # ------------------------------------------------------------------------
-    # Each stage is one serpentine of 2 x SEGMENTS segments, o-s end on the
-    # left, o-r end on the right and the midpoint strap in the middle.
+    # Each side is a serpentine of SEGMENTS segments with both ends at the
+    # bottom. The two sides of a stage are mirrored, output ends in the
+    # middle and midpoint ends outside, so that o-s and o-r leave alike.
     y_r = channel_top + 6.46
-    pitch = 2.3
-    stages = [(("XR1s1", "XR1s2"), ("XR1r1", "XR1r2"), ("o1s", "c1", "o1r")),
-              (("XR2s1", "XR2s2"), ("XR2r1", "XR2r2"), ("o2s", "c2", "o2r"))]
-    ends = []
-    for stage, (left, right, (left_net, mid_net, right_net)) in enumerate(stages):
+    sides = [("XR1s1", "XR1s2", "c1", "o1s"), ("XR1r1", "XR1r2", "o1r", "c1"),
+             ("XR2s1", "XR2s2", "c2", "o2s"), ("XR2r1", "XR2r2", "o2r", "c2")]
+    for side, (first, second, start_net, end_net) in enumerate(sides):
+        w = size[first][0]
+        length = (size[first][1] + size[second][1]) / SEGMENTS
         heads = []
-        for k in range(2 * SEGMENTS):
-            chain = left if k < SEGMENTS else right
-            w = size[chain[0]][0]
-            length = sum(size[name][1] for name in chain) / SEGMENTS
-            x = 1.5 + (stage * 2 * SEGMENTS + k) * pitch
-            heads.append((d.res_high_po(x, y_r, length, w), length))
-        for k in range(2 * SEGMENTS - 1):
-            (low, length), (high, _) = heads[k], heads[k + 1]
+        for k in range(SEGMENTS):
+            x = x_res + (side * SEGMENTS + k) * r_pitch
+            heads.append(d.res_high_po(x, y_r, length, w))
+        for k in range(SEGMENTS - 1):
+            low, high = heads[k], heads[k + 1]
             if k % 2 == 0:
                 d.box("met1", low[1][0], y_r + length + 1.0, high[1][2], y_r + length + 1.5)
             else:
                 d.box("met1", low[0][0], y_r - 1.5, high[0][2], y_r - 1.0)
-        mid = (centre(heads[SEGMENTS - 1][0][0]) + centre(heads[SEGMENTS][0][0])) / 2
-        ends += [(centre(heads[0][0][0]), y_r - 1.0, left_net),
-                 (mid, y_r - 1.25, mid_net),
-                 (centre(heads[-1][0][0]), y_r - 1.0, right_net)]
-    for x, y, net in ends:
-        d.via_stack(x, y, "met1", "met3")
-        d.trunk(x, y, tracks_b[net])
-        trunks_b[net].append(x)
+        for head, net in ((heads[0], start_net), (heads[-1], end_net)):
+            x = centre(head[0])
+            d.via_stack(x, y_r - 1.0, "met1", "met3")
+            d.trunk(x, y_r - 1.0, tracks_b[net])
+            trunks_b[net].append(x)
 
     # ------------------------------------------------------------------------
     # Summing and reference capacitors, 2 x 2 common centroid
@@ -578,17 +589,16 @@ def preamp():
     # Summing units on one diagonal. The top-row bottom plates leave sideways
     # and run down outside the group, the bottom-row ones straight down, so
     # that gsum and gref are mirror images of each other.
-    y_c = channel_top + 50.86
-    gx = 4.5
-    unit = size["XCpix"][0] + 0.4
-    step = unit + 1.4
+    y_c = channel_top + 6.5
+    unit = input_unit
+    step = input_step
     plate = {}
     for name, column, row in (("XCref2", 0, 0), ("XCramp", 1, 0), ("XCpix", 0, 1), ("XCref1", 1, 1)):
         plate[name] = d.mim(gx + column * step, y_c + row * step, *size[name][:2])
     middle = y_c + step + unit / 2
     # Magic wants 1.34 um from a capm to any met3 of another plate, where
     # the KLayout deck asks only 0.5 um, so the side trunks keep 1.5 um.
-    left_trunk, right_trunk = gx - 1.75, gx + step + unit + 1.75
+    left_trunk = gx - 1.75
     d.box("met3", left_trunk - TRUNK / 2, middle - 0.5, gx, middle + 0.5)
     d.box("met3", gx + step + unit, middle - 0.5, right_trunk + TRUNK / 2, middle + 0.5)
     d.trunk(left_trunk, middle, tracks_b["gsum"])
@@ -621,8 +631,8 @@ def preamp():
     # ------------------------------------------------------------------------
     # Storage capacitors, each pair mirrored
     # ------------------------------------------------------------------------
-    unit = size["XC1s"][0] + 0.4
-    x = right_trunk + TRUNK / 2 + 1.4
+    unit = store_unit
+    x = x_store
     for first, second in ((("XC1s", "o1s", "g2s"), ("XC1r", "o1r", "g2r")),
                           (("XC2s", "o2s", "DECP"), ("XC2r", "o2r", "DECN"))):
         for (name, upper, lower), mirrored in ((first, False), (second, True)):
@@ -636,7 +646,7 @@ def preamp():
             d.via_stack(top_x, y_c - 2.0, "met3", "met4")
             d.trunk(top_x, y_c - 2.0, tracks_b[upper])
             trunks_b[upper].append(top_x)
-            x += unit + 1.6
+            x += store_step
 
     # ------------------------------------------------------------------------
     # Channel between pairs and loads
@@ -650,11 +660,8 @@ def preamp():
         short, long = sorted(spans, key=spans.get)
         stretch[short].append(max(extents[short]) - spans[long])
     for net, y in tracks_b.items():
-        if net.startswith("fence"):
-            d.track(y, [], [0.6], extent=[width - 1.0])
-        else:
-            d.track(y, pins_b[net], trunks_b[net], name=net if net.isupper() else None,
-                    extent=stretch[net])
+        d.track(y, pins_b[net], trunks_b[net], name=net if net.isupper() else None,
+                extent=stretch[net])
     return d
 
 
