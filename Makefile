@@ -57,7 +57,7 @@ latch-offset:
 # ----------------------------------------------------------------------------
 CROSSINGS        := benches/crossings.toml
 CROSSING_CORNERS := ss_cold_hv ff_hot_lv ss_rc_low ff_rc_high
-CROSSING_BENCHES := startup buffer_ac trim offset conv
+CROSSING_BENCHES := startup buffer_ac trim offset latch_offset conv
 
 crossings: logic
 	mkdir -p build/run/crossings
@@ -69,7 +69,7 @@ crossings: logic
 
 # Figure 1 of the datasheet from the last `make conv`; needs matplotlib
 plots:
-	$(PYTHON) doc/plots/plot_transfer.py build/run/conv/spec/conv/tt/run.log \
+	$(PYTHON) doc/plots/plot_transfer.py build/run/conv/spec/conv/tt/command.log \
 	    doc/plots/transfer_tt.png "conv at tt, schematic"
 
 # ----------------------------------------------------------------------------

@@ -190,6 +190,7 @@ print chain_gain_dark chain_gain_bright
 if done_level > supply/2
   let b1_code_step = code1 - code0
   let b2_code_step = code3 - code2
+  print code0 code1 code2 code3 code4 code5 code6 code7
   print code_error_max
   print b1_code_step
   print b2_code_step

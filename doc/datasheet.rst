@@ -7,22 +7,28 @@ nyala-slope single-slope column ADC, SKY130
 
 nyala-slope is a column-parallel single-slope ADC for CMOS image sensors in
 SKY130 at 1.8 V. A shared ramp generator serves 128 columns. Each column
-compares its pixel with the ramp and counts the ramp codes that pass before
-its comparator trips, so a 1.0 V pixel swing becomes an 8-bit word that spans
-a 9-bit range of 512 LSB. The ramp falls 1 LSB a clock for 128 codes, 2 LSB
-for 64 codes and 4 LSB for 64 codes, which keeps the quantization step below
-the photon shot noise of the pixel over the whole range.
+compares the fall of its pixel with the rise of the ramp and counts the ramp
+codes that pass before its comparator trips, so a 1.0 V pixel swing becomes
+an 8-bit word that spans a 9-bit range of 512 LSB. The ramp rises 1 LSB a
+clock for 128 codes, 2 LSB for 64 codes and 4 LSB for 64 codes, which keeps
+the quantization step below the photon shot noise of the pixel over the
+whole range.
 
 The ramp generator contains a res_high_po string DAC of 512 equal units with
 a Gray-addressed NMOS tree, a two-stage Miller buffer of gain 2 with a 6-bit
 full-scale trim in its feedback divider, the bias generator and the latch
-clock driver. Each column contains an auto-zeroed PMOS preamplifier with
-capacitive inputs and output offset storage, a constant-current regenerative
-latch and an SR output latch. The ramp sequencer and the column counters are
+clock driver. Each column contains a preamplifier whose pixel and ramp
+inputs couple through two equal 200 fF capacitors onto one summing gate,
+followed by two auto-zeroed weak-inversion gain stages with their own offset
+storage, a constant-current regenerative latch and an SR output latch. The
+preamplifier, latch and SR latch form the comparator core, which is drawn
+by layout/comparator_core.py. The ramp sequencer and the column counters are
 synthesisable SystemVerilog.
 
-All figures in this datasheet are from schematic simulations at the corner
-named beside them. No block is laid out yet.
+Every figure in this datasheet names the run that made it and says whether
+it comes from the schematic or from the extracted layout. In the
+whole-circuit runs the comparator core is extracted (capacitance only) and
+the ramp generator is simulated as its schematic.
 
 2. Pins
 =======
@@ -34,11 +40,13 @@ Logic pins swing from VSSA to VDDA.
 Pin                Direction  Description
 =================  =========  =================================================
 VDDA, VSSA         supply     1.7 to 1.9 V analog supply and ground
-VREFHI, VREFLO     input      string references, 0.65 V and 0.15 V
+VREFHI, VREFLO     input      string references, 0.65 V and 0.15 V; code 0 at VREFLO
 CLK                input      20 MHz conversion clock
 G[7:0]             input      DAC code in reflected Gray order, from the logic
 T[5:0]             input      static full-scale trim, binary, 32 nominal
-AZI, AZO           input      input and output auto-zero, high during auto-zero
+AZI, AZM, AZO      input      auto-zero of the gates, of the first stage's output
+                              and of the second stage's output, high during
+                              auto-zero, released in that order
 SR_RST             input      clears every output latch, high outside the ramp
 PIX[3:0]           input      pixel column voltages
 TRIP[3:0]          output     column decisions to the logic
@@ -58,7 +66,8 @@ rst_n              input      asynchronous reset, active low
 hold, full         input      test hold of the DAC at code 0 or code 255
 trip[N-1:0]        input      column decisions
 gray[7:0]          output     DAC code in reflected Gray order
-azi, azo, sr_rst   output     auto-zero and output latch reset
+azi, azm, azo      output     auto-zero phases
+sr_rst             output     output latch reset
 dout[8N-1:0]       output     column n's code in bits 8n+7 to 8n
 done, valid        output     done phase, and DOUT holds a finished frame
 =================  =========  =================================================
@@ -73,14 +82,19 @@ A frame is 306 clocks (15.3 us at 20 MHz). The first rising edge of CLK at
 which rst_n is high starts auto-zero clock 0, and frames then follow without
 a gap. The phases are shown below.
 
-===========  ======  =========  ===================  =====  ======
-Phase        Clocks  DAC code   AZI                  AZO    SR_RST
-===========  ======  =========  ===================  =====  ======
-auto-zero    32      0          high, low in last    high   high
-transfer     16      0          low                  low    high
-ramp         256     0 to 255   low                  low    low
-done         2       0          low                  low    high
-===========  ======  =========  ===================  =====  ======
+===========  ======  =========  ================  ================  =====  ======
+Phase        Clocks  DAC code   AZI               AZM               AZO    SR_RST
+===========  ======  =========  ================  ================  =====  ======
+auto-zero    32      0          high, low in      high, low in      high   high
+                                the last two      the last one
+transfer     16      0          low               low               low    high
+ramp         256     0 to 255   low               low               low    low
+done         2       0          low               low               low    high
+===========  ======  =========  ================  ================  =====  ======
+
+The clamps open one clock apart, the gates first, so that the charge that
+each released clamp leaves behind is stored by the stage after it. Only the
+release of the output clamps (AZO) reaches the latch unstored.
 
 During auto-zero the pixel must sit at its reset level and the ramp at code
 0. The pixel must hold its reset level until one clock after AZO falls,
@@ -99,12 +113,13 @@ frame.
 3.2 Transfer function
 ---------------------
 
-The ramp at code c is RAMP(0) - L(c) LSB, with L(c) = c up to code 128,
-128 + 2(c - 128) up to code 192 and 256 + 4(c - 192) up to code 256. A pixel
-step dV from reset gives the number of codes c from 1 to 255 with
-L(c) <= dV. Codes 0 to 127 are 1 LSB wide, 128 to 191 are 2 LSB wide and 192
-to 255 are 4 LSB wide. Full scale is RAMP(0) - RAMP(255) = 508 LSB
-(992.19 mV).
+The ramp at code c is RAMP(0) + L(c) LSB, with L(c) = c up to code 128,
+128 + 2(c - 128) up to code 192 and 256 + 4(c - 192) up to code 256, and
+RAMP(0) = 0.30 V at trim code 32. Auto-zero stores the pixel's reset level
+and RAMP(0) on the column's capacitors, so a pixel step dV from reset gives
+the number of codes c from 1 to 255 with L(c) <= dV. Codes 0 to 127 are
+1 LSB wide, 128 to 191 are 2 LSB wide and 192 to 255 are 4 LSB wide. Full
+scale is RAMP(255) - RAMP(0) = 508 LSB (992.19 mV).
 
 Figure 1 shows the codes that the eight columns of the conv bench read from
 DOUT at tt against the ideal transfer function. It was drawn by
@@ -124,9 +139,11 @@ code. The trim is chosen at 27 C and 1.8 V from two readings of RAMP with
 TRIM at 32: the DAC is held at code 0 and then at code 255 through the
 sequencer's hold input (hold high, full low and then high), with the tester's
 30 pF on RAMP. The code is 32 + round((992.19 mV - FS) / 0.8 mV), where FS
-is the difference of the two readings. The trim refuses a missing or
-non-numeric reading, a span of the wrong sign (swapped references) and a
-span outside the 64 codes.
+is RAMP(255) - RAMP(0). The trim refuses a missing or non-numeric reading, a
+span of the wrong sign (swapped references) and a span outside the 64 codes.
+Readings through a column (the pixel falls at which it trips with the DAC
+parked at codes 0 and 255) are not built yet, so the systematic column gain
+is not inside the trimmed figure.
 
 4. Characteristics
 ==================

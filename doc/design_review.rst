@@ -150,3 +150,107 @@ them, so each was first checked with the shortest run that would show it.
      - PIX must hold its reset level until one clock after AZO falls and settle before the ramp starts (datasheet, section 3). conv steps the pixels at that earliest time.
      - conv
      - fixed. conv steps the pixels 33 clocks into the frame.
+
+4. Review of the first circuit
+==============================
+
+The first whole circuit was run at the four corners and at two more points
+inside the specification's ranges, and its netlists and waveforms were
+read. The cases below were shown by those runs. The states give the
+figures of the rising ramp, the two-stage summing comparator and the drawn
+core, from the runs named in the datasheet, section 4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 24 18 14
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - State
+   * - C1
+     - Both preamp gates fell with the signal, to 0.05 V at tt and below VSSA at the slow corners at dV = 1.0 V, so the bright-end offset did not cancel and the second boundary lay 0.56 and 0.98 local step off at the hot corners.
+     - blocks offset and boundary rows
+     - Summing-gate input with a rising ramp, so that every decision is taken at the auto-zero state.
+     - offset at both ends; boundary; noise at both ends
+     - C1_STATE
+   * - C2
+     - The chain gain was 13.2 at tt and 2.6 at ff_hot, because a fixed level-shift current put the loads out of saturation; near dV = 0 the latch residual was about 18.7 mV at the latch input.
+     - blocks conversion, boundary and offset rows
+     - Two gain stages with their own offset storage and resistor-sensed loads, chain gain of at least 20, latch with the AZO release at most 10 mV sigma.
+     - chain gain in offset, noise, conv and boundary; latch_offset row; conv at ff_hot
+     - C2_STATE
+   * - C3
+     - The offset bench printed no figure for samples outside its sweep (17 of 30 at ff_hot).
+     - row unmeasurable
+     - The sweeps reach 14 mV either side at both ends, and a sweep that does not trip prints no figure.
+     - offset
+     - fixed. Every sample of every corner gives a figure.
+   * - C4
+     - conv and boundary ran at trim code 32, so the untrimmed full-scale error added up to 0.5 local step at the second boundary.
+     - blocks boundary rows at corners
+     - benches/frame.py reads the ramp at 27 C and 1.8 V with the corner's process, lets the production trim choose the code and runs the frame at it.
+     - conv and boundary print trim_code
+     - fixed. C4_STATE
+   * - C5
+     - make ramp-settle jumped across 22 to 61 codes and showed an overshoot that a frame never makes.
+     - misleading record
+     - RAMP is sampled at every falling edge of a whole ramp at ss_cold and compared with each code's settled level.
+     - make ramp-settle (Ramp settling runs)
+     - C5_STATE
+   * - C6
+     - The lumped LCLK load was 2.6 pF, about three times what 124 clock pins and the line present.
+     - misstates the power row
+     - 124 times the 4 fF clock pin of one column plus 0.3 pF of line, 0.8 pF.
+     - conv.power_mw
+     - fixed. C6_STATE
+
+5. Review of the summing input
+==============================
+
+The summing input was reviewed before it was designed, with only the
+specification, the plan and the first circuit's figures. The cases below
+were found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 24 18 14
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - State
+   * - S1
+     - The latch residual of 18.7 mV sigma over the chain gain of one stage behind k = 0.45 gave 3 sigma of 5.6 to 8.5 mV at tt.
+     - blocks offset row
+     - Chain gain of at least 20 through two stages released AZI, AZM, AZO one clock apart; latch and AZO release at most 10 mV sigma.
+     - offset at every corner; latch_offset; the logic's test of the AZM order
+     - S1_STATE
+   * - S2
+     - The ff_hot gain collapse was the preamp's own, so the summing input alone would leave a chain gain of 1.4 there.
+     - blocks offset and conversion rows at ff_hot
+     - Loads held at their own common mode by resistor sensing, no level-shift current.
+     - chain gain at ff_hot and ss_cold; conv at ff_hot
+     - S2_STATE
+   * - S3
+     - With one summing gate the capacitor ratio enters the decision to first order, 0.96 mV sigma at dV = 1.0 V for 100 fF capacitors.
+     - blocks offset row at dV = 1.0 V
+     - C of 200 fF drawn as a common-centroid group of four, buffer stable with 25.6 pF in auto-zero and 14 pF in the ramp.
+     - offset near dV = 1.0 V; buffer_ac with both loads
+     - S3_STATE
+   * - S4
+     - The decision levels of codes 1 and 255 span 507 LSB, not 508, and a RAMP reading in hold mode holds no column gain.
+     - blocks full_scale row
+     - The trim takes the column's trip points with the DAC parked at codes 0 and 255 through an extracted column; until then it reads RAMP(255) - RAMP(0) in hold mode against 992.19 mV.
+     - trim tests (known answers at code 32); trim bench through a column (not built)
+     - open. The trim reads RAMP in hold mode, and the conversion through a column is listed in signoff/pending.
+   * - S5
+     - A row's pixels stepping at transfer pull up to 11.5 pC from RAMP, which the lumped load did not model.
+     - risk to ramp settling before the ramp
+     - The lumped load steps its pixel side with the bench's pixels by the full 1.0 V, and the buffer restores RAMP within the transfer phase.
+     - conv and boundary with the stepped lumped load
+     - S5_STATE

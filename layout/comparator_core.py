@@ -39,14 +39,16 @@ SIZE = {
         "XS2rn":  (0.42,  0.15,  1,       1),
         "XS2rp":  (0.42,  0.15,  1,       1),
         "XM2t":   (2.8,   2.8,   1,       7),
-        "XM2s":   (8,     0.8,   2,       1),
-        "XM2r":   (8,     0.8,   2,       1),
+        "XM2s":   (6,     0.6,   2,       1),
+        "XM2r":   (6,     0.6,   2,       1),
         "XM2ls":  (1.5,   5,     1,       1),
         "XM2lr":  (1.5,   5,     1,       1),
-        "XR2s1":  (0.35,  120,   1,       1),
-        "XR2s2":  (0.35,  120,   1,       1),
-        "XR2r1":  (0.35,  120,   1,       1),
-        "XR2r2":  (0.35,  120,   1,       1),
+        "XCns":   (1.4,   1.4,   1,       1),
+        "XCnr":   (1.4,   1.4,   1,       1),
+        "XR2s1":  (0.35,  110,   1,       1),
+        "XR2s2":  (0.35,  110,   1,       1),
+        "XR2r1":  (0.35,  110,   1,       1),
+        "XR2r2":  (0.35,  110,   1,       1),
         "XC2s":   (6.92,  6.92,  1,       1),
         "XC2r":   (6.92,  6.92,  1,       1),
         "XS3pn":  (0.42,  0.15,  1,       1),
@@ -103,7 +105,7 @@ SIZE = {
         "XMf2":   (1.68,  0.15,  1,       1),
     },
 }
-SEGMENTS = 4  # straight res_high_po segments for each series pair, even
+SEGMENTS = 4  # res_high_po segments a side, even to end at the bottom
 
 # ----------------------------------------------------------------------------
 # Layers and rules
@@ -412,35 +414,47 @@ def preamp():
     size = SIZE["preamp"]
     d = Drawing("preamp")
     x_pair1 = 1.0 + multi_finger_span(size["XM1t"]) + 1.0
-    x_pair2 = x_pair1 + pair_span(size["XM1s"]) + 1.0
-    x_tail2 = x_pair2 + pair_span(size["XM2s"]) + 1.2
+    x_tail2 = x_pair1 + pair_span(size["XM1s"]) + 1.2
+    x_pair2 = x_tail2 + multi_finger_span(size["XM2t"]) + 1.0
 
-    # capacitors and resistors side by side over the channel
+    # Over the channel, left to right: input group, first resistors, first
+    # storage pair, neutralising pair, output storage pair, second
+    # resistors. The first storage and neutralising pairs lie between the
+    # two input pairs, where both stages reach them.
     gx = 4.5
     input_unit = size["XCpix"][0] + 0.4
     input_step = input_unit + 1.4
     right_trunk = gx + input_step + input_unit + 1.75
-    x_store = right_trunk + TRUNK / 2 + 3.0
+    r_pitch = 2.15
+    x_res1 = right_trunk + 1.35
+    x_store = x_res1 + 2 * SEGMENTS * r_pitch + 1.9
     store_unit = size["XC1s"][0] + 0.4
-    store_step = store_unit + 3.0
-    r_pitch = 2.3
-    x_res = x_store + 3 * store_step + store_unit + 2.6
-    width = max(x_tail2 + multi_finger_span(size["XM2t"]) + 0.6,
-                x_res + (4 * SEGMENTS - 1) * r_pitch + 1.5)
+    store_step = store_unit + 1.3
+    neutral_unit = size["XCns"][0] + 0.4
+    x_neutral = x_store + store_step + store_unit + 1.3
+    x_store2 = x_neutral + 2 * (neutral_unit + 1.3)
+    x_res2 = x_store2 + store_step + store_unit + 2.0
+    width = max(x_pair2 + pair_span(size["XM2s"]) + 0.6,
+                x_res2 + 2 * SEGMENTS * r_pitch + 1.5)
 
     # ------------------------------------------------------------------------
     # Channel tracks
     # ------------------------------------------------------------------------
     tracks_a = {net: 2.5 + k * TRACK_PITCH for k, net in enumerate(
         ["AZI", "AZM", "AZO", "VCMI", "VCML", "azib", "azmb", "azob"])}
-    # Empty tracks rather than VSSA fences part the gates from each other
-    # and from the outputs, because a fence loads both neighbours. Each
-    # stage output runs beside its own storage node and its common-mode
-    # node only.
-    order = ["VBP", "s1", "s2", None, "gsum", None, None, "gref", None,
-             "g2s", None, "o1s", None, "c1", None, "o1r", None, "g2r", None,
-             "DECP", None, "o2s", None, "c2", None, "o2r", None, "DECN"]
-    tracks_b = {net: 15.3 + k * TRACK_PITCH for k, net in enumerate(order) if net}
+    # The first stage's nets end left of the second stage's, so that the
+    # two stages share the tracks of one short channel. Gates lie low,
+    # where a drain drop passes its own gate drops for a short length
+    # (Miller), and each source track lies midway between its two gates.
+    # Empty tracks rather than VSSA fences part the two sides of a pair,
+    # because a fence loads both neighbours.
+    left = ["gsum", None, "s1", None, "gref", None, "o1s", None, None, "o1r", None, "VBP", "c1"]
+    right = ["g2s", None, "s2", None, "g2r", "DECP", "o2s", None, None, "o2r", "DECN", None, "c2"]
+    tracks_b = {}
+    for k, nets in enumerate(zip(left, right)):
+        for net in nets:
+            if net:
+                tracks_b[net] = 15.3 + k * TRACK_PITCH
     channel_top = max(tracks_b.values())
     pins_a = {net: [] for net in tracks_a}
     pins_b = {net: [] for net in tracks_b}
@@ -469,8 +483,10 @@ def preamp():
     clamps = [[("XSsn", "XSsp", "gsum", "VCMI"), ("XSrn", "XSrp", "gref", "VCMI")],
               [("XS2sn", "XS2sp", "g2s", "VCMI"), ("XS2rn", "XS2rp", "g2r", "VCMI")],
               [("XS3pn", "XS3pp", "DECP", "VCML"), ("XS3nn", "XS3np", "DECN", "VCML")]]
-    x = 3.0
-    for (n_name, p_name, control, control_b), group in zip(drivers, clamps):
+    # The storage clamps sit under their capacitors, with the riser of the
+    # first clamp of a group right under the bottom-plate trunk of its net.
+    for (n_name, p_name, control, control_b), group, x in zip(
+            drivers, clamps, (3.0, x_store + store_unit - 4.485, x_store2 + store_unit - 4.485)):
         n_cols, p_cols, gate = d.column_pair(x, y_n, y_p, size[n_name], size[p_name])
         d.strap(n_cols[0], vss_low[3] - 0.1)
         d.strap(p_cols[0], vdd[1] + 0.1)
@@ -544,11 +560,13 @@ def preamp():
     # Loads
     # ------------------------------------------------------------------------
     y_l = channel_top + 1.06
-    # over the second tail, whose pins end on the lowest tracks
+    # The first loads sit over the second tail, whose pins end on the lowest
+    # tracks, and the second loads right of the second pair.
+    x_load2 = x_pair2 + pair_span(size["XM2s"]) + 1.1
     for name, x, drain, control in (("XM1ls", x_tail2 + 0.6, "o1s", "c1"),
                                     ("XM1lr", x_tail2 + 7.3, "o1r", "c1"),
-                                    ("XM2ls", x_tail2 + 14.0, "o2s", "c2"),
-                                    ("XM2lr", x_tail2 + 20.7, "o2r", "c2")):
+                                    ("XM2ls", x_load2, "o2s", "c2"),
+                                    ("XM2lr", x_load2 + 6.7, "o2r", "c2")):
         w, l = size[name][:2]
         columns, gate = d.mosfet(x, y_l, w, l, 1, "n", lvt=True, gate_side="down")
         d.strap(columns[0], vss_high[1] + 0.1)
@@ -559,8 +577,9 @@ def preamp():
     # Sensing resistors
     # ------------------------------------------------------------------------
     # Each side is a serpentine of SEGMENTS segments with both ends at the
-    # bottom. The two sides of a stage are mirrored, output ends in the
-    # middle and midpoint ends outside, so that o-s and o-r leave alike.
+    # bottom. The two sides of a stage are mirrored about an empty pitch,
+    # output ends inside and midpoint ends outside, so that o-s and o-r
+    # leave alike and apart.
     y_r = channel_top + 6.46
     sides = [("XR1s1", "XR1s2", "c1", "o1s"), ("XR1r1", "XR1r2", "o1r", "c1"),
              ("XR2s1", "XR2s2", "c2", "o2s"), ("XR2r1", "XR2r2", "o2r", "c2")]
@@ -569,7 +588,7 @@ def preamp():
         length = (size[first][1] + size[second][1]) / SEGMENTS
         heads = []
         for k in range(SEGMENTS):
-            x = x_res + (side * SEGMENTS + k) * r_pitch
+            x = (x_res1, x_res2)[side // 2] + ((side % 2) * (SEGMENTS + 1) + k) * r_pitch
             heads.append(d.res_high_po(x, y_r, length, w))
         for k in range(SEGMENTS - 1):
             low, high = heads[k], heads[k + 1]
@@ -631,11 +650,11 @@ def preamp():
     # ------------------------------------------------------------------------
     # Storage capacitors, each pair mirrored
     # ------------------------------------------------------------------------
+    # Top plates outside, so that the two outputs of a pair leave far apart.
     unit = store_unit
-    x = x_store
-    for first, second in ((("XC1s", "o1s", "g2s"), ("XC1r", "o1r", "g2r")),
-                          (("XC2s", "o2s", "DECP"), ("XC2r", "o2r", "DECN"))):
-        for (name, upper, lower), mirrored in ((first, False), (second, True)):
+    for x, first, second in ((x_store, ("XC1s", "o1s", "g2s"), ("XC1r", "o1r", "g2r")),
+                             (x_store2, ("XC2s", "o2s", "DECP"), ("XC2r", "o2r", "DECN"))):
+        for (name, upper, lower), mirrored in ((first, True), (second, False)):
             _, top = d.mim(x, y_c, *size[name][:2])
             bottom_x, top_x = x + 1.5, x + unit - 1.5
             if mirrored:
@@ -647,6 +666,23 @@ def preamp():
             d.trunk(top_x, y_c - 2.0, tracks_b[upper])
             trunks_b[upper].append(top_x)
             x += store_step
+
+    # ------------------------------------------------------------------------
+    # Neutralising capacitors between the storage pairs
+    # ------------------------------------------------------------------------
+    # The top-plate strap and its trunk run beside the bottom-plate trunk of
+    # the same unit, so their coupling only adds to the unit.
+    x = x_neutral
+    for name, upper, lower in (("XCns", "g2s", "o2r"), ("XCnr", "g2r", "o2s")):
+        _, top = d.mim(x, y_c, *size[name][:2])
+        bottom_x, top_x = x + 0.25, x + 1.15
+        d.trunk(bottom_x, y_c, tracks_b[lower])
+        trunks_b[lower].append(bottom_x)
+        d.box("met4", top_x - 0.25, y_c - 2.25, top_x + 0.25, top[3])
+        d.via_stack(top_x, y_c - 2.0, "met3", "met4")
+        d.trunk(top_x, y_c - 2.0, tracks_b[upper])
+        trunks_b[upper].append(top_x)
+        x += neutral_unit + 1.3
 
     # ------------------------------------------------------------------------
     # Channel between pairs and loads

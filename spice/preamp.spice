@@ -61,17 +61,25 @@ XS2rp g2r azmb VCMI VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 p
 XM2t  s2 VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=2.8 l=2.8 m=7 ad=0.81 as=0.81 pd=6.18 ps=6.18
 
 * short pair, whose gate capacitance loads the first storage little
-XM2s o2s g2s s2 VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=0.8 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
-XM2r o2r g2r s2 VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=0.8 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
+XM2s o2s g2s s2 VDDA sky130_fd_pr__pfet_01v8_lvt w=6 l=0.6 nf=2 ad=0.87 as=1.74 pd=7.16 ps=14.32
+XM2r o2r g2r s2 VDDA sky130_fd_pr__pfet_01v8_lvt w=6 l=0.6 nf=2 ad=0.87 as=1.74 pd=7.16 ps=14.32
+
+* Cross-coupled 4 fF units neutralise the gate-drain capacitance of the
+* pair and of its wiring, which the stage gain multiplies onto the first
+* storage node. Larger units over-neutralise, and the capacitive positive
+* feedback raises the gain and its spread.
+XCns g2s o2r sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4
+XCnr g2r o2s sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4
 
 XM2ls o2s c2 VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=1.5 l=5 ad=0.44 as=0.44 pd=3.58 ps=3.58
 XM2lr o2r c2 VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=1.5 l=5 ad=0.44 as=0.44 pd=3.58 ps=3.58
 
-* 240 kohm a side
-XR2s1 o2s r2s VSSA sky130_fd_pr__res_high_po w=0.35 l=120
-XR2s2 r2s c2  VSSA sky130_fd_pr__res_high_po w=0.35 l=120
-XR2r1 o2r r2r VSSA sky130_fd_pr__res_high_po w=0.35 l=120
-XR2r2 r2r c2  VSSA sky130_fd_pr__res_high_po w=0.35 l=120
+* 220 kohm a side, a little below the first stage, which keeps the output
+* time constant under 10 ns at ss_hot
+XR2s1 o2s r2s VSSA sky130_fd_pr__res_high_po w=0.35 l=110
+XR2s2 r2s c2  VSSA sky130_fd_pr__res_high_po w=0.35 l=110
+XR2r1 o2r r2r VSSA sky130_fd_pr__res_high_po w=0.35 l=110
+XR2r2 r2r c2  VSSA sky130_fd_pr__res_high_po w=0.35 l=110
 
 * ----------------------------------------------------------------------------
 * Output storage, 100 fF each

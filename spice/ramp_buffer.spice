@@ -114,14 +114,18 @@ XB2 pb    pb    VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 p
 * tail, 50 uA
 XT  tail  pb    VDDA VDDA sky130_fd_pr__pfet_01v8 w=40 l=1 nf=10 ad=5.8 as=6.4 pd=46 ps=51
 
-* lvt input pair with the bodies on the tail, for headroom with VIN at 0.65 V
+* lvt input pair, n-well on VDDA
 XP1 x1 INN tail VDDA sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=8 ad=4.64 as=5.8 pd=37 ps=46
 XP2 x2 INP tail VDDA sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=8 ad=4.64 as=5.8 pd=37 ps=46
 
-* lvt mirror in weak inversion, so that the pair drains stay below
-* VIN + |Vth| with VIN at 0.15 V
-XN3 x1 x1 VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=4 ad=2.9 as=3.6 pd=23 ps=29
-XN4 x2 x1 VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=4 ad=2.9 as=3.6 pd=23 ps=29
+* lvt mirror, a 1:7.2 replica of XN6 at the same length and current density,
+* so that x1 equals x2 at balance. Keep the two in ratio when either is
+* resized. Near VIN = 0.15 V the pair is close to triode and its output
+* conductance changes steeply with VIN, so any difference between x1 and x2
+* becomes an offset that follows the ramp level and bows the ramp (0.86 LSB
+* at code 128 and ff_hot with an l=1 mirror, x2 then 23 mV above x1).
+XN3 x1 x1 VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=12.5 l=0.5 nf=4 ad=1.81 as=2.25 pd=14.4 ps=18.1
+XN4 x2 x1 VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=12.5 l=0.5 nf=4 ad=1.81 as=2.25 pd=14.4 ps=18.1
 
 * output stage, 180 uA, weak inversion to keep Vdsat near 0.1 V at RAMP = 0.3 V
 XN6 OUT x2 VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=90 l=0.5 nf=18 ad=13.1 as=13.8 pd=100 ps=106
