@@ -1,6 +1,6 @@
-==========================================
+===========================================
 nyala-slope single-slope column ADC, SKY130
-==========================================
+===========================================
 
 1. Description
 ==============
@@ -96,8 +96,8 @@ The clamps open one clock apart, the gates first, so that the charge that
 each released clamp leaves behind is stored by the stage after it. Only the
 release of the output clamps (AZO) reaches the latch unstored.
 
-During auto-zero the pixel must sit at its reset level and the ramp at code
-0. The pixel must hold its reset level until one clock after AZO falls,
+During auto-zero the pixel must sit at its reset level and the ramp at
+code 0. The pixel must hold its reset level until one clock after AZO falls,
 because the column switches open a few nanoseconds after the clock edge that
 lowers AZO. It may then step, and must have settled to within 1/4 LSB when
 the ramp phase starts, 15 clocks later. With a 10 kohm source and 1 pF of
@@ -148,57 +148,70 @@ is not inside the trimmed figure.
 4. Characteristics
 ==================
 
-The figures below are the worst over the corners named in the column "At"
-(tt: 1.8 V, 27 C; ss_cold: ss, 1.7 V, -20 C; ss_hot: ss, 1.7 V, 85 C;
-ff_hot: ff, 1.9 V, 85 C; resistors and capacitors high at ss and low at ff).
-They were made by the sign-off run named in section 6, in a fresh clone on
-2026-12-21.
+The figures below come from the sign-off run named in section 7, at the
+corners of the locked limits (tt: 1.8 V, 27 C; ss_cold: ss, 1.7 V, -20 C;
+ss_hot: ss, 1.7 V, 85 C; ff_hot: ff, 1.9 V, 85 C; resistors and capacitors
+high at ss and low at ff). In every whole-circuit and column bench the
+comparator core is the extracted layout (capacitance only) and the ramp
+generator and bias are schematics. signoff marks such rows "on the
+schematic", because part of the circuit is not drawn. The rows of the
+specification are listed first, with the worst figure and its corner.
 
-=====================  ==================  ========================  ========  ======
-Row                    Limit               Figure                    At        State
-=====================  ==================  ========================  ========  ======
-conversion_typical     at most 1 code      1 code                    tt        met
-conversion             at most 2 codes     3 codes                   ff_hot    unmet
-boundary1_distinct     at least 1 code     0 codes                   ff_hot    unmet
-boundary2_distinct     at least 1 code     1 code                    all       met
-boundary1_level        within 0.5 step     +0.25 step                ss_hot    met
-boundary2_level        within 0.5 step     +0.98 step                ff_hot    unmet
-offset                 within 4 mV, 3 sd   -5.8 to +3.4 mV           tt        unmet
-noise (stretch)        at most 0.5 mV rms  0.42 mV rms               ff_hot    met
-full_scale             within 3 mV         -1.32 mV                  ff_hot    met
-trim_step              at most 1 mV        0.85 mV                   ss_cold   met
-buffer_phase_margin    at least 55 deg     59.1 deg                  ff_hot    met
-bias_startup           at least 1.0 uA     1.70 uA                   ss_cold   met
-power                  at most 0.8 mW      0.741 mW                  tt        met
-=====================  ==================  ========================  ========  ======
+=====================  ==================  ============================  ========  ======
+Row                    Limit               Figure (worst)                At        State
+=====================  ==================  ============================  ========  ======
+conversion_typical     at most 1 code      0 codes                       tt        met
+conversion             at most 2 codes     0 codes                       all       met
+boundary1_distinct     at least 1 code     1 code                        all       met
+boundary2_distinct     at least 1 code     1 code                        all       met
+boundary1_level        within 0.5 step     +0.15 step                    ff_hot    met
+boundary2_level        within 0.5 step     -0.25 step                    ss_cold   met
+offset                 within 4 mV, 3 sd   -1.49 to +2.69 mV             ss_hot    met
+noise (stretch)        at most 0.5 mV rms  0.38 mV rms                   ff_hot    met
+full_scale             within 3 mV         +0.61 mV                      ff_hot    met
+trim_step              at most 1 mV        0.85 mV                       ss_cold   met
+buffer_phase_margin    at least 55 deg     67.5 deg                      ss_cold   met
+bias_startup           at least 1.0 uA     1.70 uA                       ss_cold   met
+power                  at most 0.8 mW      0.626 mW                      tt        met
+latch_offset (own)     at most 10 mV, sd   5.41 mV                       tt        met
+=====================  ==================  ============================  ========  ======
 
 The rows of the model (inl, model_agreement) and of the logic's bench and
 flow have no figure yet, because those parts are not built. The figures of
-the blocks at each corner are listed below (sign-off run, schematic).
+the blocks at each corner are listed below (same run).
 
-==========================  ========  ========  ========  ========
-Figure                      tt        ss_cold   ss_hot    ff_hot
-==========================  ========  ========  ========  ========
-conv code error (codes)     1         1         1         3
-boundary 1 error, steps     -0.23     -0.01     +0.25     -0.09
-boundary 2 error, steps     +0.08     +0.12     +0.56     +0.98
-common offset, mV           -0.07     +0.19     +0.01     +0.22
-full scale before trim, mV  -1.37     -0.77     -1.94     -3.71
-full scale after trim, mV   +0.24     +0.03     -1.16     -1.32
-trim code                   34        33        33        35
-trim step, mV               0.84      0.85      0.83      0.84
-phase margin, deg           65.5      71.4      70.2      59.1
-crossover, MHz              21.3      23.9      18.2      21.2
-master current, uA          2.05      1.70      2.05      2.57
-input noise, mV rms         0.29      0.27      0.29      0.42
-kT/C noise, mV rms          0.30      0.28      0.33      0.38
-preamp gain at dV = 0       17.7      18.2      17.2      3.7
-power, mW                   0.741     0.612     0.714     0.938
-==========================  ========  ========  ========  ========
+=================================  ========  ========  ========  ========
+Figure                             tt        ss_cold   ss_hot    ff_hot
+=================================  ========  ========  ========  ========
+conv codes, 8 columns              ideal     ideal     ideal     ideal
+trim code chosen at 27 C, 1.8 V    33        33        33        33
+boundary 1 error, steps            +0.05     -0.08     -0.02     +0.15
+boundary 2 error, steps            -0.17     -0.25     -0.19     -0.04
+common offset at 64 LSB, mV        -0.52     -0.79     -0.74     -0.31
+chain gain from PIX (noise)        27.2      32.8      31.5      22.5
+lowest chain gain of 30 samples    22.6      26.7      28.0      19.4
+output time constant, ns           9.0       9.1       9.6       8.7
+offset at dV = 0, mean, mV         +0.24     +0.19     +0.29     +0.27
+offset at dV = 0, sigma, mV        0.24      0.17      0.22      0.24
+offset at dV = 1 V, mean, mV       +0.51     +0.39     +0.54     +0.57
+offset at dV = 1 V, sigma, mV      0.76      0.73      0.76      0.76
+input noise, mV rms                0.33      0.30      0.35      0.38
+kT/C of the AZO sample, mV         0.011     0.008     0.010     0.014
+full scale before trim, mV         -0.56     -0.52     -0.34     -0.19
+full scale after trim, mV          +0.24     +0.28     +0.44     +0.61
+trim step, mV                      0.84      0.85      0.82      0.84
+phase margin, deg                  70.1      67.5      72.8      69.1
+crossover, MHz                     31.8      36.1      26.6      22.2
+master current, uA                 2.05      1.70      2.05      2.57
+power, mW                          0.626     0.496     0.595     0.825
+=================================  ========  ========  ========  ========
 
-The preamp gain collapses at ff_hot because its lvt loads leave saturation
-at the lowered output level (design notes, section 2.7). The power limit
-holds at tt, where the specification states it.
+The inputs of conv sit half a local step either side of each slope
+boundary, so a distinct pair of codes there needs the whole transfer,
+common offset included, within half a local step of its ideal level. The
+power limit holds at tt, where the specification states it. The lowest
+chain gain of one mismatch sample at ff_hot (19.4) is below the plan's 20,
+and the offset row still holds there with 2.69 mV.
 
 5. Budgets
 ==========
@@ -206,62 +219,124 @@ holds at tt, where the specification states it.
 5.1 Power
 ---------
 
-The ramp generator and one column draw 0.741 mW at tt (conv, schematic),
-against a limit of 0.8 mW. The ramp buffer takes about 250 uA, the bias
-generator 19 uA, the string 13.4 uA from the references and each column
-about 20 uA (operating points and short transients of the blocks at tt,
-schematic).
+The ramp generator and one column draw 0.626 mW at tt (conv, sign-off
+run, extracted core), against a limit of 0.8 mW. An operating point of the
+ramp generator alone at tt (schematic) gives 259 uA from VDDA, of which the
+buffer's output stage takes 195 uA, its input stage 53 uA and its bias
+11 uA, and the string draws 13.4 uA from the references. The preamplifier
+draws 14.2 uA at tt and 18.1 uA at ff_hot, and the latch about 10 uA
+(operating points of the schematic).
 
 5.2 Offset
 ----------
 
-The offset after auto-zero is the latch offset divided by the chain gain
-(coupling ratio, preamp gain and storage ratio), plus the charge mismatch of
-the clamps, plus a term that auto-zero cannot remove. The output capacitors
-store the pair's offset times the gain A0 that the pair has at VCMI, but a
-bright pixel is decided at the gain A1 that the pair has with both gates
-about 0.95 V lower. The residue referred to the input is
-Vos,pair (A0 / A1 - 1). The pfet_01v8_lvt pair of the first cut has about
-8.6 mV of input offset (sigma, from the kit's mismatch coefficient for its
-area), so A1 must stay within a few percent of A0.
-This is why the offset bench measures every sample at both ends of the range.
+Every decision is taken with the summing gate back at VCMI, the state in
+which auto-zero stored the offsets of both stages, so the stage offsets
+cancel at both ends of the range. What remains is the latch offset with the
+release of the output clamps, divided by the chain gain from PIX, and the
+mismatch of the two summing capacitors times dV. The latch alone shows a
+sigma of 5.3 to 5.7 mV at its input (latch_offset row, 30 samples at each
+corner, extracted), which is 0.2 to 0.3 mV at PIX over a chain gain of 22
+to 33. Two 200 fF MIM capacitors differ by about 0.066% sigma, 0.66 mV at
+dV = 1.0 V. The offset bench measures each sample near dV = 0 and near
+dV = 1.0 V and gives the larger magnitude to the row.
 
-6. Verification
+6. Comparator core layout
+=========================
+
+The preamplifier, latch and SR latch are drawn by layout/comparator_core.py
+with klayout.db (`make layout`), each as its own cell with its ports
+labelled on metal. The first-stage input pair is interdigitated ABBAABBA on
+one diffusion with a dummy finger at each end, and the second pair ABBA.
+The four 200 fF summing and reference capacitors form one 2 x 2
+common-centroid group, with the two summing capacitors on one diagonal and
+the two reference capacitors on the other, and the summing and reference
+gates are wired as mirror images. Each pair of storage capacitors is drawn
+side by side with mirrored plate connections. The cells are listed below
+(sign-off run of signoff/comparator_core.toml, drawn checks).
+
+==========  ==============  ===========  =========  ======  =====
+Cell        Size (um)       Area (um2)   Wiring     DRC     LVS
+==========  ==============  ===========  =========  ======  =====
+preamp      109.5 x 90.9    9950         336 fF     clean   match
+latch       22.8 x 15.5     354          38 fF      clean   match
+sr_latch    31.2 x 16.3     509          58 fF      clean   match
+==========  ==============  ===========  =========  ======  =====
+
+DRC is the kit's KLayout deck and Magic's full rules, LVS is Magic's
+extraction matched by netgen, and the extraction used by every
+whole-circuit run is capacitance only. Figure 2 shows the three cells.
+
+.. figure:: plots/comparator_core.png
+
+   Figure 2. Comparator core, preamp (left), latch and sr_latch, drawn by
+   doc/plots/plot_layout.py from build/gds.
+
+The second gain stage carries two cross-coupled 4 fF MIM capacitors that
+neutralise the gate-drain capacitance of its pair and wiring. They are
+sized for the drawn wiring, so the schematic alone is over-neutralised
+(output time constant 2.8 to 3.7 ns and input noise 0.68 to 1.10 mV,
+schematic, noise bench). Only the extracted core is signed off.
+
+7. Verification
 ===============
 
-The configuration signoff/slope_adc.toml lists the benches below. The
-sign-off run is `signoff run signoff/slope_adc.toml` (make test), at the four
-corners, with 30 fixed mismatch seeds for the offset row.
+The configuration signoff/slope_adc.toml (kind models) lists the benches
+below, and signoff/comparator_core.toml (kind analog) runs the drawn core's
+DRC, LVS, extraction and its own offset row. The sign-off run is
+`make test` (both configurations), made in a fresh clone by `.ci/run`.
+The figures of sections 4 to 6 are from `signoff run` on both
+configurations in the working tree of the same commit, with the same
+benches, seeds and corners (SIGNOFF OPEN for slope_adc, every open item in
+signoff/pending, and SIGNOFF PASS for comparator_core).
 
 =============  ==================================================================
 Bench          What it runs
 =============  ==================================================================
-conv           one frame of the slice with four more columns and 124 lumped
-               ones, the logic through d_cosim, eight inputs across both
-               boundaries and the range, codes read from DOUT
-boundary       one frame to code 200 with twelve columns around 64, 128 and
-               256 LSB, decision levels from the latch inputs
-offset         bias and one column, 30 mismatch samples, both ends of range
-noise          .noise of one column, kT/C estimate, preamp gain at both ends
+conv           benches/frame.py: the production trim reading at 27 C and 1.8 V,
+               then one frame of the slice with four more columns and 124 lumped
+               ones at the chosen code, the logic through d_cosim, eight inputs
+               across both boundaries and the range, codes read from DOUT
+boundary       the same trim, then one frame to code 200 with twelve columns
+               around 64, 128 and 256 LSB, decision levels from the latch inputs
+offset         bias and one column, sweeps of 14 mV either side at both ends of
+               the range, 30 mismatch samples
+latch_offset   latch and sr_latch behind the output storage and clamps, 30
+               mismatch samples
+noise          .noise of one column at both ends, kT/C estimate, chain gain
+               and output time constant
 startup        bias generator with VDDA ramped from 0 V
-buffer_ac      loop gain of the ramp buffer, three DAC codes, three trim
-               codes, ramp and auto-zero loads
+buffer_ac      loop gain of the ramp buffer, DAC codes 0, 128, 255, trim codes
+               0, 32, 63, ramp and auto-zero loads
 trim           production trim at 27 C and 1.8 V, then full scale over all
                64 codes at the corner
 =============  ==================================================================
 
+Two planted faults are patches in tests/faults/, applied by signoff to a
+copy of the project. In the first, the start-up injector of bias_gen pulls
+vp to vn, which leaves the master current at 0.26 uA at ss_cold and fails
+bias_startup. In the second, the layout script straps one drain column of
+each common-centroid pair to the other device's output, which fails LVS.
+Both are caught.
+
 The CPU time of one run of each bench at tt, on one thread, is listed below
-(schematic). The whole-circuit frame is over its budget of 8 CPU minutes.
+(extracted core). The frame times are the wall times of the sign-off run,
+20 minutes with 11 simulations sharing the 8 cores, scaled by that share.
+The whole-circuit frame is over its budget of 8 CPU minutes.
 
 =============  ========================================
 Bench          CPU time at tt
 =============  ========================================
-conv           11.5 min (one frame, eight columns)
-boundary       10.8 min (to code 200, twelve columns, machine shared)
-offset         about 9 s a sample
-trim           about 150 s (280 s at ss_cold)
-buffer_ac      about 5 s
+conv           about 14 min (one frame, eight columns)
+boundary       about 14 min (to code 200, twelve columns)
+offset         about 25 s a sample
+latch_offset   about 15 s a sample
+trim           about 4 min
+buffer_ac      about 10 s
 noise          about 2 s
 startup        about 2 s
-ramp_settle    about 3 min at ss_cold
+ramp_settle    about 11 min at ss_cold
 =============  ========================================
+
+Records that CI does not make are `make ramp-settle` (Ramp settling runs)
+and `make crossings` (Crossing runs), each with its results and failures.

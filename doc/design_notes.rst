@@ -337,3 +337,50 @@ noise by device name, which the extracted core renumbers, and the run
 stopped. The bench now names nets only and takes the storage capacitance as
 its drawn 100 fF. The resistor-noise check (53 uV referred to PIX from
 one load segment at tt) was made on the schematic before the change.
+
+8.3 Ramp bow at the hot corners
+-------------------------------
+
+At ss_hot and ff_hot the inputs 127.5 and 128.5 LSB of conv both read 128.
+An operating-point sweep of the ramp generator showed RAMP(c) - RAMP(0)
+bowed below its end-point line by 0.86 LSB at code 128 at ff_hot (0.22 at
+tt), while the DAC tap itself was linear within 0.02 LSB. The buffer's
+first-stage mirror (w=20 l=1) and its output device (w=90 l=0.5) ran at
+different lengths and current densities, so x2 sat 23 mV above x1 at
+balance. With VIN at 0.15 V the input pair is close to triode, its output
+conductance changes steeply with VIN, and that difference became an offset
+that followed the ramp level. The mirror is now a 1:7.2 copy of the output
+device at the same length and density, and the bow is within 0.04 LSB at
+every corner. A longer output device also cut the bow but cost 10 to 15
+degrees of phase margin, and a wider input pair made it worse.
+
+8.4 Extracted preamplifier
+--------------------------
+
+The first drawn preamp extracted with a chain gain of 18.1 against 27.6 for
+its schematic, and an output time constant of 16.8 ns against 6.5 ns (noise
+bench, tt). Its capacitors sat 50 um above the channel on met3 trunks, every
+track spanned the cell, and the two outputs of each stage ran side by side.
+The capacitors now sit beside the resistors just above the channel, both
+stages share one channel with empty tracks between the sides, and each
+source track lies midway between its two gates. Removing every wiring
+capacitance from the extracted netlist still left 6.8 ns, because the drain
+edge beside the gate in each finger adds Miller capacitance that no layout
+removes. The second pair is smaller (w=6 l=0.6), its load is 220 kohm, and
+two cross-coupled 4 fF MIM capacitors neutralise its gate-drain coupling.
+The extracted core then gives a chain gain of 22.5 to 32.8 and 8.7 to
+9.6 ns over the corners. The neutralisation is sized for the drawn wiring,
+so the schematic alone is over-neutralised: it reads 2.8 to 3.7 ns and an
+input noise of 0.68 to 1.10 mV. Only the extracted core is signed off.
+
+8.5 Extracted latch speed
+-------------------------
+
+The latch bench decides with less than 1 mV of overdrive at the latch input.
+There, the schematic latch and SR latch raise TRIP 8.4 ns after the falling
+clock at ss_cold, and the extracted cells 22.3 ns, because about 2.4 fF
+couples QN to the latch's reset clock and 2.3 fF couples QN to QP, and
+2.8 fF couples the SR latch's q to qb. The counter samples TRIP 25 ns after
+the falling edge, so near-metastable decisions at ss_cold have almost no
+margin. The drawn latch and SR latch are not reworked yet, and the case is
+listed in signoff/pending.

@@ -36,31 +36,31 @@ The first review found the cases below.
      - blocks conversion rows
      - The counter counts only the decisions of codes 1 to 255 that leave TRIP low, only in the ramp phase, and saturates at 255.
      - Icarus bench of the logic at dV = -5, 0.5, 127.5, 506, 510, 530 LSB (the logic's own test); conv columns at -5 and 530 LSB
-     - fixed. The Icarus bench passes; conv reads 0 and 255 at tt. Counting in the done phase and counting past 255 cannot be seen at DOUT, because DOUT is loaded at the end of the ramp.
+     - fixed. The Icarus bench passes; conv reads 0 and 255 at every corner. Counting in the done phase and counting past 255 cannot be seen at DOUT, because DOUT is loaded at the end of the ramp.
    * - R2
      - The conv inputs were 1.5 and 2 local steps apart and one sat on a decision level, so a boundary shifted by most of a step still passed, and no run reached codes 0, 217 or 255.
      - rows not measured
      - Inputs at 127.5, 128.5, 255 and 257 LSB, and range columns at -5, 64.5, 358 and 530 LSB in the same frame.
      - conv
-     - fixed. conv at tt reads 126, 127, 191, 192, 0, 64, 217, 255.
+     - fixed. conv reads 127, 128, 191, 192, 0, 64, 217, 255 at every corner.
    * - R3
      - In a binary tree the branch switched in at 127 to 128 and 191 to 192 still held tap 255, and charge sharing left 1 to 2.7 LSB on the ramp at the falling edge.
      - blocks boundary rows
      - Tree addressed in reflected Gray code with mirrored branches, so one level switches a step and the new branch holds the adjacent tap.
      - make ramp-settle at ss_cold; boundary
-     - built. ramp-settle still shows an overshoot of about one step after the bench's jumps of 22 to 61 codes (open, see Ramp settling runs, section 3).
+     - built. make ramp-settle now follows a whole ramp (C5); the boundary bench finds both boundaries within 0.25 local step at every corner.
    * - R4
      - Taps at 0.8 to 1.3 V left both standard switches off from 0.88 to 1.0 V at ss_cold.
      - blocks DAC settling
      - String at 0.15 to 0.65 V with an NMOS tree and a buffer of gain 2 about VSSA; auto-zero removes the trim's shift of RAMP(0).
      - make ramp-settle at code 217; buffer_ac at code 255
-     - built. The tree conducts at every code at ss_cold; the settling at 217 is open with R3.
+     - built. The tree conducts at every code at ss_cold, and the 4 LSB region settles to within 0.10 of a step at ss_cold.
    * - R5
      - The feedback divider and trim switches made a pole near 50 MHz and cut the phase margin to 34 to 47 degrees.
      - blocks phase margin
      - Divider compensated with MIM capacitors in the resistor ratio at the inverting input.
      - buffer_ac, worst of DAC codes 0, 128, 255 and trim codes 0, 32, 63
-     - fixed. Worst margin 59.1 degrees at ff_hot.
+     - fixed. Worst margin 67.5 degrees at ss_cold.
    * - R6
      - During auto-zero each column loads the ramp with its whole coupling capacitor, and no bench looked at that phase.
      - blocks phase margin
@@ -72,13 +72,13 @@ The first review found the cases below.
      - blocks conversion, boundary and offset rows at ss_cold
      - VCMI from a replica of the pair and its tail; the gate window checked at both ends of the range.
      - noise prints the preamp gain at dV = 0 and 1.0 V at every corner; conv at ss_cold
-     - open. The pair lost its gain at the bright end (Design notes, section 2.7). The first fix holds at tt only.
+     - fixed with the summing input (C1): every decision is taken with the gates at VCMI.
    * - R8
      - The offset budget left out the input coupling ratio and the output storage ratio, so mean plus three sigma reached 4.2 to 7.6 mV.
      - blocks offset row
      - Chain gain of at least 13.6 at 85 C, latch sigma at most 8 mV, AZI released before AZO, benches driven at PIX and RAMP.
      - offset
-     - open. The row is not met at tt.
+     - fixed. The row is met at every corner (S1).
    * - R9
      - Mismatch ran at typical only, where the weak-inversion gain is highest.
      - blocks offset row unseen
@@ -90,13 +90,13 @@ The first review found the cases below.
      - blocks CI
      - One frame with four columns a level and interpolation of the latch input; model INL apart from the transistors; faults aimed at short benches; 8 CPU minutes a frame.
      - CI time in README; frame time in the datasheet, section 6
-     - open. One frame takes 11.5 CPU minutes at tt, over the 8 minutes.
+     - open. One frame takes about 14 CPU minutes at tt, over the 8 minutes.
    * - R11
      - The latch clock into the columns was booked at 0.02 mW and no bench loaded LCLK beyond four columns.
      - degrades power margin
      - Lumped LCLK load for the other columns in every whole-circuit bench, 0.06 mW booked for 128 columns.
      - conv.power_mw
-     - fixed. 0.741 mW at tt with the lumped load.
+     - fixed. 0.626 mW at tt with the lumped load of C6.
    * - R12
      - .noise cannot show the kT/C noise sampled at auto-zero, so the stretch row reads low.
      - misleading figure
@@ -175,13 +175,13 @@ core, from the runs named in the datasheet, section 4.
      - blocks offset and boundary rows
      - Summing-gate input with a rising ramp, so that every decision is taken at the auto-zero state.
      - offset at both ends; boundary; noise at both ends
-     - C1_STATE
+     - fixed. Offset row -1.49 to +2.69 mV at 3 sigma over the corners, the dV = 1.0 V end within 0.57 mV mean and 0.76 mV sigma; second boundary within -0.25 local step (sign-off run, extracted core).
    * - C2
      - The chain gain was 13.2 at tt and 2.6 at ff_hot, because a fixed level-shift current put the loads out of saturation; near dV = 0 the latch residual was about 18.7 mV at the latch input.
      - blocks conversion, boundary and offset rows
      - Two gain stages with their own offset storage and resistor-sensed loads, chain gain of at least 20, latch with the AZO release at most 10 mV sigma.
      - chain gain in offset, noise, conv and boundary; latch_offset row; conv at ff_hot
-     - C2_STATE
+     - fixed. Chain gain 22.5 to 32.8 over the corners (noise bench, extracted core), lowest mismatch sample 19.4 at ff_hot; latch 5.4 mV sigma at tt; conv reads every ideal code at ff_hot.
    * - C3
      - The offset bench printed no figure for samples outside its sweep (17 of 30 at ff_hot).
      - row unmeasurable
@@ -193,19 +193,19 @@ core, from the runs named in the datasheet, section 4.
      - blocks boundary rows at corners
      - benches/frame.py reads the ramp at 27 C and 1.8 V with the corner's process, lets the production trim choose the code and runs the frame at it.
      - conv and boundary print trim_code
-     - fixed. C4_STATE
+     - fixed. The production trim chooses code 33 at every corner, and full scale after trim lies within +0.24 to +0.61 mV.
    * - C5
      - make ramp-settle jumped across 22 to 61 codes and showed an overshoot that a frame never makes.
      - misleading record
      - RAMP is sampled at every falling edge of a whole ramp at ss_cold and compared with each code's settled level.
      - make ramp-settle (Ramp settling runs)
-     - C5_STATE
+     - built. The worst error is +0.284 of a step at code 125 at ss_cold, inside the 0.3 that tap, line and preamplifier share but with no margin left for the preamplifier; listed in signoff/pending.
    * - C6
      - The lumped LCLK load was 2.6 pF, about three times what 124 clock pins and the line present.
      - misstates the power row
      - 124 times the 4 fF clock pin of one column plus 0.3 pF of line, 0.8 pF.
      - conv.power_mw
-     - fixed. C6_STATE
+     - fixed. conv.power_mw is 0.626 mW at tt.
 
 5. Review of the summing input
 ==============================
@@ -229,19 +229,19 @@ were found.
      - blocks offset row
      - Chain gain of at least 20 through two stages released AZI, AZM, AZO one clock apart; latch and AZO release at most 10 mV sigma.
      - offset at every corner; latch_offset; the logic's test of the AZM order
-     - S1_STATE
+     - fixed. Offset row met at every corner (2.69 mV worst, 30 samples); the sequencer's test catches AZM released with AZI.
    * - S2
      - The ff_hot gain collapse was the preamp's own, so the summing input alone would leave a chain gain of 1.4 there.
      - blocks offset and conversion rows at ff_hot
      - Loads held at their own common mode by resistor sensing, no level-shift current.
      - chain gain at ff_hot and ss_cold; conv at ff_hot
-     - S2_STATE
+     - fixed. Chain gain 22.5 at ff_hot and 32.8 at ss_cold (extracted core); conv reads every ideal code at ff_hot.
    * - S3
      - With one summing gate the capacitor ratio enters the decision to first order, 0.96 mV sigma at dV = 1.0 V for 100 fF capacitors.
      - blocks offset row at dV = 1.0 V
      - C of 200 fF drawn as a common-centroid group of four, buffer stable with 25.6 pF in auto-zero and 14 pF in the ramp.
      - offset near dV = 1.0 V; buffer_ac with both loads
-     - S3_STATE
+     - fixed. Offset at dV = 1.0 V has 0.73 to 0.76 mV sigma; phase margin 67.5 to 72.8 degrees with both loads.
    * - S4
      - The decision levels of codes 1 and 255 span 507 LSB, not 508, and a RAMP reading in hold mode holds no column gain.
      - blocks full_scale row
@@ -253,4 +253,4 @@ were found.
      - risk to ramp settling before the ramp
      - The lumped load steps its pixel side with the bench's pixels by the full 1.0 V, and the buffer restores RAMP within the transfer phase.
      - conv and boundary with the stepped lumped load
-     - S5_STATE
+     - fixed. The row's 1.0 V pixel step dips RAMP by about 0.37 V at tt, and RAMP is within 0.05 mV of its auto-zero level 0.7 us later, before the ramp starts (a short run of the boundary frame).

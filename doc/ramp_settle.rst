@@ -24,15 +24,22 @@ CI.
 
 The table below gives the run on the schematic at ss_cold
 (``signoff sim signoff/slope_adc.toml ramp_settle --corner ss_cold``, the
-command behind ``make ramp-settle``).
+command behind ``make ramp-settle``), made after the buffer's mirror was
+matched to its output device (Design notes, section 8.3). The run before
+that change gave +0.318, +0.145 and -0.101.
 
 ==========  ======  ===========  =======  ==========
 Region      Step    Worst error  At code  Result
 ==========  ======  ===========  =======  ==========
-1 to 128    1 LSB   +0.318       125      missed
-129 to 192  2 LSB   +0.145       181      met
-193 to 255  4 LSB   -0.101       215      met
+1 to 128    1 LSB   +0.284       125      met
+129 to 192  2 LSB   +0.151       181      met
+193 to 255  4 LSB   -0.100       215      met
 ==========  ======  ===========  =======  ==========
+
+The limit of 0.3 of a step is the budget of the tap, the ramp line and both
+preamplifier stages together. RAMP alone uses nearly all of it at the codes
+4k + 1 near the top of the 1 LSB region, so that margin stays listed in
+signoff/pending.
 
 3. Discussion
 =============
@@ -40,11 +47,11 @@ Region      Step    Worst error  At code  Result
 Most codes of the 1 LSB region settle to between -0.08 and +0.01 of a step.
 The worst errors fall on the codes 4k + 1, where Gray bit 0 rises. On that
 edge the DAC output jumps by about 6 mV before it settles, and a tail of a
-few tens of nanoseconds remains at the falling edge. The error on these
-codes grows with the code, from -0.04 at code 5 to +0.14 at code 65 and
-+0.32 at code 125, so the 1 LSB region misses the limit only near its top.
-The 2 and 4 LSB regions, where the same disturbance is a smaller part of the
-step, meet it.
+few tens of nanoseconds remains at the falling edge. In the run before the
+mirror change the error on these codes grew with the code, from -0.04 at
+code 5 to +0.14 at code 65 and +0.32 at code 125. The 2 and 4 LSB regions,
+where the same disturbance is a smaller part of the step, stay well inside
+the limit.
 
 A first run had the upper divider resistor of the buffer over the
 substrate. The fast ratio of the divider then moved with the corner, and

@@ -245,6 +245,25 @@ class Drawing:
         self.box("met3", x - TRUNK / 2, min(y1, y2) - TRUNK / 2, x + TRUNK / 2, max(y1, y2) + TRUNK / 2)
 
     # ------------------------------------------------------------------------
+    # Diffusion with contacted source and drain columns
+    # ------------------------------------------------------------------------
+    def diffusion(self, x, y, w, pitch, count, polarity):
+        """Diffusion for `count` gates at `pitch`, with its implant and the
+        met1 pins of its count + 1 columns, left to right."""
+        right = x + count * pitch + 0.29
+        self.box("diff", x, y, right, y + w)
+        implant = "nsdm" if polarity == "n" else "psdm"
+        self.box(implant, x - 0.125, y - 0.125, right + 0.125, y + w + 0.125)
+
+        columns = []
+        for index in range(count + 1):
+            cx = x + index * pitch + 0.06
+            _, bottom, _, top = self.cuts("licon", cx, y + 0.06, cx + 0.17, y + w - 0.06, 0.17, 0.17)
+            self.box("li", cx, bottom - 0.085, cx + 0.17, top + 0.085)
+            columns.append(self.li_to_met1(cx, bottom - 0.085, cx + 0.17, top + 0.085))
+        return columns
+
+    # ------------------------------------------------------------------------
     # MOSFET with a joined gate
     # ------------------------------------------------------------------------
     def mosfet(self, x, y, w, l, nf, polarity, lvt=False, gate_side="up"):
@@ -253,17 +272,7 @@ class Drawing:
         on the poly bar left of the diffusion."""
         column = 0.29
         pitch = l + column
-        right = x + nf * pitch + column
-        self.box("diff", x, y, right, y + w)
-        implant = "nsdm" if polarity == "n" else "psdm"
-        self.box(implant, x - 0.125, y - 0.125, right + 0.125, y + w + 0.125)
-
-        columns = []
-        for index in range(nf + 1):
-            cx = x + index * pitch + 0.06
-            _, bottom, _, top = self.cuts("licon", cx, y + 0.06, cx + 0.17, y + w - 0.06, 0.17, 0.17)
-            self.box("li", cx, bottom - 0.085, cx + 0.17, top + 0.085)
-            columns.append(self.li_to_met1(cx, bottom - 0.085, cx + 0.17, top + 0.085))
+        columns = self.diffusion(x, y, w, pitch, nf, polarity)
 
         if gate_side == "up":
             bar_low, bar_high = y + w + 0.15, y + w + 0.48
@@ -295,17 +304,7 @@ class Drawing:
         Returns the column pins and the gate pins, left to right."""
         column = 0.29
         pitch = l + column
-        right = x + count * pitch + column
-        self.box("diff", x, y, right, y + w)
-        implant = "nsdm" if polarity == "n" else "psdm"
-        self.box(implant, x - 0.125, y - 0.125, right + 0.125, y + w + 0.125)
-
-        columns = []
-        for index in range(count + 1):
-            cx = x + index * pitch + 0.06
-            _, bottom, _, top = self.cuts("licon", cx, y + 0.06, cx + 0.17, y + w - 0.06, 0.17, 0.17)
-            self.box("li", cx, bottom - 0.085, cx + 0.17, top + 0.085)
-            columns.append(self.li_to_met1(cx, bottom - 0.085, cx + 0.17, top + 0.085))
+        columns = self.diffusion(x, y, w, pitch, count, polarity)
 
         gates = []
         for index in range(count):
@@ -325,7 +324,7 @@ class Drawing:
             self.box("met1", *gates[-1])
 
         if lvt:
-            self.box("lvtn", x + column - 0.18, y - 0.18, right - column + 0.18, y + w + 0.18)
+            self.box("lvtn", x + column - 0.18, y - 0.18, x + count * pitch + 0.18, y + w + 0.18)
         return columns, gates
 
     # ------------------------------------------------------------------------

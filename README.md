@@ -41,7 +41,43 @@ every decision belongs to the step that made it in all three slope regions.
 
 ## Results
 
-RESULTS
+The table below lists every row of the specification with its present
+figure, the worst over the four corners of the locked limits (tt, ss_cold,
+ss_hot, ff_hot). The figures come from `signoff run` on both configurations
+of the submitted commit, the commands that `make test` runs. In every
+whole-circuit and column bench the comparator core is its extracted layout
+(capacitance only) and the ramp generator and bias are schematics; signoff
+marks those rows "on the schematic" because part of the circuit is not
+drawn. Rows that are not met, and parts not built yet, are listed in
+`signoff/pending` with their reasons. The datasheet (doc/datasheet.rst)
+gives every corner.
+
+| Row | Limit | Figure (worst) | Corner | Run | State |
+|---|---|---|---|---|---|
+| conversion_typical | at most 1 code | 0 codes (127, 128, 191, 192, 0, 64, 217, 255) | tt | slope_adc, core extracted | met |
+| conversion | at most 2 codes | 0 codes | all | slope_adc, core extracted | met |
+| boundary1_distinct | at least 1 code | 1 code | all | slope_adc, core extracted | met |
+| boundary2_distinct | at least 1 code | 1 code | all | slope_adc, core extracted | met |
+| boundary1_level | within 0.5 local step | +0.15 local step | ff_hot | slope_adc, core extracted | met |
+| boundary2_level | within 0.5 local step | -0.25 local step | ss_cold | slope_adc, core extracted | met |
+| offset | within 4 mV at 3 sigma | -1.49 to +2.69 mV | ss_hot | slope_adc, core extracted, 30 seeds | met |
+| offset (core) | within 4 mV at 3 sigma | -1.30 to +2.65 mV | tt | comparator_core, extracted, 30 seeds | met |
+| noise (stretch) | at most 0.5 mV rms | 0.38 mV rms, kT/C 0.014 mV | ff_hot | slope_adc, core extracted, .noise | met |
+| full_scale | within 3 mV | +0.61 mV after trim (-0.56 mV before) | ff_hot (tt) | slope_adc, schematic | met |
+| trim_step | at most 1 mV | 0.85 mV | ss_cold | slope_adc, schematic | met |
+| buffer_phase_margin | at least 55 deg | 67.5 deg | ss_cold | slope_adc, schematic | met |
+| bias_startup | at least 1.0 uA | 1.70 uA | ss_cold | slope_adc, schematic | met |
+| power | at most 0.8 mW | 0.626 mW | tt | slope_adc, core extracted | met |
+| latch_offset (project row) | at most 10 mV sigma | 5.41 mV | tt | slope_adc, extracted latch, 30 seeds | met |
+| DRC, LVS, extraction of the core | clean, match | clean, match (preamp 9950 um2, latch 354, sr_latch 509) | | comparator_core | met |
+| inl, model_agreement | | none, the model is not built | | | not built |
+| logic_bench, logic_reset | | none, the bench around the model is not built | | | not built |
+| flow_violations, flow_setup, flow_hold | | none, the flow script is not written | | | not built |
+
+Both planted faults are caught: a start-up injector pulled to vn fails
+bias_startup at ss_cold, and a drain strap across the common-centroid pair
+fails LVS. One whole-circuit frame takes about 14 CPU minutes at tt, against
+a budget of 8 (listed in signoff/pending).
 
 ## Running it
 
