@@ -67,10 +67,12 @@ crossings: logic
 	    --out build/run/crossings/$$0_$$1 > build/run/crossings/$$0_$$1.log 2>&1; true'
 	grep -h "^[a-z_]* [a-z_0-9]*:" build/run/crossings/*.log
 
-# Figure 1 of the datasheet from the last `make conv`; needs matplotlib
-plots:
-	$(PYTHON) doc/plots/plot_transfer.py build/run/conv/spec/conv/tt/command.log \
-	    doc/plots/transfer_tt.png "conv at tt, schematic"
+# Figures 1 and 2 of the datasheet; Figure 1 comes from the conv run of the
+# last `make signoff` and needs matplotlib
+plots: layout
+	$(PYTHON) doc/plots/plot_transfer.py build/signoff/slope_adc/spec/conv/tt/command.log \
+	    doc/plots/transfer_tt.png "conv at tt, comparator core extracted (sign-off run)"
+	$(KLAYOUT_PYTHON) doc/plots/plot_layout.py
 
 # ----------------------------------------------------------------------------
 # Tests

@@ -123,8 +123,8 @@ scale is RAMP(255) - RAMP(0) = 508 LSB (992.19 mV).
 
 Figure 1 shows the codes that the eight columns of the conv bench read from
 DOUT at tt against the ideal transfer function. It was drawn by
-doc/plots/plot_transfer.py (`make plots`) from the conv log of the sign-off
-run of 2026-12-21 (schematic).
+doc/plots/plot_transfer.py from the conv figures of the sign-off run named
+in section 7 (comparator core extracted, ramp generator schematic).
 
 .. figure:: plots/transfer_tt.png
 
