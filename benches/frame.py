@@ -14,7 +14,6 @@ signoff supplies for the leaf cells.
 
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -102,19 +101,6 @@ def frame_deck(deck_path, header, netlist, code):
 # ----------------------------------------------------------------------------
 # Run
 # ----------------------------------------------------------------------------
-def simulate(name, text):
-    """Run the frame in $SIGNOFF_DIR and return ngspice's output."""
-    work = Path(os.environ["SIGNOFF_DIR"])
-    path = work / f"{name}.sp"
-    path.write_text(text)
-    result = subprocess.run(["ngspice", "-b", str(path)], cwd=work, capture_output=True, text=True)
-    output = result.stdout + result.stderr
-    (work / f"{name}.log").write_text(output)
-    if result.returncode != 0 or re.search(r"^\s*error", output, re.M | re.I):
-        raise SystemExit(f"frame: ngspice failed on {name}, see {name}.log")
-    return result.stdout
-
-
 def main(arguments):
     if len(arguments) != 1:
         print("usage: python3 benches/frame.py DECK", file=sys.stderr)
@@ -134,7 +120,7 @@ def main(arguments):
         return 1
 
     text = frame_deck(deck_path, header, os.environ["SIGNOFF_NETLIST"], code)
-    for line in simulate(deck_path.stem, text).splitlines():
+    for line in trim_bench.ngspice(deck_path.stem, text).splitlines():
         if line.startswith("miss:") or re.match(r"^\w+ = \S+$", line):
             print(line)
     print(f"trim_code = {code}")

@@ -117,8 +117,8 @@ def corner_vdd(text):
     return float(match.group(1))
 
 
-def run(name, text):
-    """Run one deck in $SIGNOFF_DIR and return its 'name = number' lines."""
+def ngspice(name, text):
+    """Run one deck in $SIGNOFF_DIR, keep its log and return its output."""
     work = Path(os.environ["SIGNOFF_DIR"])
     path = work / f"{name}.sp"
     path.write_text(text)
@@ -126,9 +126,14 @@ def run(name, text):
                             capture_output=True, text=True)
     (work / f"{name}.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0 or re.search(r"^\s*error", result.stdout + result.stderr, re.M | re.I):
-        raise SystemExit(f"trim: ngspice failed on {name}, see {name}.log")
+        raise SystemExit(f"ngspice failed on {name}, see {name}.log")
+    return result.stdout
+
+
+def run(name, text):
+    """Run one deck and return its 'name = number' lines."""
     values = {}
-    for match in re.finditer(r"^(\w+) = (\S+)$", result.stdout, re.M):
+    for match in re.finditer(r"^(\w+) = (\S+)$", ngspice(name, text), re.M):
         values[match.group(1)] = float(match.group(2))
     return values
 

@@ -235,9 +235,10 @@ which auto-zero stored the offsets of both stages, so the stage offsets
 cancel at both ends of the range. What remains is the latch offset with the
 release of the output clamps, divided by the chain gain from PIX, and the
 mismatch of the two summing capacitors times dV. The latch alone shows a
-sigma of 5.3 to 5.7 mV at its input (latch_offset row, 30 samples at each
-corner, extracted), which is 0.2 to 0.3 mV at PIX over a chain gain of 22
-to 33. Two 200 fF MIM capacitors differ by about 0.066% sigma, 0.66 mV at
+sigma of 5.41 mV at its input at tt (latch_offset row of the sign-off run,
+30 samples, extracted) and 5.3 to 5.7 mV over the four corners (the same
+bench run with 30 samples at each corner by `signoff sim`, extracted), which
+is 0.2 to 0.3 mV at PIX over a chain gain of 22 to 33. Two 200 fF MIM capacitors differ by about 0.066% sigma, 0.66 mV at
 dV = 1.0 V. The offset bench measures each sample near dV = 0 and near
 dV = 1.0 V and gives the larger magnitude to the row.
 
@@ -275,8 +276,9 @@ whole-circuit run is capacitance only. Figure 2 shows the three cells.
 The second gain stage carries two cross-coupled 4 fF MIM capacitors that
 neutralise the gate-drain capacitance of its pair and wiring. They are
 sized for the drawn wiring, so the schematic alone is over-neutralised
-(output time constant 2.8 to 3.7 ns and input noise 0.68 to 1.10 mV,
-schematic, noise bench). Only the extracted core is signed off.
+(output time constant 2.8 to 3.7 ns and input noise 0.68 to 1.10 mV over
+the corners, schematic, noise bench run with `signoff sim --schematic`).
+Only the extracted core is signed off.
 
 7. Verification
 ===============

@@ -378,9 +378,27 @@ input noise of 0.68 to 1.10 mV. Only the extracted core is signed off.
 
 The latch bench decides with less than 1 mV of overdrive at the latch input.
 There, the schematic latch and SR latch raise TRIP 8.4 ns after the falling
-clock at ss_cold, and the extracted cells 22.3 ns, because about 2.4 fF
+clock at ss_cold, and the extracted cells 22.3 ns (latch_offset bench without
+mismatch, `signoff sim` with and without `--schematic`), because about 2.4 fF
 couples QN to the latch's reset clock and 2.3 fF couples QN to QP, and
 2.8 fF couples the SR latch's q to qb. The counter samples TRIP 25 ns after
 the falling edge, so near-metastable decisions at ss_cold have almost no
 margin. The drawn latch and SR latch are not reworked yet, and the case is
 listed in signoff/pending.
+
+8.6 Runs outside signoff
+------------------------
+
+Decks rerun by hand with ngspice gave half the ramp bow and a different
+mismatch draw from signoff's runs of the same deck, because signoff's runs
+set `ngbehavior=hsa` in their .spiceinit. Scratch decks now set the same
+mode, and they then repeat signoff's figures exactly.
+
+8.7 Duplicated bench code
+-------------------------
+
+The offset and latch_offset decks each carried the same control-line
+driver, and benches/frame.py restated the ngspice runner of benches/trim.py.
+The driver now lives in benches/control_driver.spice, and frame.py calls the
+runner of trim.py. The offset and latch_offset decks give the same nominal
+figures at tt after the change (0.256 mV and 27.2 of chain gain, extracted).

@@ -212,7 +212,15 @@ core, from the runs named in the datasheet, section 4.
 
 The summing input was reviewed before it was designed, with only the
 specification, the plan and the first circuit's figures. The cases below
-were found.
+were found. Their states give figures of the sign-off run named in the
+datasheet, section 7, with the comparator core extracted and the ramp
+generator as its schematic, unless they name another run.
+
+The circuit was then built to the plan as reviewed. Two details depart from
+its examples without changing a level, port, phase or budget: the ramp
+buffer's compensation is fixed instead of being switched by AZI, and the
+second gain stage carries two neutralising capacitors (Design notes,
+sections 5.3 and 8.4). No further review was held for them.
 
 .. list-table::
    :header-rows: 1
