@@ -12,7 +12,7 @@ RTL      := rtl/ramp_sequencer.sv rtl/column_counter.sv rtl/slope_adc_logic.sv
 COSIM    := benches/logic_cosim.sv
 LOGIC    := build/logic/slope_adc_logic.vvp
 
-.PHONY: all logic layout conv sim ramp-settle latch-offset crossings plots test signoff pytest clean
+.PHONY: all logic layout conv sim model agreement flow ramp-settle ramp-bow latch-offset crossings plots test signoff pytest clean
 
 all: logic layout
 
@@ -46,8 +46,20 @@ conv: logic
 sim: logic
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER) --out build/run/$(BENCH)
 
+model: layout
+	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER) --out build/run/model
+
+agreement: logic layout
+	$(SIGNOFF) sim $(CONFIG) agreement --corner $(CORNER) --out build/run/agreement
+
+flow:
+	$(SIGNOFF) sim $(CONFIG) flow --out build/run/flow
+
 ramp-settle:
 	$(SIGNOFF) sim $(CONFIG) ramp_settle --corner ss_cold --out build/run/ramp_settle
+
+ramp-bow:
+	$(SIGNOFF) sim $(CONFIG) ramp_bow --corner ff_hot --samples 30 -j $(JOBS) --out build/run/ramp_bow
 
 latch-offset:
 	$(SIGNOFF) sim $(CONFIG) latch_offset --corner $(CORNER) --out build/run/latch_offset

@@ -4,10 +4,12 @@
 # ============================================================================
 """Run a whole-circuit deck at the trim code that production would choose.
 
-The production trim first reads the ramp at 27 C and 1.8 V with the corner's
-process models (benches/trim.py). The deck named on the command line is then
-run at the corner with that code on TRIM[5:0], through the netlist that
-signoff supplies for the leaf cells.
+The production trim first converts through the ramp generator and one
+column at 27 C and 1.8 V with the corner's process models (benches/trim.py),
+so the bench must list the comparator cells as well as the ramp generator's.
+The deck named on the command line is then run at the corner with the chosen
+code on TRIM[5:0], through the netlist that signoff supplies for the leaf
+cells.
 
     python3 benches/frame.py benches/conv.sp
 """
@@ -112,9 +114,9 @@ def main(arguments):
     deck_path = Path(arguments[0])
     header = trim_bench.header_text()
 
-    code0, code255 = trim_bench.read_typical(header)
+    trip_code0, trip_code255 = trim_bench.read_typical(header)
     try:
-        code = choose_code(code0, code255)
+        code = choose_code(trip_code0, trip_code255)
     except TrimError as error:
         print(f"frame: trim refused, {error}", file=sys.stderr)
         return 1

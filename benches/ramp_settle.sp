@@ -61,13 +61,26 @@ Xi1 b1a vssa vssa vdda vdda g1 sky130_fd_sc_hd__inv_2
 Vo0 b0a b0 dc 0
 Xi0 b0a vssa vssa vdda vdda g0 sky130_fd_sc_hd__inv_2
 
-* trim code 32
-Rt5 vdda t5 1k
-Rt4 t4 vssa 1k
-Rt3 t3 vssa 1k
-Rt2 t2 vssa 1k
-Rt1 t1 vssa 1k
-Rt0 t0 vssa 1k
+* static trim code, each bit behind 1 kohm
+.param trim_code = 32
+.param trim5 = {floor(trim_code/32)}
+.param trim4 = {floor(trim_code/16) - 2*floor(trim_code/32)}
+.param trim3 = {floor(trim_code/8)  - 2*floor(trim_code/16)}
+.param trim2 = {floor(trim_code/4)  - 2*floor(trim_code/8)}
+.param trim1 = {floor(trim_code/2)  - 2*floor(trim_code/4)}
+.param trim0 = {trim_code           - 2*floor(trim_code/2)}
+Vt5 ts5 0 {vdd*trim5}
+Rt5 ts5 t5 1k
+Vt4 ts4 0 {vdd*trim4}
+Rt4 ts4 t4 1k
+Vt3 ts3 0 {vdd*trim3}
+Rt3 ts3 t3 1k
+Vt2 ts2 0 {vdd*trim2}
+Rt2 ts2 t2 1k
+Vt1 ts1 0 {vdd*trim1}
+Rt1 ts1 t1 1k
+Vt0 ts0 0 {vdd*trim0}
+Rt0 ts0 t0 1k
 
 * ----------------------------------------------------------------------------
 * Ramp generator and the columns in their ramp state

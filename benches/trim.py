@@ -1,14 +1,17 @@
 #!/usr/bin/env python3
 # ============================================================================
-# trim.py  production full-scale trim of the ramp generator
+# trim.py  production full-scale trim through one column
 # ============================================================================
-"""Production trim of the ramp generator, run by signoff once a corner.
+"""Production full-scale trim, run by signoff once a corner.
 
-The ramp is read in hold mode at DAC codes 0 and 255 with TRIM at 32, at
-27 C and 1.8 V with the corner's process models and a tester load on RAMP.
-The code is chosen from those two readings, and full scale, the reading at
-code 255 less the reading at code 0, is then swept over every trim code at
-the corner's own temperature and supply.
+Two reference conversions go through the ramp generator and one column
+with TRIM at 32, at 27 C and 1.8 V with the corner's process models. With
+the DAC parked at code 0 and then at code 255, a pixel staircase finds the
+pixel fall at which the column trips. The difference of the two trip points
+is the column's full scale, and the code is chosen from it. The same two
+conversions are then run at the corner's own temperature and supply, at
+TRIM 32 and at the chosen code. The step between adjacent trim codes is
+read from RAMP in hold mode over every code.
 
 The whole-circuit benches import this module and call read_typical() to
 run at the code that the trim chooses for their corner.
@@ -23,15 +26,50 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 
 sys.path.insert(0, str(ROOT / "python"))
-from nyala_slope.trim import CODES, PRESENT, TARGET_MV, TrimError, choose_code  # noqa: E402
+from nyala_slope.trim import (CODES, PRESENT, TARGET_MV, TrimError, choose_code,  # noqa: E402
+                              decision_level, largest_step)
 
 # ----------------------------------------------------------------------------
-# Bench around ramp_gen
+# Conversion timing and pixel sweeps
 # ----------------------------------------------------------------------------
-# The static Gray code and trim bits reach the pins through 1 kohm. The
-# tester adds 30 pF beside the column load, which rests in its ramp state
-# with the pixels at their reset level.
-BENCH = """
+# The pixel moves just after each falling edge of LCLK, so that the 10 ns
+# pixel line and the preamp settle for nearly a whole clock before the next
+# decision.
+TCLK     = 50e-9
+EDGE     = 1e-9
+RESET    = 1.30
+T_AZI    = 6 * TCLK
+T_AZM    = 7 * TCLK
+T_AZO    = 8 * TCLK
+# The sequencer takes hold one clock after AZO falls and holds SR_RST high
+# for 16 clocks whenever it parks or moves the DAC, and each staircase
+# starts when SR_RST falls.
+CLEAR    = 16 * TCLK
+T_SWEEP  = T_AZO + TCLK + CLEAR
+SETTLE   = CLEAR
+READ     = 1e-9
+TRIP_AT  = 20e-9
+
+# (centre, step, count) of each staircase in volts of pixel fall. The fall
+# starts (count - 1)/2 steps above the centre and drops one step a clock.
+# The code 255 staircase spans 18 mV each way, about 70 % of the trim range,
+# and a column beyond it gives no trip point. After the code switch, RAMP still
+# creeps down by about 0.1 mV over the following microsecond, which reads
+# full scale about 0.06 mV long at tt; waiting it out costs far more than
+# it is worth at 0.8 mV a trim code.
+SWEEPS = {
+    "code0":   (0.0,             2e-3, 8),
+    "code255": (TARGET_MV * 1e-3, 3e-3, 13),
+}
+
+
+# ----------------------------------------------------------------------------
+# Benches
+# ----------------------------------------------------------------------------
+# The static Gray code and trim bits reach the pins through 1 kohm, as in
+# the sequencer's hold mode. The tester adds 30 pF beside the column load,
+# which rests in its ramp state with the pixels at their reset level.
+RAMP_BENCH = """
 Vdd   vdda 0 {{vdd}}
 Vss   vssa 0 0
 Vhi   hi   0 0.65
@@ -51,20 +89,60 @@ Ctest ramp vssa 30p
 .option num_threads=1
 """
 
+# In the sequencer the hold input parks the DAC at code 255. The bench
+# drives G[7:0] itself instead, as the hold-mode readings always have.
+# G[6:0] stay low through 1 kohm and G7 rises through the control driver,
+# which gives Gray 1000_0000. The row's other pixels rest at their reset
+# level behind the lumped column load, whose clamps follow AZI.
+CONVERSION_BENCH = """
+Vdd   vdda 0 {vdd}
+Vss   vssa 0 0
+Vhi   hi   0 0.65
+Rhi   hi   refhi 2
+Vlo   lo   0 0.15
+Rlo   lo   reflo 2
+Vclk  clks 0 pulse({vdd} 0 {half} {edge} {edge} {high} {tclk})
+Rclk  clks clk 50
+{code_bits}
+Vg7   g7src 0 pwl({code_points})
+Xdg7  g7src g7 vdda driver
+{trim_bits}
 
-def ramp_gen_subckt():
-    """The ramp_gen level without its .include lines, which the netlist replaces."""
-    text = (ROOT / "spice" / "ramp_gen.spice").read_text()
-    match = re.search(r"^\.subckt ramp_gen.*?^\.ends ramp_gen", text, re.S | re.M | re.I)
+Vazi  azisrc 0 pwl({azi_points})
+Vazm  azmsrc 0 pwl({azm_points})
+Vazo  azosrc 0 pwl({azo_points})
+Vsr   srsrc  0 pwl({sr_points})
+Xdazi azisrc azi vdda driver
+Xdazm azmsrc azm vdda driver
+Xdazo azosrc azo vdda driver
+Xdsr  srsrc  sr  vdda driver
+
+Vpix  pixsrc 0 pwl({pixel_points})
+Rpix  pixsrc pix 10k
+Cpix  pix 0 1p
+Vpixl pixl 0 {reset}
+
+Xramp vdda vssa refhi reflo clk g7 g6 g5 g4 g3 g2 g1 g0 t5 t4 t3 t2 t1 t0
++ ramp lclk vbp vbn vcmi vcml ramp_gen
+Xload ramp lclk azi pixl vcmi vdda vssa column_load
+Xcol  vdda vssa pix ramp azi azm azo lclk sr vbp vbn vcmi vcml trip column
+.option num_threads=1
+"""
+
+
+def subckt(file, name):
+    """One subcircuit of a spice/ file, without the file's .include lines."""
+    text = (ROOT / "spice" / file).read_text()
+    match = re.search(rf"^\.subckt {name}\b.*?^\.ends {name}", text, re.S | re.M | re.I)
     if not match:
-        raise SystemExit("trim: no ramp_gen subcircuit in spice/ramp_gen.spice")
+        raise SystemExit(f"trim: no {name} subcircuit in spice/{file}")
     return match.group(0)
 
 
-def static_sources(source, node, pin, count):
+def static_sources(source, node, pin, bits):
     """Static logic bits, each a source behind 1 kohm."""
     lines = []
-    for bit in range(count):
+    for bit in bits:
         lines.append(f"V{source}{bit} {node}{bit} 0 0")
         lines.append(f"R{source}{bit} {node}{bit} {pin}{bit} 1k")
     return "\n".join(lines)
@@ -78,23 +156,6 @@ def set_code(code, vdd):
 
 def set_trim(code, vdd):
     return "\n".join(f"alter vt{bit} dc={vdd if code >> bit & 1 else 0}" for bit in range(6))
-
-
-def deck(header, title, control):
-    netlist = os.environ["SIGNOFF_NETLIST"]
-    return "\n".join([
-        title,
-        header,
-        f".include {netlist}",
-        f".include {ROOT / 'benches' / 'column_load.spice'}",
-        ramp_gen_subckt(),
-        BENCH.format(code_bits=static_sources("b", "b", "g", 8), trim_bits=static_sources("t", "ts", "t", 6)),
-        ".control",
-        control,
-        ".endc",
-        ".end",
-        "",
-    ])
 
 
 def header_text():
@@ -139,27 +200,163 @@ def run(name, text):
 
 
 # ----------------------------------------------------------------------------
+# Reference conversions
+# ----------------------------------------------------------------------------
+def nanoseconds(time):
+    return f"{time * 1e9:.3f}n"
+
+
+def edge_points(time, before, after):
+    """pwl points of one logic edge."""
+    return f"0 {before} {nanoseconds(time)} {before} {nanoseconds(time + EDGE)} {after}"
+
+
+class Plan:
+    """Times and pixel levels of the two reference conversions."""
+
+    def __init__(self):
+        self.sweeps = {}
+        start = T_SWEEP
+        for number, (name, (centre, step, count)) in enumerate(SWEEPS.items()):
+            if number:
+                start += TCLK + SETTLE
+            falls = [centre + (count - 1) / 2 * step - index * step for index in range(count)]
+            self.sweeps[name] = (start, falls)
+            start += count * TCLK
+        self.t_code = self.sweeps["code255"][0] - SETTLE
+        self.stop = start
+
+    def decision(self, name, index):
+        """Falling edge of LCLK at which step index is decided."""
+        start, _ = self.sweeps[name]
+        return start + index * TCLK + TCLK / 2
+
+    def pixel_points(self):
+        # The pixel falls to the code 255 staircase half a clock before the
+        # DAC switches, so that the summing gate dips rather than rises.
+        points = [(0, RESET)]
+        for number, (name, (start, falls)) in enumerate(self.sweeps.items()):
+            first = self.t_code - TCLK / 2 if number else start - TCLK
+            for index, fall in enumerate(falls):
+                at = first if index == 0 else self.decision(name, index - 1) + 2e-9
+                points += [(at, points[-1][1]), (at + EDGE, RESET - fall)]
+        return " ".join(f"{nanoseconds(time)} {volts:.7f}" for time, volts in points)
+
+    def reset_points(self, vdd):
+        points = [(0, vdd)]
+        for start, falls in self.sweeps.values():
+            end = start + len(falls) * TCLK
+            points += [(start, vdd), (start + EDGE, 0), (end, 0), (end + EDGE, vdd)]
+        return " ".join(f"{nanoseconds(time)} {volts:g}" for time, volts in points)
+
+
+def conversion_deck(header, title, trim_code, vdd, plan):
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    bench = CONVERSION_BENCH.format(
+        vdd=vdd, half=nanoseconds(TCLK / 2), edge=nanoseconds(EDGE),
+        high=nanoseconds(TCLK / 2 - EDGE), tclk=nanoseconds(TCLK),
+        code_bits=static_sources("b", "b", "g", range(7)),
+        code_points=edge_points(plan.t_code, 0, vdd),
+        trim_bits=static_sources("t", "ts", "t", range(6)),
+        azi_points=edge_points(T_AZI, vdd, 0), azm_points=edge_points(T_AZM, vdd, 0),
+        azo_points=edge_points(T_AZO, vdd, 0),
+        sr_points=plan.reset_points(vdd), pixel_points=plan.pixel_points(), reset=RESET)
+
+    control = [set_trim(trim_code, vdd),
+               "save v(pix) v(trip) v(xcol.decp) v(xcol.decn)",
+               f"tran 1n {nanoseconds(plan.stop)}",
+               "",
+               "* inputs while the gates are clamped",
+               "let pix0 = -1000",
+               f"meas tran pix0 find v(pix) at={nanoseconds(T_AZI - 10e-9)}",
+               'echo "pix0 = $&pix0"',
+               "let fall = pix0 - v(pix)",
+               "let vdec = v(xcol.decp) - v(xcol.decn)"]
+
+    # every point from find at a fixed time, preset so that a failed meas reads as missing
+    for name, (start, falls) in plan.sweeps.items():
+        control.append(f"* {name} staircase")
+        probes = [("trip", "v(trip)", start - EDGE)]
+        for index in range(len(falls)):
+            at = plan.decision(name, index)
+            probes += [(f"fall_{index}", "fall", at - READ), (f"vdec_{index}", "vdec", at - READ),
+                       (f"trip_{index}", "v(trip)", at + TRIP_AT)]
+        for label, vector, at in probes:
+            control += [f"let {name}_{label} = -1000",
+                        f"meas tran {name}_{label} find {vector} at={nanoseconds(at)}",
+                        f'echo "{name}_{label} = $&{name}_{label}"']
+    return "\n".join([
+        title,
+        header,
+        f".include {netlist}",
+        f".include {ROOT / 'benches' / 'column_load.spice'}",
+        f".include {ROOT / 'benches' / 'control_driver.spice'}",
+        subckt("ramp_gen.spice", "ramp_gen"),
+        subckt("column.spice", "column"),
+        bench,
+        ".control",
+        "\n".join(control),
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def trip_point(values, name, count, vdd):
+    """Pixel fall at the decision level of one staircase, None when not found."""
+    def series(label):
+        readings = [values.get(f"{name}_{label}_{index}") for index in range(count)]
+        return [None if value is None or value < -100 else value for value in readings]
+
+    trip_low = values.get(f"{name}_trip")
+    if trip_low is not None and trip_low < -100:
+        trip_low = None
+    return decision_level(series("fall"), series("vdec"), series("trip"), trip_low, vdd / 2)
+
+
+def convert(name, header, trim_code, title):
+    """Trip points at codes 0 and 255 in volts of pixel fall, None where missing."""
+    vdd = corner_vdd(header)
+    plan = Plan()
+    values = run(name, conversion_deck(header, title, trim_code, vdd, plan))
+    if abs(values.get("pix0", -1000) - RESET) > 0.01:
+        return None, None
+    return tuple(trip_point(values, sweep, len(falls), vdd)
+                 for sweep, (_, falls) in plan.sweeps.items())
+
+
+# ----------------------------------------------------------------------------
 # Steps
 # ----------------------------------------------------------------------------
 def read_typical(header):
-    """Step 1: RAMP at codes 0 and 255, trim 32, 27 C and 1.8 V.
+    """Trip points at codes 0 and 255 with trim 32 at 27 C and 1.8 V.
 
     header is the text of the corner's $SIGNOFF_HEADER. Returns the two
-    readings in volts, None for a reading that the run did not give.
+    pixel falls in volts, None for a trip point that the run did not give.
     """
-    control = "\n".join([
-        set_trim(PRESENT, 1.8),
-        set_code(0, 1.8), "op", "let r0 = v(ramp)",
-        'echo "ramp_code0 = $&r0"',
-        set_code(255, 1.8), "op", "let r255 = v(ramp)",
-        'echo "ramp_code255 = $&r255"',
+    return convert("read", typical_header(header), PRESENT, "trim conversions at 27 C and 1.8 V")
+
+
+def ramp_deck(header, title, control):
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    return "\n".join([
+        title,
+        header,
+        f".include {netlist}",
+        f".include {ROOT / 'benches' / 'column_load.spice'}",
+        subckt("ramp_gen.spice", "ramp_gen"),
+        RAMP_BENCH.format(code_bits=static_sources("b", "b", "g", range(8)),
+                          trim_bits=static_sources("t", "ts", "t", range(6))),
+        ".control",
+        control,
+        ".endc",
+        ".end",
+        "",
     ])
-    values = run("read", deck(typical_header(header), "trim reading at 27 C and 1.8 V", control))
-    return values.get("ramp_code0"), values.get("ramp_code255")
 
 
 def sweep_corner(header):
-    """Step 3: full scale at every trim code at the corner."""
+    """Full scale of RAMP at every trim code at the corner, in mV."""
     vdd = corner_vdd(header)
     lines = []
     for code in range(CODES):
@@ -167,13 +364,19 @@ def sweep_corner(header):
                   set_code(0, vdd), "op", "let r0 = v(ramp)", 'set start = "$&r0"',
                   set_code(255, vdd), "op", "let fs = 1e3*(v(ramp) - $start)",
                   f'echo "fs_{code} = $&fs"']
-    values = run("sweep", deck(header, "trim sweep at the corner", "\n".join(lines)))
+    values = run("sweep", ramp_deck(header, "trim sweep of RAMP at the corner", "\n".join(lines)))
     full_scale = []
     for code in range(CODES):
         if f"fs_{code}" not in values:
             raise SystemExit(f"trim: no full scale for trim code {code}")
         full_scale.append(values[f"fs_{code}"])
     return full_scale
+
+
+def report(label, trips):
+    for reference, volts in zip(("code0", "code255"), trips):
+        if volts is not None:
+            print(f"trip_{reference}_{label}_mv = {1e3 * volts:.4f}")
 
 
 def main():
@@ -183,20 +386,34 @@ def main():
             return 2
     header = header_text()
 
-    code0, code255 = read_typical(header)
+    typical = read_typical(header)
+    report("typ", typical)
     try:
-        code = choose_code(code0, code255)
+        code = choose_code(*typical)
     except TrimError as error:
         print(f"trim: refused, {error}", file=sys.stderr)
         return 1
 
-    full_scale = sweep_corner(header)
-    steps = [abs(b - a) for a, b in zip(full_scale, full_scale[1:])]
-    print(f"ramp_code0_typ_v = {code0:.6f}")
-    print(f"ramp_code255_typ_v = {code255:.6f}")
-    print(f"fs_error_pre_mv = {full_scale[PRESENT] - TARGET_MV:.4f}")
-    print(f"fs_error_mv = {full_scale[code] - TARGET_MV:.4f}")
-    print(f"step_mv = {max(steps):.4f}")
+    # at 27 C and 1.8 V the corner's conversions at code 32 are the typical ones
+    if typical_header(header) == header:
+        present = typical
+    else:
+        present = convert("corner_present", header, PRESENT, "trim conversions at the corner, code 32")
+    report("pre", present)
+    chosen = convert("corner_chosen", header, code, f"trim conversions at the corner, code {code}")
+    report("trim", chosen)
+    missing = [label for label, trips in ((f"code {PRESENT}", present), (f"code {code}", chosen))
+               if None in trips]
+    if missing:
+        print(f"trim: no trip point at the corner at trim {' and '.join(missing)}", file=sys.stderr)
+        return 1
+
+    # the step between codes is read from RAMP, one operating point a code
+    step = largest_step(sweep_corner(header))
+
+    print(f"fs_error_pre_mv = {1e3 * (present[1] - present[0]) - TARGET_MV:.4f}")
+    print(f"fs_error_mv = {1e3 * (chosen[1] - chosen[0]) - TARGET_MV:.4f}")
+    print(f"step_mv = {step:.4f}")
     print(f"trim_code = {code}")
     return 0
 

@@ -26,9 +26,12 @@ by layout/comparator_core.py. The ramp sequencer and the column counters are
 synthesisable SystemVerilog.
 
 Every figure in this datasheet names the run that made it and says whether
-it comes from the schematic or from the extracted layout. In the
-whole-circuit runs the comparator core is extracted (capacitance only) and
-the ramp generator is simulated as its schematic.
+it comes from the real-number model, the schematic or the extracted layout.
+In the whole-circuit runs the comparator core is extracted (capacitance
+only) and the ramp generator is simulated as its schematic. A real-number
+SystemVerilog model of the ramp and the columns, set from block simulations
+at each corner, carries the linearity over the whole range (section 5) and
+can stand in for the analog part in a digital testbench (section 8).
 
 2. Pins
 =======
@@ -64,11 +67,13 @@ Port               Direction  Description
 clk                input      conversion clock
 rst_n              input      asynchronous reset, active low
 hold, full         input      test hold of the DAC at code 0 or code 255
+                              (section 3.3)
 trip[N-1:0]        input      column decisions
 gray[7:0]          output     DAC code in reflected Gray order
 azi, azm, azo      output     auto-zero phases
 sr_rst             output     output latch reset
-dout[8N-1:0]       output     column n's code in bits 8n+7 to 8n
+dout[8N-1:0]       output     column n's code in bits 8n+7 to 8n; in hold,
+                              column n's TRIP in bit 8n
 done, valid        output     done phase, and DOUT holds a finished frame
 =================  =========  =================================================
 
@@ -135,15 +140,45 @@ in section 7 (comparator core extracted, ramp generator schematic).
 
 Full scale is trimmed in the buffer's feedback divider, so the trim tree
 carries no DC current. One code moves full scale by 0.8 mV, upwards with the
-code. The trim is chosen at 27 C and 1.8 V from two readings of RAMP with
-TRIM at 32: the DAC is held at code 0 and then at code 255 through the
-sequencer's hold input (hold high, full low and then high), with the tester's
-30 pF on RAMP. The code is 32 + round((992.19 mV - FS) / 0.8 mV), where FS
-is RAMP(255) - RAMP(0). The trim refuses a missing or non-numeric reading, a
-span of the wrong sign (swapped references) and a span outside the 64 codes.
-Readings through a column (the pixel falls at which it trips with the DAC
-parked at codes 0 and 255) are not built yet, so the systematic column gain
-is not inside the trimmed figure.
+code. The trim code is chosen at 27 C and 1.8 V from two reference
+conversions through a column, with TRIM at 32. Each finds the pixel fall at
+which the column trips with the DAC parked by the sequencer's hold input,
+at code 0 and then at code 255.
+
+While hold is taken, the sequencer parks GRAY at code 0 (full low) or
+code 255 (full high), keeps the clamps open so that the stored auto-zero is
+kept, and holds SR_RST high for 16 clocks whenever it parks or moves the
+DAC, then low, so each column latch keeps its first trip. Each column's
+DOUT byte shows its TRIP in bit 0, sampled at every rising edge, and valid
+is low. Hold is taken only after AZO has fallen in a frame that ran its
+whole auto-zero. A request made earlier waits for it. The procedure is
+listed below.
+
+1. Run a frame with the pixel at its reset level through auto-zero.
+2. In the transfer phase, set the pixel's fall a few millivolts above the
+   expected code 0 trip point, on the side where the column does not trip,
+   and assert hold with full low.
+3. After the 16 clear clocks, lower the fall one step a clock (the pixel
+   rises) and read DOUT bit 0 after each rising edge. The trip point lies
+   between the last step that read 0 and the first that read 1.
+4. Set the fall about 18 mV above 992 mV, then raise full. After the 16
+   clear clocks, sweep again for the code 255 trip point.
+5. Return the pixel to its reset level, then release hold.
+
+Each sweep must end within about 200 clocks of AZO, well inside the
+storage time of a frame (the trim bench's last step comes 55 clocks after
+AZO). A sweep that reads 1 from its first step, or never reads 1, gives no
+trip point.
+
+The difference of the two trip points is the column's full scale, 508 LSB
+(992.19 mV) when ideal. It holds the ramp's full scale and the systematic
+gain of the column's summing capacitors and their wiring, which is equal in
+every column. The code is 32 + round((992.19 mV - FS) / 0.8 mV). The trim
+refuses a missing or non-numeric reading, a span of the wrong sign (swapped
+references), a code 0 trip point more than 50 mV from zero and a span
+outside the 64 codes. Trip points of 0 V and 0.99219 V give code 32. The
+trim bench interpolates each trip point to a fraction of its step from the
+latch input at the two decisions around the trip.
 
 4. Characteristics
 ==================
@@ -213,10 +248,56 @@ power limit holds at tt, where the specification states it. The lowest
 chain gain of one mismatch sample at ff_hot (19.4) is below the plan's 20,
 and the offset row still holds there with 2.69 mV.
 
-5. Budgets
+5. Linearity
+============
+
+5.1 INL and DNL
+---------------
+
+The ramp's whole transfer is judged by the real-number model of section 8,
+because a transistor frame can convert only a few inputs. At each corner the
+model bench reads RAMP at the falling edge of every code from a 13 us run of
+the ramp generator with its lumped column load, at the trim code that the
+production trim chooses for the corner, and measures one column's offset,
+gain, output time constant and trip delay. The model then converts 4,176
+pixel steps, 16 to a local step, from -4 to 516 LSB. Each decision level
+lies midway between the last step below it and the first at or above it.
+INL is the error of each level from L(c) after the common offset (the error
+of level 64) is removed, in local steps. DNL is each code's width against
+its nominal width. The bench fails on any code from 0 to 255 that is missing
+or out of order. The figures are listed below (model bench of the sign-off
+run, ramp generator schematic, comparator core extracted).
+
+@LINEARITY_TABLE@
+
+Figure 3 shows INL and DNL at tt. The largest errors fall on the codes
+4k + 1 of the 1 LSB region, where Gray bit 0 rises and the DAC output is
+still settling at the falling edge (section 5.2).
+
+.. figure:: plots/linearity_tt.png
+
+   Figure 3. INL and DNL of the model at tt, drawn by
+   doc/plots/plot_linearity.py from the model bench of the sign-off run.
+
+5.2 Ramp at the slope boundaries
+--------------------------------
+
+Figure 4 shows RAMP, as sampled at the falling edges in the model bench's
+ramp run at tt, around both slope boundaries, with the ideal levels. At the
+first boundary the step grows from 1 to 2 LSB and at the second from 2 to
+4 LSB, and each code still settles within its own clock. The boundary rows
+judge the same levels through the whole circuit (section 4).
+
+.. figure:: plots/boundaries_tt.png
+
+   Figure 4. RAMP around codes 128 and 192 at tt, drawn by
+   doc/plots/plot_boundaries.py from the model bench of the sign-off run
+   (ramp generator schematic).
+
+6. Budgets
 ==========
 
-5.1 Power
+6.1 Power
 ---------
 
 The ramp generator and one column draw 0.626 mW at tt (conv, sign-off
@@ -227,7 +308,7 @@ buffer's output stage takes 195 uA, its input stage 53 uA and its bias
 draws 14.2 uA at tt and 18.1 uA at ff_hot, and the latch about 10 uA
 (operating points of the schematic).
 
-5.2 Offset
+6.2 Offset
 ----------
 
 Every decision is taken with the summing gate back at VCMI, the state in
@@ -242,7 +323,7 @@ is 0.2 to 0.3 mV at PIX over a chain gain of 22 to 33. Two 200 fF MIM capacitors
 dV = 1.0 V. The offset bench measures each sample near dV = 0 and near
 dV = 1.0 V and gives the larger magnitude to the row.
 
-6. Comparator core layout
+7. Comparator core layout
 =========================
 
 The preamplifier, latch and SR latch are drawn by layout/comparator_core.py
@@ -280,8 +361,78 @@ sized for the drawn wiring, so the schematic alone is over-neutralised
 the corners, schematic, noise bench run with `signoff sim --schematic`).
 Only the extracted core is signed off.
 
-7. Verification
-===============
+8. Real-number model
+====================
+
+The model in model/ is a drop-in for slope_adc_logic in a digital
+testbench. slope_adc_model joins ramp_model and one column_model a column
+(model/slope_adc_analog.sv) to slope_adc_logic from rtl/, which it
+instantiates unchanged. Its ports are those of slope_adc_logic, with a real
+pixel voltage for each column in place of trip, and with TRIP and RAMP as
+outputs.
+
+=================  =========  =================================================
+Port               Direction  Description
+=================  =========  =================================================
+clk, rst_n         input      conversion clock and reset, as slope_adc_logic
+hold, full         input      test hold of the DAC at code 0 or code 255
+pix[COLUMNS]       input      real, pixel voltage of each column in volts
+gray[7:0]          output     DAC code in reflected Gray order
+azi, azm, azo      output     auto-zero phases
+sr_rst             output     output latch reset
+trip[COLUMNS-1:0]  output     column decisions
+ramp               output     real, ramp voltage in volts
+dout, done, valid  output     as slope_adc_logic
+=================  =========  =================================================
+
+The ramp is a table of 256 levels, RAMP(c), read from a file named by
++ramp_levels=FILE (one line "code volts" a code), or the ideal ramp
+0.30 V + L(c) LSB without it. Auto-zero stores PIX and RAMP when AZI falls.
+The column's summed input, referred to PIX, is
+x = g (RAMP - RAMP_az) - (PIX_az - PIX) - Vos, and the preamplifier output
+follows it with one time constant tau. The latch decides on the falling
+edge of clk and trips when the output is above zero, the SR latch holds the
+trip until SR_RST, and TRIP rises a trip delay after the deciding edge.
+Each parameter is a plusarg, listed below with the values that the model
+bench measured (sign-off run, extracted core).
+
+@MODEL_TABLE@
+
+The gain and offset come from the column's trip points near dV = 0 and near
+dV = 1.0 V, with RAMP driven through 60 ohm, in the offset bench's circuit
+without mismatch. The resolution of those trip points is 0.25 mV, so a
+column gain error below about 0.05% reads as 1. The trip delay is measured
+from the deciding falling edge to TRIP at half the supply, with a few
+millivolts of overdrive at the latch input. The model holds no mismatch and
+no noise.
+
+On the eight inputs of the conv bench the model agrees with the whole
+circuit (section 4, row model_agreement).
+
+9. Logic implementation
+=======================
+
+The ramp sequencer and the column counters are checked by a self-checking
+Icarus testbench around the model (benches/logic_bench.sv), which steps six
+columns by -5, 0.5, 127.5, 506, 510 and 530 LSB, checks their codes against
+the transfer function, the clamp release order, SR_RST, GRAY and DOUT in
+every clock, converts two identical frames, cuts a frame short by hold at
+code 100 (with full high and then low) and by reset, and checks that the
+next frames convert correctly. A reset test counts every output bit left
+unknown one clock into reset and just after its release.
+
+slope_adc_logic is taken through the kit's stock OpenROAD flow on sky130hd
+by flow/run.py, with the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C,
+1.95 V) Liberty corners and a derate of 5%, at a 50 ns clock with 10 ns of
+input and output delay. It is run with the product's 128 columns, at a core utilisation of 35% and a
+placement density of 0.50, which let detailed routing converge in a few
+passes. The results are listed
+below (flow bench of the sign-off run).
+
+@FLOW_TABLE@
+
+10. Verification
+================
 
 The configuration signoff/slope_adc.toml (kind models) lists the benches
 below, and signoff/comparator_core.toml (kind analog) runs the drawn core's

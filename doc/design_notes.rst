@@ -5,7 +5,9 @@ Design notes
 Each note records a design failure met while the whole circuit was built,
 with its cause and the fix. Sections 1 to 4 belong to the first circuit
 (falling ramp, one-stage preamplifier), sections 5 to 8 to the rising ramp,
-the two-stage summing comparator and the drawn core. Every figure is from a
+the two-stage summing comparator and the drawn core, and section 9 to the
+real-number model, the logic's benches and flow, and the trim through a
+column. Every figure is from a
 schematic simulation unless it says extracted: the bench named beside it,
 or else a short transient, AC run or operating point of the block alone,
 run outside the committed benches.
@@ -402,3 +404,86 @@ driver, and benches/frame.py restated the ngspice runner of benches/trim.py.
 The driver now lives in benches/control_driver.spice, and frame.py calls the
 runner of trim.py. The offset and latch_offset decks give the same nominal
 figures at tt after the change (0.256 mV and 27.2 of chain gain, extracted).
+
+9. Model, logic, flow and trim
+==============================
+
+9.1 Ramp run with KLU
+---------------------
+
+The model bench first read RAMP from a 13 us transient of the ramp
+generator with KLU and a 1 ns step. It took more than 17 CPU minutes at tt.
+The same deck with the default sparse solver and a 2 ns step, the step of
+the conv frame, took 5.2 CPU minutes (ngspice run by hand on the deck that
+the bench wrote), while KLU with a 2 ns step was still running after
+6.5 minutes and was stopped. The ramp run now uses the default solver and a
+2 ns step. The whole-circuit frames keep KLU, whose gain was measured on
+them (section 4).
+
+9.2 Output time constant from a staircase
+-----------------------------------------
+
+The model's column took its output time constant from three samples of the
+latch input, 8 ns apart, after a step of the offset bench's staircase. The
+samples gave a ratio of 1.02 between successive differences instead of the
+exponential's ratio below 1, because the latch resets on the rising clock
+and kicks its inputs while they settle. The time constant is now taken
+from an AC run at the decision state, from the summing gate to the latch
+input, as the noise bench does (9.0 ns at tt, extracted core).
+
+9.3 Decisions on a tie
+----------------------
+
+column_model tripped when the preamplifier output reached zero or more, so
+a pixel step exactly on a decision level L(c) read one code low, against the
+transfer function, where code c counts the levels with L(c) <= dV (the
+logic bench's checks, run on steps of 1, 2, 64, 256 and 504 LSB). The model
+now trips only when the output is above zero. ramp_model also accepted a
+level file that named one code twice and left another at its ideal value.
+It now refuses such a file.
+
+9.4 Planted DAC fault with a sliver of width
+--------------------------------------------
+
+The first planted circuit fault wired the upper switch of the 4 LSB
+two-tap cell to the cell's lower tap, so that each odd code from 193 on
+sat on the tap below it. On paper this leaves the even codes with no
+width. It was not run. Worked through by hand with the settling error of
+the 4 LSB region (up to 0.1 of a step at the falling edge, make
+ramp-settle at ss_cold), the ramp is still settling at the falling edge of
+the first code of each pair and settled at the second, so the two sampled
+levels would differ by up to about 0.4 LSB. The even codes would then keep
+a sliver of width that a sweep of 16 steps a local step can hit, and the
+worst level would sit about 0.9 local step off, inside the INL limit of 1.
+The fault now swaps the two switches of that cell, so the ramp falls
+within each pair and the even codes can never be read (the model bench at
+tt on a patched copy reported codes 192, 194 and onwards missing).
+
+9.5 Stock flow traps
+--------------------
+
+Three traps of the stock flow were met on the logic:
+
+* The flow copies the SDC's clock period into yosys-abc's setting in
+  picoseconds, so 50 ns became 50 ps for synthesis. flow/config.mk sets
+  ABC_CLOCK_PERIOD_IN_PS to 50000.
+* With the default core margin of 1 um, the met3 pins on the right edge
+  sat too close to the vias of the last met4 power stripe, and detailed
+  routing kept 154 spacing violations. A core margin of 5 um removes them.
+* Shells export COLUMNS as the terminal width, which would silently set
+  the number of columns, so the flow's setting is named ADC_COLUMNS.
+
+9.6 Trim through a column
+-------------------------
+
+The trim's trip point at code 255 is read from a pixel staircase 0.5 us
+after the DAC switches from code 0 to code 255 through G7. RAMP still
+creeps down by about 0.1 mV over the next microsecond, which reads full
+scale about 0.06 mV long at tt. Waiting it out would cost more CPU time
+than it is worth at 0.8 mV a trim code, so the wait stays short. The
+code 255 staircase spans 18 mV either side of 992.19 mV, about 70% of the
+trim range, and a column further off gives no trip point, which the trim
+refuses. At tt the column's full scale reads 0.11 mV below the RAMP-only
+reading (trim bench at tt, extracted core), so the summing capacitors and
+their wiring add little gain error.
+

@@ -10,8 +10,10 @@ only the specification and the plan. They worked concrete cases through it
 and reported only faults that they could show. A second reading of the plan
 and the specification followed once the first circuit was under way (cases
 P1 to P5). The first whole circuit was then run at the corners and reviewed
-(cases C1 to C6), and the summing input that replaced its comparator input
-was reviewed before it was designed (cases S1 to S5). The tables below keep
+(cases C1 to C6), the summing input that replaced its comparator input
+was reviewed before it was designed (cases S1 to S5), and the hold mode
+that lets the production trim read a column's trip through the logic was
+reviewed before it was built into the benches (cases H1 to H7). The tables below keep
 each failing case, its severity, the fix, the test or run that covers it and
 its state. A state of "open" means that the case is listed in
 signoff/pending.
@@ -123,9 +125,9 @@ them, so each was first checked with the shortest run that would show it.
    * - P1
      - Two codes wired to one tap leave a missing decision level, yet every transistor row passes, because they judge only eight codes and the model may not read every tap.
      - missing level unseen
-     - The model takes the 256 ramp levels sampled at the falling edges of a conv frame and its bench fails on any missing or out-of-order code from 0 to 255.
-     - model bench (not built)
-     - not built yet. The rule is written into the model's pending row.
+     - The model takes RAMP sampled at the falling edge of every code from a run of the ramp generator with its lumped load stepping through a whole ramp, and its bench fails on any missing or out-of-order code from 0 to 255.
+     - model bench (inl row); planted fault dac_taps_swapped
+     - fixed. The model bench converts 16 steps a local step from -4 to 516 LSB and fails on a missing code. With the two switches of the 4 LSB two-tap cell swapping taps, the even codes 192 to 254 are missing and the bench fails, while the conv codes stay within the conversion rows (model bench at tt on a patched copy; the sign-off run's fault check).
    * - P2
      - Auto-zero stores the pair's offset at the gain it has at VCMI, but a bright pixel is decided at a lower gain, so a bench run near dV = 0 understates the offset.
      - blocks offset row
@@ -141,9 +143,9 @@ them, so each was first checked with the shortest run that would show it.
    * - P4
      - A difference of 0.5 fF between the pixel and ramp gate nodes moves the decision level of code 255 by 4 mV, and a trim that reads only RAMP cannot see it.
      - blocks full-scale row after layout
-     - Measure the decision levels of codes 1 and 255 through an extracted column at each corner and include the column's gain error in fs_error_mv and in the trim code.
-     - trim with an extracted column (not built)
-     - not built yet. The comparator core is not drawn; listed in signoff/pending.
+     - Measure the column's trip points with the DAC parked at codes 0 and 255 through an extracted column at each corner, and include the column's gain error in fs_error_mv and in the trim code.
+     - trim bench (full_scale row)
+     - fixed. The trim bench reads both trip points through ramp_gen and one extracted column. At tt the column's full scale reads 0.11 mV below RAMP(255) - RAMP(0), so the drawn summing group adds little gain error (trim bench at tt, extracted core).
    * - P5
      - The pixel may step on the clock edge that drops AZO, before the column switches open, which stores an input-dependent error.
      - conversion error
@@ -253,12 +255,85 @@ sections 5.3 and 8.4). No further review was held for them.
    * - S4
      - The decision levels of codes 1 and 255 span 507 LSB, not 508, and a RAMP reading in hold mode holds no column gain.
      - blocks full_scale row
-     - The trim takes the column's trip points with the DAC parked at codes 0 and 255 through an extracted column; until then it reads RAMP(255) - RAMP(0) in hold mode against 992.19 mV.
-     - trim tests (known answers at code 32); trim bench through a column (not built)
-     - open. The trim reads RAMP in hold mode, and the conversion through a column is listed in signoff/pending.
+     - The trim takes the column's trip points with the DAC parked at codes 0 and 255 through an extracted column (508 LSB apart when ideal), and chooses the code nearest to 992.19 mV.
+     - trim tests (trip points of 0 V and 0.99219 V give code 32); trim bench through a column
+     - fixed. See the full_scale row in the datasheet, section 4.
    * - S5
      - A row's pixels stepping at transfer pull up to 11.5 pC from RAMP, which the lumped load did not model.
      - risk to ramp settling before the ramp
      - The lumped load steps its pixel side with the bench's pixels by the full 1.0 V, and the buffer restores RAMP within the transfer phase.
      - conv and boundary with the stepped lumped load
      - fixed. The row's 1.0 V pixel step dips RAMP by about 0.37 V at tt, and RAMP is within 0.05 mV of its auto-zero level 0.7 us later, before the ramp starts (a short run of the boundary frame).
+
+6. Review of the hold readout
+=============================
+
+As first built, hold held SR_RST high, so no column latch could trip while
+the DAC was parked, and no path led from TRIP to a pin. The change that
+lets the latch keep its first trip in hold and shows TRIP on DOUT bit 0 was
+reviewed by one reviewer who had only the specification, the plan and the
+proposed change. The reviewer worked the cases clock by clock and ran no
+simulation. The faults below were found. The logic was then changed as the
+fix column says, and the benches check it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 24 18 14
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - State
+   * - H1
+     - A sweep that moves the pixel fall up from below the trip reads 1 from its first sample, because the SR latch holds the first trip, so the trim would take the staircase's start as its trip point.
+     - trim result meaningless
+     - Every staircase starts on the side where the column does not trip and moves the fall down one step a clock. The trim refuses a staircase that has tripped before its first step or never trips.
+     - trim tests (a trip before the first step and no trip are refused); logic bench trim frame
+     - fixed.
+   * - H2
+     - Hold entered at the code the DAC already holds never raised SR_RST, so a column that had tripped in the ramp, or that tripped on its offset with the pixel at reset, kept a stale trip.
+     - trim result meaningless
+     - SR_RST is held high for 16 clocks whenever hold is taken, whatever the code.
+     - logic bench and RTL testbench (hold entered in transfer and in the ramp)
+     - fixed.
+   * - H3
+     - One clock of SR_RST after the DAC moves between codes 0 and 255 ends 75 ns after a 992 mV step of RAMP, which the buffer cannot slew and settle, so a column on the no-trip side could latch a false trip.
+     - false trip
+     - SR_RST is held high for 16 clocks after every move of the parked code, as long as the transfer phase.
+     - logic bench and RTL testbench (clear width); trim bench, whose code 255 staircase starts 16 clocks after the code moves, with the pixel already on the no-trip side
+     - fixed.
+   * - H4
+     - Hold raised during auto-zero released AZI, AZM and AZO together, or after an incomplete auto-zero, and the first armed decision was taken with a chain that was not zeroed.
+     - trim error
+     - The sequencer takes hold only after AZO has fallen in a frame that ran its whole auto-zero. An earlier request, or reset released with hold high, waits for it.
+     - RTL testbench and logic bench (hold raised during auto-zero and with reset released)
+     - fixed.
+   * - H5
+     - Long sweeps in hold place the code 255 reading about 30 us after AZO, twice the storage time of one frame, so any droop of the stored state enters full scale.
+     - trim error, size unknown
+     - Each trip point is found with a short staircase: the trim bench decides its last code 255 step 54 clocks (2.7 us) after AZO falls, well inside the 271 clocks of a frame. The datasheet limits the procedure to the same length.
+     - trim bench timing tests
+     - fixed in the procedure. No droop figure is measured.
+   * - H6
+     - With the pixel still near dV = 0 when full rises, the first armed decision at code 255 sees the ramp past the pixel and trips, and DOUT still shows the code 0 trip in the clock in which full rises.
+     - false trip
+     - The pixel moves to the start of the code 255 staircase before full rises, and readings start after the 16 clear clocks.
+     - trim bench (pixel moved half a clock before the code); datasheet, section 3.3
+     - fixed in the procedure.
+   * - H7
+     - Hold released with the pixel near the bright end makes the next auto-zero store that level as the pixel's reset.
+     - next frame wrong
+     - The procedure returns the pixel to its reset level before hold is released.
+     - datasheet, section 3.3
+     - fixed in the procedure.
+
+The reviewer found that these cases held: the move between codes 0 and 255
+switches one bit of GRAY, hold entered in the transfer, ramp or done phase
+keeps the stored auto-zero, full changing on the edge of hold entry or
+release, a pixel that never trips reads as a missing reading, the sign of
+the span (swapped references give a negative span), and the readout timing,
+in which TRIP rises within 15 ns of the falling edge and DOUT takes it 25 ns
+later, as the counter does.
+

@@ -15,7 +15,8 @@ module ramp_sequencer (
     output logic       sr_rst,
     output logic       count_enable,
     output logic       load,
-    output logic       done
+    output logic       done,
+    output logic       parked
 );
 
     // ------------------------------------------------------------------------
@@ -30,10 +31,19 @@ module ramp_sequencer (
     localparam int RAMP_LAST       = RAMP_FIRST + RAMP_CLOCKS - 1;
     localparam int FRAME_LAST      = RAMP_LAST + DONE_CLOCKS;
 
+    // SR_RST stays high this long after hold parks the DAC or moves it, as
+    // long as the transfer phase, so the latches only see a settled ramp.
+    localparam int CLEAR_CLOCKS    = 16;
+
     logic [8:0] frame_clock;
     logic [8:0] next_clock;
     logic [7:0] next_code;
     logic       next_ramp;
+    logic [7:0] parked_gray;
+    logic       zeroed;
+    logic       hold_taken;
+    logic [4:0] clear_count;
+    logic       clear_start;
 
     // Frame position of the clock that the next rising edge starts
     always_comb begin
@@ -41,6 +51,14 @@ module ramp_sequencer (
         next_ramp  = (next_clock >= 9'(RAMP_FIRST)) && (next_clock <= 9'(RAMP_LAST));
         next_code  = next_ramp ? 8'(next_clock - 9'(RAMP_FIRST)) : 8'd0;
     end
+
+    // Hold code, 255 is 1000_0000 in Gray code
+    assign parked_gray = full ? 8'b1000_0000 : 8'd0;
+
+    // Hold is taken only once the frame has finished auto-zero. A request
+    // made earlier, or with reset released, waits for AZO to fall.
+    assign hold_taken  = hold && zeroed;
+    assign clear_start = !parked || parked_gray != gray;
 
     // Every output is registered, so the DAC tree never sees a decoding glitch.
     // Reset and hold park the frame in its last clock, so the first rising edge
@@ -56,17 +74,26 @@ module ramp_sequencer (
             count_enable <= 1'b0;
             load         <= 1'b0;
             done         <= 1'b0;
-        end else if (hold) begin
-            // code 255 is 1000_0000 in Gray code
+            zeroed       <= 1'b0;
+            parked       <= 1'b0;
+            clear_count  <= 5'd0;
+        end else if (hold_taken) begin
+            // The clamps stay open to keep the stored auto-zero, and each
+            // column latch keeps its first trip at the parked code.
             frame_clock  <= 9'(FRAME_LAST);
-            gray         <= full ? 8'b1000_0000 : 8'd0;
+            gray         <= parked_gray;
             azi          <= 1'b0;
             azm          <= 1'b0;
             azo          <= 1'b0;
-            sr_rst       <= 1'b1;
+            sr_rst       <= clear_start || clear_count != 5'd0;
             count_enable <= 1'b0;
             load         <= 1'b0;
             done         <= 1'b0;
+            parked       <= 1'b1;
+            if (clear_start)
+                clear_count <= 5'(CLEAR_CLOCKS - 1);
+            else if (clear_count != 5'd0)
+                clear_count <= clear_count - 5'd1;
         end else begin
             frame_clock  <= next_clock;
             gray         <= next_code ^ (next_code >> 1);
@@ -81,6 +108,9 @@ module ramp_sequencer (
             count_enable <= next_ramp && (next_code != 8'd0);
             load         <= next_clock == 9'(RAMP_LAST);
             done         <= next_clock > 9'(RAMP_LAST);
+            zeroed       <= next_clock >= 9'(AUTOZERO_CLOCKS);
+            parked       <= 1'b0;
+            clear_count  <= 5'd0;
         end
     end
 

@@ -21,8 +21,12 @@ module slope_adc_logic #(
     output logic                   valid
 );
 
-    logic count_enable;
-    logic load;
+    logic                 count_enable;
+    logic                 load;
+    logic [8*COLUMNS-1:0] code;
+    logic [COLUMNS-1:0]   trip_held;
+    logic                 trip_shown;
+    logic                 parked;
 
     // ------------------------------------------------------------------------
     // Sequencer
@@ -39,7 +43,8 @@ module slope_adc_logic #(
         .sr_rst       (sr_rst),
         .count_enable (count_enable),
         .load         (load),
-        .done         (done)
+        .done         (done),
+        .parked       (parked)
     );
 
     // ------------------------------------------------------------------------
@@ -52,13 +57,35 @@ module slope_adc_logic #(
             .count_enable (count_enable),
             .load         (load),
             .trip         (trip[column]),
-            .code         (dout[8*column +: 8])
+            .code         (code[8*column +: 8])
         );
+
+        assign dout[8*column +: 8] = trip_shown ? {7'd0, trip_held[column]} : code[8*column +: 8];
+    end
+
+    // ------------------------------------------------------------------------
+    // Hold readout
+    // ------------------------------------------------------------------------
+    // While the sequencer is parked by hold, DOUT carries each column's TRIP
+    // in bit 0. The readout stays on DOUT after hold is released, with valid
+    // low, until the next load.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            trip_shown <= 1'b0;
+            trip_held  <= '0;
+        end else if (parked) begin
+            trip_shown <= 1'b1;
+            trip_held  <= trip;
+        end else if (load) begin
+            trip_shown <= 1'b0;
+        end
     end
 
     // DOUT holds a finished conversion
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n)
+            valid <= 1'b0;
+        else if (parked)
             valid <= 1'b0;
         else if (load)
             valid <= 1'b1;

@@ -63,7 +63,7 @@ def test_logic_bench_passes(tmp_path):
     assert "FAIL" not in log, log
     assert result["failures"] == 0, log
     assert result["unknown_outputs"] == 0, log
-    assert result["frames"] == 3, log
+    assert result["frames"] == 7, log
     assert result["passed"], log
 
 
@@ -109,6 +109,30 @@ def test_bench_catches_a_binary_hold_code(tmp_path):
     sources = faulty_copy(tmp_path, "ramp_sequencer.sv", "8'b1000_0000", "8'hff")
     result = figures(run_bench(compile_bench(sources, tmp_path)))
     assert result["failures"] > 0
+
+
+def test_bench_catches_sr_rst_held_in_hold(tmp_path):
+    sources = faulty_copy(tmp_path, "ramp_sequencer.sv", "sr_rst       <= clear_start || clear_count != 5'd0;",
+                          "sr_rst       <= 1'b1;")
+    result = figures(run_bench(compile_bench(sources, tmp_path)))
+    assert result["failures"] > 0
+    assert not result["passed"]
+
+
+def test_bench_catches_a_one_clock_clear(tmp_path):
+    sources = faulty_copy(tmp_path, "ramp_sequencer.sv", "localparam int CLEAR_CLOCKS    = 16;",
+                          "localparam int CLEAR_CLOCKS    = 1;")
+    result = figures(run_bench(compile_bench(sources, tmp_path)))
+    assert result["failures"] > 0
+    assert not result["passed"]
+
+
+def test_bench_catches_hold_taken_in_autozero(tmp_path):
+    sources = faulty_copy(tmp_path, "ramp_sequencer.sv", "assign hold_taken  = hold && zeroed;",
+                          "assign hold_taken  = hold && 1'b1;")
+    result = figures(run_bench(compile_bench(sources, tmp_path)))
+    assert result["failures"] > 0
+    assert not result["passed"]
 
 
 # ----------------------------------------------------------------------------

@@ -5,12 +5,14 @@
 
 module tb_slope_adc_logic;
 
-    localparam int COLUMNS      = 12;
-    localparam int FRAME_CLOCKS = 306;
-    localparam int RAMP_FIRST   = 48;
-    localparam int RAMP_LAST    = 303;
-    localparam int TRIP_DELAY   = 15;
-    localparam int OUTPUT_BITS  = 8 + 4 + 8 * COLUMNS + 2;
+    localparam int COLUMNS         = 12;
+    localparam int FRAME_CLOCKS    = 306;
+    localparam int AUTOZERO_CLOCKS = 32;
+    localparam int RAMP_FIRST      = 48;
+    localparam int RAMP_LAST       = 303;
+    localparam int CLEAR_CLOCKS    = 16;
+    localparam int TRIP_DELAY      = 15;
+    localparam int OUTPUT_BITS     = 8 + 4 + 8 * COLUMNS + 2;
 
     // ------------------------------------------------------------------------
     // Pixel steps in LSB and their codes
@@ -97,23 +99,56 @@ module tb_slope_adc_logic;
     // ------------------------------------------------------------------------
     // Expected frame
     // ------------------------------------------------------------------------
-    int frame_clock = -1;
-    int frames_done = 0;
-    int hold_checks = 0;
+    // frame_clock is -1 while the frame is parked by reset or hold. Hold is
+    // taken at an edge only once AZO has fallen in the present frame, and
+    // clear_age counts the clocks since hold was taken or full last moved.
+    int                   frame_clock   = -1;
+    bit                   zeroed        = 1'b0;
+    bit                   parked        = 1'b0;
+    bit                   readout_edge  = 1'b0;
+    bit                   full_parked   = 1'b0;
+    int                   clear_age     = 0;
+    int                   entry_clock   = -1;
+    int                   frames_done   = 0;
+    int                   hold_clocks   = 0;
+    int                   clear_clocks  = 0;
+    int                   entry_clears  = 0;
+    int                   rise_clears   = 0;
+    int                   fall_clears   = 0;
     logic [8*COLUMNS-1:0] dout_expected = '0;
     logic                 valid_expected = 1'b0;
-    logic                 hold_sampled = 1'b0;
-    logic                 full_sampled = 1'b0;
-    time                  last_edge = 0;
+    logic [COLUMNS-1:0]   trip_sampled  = '0;
+    time                  last_edge     = 0;
 
     always @(posedge clk) begin
         last_edge    = $time;
-        hold_sampled = hold;
-        full_sampled = full;
-        if (!rst_n || hold)
+        readout_edge = rst_n && parked;
+        trip_sampled = trip;
+        if (!rst_n) begin
             frame_clock = -1;
-        else
+            zeroed      = 1'b0;
+            parked      = 1'b0;
+        end else if (hold && zeroed) begin
+            if (!parked) begin
+                entry_clock = frame_clock;
+                clear_age   = 0;
+                entry_clears++;
+            end else if (full != full_parked) begin
+                clear_age = 0;
+                if (full)
+                    rise_clears++;
+                else
+                    fall_clears++;
+            end else
+                clear_age++;
+            full_parked = full;
+            parked      = 1'b1;
+            frame_clock = -1;
+        end else begin
+            parked      = 1'b0;
             frame_clock = (frame_clock + 1) % FRAME_CLOCKS;
+            zeroed      = frame_clock >= AUTOZERO_CLOCKS;
+        end
     end
 
     // outputs move only on a rising edge or at reset
@@ -136,6 +171,7 @@ module tb_slope_adc_logic;
 
     logic [OUTPUT_BITS-1:0] outputs;
     logic [7:0]             parked_gray;
+    logic                   sr_rst_expected;
 
     always @(negedge clk) begin
         // Reset is asserted from time 0, so every output must be known from
@@ -145,25 +181,40 @@ module tb_slope_adc_logic;
             if (outputs[bit_index] !== 1'b0 && outputs[bit_index] !== 1'b1)
                 unknown_seen[bit_index] = 1'b1;
 
-        // parked by reset release or by hold
-        if (rst_n && frame_clock < 0) begin
-            parked_gray = (hold_sampled && full_sampled) ? 8'h80 : 8'h00;
-            if (gray !== parked_gray || azi !== 1'b0 || azm !== 1'b0 || azo !== 1'b0 || sr_rst !== 1'b1 || done !== 1'b0)
-                fail($sformatf("parked: gray %b azi %b azm %b azo %b sr_rst %b done %b, hold %b full %b",
-                               gray, azi, azm, azo, sr_rst, done, hold_sampled, full_sampled));
-            if (hold_sampled)
-                hold_checks++;
+        if (!rst_n) begin
+            dout_expected  = '0;
+            valid_expected = 1'b0;
+        end
+
+        // parked by hold
+        if (rst_n && parked) begin
+            parked_gray     = full_parked ? 8'h80 : 8'h00;
+            sr_rst_expected = clear_age < CLEAR_CLOCKS;
+            if (gray !== parked_gray || azi !== 1'b0 || azm !== 1'b0 || azo !== 1'b0 || sr_rst !== sr_rst_expected ||
+                done !== 1'b0)
+                fail($sformatf("hold clock %0d after a clear start: gray %b azi %b azm %b azo %b sr_rst %b done %b, expected %b 0 0 0 %b 0",
+                               clear_age, gray, azi, azm, azo, sr_rst, done, parked_gray, sr_rst_expected));
+            hold_clocks++;
+            if (sr_rst === 1'b1)
+                clear_clocks++;
+        end
+
+        // DOUT takes TRIP at every edge that finds the sequencer parked
+        if (readout_edge) begin
+            for (int column = 0; column < COLUMNS; column++)
+                dout_expected[8*column +: 8] = {7'd0, trip_sampled[column]};
+            valid_expected = 1'b0;
         end
 
         // frame table
         if (rst_n && frame_clock >= 0) begin
             if (gray !== frame_gray(frame_clock))
                 fail($sformatf("clock %0d: gray %b, expected %b", frame_clock, gray, frame_gray(frame_clock)));
-            if (azi !== (frame_clock < 30))
+            if (azi !== (frame_clock < AUTOZERO_CLOCKS - 2))
                 fail($sformatf("clock %0d: azi %b", frame_clock, azi));
-            if (azm !== (frame_clock < 31))
+            if (azm !== (frame_clock < AUTOZERO_CLOCKS - 1))
                 fail($sformatf("clock %0d: azm %b", frame_clock, azm));
-            if (azo !== (frame_clock < 32))
+            if (azo !== (frame_clock < AUTOZERO_CLOCKS))
                 fail($sformatf("clock %0d: azo %b", frame_clock, azo));
             if (sr_rst !== !(frame_clock >= RAMP_FIRST && frame_clock <= RAMP_LAST))
                 fail($sformatf("clock %0d: sr_rst %b", frame_clock, sr_rst));
@@ -184,7 +235,7 @@ module tb_slope_adc_logic;
                         fail($sformatf("column %0d reads %0d, expected %0d (dV %0.1f LSB)", column,
                                        dout[8*column +: 8], dout_expected[8*column +: 8], dv[column]));
             if (valid !== valid_expected)
-                fail($sformatf("valid %b", valid));
+                fail($sformatf("valid %b, expected %b", valid, valid_expected));
         end
     end
 
@@ -200,6 +251,76 @@ module tb_slope_adc_logic;
 
     task automatic wait_clock(input int clock);
         do @(negedge clk); while (frame_clock != clock);
+    endtask
+
+    task automatic check_readout(input logic [COLUMNS-1:0] expected, input string phase);
+        logic [COLUMNS-1:0] readout;
+        for (int column = 0; column < COLUMNS; column++)
+            readout[column] = dout[8*column];
+        if (readout !== expected)
+            fail($sformatf("%s: DOUT bit 0 of the columns %b, expected %b", phase, readout, expected));
+    endtask
+
+    // Returns at the falling edge of the first clock in hold, and checks the
+    // frame clock at which the hold was taken.
+    task automatic wait_parked(input int clock, input string phase);
+        do @(negedge clk); while (!parked);
+        if (entry_clock != clock)
+            fail($sformatf("%s: hold taken after frame clock %0d, expected %0d", phase, entry_clock, clock));
+    endtask
+
+    // Readout through a clear, from the falling edge of its first clock. The
+    // latches may decide again at the falling edge after the last clear
+    // clock, so the settled readout comes one clock later.
+    task automatic check_clear(input logic [COLUMNS-1:0] settled, input string phase);
+        @(negedge clk);
+        check_readout('0, {phase, ", first clock of the clear"});
+        repeat (CLEAR_CLOCKS - 1) @(negedge clk);
+        check_readout('0, {phase, ", last clock of the clear"});
+        @(negedge clk);
+        check_readout(settled, phase);
+    endtask
+
+    // Tester sweep of one column from its no-trip side, one LSB a clock. The
+    // latch decides on a step at the next falling edge and DOUT shows it
+    // after the rising edge that follows, so each reading belongs to the
+    // step set two falling edges earlier.
+    task automatic find_trip(input int column, input real first, input int steps, input real expected,
+                             input string phase);
+        real  step;
+        real  last_zero = 0.0;
+        real  first_one = 0.0;
+        bit   zero_seen = 1'b0;
+        bit   one_seen  = 1'b0;
+        logic reading;
+
+        for (int clock = 0; clock < steps + 2; clock++) begin
+            #1;
+            if (clock >= 2) begin
+                step    = first - (clock - 2);
+                reading = dout[8*column];
+                if (reading === 1'b1) begin
+                    if (!one_seen)
+                        first_one = step;
+                    one_seen = 1'b1;
+                end else if (reading === 1'b0 && one_seen)
+                    fail($sformatf("%s: DOUT bit 0 fell back to 0 at dV %0.1f LSB", phase, step));
+                else if (reading === 1'b0) begin
+                    last_zero = step;
+                    zero_seen = 1'b1;
+                end else
+                    fail($sformatf("%s: DOUT bit 0 is %b at dV %0.1f LSB", phase, reading, step));
+            end
+            if (clock < steps)
+                dv[column] = first - clock;
+            @(negedge clk);
+        end
+
+        if (!zero_seen || !one_seen)
+            fail($sformatf("%s: no trip point, readings of 0 %b and of 1 %b", phase, zero_seen, one_seen));
+        else if ((last_zero + first_one) / 2.0 < expected - 0.5 || (last_zero + first_one) / 2.0 > expected + 0.5)
+            fail($sformatf("%s: trip point %0.1f LSB, expected %0.1f LSB", phase, (last_zero + first_one) / 2.0,
+                           expected));
     endtask
 
     // Inputs change 1 ns after a falling edge, clear of the checkers.
@@ -219,32 +340,110 @@ module tb_slope_adc_logic;
         #1 set_pixels(1'b1);
         wait_clock(RAMP_LAST + 2);
 
-        // frame 3 cut short by hold at full scale, then at zero
-        wait_clock(150);
-        #1;
-        hold = 1'b1;
-        full = 1'b1;
-        repeat (10) @(negedge clk);
+        // Frame 3 is cut at code 102 by hold at zero, then held at full scale
+        // and at zero again. Columns 8 to 11 have tripped in the ramp, and
+        // only column 11 trips again at code 0.
+        wait_clock(RAMP_FIRST + 102);
+        #1 hold = 1'b1;
+        wait_parked(RAMP_FIRST + 102, "hold in the ramp");
+        check_clear(12'b1000_0000_0000, "hold from the ramp at code 0");
+        find_trip(10, 3.5, 8, 0.0, "code 0 sweep of column 10");
+        check_readout(12'b1100_0000_0000, "after the code 0 sweep");
+        #1 full = 1'b1;
+        @(negedge clk);
+        check_clear(12'b1111_1111_1100, "hold at code 255");
+        find_trip(0, 517.5, 12, 508.0, "code 255 sweep of column 0");
+        check_readout(12'b1111_1111_1101, "after the code 255 sweep");
         #1 full = 1'b0;
-        repeat (6) @(negedge clk);
-        #1 hold = 1'b0;
+        @(negedge clk);
+        check_clear(12'b1100_0000_0000, "hold back at code 0");
+        #1;
+        set_pixels(1'b0);
+        hold = 1'b0;
 
         // frame 4 must start clean after the cut
-        set_pixels(1'b0);
         wait_clock(0);
         wait_clock(RAMP_LAST + 2);
 
-        // reset again at a falling edge
+        // frame 5 with hold requested in auto-zero clock 5
+        wait_clock(5);
+        #1 hold = 1'b1;
+        wait_parked(AUTOZERO_CLOCKS, "hold requested in auto-zero clock 5");
+        check_clear(12'b0000_0000_0001, "hold requested in auto-zero clock 5");
+        #1 hold = 1'b0;
+
+        // frame 6 after it
+        wait_clock(0);
+        wait_clock(RAMP_LAST + 2);
+
+        // frame 7 with hold at full scale requested in auto-zero clock 30
+        wait_clock(30);
+        #1;
+        hold = 1'b1;
+        full = 1'b1;
+        wait_parked(AUTOZERO_CLOCKS, "hold requested in auto-zero clock 30");
+        check_clear(12'b0011_1111_1111, "hold requested in auto-zero clock 30");
+        #1;
+        hold = 1'b0;
+        full = 1'b0;
+
+        // frame 8 after it
+        wait_clock(0);
+        wait_clock(RAMP_LAST + 2);
+
+        // Frame 9 is held in transfer for the trim. Column 3 is swept at both
+        // codes, column 0 trips at code 0 and column 4 only at code 255.
+        wait_clock(AUTOZERO_CLOCKS + 1);
+        #1;
+        dv[3] = 3.5;
+        dv[4] = 400.0;
+        wait_clock(40);
+        #1 hold = 1'b1;
+        repeat (CLEAR_CLOCKS) @(negedge clk);
+        find_trip(3, 3.5, 8, 0.0, "trim at code 0");
+        check_readout(12'b0000_0000_1001, "trim at code 0");
+        #1;
+        dv[3] = 517.5;
+        full  = 1'b1;
+        repeat (CLEAR_CLOCKS) @(negedge clk);
+        find_trip(3, 517.5, 12, 508.0, "trim at code 255");
+        check_readout(12'b0011_1111_1111, "trim at code 255");
+        #1 set_pixels(1'b0);
         @(negedge clk);
-        #1 rst_n = 1'b0;
+        #1;
+        hold = 1'b0;
+        full = 1'b0;
+
+        // frame 10 after the trim
+        wait_clock(0);
+        wait_clock(RAMP_LAST + 2);
+
+        // reset at a falling edge, released with hold high
+        @(negedge clk);
+        #1;
+        rst_n = 1'b0;
+        hold  = 1'b1;
         #1;
         if ({gray, azi, azm, azo, sr_rst, dout, done, valid} !== {8'd0, 1'b0, 1'b0, 1'b0, 1'b1, {8*COLUMNS{1'b0}}, 1'b0, 1'b0})
             fail("outputs after a second reset");
+        repeat (2) @(negedge clk);
+        #1 rst_n = 1'b1;
+        wait_parked(AUTOZERO_CLOCKS, "reset released with hold high");
+        check_clear(12'b0000_0000_0001, "reset released with hold high");
+        #1 hold = 1'b0;
 
-        if (hold_checks != 16)
-            fail($sformatf("%0d clocks checked in hold, expected 16", hold_checks));
-        if (frames_done != 3)
-            fail($sformatf("%0d frames finished, expected 3", frames_done));
+        // frame 12 after it
+        wait_clock(0);
+        wait_clock(RAMP_LAST + 2);
+
+        if (entry_clears != 5 || rise_clears != 2 || fall_clears != 1)
+            fail($sformatf("clears started in hold by %0d entries, %0d rises and %0d falls of full, expected 5, 2 and 1",
+                           entry_clears, rise_clears, fall_clears));
+        if (clear_clocks != CLEAR_CLOCKS * 8)
+            fail($sformatf("SR_RST high for %0d of %0d clocks in hold, expected %0d", clear_clocks, hold_clocks,
+                           CLEAR_CLOCKS * 8));
+        if (frames_done != 7)
+            fail($sformatf("%0d frames finished, expected 7", frames_done));
         $display("frames = %0d", frames_done);
         $display("failures = %0d", failures);
         $display("unknown_outputs = %0d", $countones(unknown_seen));
@@ -253,7 +452,7 @@ module tb_slope_adc_logic;
     end
 
     initial begin
-        #(6 * FRAME_CLOCKS * 50);
+        #(16 * FRAME_CLOCKS * 50);
         $display("FAIL: bench did not finish");
         $finish;
     end
