@@ -79,12 +79,18 @@ crossings: logic
 	    --out build/run/crossings/$$0_$$1 > build/run/crossings/$$0_$$1.log 2>&1; true'
 	grep -h "^[a-z_]* [a-z_0-9]*:" build/run/crossings/*.log
 
-# Figures 1 and 2 of the datasheet; Figure 1 comes from the conv run of the
-# last `make signoff` and needs matplotlib
+# Figures of the datasheet, from the runs of the last `make signoff`; they
+# need matplotlib
 plots: layout
 	$(PYTHON) doc/plots/plot_transfer.py build/signoff/slope_adc/spec/conv/tt/command.log \
 	    doc/plots/transfer_tt.png "conv at tt, comparator core extracted (sign-off run)"
 	$(KLAYOUT_PYTHON) doc/plots/plot_layout.py
+	$(PYTHON) doc/plots/plot_linearity.py build/signoff/slope_adc/spec/model/tt/sweep.log \
+	    doc/plots/linearity_tt.png "INL and DNL, model at tt, comparator core extracted (sign-off run)"
+	$(PYTHON) doc/plots/plot_boundaries.py build/signoff/slope_adc/spec/model/tt/sweep_ramp.txt \
+	    doc/plots/boundaries_tt.png "RAMP at the slope boundaries, tt (sign-off run)"
+	$(PYTHON) doc/plots/plot_offset.py build/signoff/slope_adc/spec/offset \
+	    doc/plots/offset.png "comparator offset, core extracted (sign-off run)"
 
 # ----------------------------------------------------------------------------
 # Tests

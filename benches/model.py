@@ -10,7 +10,8 @@ edge. One column with its bias is swept near dV = 0 and near dV = 1.0 V for
 its offset, gain and trip delay, and an AC run at the decision state gives
 its output time constant. The model then
 converts a sweep of pixel steps in Icarus, and the decision levels give INL
-and DNL. A missing or out-of-order code fails the bench.
+and DNL. The missing and out-of-order codes are printed as figures, which
+the rows model_missing_codes and model_code_order hold at zero.
 
     python3 benches/model.py
 """
@@ -235,13 +236,16 @@ def main():
 
     conversions = convert(work, levels, column, linearity.sweep_steps())
     missing, out_of_order = linearity.faults(conversions)
+    if missing or out_of_order:
+        print(f"model: codes missing {missing[:16]}, out of order {out_of_order[:8]}")
+
+    try:
+        result = linearity.linearity(conversions)
+    except linearity.LinearityError as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
     print(f"missing_codes = {len(missing)}")
     print(f"out_of_order = {len(out_of_order)}")
-    if missing or out_of_order:
-        print(f"model: codes missing {missing[:16]}, out of order {out_of_order[:8]}", file=sys.stderr)
-        return 1
-
-    result = linearity.linearity(conversions)
     print(f"offset_lsb = {result['offset_lsb']:.4f}")
     print(f"inl_code = {result['inl_code']}")
     print(f"inl_signed_steps = {result['inl_signed_steps']:.4f}")

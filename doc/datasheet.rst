@@ -183,14 +183,46 @@ latch input at the two decisions around the trip.
 4. Characteristics
 ==================
 
-The figures below come from the sign-off run named in section 7, at the
-corners of the locked limits (tt: 1.8 V, 27 C; ss_cold: ss, 1.7 V, -20 C;
-ss_hot: ss, 1.7 V, 85 C; ff_hot: ff, 1.9 V, 85 C; resistors and capacitors
-high at ss and low at ff). In every whole-circuit and column bench the
-comparator core is the extracted layout (capacitance only) and the ramp
-generator and bias are schematics. signoff marks such rows "on the
-schematic", because part of the circuit is not drawn. The rows of the
-specification are listed first, with the worst figure and its corner.
+4.1 Key parameters
+------------------
+
+The key parameters of the ADC are listed below as the least, typical and
+greatest figure over the four corners of the sign-off run named in
+section 10 (tt: 1.8 V, 27 C; ss_cold: ss, 1.7 V, -20 C; ss_hot: ss, 1.7 V,
+85 C; ff_hot: ff, 1.9 V, 85 C; resistors and capacitors high at ss and low
+at ff). Typical is the tt corner. The comparator core is the extracted
+layout (capacitance only) and the ramp generator and bias are schematics,
+unless the source says model.
+
+=====================================  ========  ========  ========  ======  ======================
+Parameter                              Min       Typ       Max       Unit    Source
+=====================================  ========  ========  ========  ======  ======================
+resolution                             8 bits over a 9-bit range             design
+LSB                                              1.953               mV      design
+full scale, 508 LSB after trim         992.27    992.27    992.65    mV      trim, through a column
+conversion time (frame)                          15.3                us      design, 20 MHz clock
+INL                                    0.25      0.25      0.38      steps   model
+DNL                                    0.31      0.31      0.38      widths  model
+boundary 1 level error                 -0.08     +0.05     +0.15     steps   boundary
+boundary 2 level error                 -0.25     -0.17     -0.04     steps   boundary
+offset, 3 sigma range of 30 samples    -1.49               +2.69     mV      offset
+input noise (.noise estimate)          0.30      0.33      0.38      mV rms  noise
+chain gain from PIX                    22.5      27.2      32.8              noise
+trim step                              0.82      0.84      0.85      mV      trim, RAMP
+buffer phase margin                    67.5      70.1      72.8      deg     buffer_ac
+power, ramp generator and one column   0.496     0.626     0.825     mW      conv
+=====================================  ========  ========  ========  ======  ======================
+
+The power row of the specification holds at tt, where it is stated. At
+ff_hot the same slice draws 0.825 mW.
+
+4.2 Rows of the specification
+-----------------------------
+
+The rows of the specification are listed below with the worst figure and
+its corner (sign-off run named in section 10). signoff marks the rows of
+the whole-circuit and column benches "on the schematic", because the ramp
+generator is not drawn.
 
 =====================  ==================  ============================  ========  ======
 Row                    Limit               Figure (worst)                At        State
@@ -201,52 +233,71 @@ boundary1_distinct     at least 1 code     1 code                        all    
 boundary2_distinct     at least 1 code     1 code                        all       met
 boundary1_level        within 0.5 step     +0.15 step                    ff_hot    met
 boundary2_level        within 0.5 step     -0.25 step                    ss_cold   met
-offset                 within 4 mV, 3 sd   -1.49 to +2.69 mV             ss_hot    met
+offset                 within 4 mV, 3 sd   -1.49 to +2.69 mV             ss_cold,  met
+                                                                         ss_hot
 noise (stretch)        at most 0.5 mV rms  0.38 mV rms                   ff_hot    met
-full_scale             within 3 mV         +0.61 mV                      ff_hot    met
+full_scale             within 3 mV         +0.46 mV                      ff_hot    met
 trim_step              at most 1 mV        0.85 mV                       ss_cold   met
 buffer_phase_margin    at least 55 deg     67.5 deg                      ss_cold   met
 bias_startup           at least 1.0 uA     1.70 uA                       ss_cold   met
 power                  at most 0.8 mW      0.626 mW                      tt        met
+inl                    at most 1 step      0.38 step (model)             ss_hot    met
+model_agreement        at most 1 code      0 codes                       all       met
+logic_bench            0 failures          0                             (none)    met
+logic_reset            0 outputs           0                             (none)    met
+flow_violations        0                   0                             (none)    met
+flow_setup             at least 0 ns       +30.67 ns                     slow/fast met
+flow_hold              at least 0 ns       +0.28 ns                      slow/fast met
 latch_offset (own)     at most 10 mV, sd   5.41 mV                       tt        met
+model_missing_codes    0 codes (own)       0 (model)                     all       met
+model_code_order       0 (own)             0 (model)                     all       met
 =====================  ==================  ============================  ========  ======
 
-The rows of the model (inl, model_agreement) and of the logic's bench and
-flow have no figure yet, because those parts are not built. The figures of
-the blocks at each corner are listed below (same run).
+4.3 Figures at each corner
+--------------------------
 
-=================================  ========  ========  ========  ========
-Figure                             tt        ss_cold   ss_hot    ff_hot
-=================================  ========  ========  ========  ========
-conv codes, 8 columns              ideal     ideal     ideal     ideal
-trim code chosen at 27 C, 1.8 V    33        33        33        33
-boundary 1 error, steps            +0.05     -0.08     -0.02     +0.15
-boundary 2 error, steps            -0.17     -0.25     -0.19     -0.04
-common offset at 64 LSB, mV        -0.52     -0.79     -0.74     -0.31
-chain gain from PIX (noise)        27.2      32.8      31.5      22.5
-lowest chain gain of 30 samples    22.6      26.7      28.0      19.4
-output time constant, ns           9.0       9.1       9.6       8.7
-offset at dV = 0, mean, mV         +0.24     +0.19     +0.29     +0.27
-offset at dV = 0, sigma, mV        0.24      0.17      0.22      0.24
-offset at dV = 1 V, mean, mV       +0.51     +0.39     +0.54     +0.57
-offset at dV = 1 V, sigma, mV      0.76      0.73      0.76      0.76
-input noise, mV rms                0.33      0.30      0.35      0.38
-kT/C of the AZO sample, mV         0.011     0.008     0.010     0.014
-full scale before trim, mV         -0.56     -0.52     -0.34     -0.19
-full scale after trim, mV          +0.24     +0.28     +0.44     +0.61
-trim step, mV                      0.84      0.85      0.82      0.84
-phase margin, deg                  70.1      67.5      72.8      69.1
-crossover, MHz                     31.8      36.1      26.6      22.2
-master current, uA                 2.05      1.70      2.05      2.57
-power, mW                          0.626     0.496     0.595     0.825
-=================================  ========  ========  ========  ========
+The table below was generated by doc/figures.py from the benches' logs of
+the same sign-off run. Offset sigmas are sample sigmas of the 30 samples.
+
+======================================  ==========  ==========  ==========  ==========
+Figure                                  tt          ss_cold     ss_hot      ff_hot
+======================================  ==========  ==========  ==========  ==========
+trim code chosen at 27 C, 1.8 V         33          33          33          33
+conv codes, 8 columns                   ideal       ideal       ideal       ideal
+boundary 1 error, steps                 +0.05       -0.08       -0.02       +0.15
+boundary 2 error, steps                 -0.17       -0.25       -0.19       -0.04
+chain gain from PIX (noise)             27.2        32.8        31.5        22.5
+output time constant, ns                9.0         9.1         9.6         8.7
+input noise, mV rms                     0.33        0.30        0.35        0.38
+kT/C of the AZO sample, mV              0.011       0.008       0.010       0.014
+code 0 trip point, mV                   -0.21       -0.25       -0.34       -0.13
+code 255 trip point, mV                 992.06      992.02      992.03      992.52
+full scale before trim, mV              -0.69       -0.72       -0.58       -0.31
+full scale after trim, mV               +0.08       +0.09       +0.18       +0.46
+trim step, mV                           0.84        0.85        0.82        0.84
+phase margin, deg                       70.1        67.5        72.8        69.1
+crossover, MHz                          31.8        36.1        26.6        22.2
+master current, uA                      2.05        1.70        2.05        2.57
+power, mW                               0.626       0.496       0.595       0.825
+INL (model), local steps                0.25        0.31        0.38        0.31
+INL at code (model)                     105         109         117         125
+DNL (model), code widths                0.31        0.31        0.38        0.31
+model column gain                       1.0000      1.0000      1.0000      1.0000
+model column offset, mV                 +0.26       +0.26       +0.26       +0.25
+model preamp tau, ns                    9.0         9.1         9.6         8.7
+model trip delay, ns                    14.6        18.1        14.9        12.3
+model against transistors, codes        0           0           0           0
+offset at dV = 0, mean, mV (samples)    +0.24 (30)  +0.19 (30)  +0.29 (30)  +0.27 (30)
+offset at dV = 0, sigma, mV             0.25        0.17        0.22        0.25
+offset at dV = 1 V, mean, mV (samples)  +0.51 (30)  +0.39 (30)  +0.54 (30)  +0.57 (30)
+offset at dV = 1 V, sigma, mV           0.77        0.74        0.77        0.77
+======================================  ==========  ==========  ==========  ==========
 
 The inputs of conv sit half a local step either side of each slope
 boundary, so a distinct pair of codes there needs the whole transfer,
 common offset included, within half a local step of its ideal level. The
-power limit holds at tt, where the specification states it. The lowest
-chain gain of one mismatch sample at ff_hot (19.4) is below the plan's 20,
-and the offset row still holds there with 2.69 mV.
+lowest chain gain of one offset sample, 19.4 at ff_hot, is below the plan's
+20, and the offset row still holds there with 2.69 mV.
 
 5. Linearity
 ============
@@ -264,11 +315,23 @@ pixel steps, 16 to a local step, from -4 to 516 LSB. Each decision level
 lies midway between the last step below it and the first at or above it.
 INL is the error of each level from L(c) after the common offset (the error
 of level 64) is removed, in local steps. DNL is each code's width against
-its nominal width. The bench fails on any code from 0 to 255 that is missing
-or out of order. The figures are listed below (model bench of the sign-off
+its nominal width. The bench also prints the number of codes from 0 to 255
+that no step reads and of conversions that read below an earlier code, and
+two rows of the project hold both at zero. The figures are listed below (model bench of the sign-off
 run, ramp generator schematic, comparator core extracted).
 
-@LINEARITY_TABLE@
+==========================  ==========  ==========  ==========  ==========
+Figure                      tt          ss_cold     ss_hot      ff_hot
+==========================  ==========  ==========  ==========  ==========
+INL, local steps (code)     0.25 (105)  0.31 (109)  0.38 (117)  0.31 (125)
+DNL, code widths (code)     0.31 (104)  0.31 (108)  0.38 (120)  0.31 (124)
+common offset, LSB          -0.19       -0.25       -0.25       -0.13
+RAMP(255) - RAMP(0), mV     991.99      991.92      992.06      992.62
+missing or out-of-order     none        none        none        none
+==========================  ==========  ==========  ==========  ==========
+
+The decision levels are found to 1/16 of a local step, so INL and DNL are
+stated to the nearest 0.06.
 
 Figure 3 shows INL and DNL at tt. The largest errors fall on the codes
 4k + 1 of the 1 LSB region, where Gray bit 0 rises and the DAC output is
@@ -294,19 +357,61 @@ judge the same levels through the whole circuit (section 4).
    doc/plots/plot_boundaries.py from the model bench of the sign-off run
    (ramp generator schematic).
 
+5.3 Ramp mismatch
+-----------------
+
+The INL figures hold no mismatch. The ramp's bow under mismatch comes from
+the ramp_bow bench, which reads RAMP with operating points at codes 0, 32,
+64, 96, 128, 160, 192, 224 and 255 at trim code 32, and gives each code's
+deviation from the straight line through codes 0 and 255 in LSB. The table
+below lists the run of 30 mismatch samples at tt and at ff_hot
+(`make ramp-bow` runs the ff_hot half, schematic of the ramp generator).
+
+=========  ==========  ===========  ===========  ===============  ===========
+Code       tt, sigma   ff_hot,      ff_hot,      mean + 3 sigma   In local
+           (LSB)       mean (LSB)   sigma (LSB)  at ff_hot (LSB)  steps
+=========  ==========  ===========  ===========  ===============  ===========
+64         0.081       -0.010       0.141        0.43             0.43
+96         0.108       -0.007       0.172        0.52             0.52
+128        0.126       +0.005       0.187        0.57             0.57
+160        0.137       +0.044       0.205        0.66             0.33
+192        0.172       +0.045       0.211        0.68             0.34
+=========  ==========  ===========  ===========  ===============  ===========
+
+The string's resistor mismatch gives about 0.13 LSB of sigma at code 128 at
+both corners, and the buffer's mirror adds about 0.16 LSB at ff_hot, where
+its gain is lowest. The largest three-sigma bow is 0.57 local step, at
+code 128 at ff_hot, where the finer neighbouring code is 1 LSB wide. Added
+to the nominal INL of the model at that code, it stays below the limit of
+1 local step, with less margin than the nominal figures show.
+The worst of the 60 samples has a bow of 0.51 LSB at code 160.
+
 6. Budgets
 ==========
 
 6.1 Power
 ---------
 
-The ramp generator and one column draw 0.626 mW at tt (conv, sign-off
-run, extracted core), against a limit of 0.8 mW. An operating point of the
-ramp generator alone at tt (schematic) gives 259 uA from VDDA, of which the
-buffer's output stage takes 195 uA, its input stage 53 uA and its bias
-11 uA, and the string draws 13.4 uA from the references. The preamplifier
-draws 14.2 uA at tt and 18.1 uA at ff_hot, and the latch about 10 uA
-(operating points of the schematic).
+The ramp generator and one column draw 0.626 mW at tt (conv,
+sign-off run, extracted core), against a limit of 0.8 mW. The breakdown
+below comes from operating points of the blocks at tt (schematic) and is
+given at 1.8 V, with the string's current drawn from the references.
+
+=================================  ============  ==========
+Item                               Current       Power (mW)
+=================================  ============  ==========
+ramp buffer, output stage          195 uA        0.351
+ramp buffer, input stage           53 uA         0.095
+ramp buffer, bias                  11 uA         0.020
+string, from VREFHI and VREFLO     13.4 uA       0.007
+preamplifier, one column           14.2 uA       0.026
+latch, one column                  about 10 uA   0.018
+clock buffer and code drivers      dynamic       the rest
+=================================  ============  ==========
+
+The static items add up to 0.52 mW. The conv figure also holds bias_gen,
+the dynamic power of the clock buffer into 128 columns of LCLK and of the
+code drivers, and the feedback divider of the buffer.
 
 6.2 Offset
 ----------
@@ -396,7 +501,15 @@ trip until SR_RST, and TRIP rises a trip delay after the deciding edge.
 Each parameter is a plusarg, listed below with the values that the model
 bench measured (sign-off run, extracted core).
 
-@MODEL_TABLE@
+==================  ================================  =======  =======  =======  =======
+Plusarg             Meaning                           tt       ss_cold  ss_hot   ff_hot
+==================  ================================  =======  =======  =======  =======
++ramp_levels=FILE   RAMP(c) at each falling edge      file     file     file     file
++column_gain        g, trip fall over ramp rise       1.0000   1.0000   1.0000   1.0000
++column_offset_mv   Vos, extra ramp rise at the trip  +0.26    +0.26    +0.26    +0.25
++preamp_tau_ns      tau, preamplifier output          9.0      9.1      9.6      8.7
++trip_delay_ns      deciding edge to TRIP             14.6     18.1     14.9     12.3
+==================  ================================  =======  =======  =======  =======
 
 The gain and offset come from the column's trip points near dV = 0 and near
 dV = 1.0 V, with RAMP driven through 60 ohm, in the offset bench's circuit
@@ -429,7 +542,17 @@ placement density of 0.50, which let detailed routing converge in a few
 passes. The results are listed
 below (flow bench of the sign-off run).
 
-@FLOW_TABLE@
+=====================================  ====================
+Figure                                 Value
+=====================================  ====================
+routing violations                     0
+worst setup slack, slow and fast       +30.67 ns
+worst hold slack, slow and fast        +0.28 ns
+cells, fill excluded                   16,346
+flip-flops                             2,209
+die                                    543 x 543 um
+cell utilisation of the core           43%
+=====================================  ====================
 
 10. Verification
 ================
@@ -437,19 +560,17 @@ below (flow bench of the sign-off run).
 The configuration signoff/slope_adc.toml (kind models) lists the benches
 below, and signoff/comparator_core.toml (kind analog) runs the drawn core's
 DRC, LVS, extraction and its own offset row. The sign-off run is
-`make test` (both configurations), made in a fresh clone by `.ci/run`.
-The figures of sections 4 to 6 are from `signoff run` on both
-configurations in the working tree of the same commit, with the same
-benches, seeds and corners (SIGNOFF OPEN for slope_adc, every open item in
-signoff/pending, and SIGNOFF PASS for comparator_core).
+`make test` (both configurations), made by `.ci/run` in a fresh clone of
+the commit. @RUN_SENTENCE@
 
 =============  ==================================================================
 Bench          What it runs
 =============  ==================================================================
-conv           benches/frame.py: the production trim reading at 27 C and 1.8 V,
-               then one frame of the slice with four more columns and 124 lumped
-               ones at the chosen code, the logic through d_cosim, eight inputs
-               across both boundaries and the range, codes read from DOUT
+conv           benches/frame.py: the production trim's reference conversions
+               at 27 C and 1.8 V, then one frame of the slice with four more
+               columns and 124 lumped ones at the chosen code, the logic
+               through d_cosim, eight inputs across both boundaries and the
+               range, codes read from DOUT
 boundary       the same trim, then one frame to code 200 with twelve columns
                around 64, 128 and 256 LSB, decision levels from the latch inputs
 offset         bias and one column, sweeps of 14 mV either side at both ends of
@@ -461,35 +582,62 @@ noise          .noise of one column at both ends, kT/C estimate, chain gain
 startup        bias generator with VDDA ramped from 0 V
 buffer_ac      loop gain of the ramp buffer, DAC codes 0, 128, 255, trim codes
                0, 32, 63, ramp and auto-zero loads
-trim           production trim at 27 C and 1.8 V, then full scale over all
-               64 codes at the corner
+trim           the two reference conversions through ramp_gen and one column
+               at 27 C and 1.8 V, then the same at the corner at trim codes 32
+               and the chosen one, and full scale from RAMP over all 64 codes
+               for the trim step
+model          the trim, RAMP at every falling edge of a whole ramp, one
+               column's offset, gain, trip delay and time constant, then the
+               model's sweep of 4,176 steps in Icarus
+agreement      the trim, the model's block runs and the conv frame side by
+               side, then the model on the eight conv inputs
+logic          the self-checking Icarus testbench around the ideal model and
+               the reset test, no corners
+flow           the stock OpenROAD flow on slope_adc_logic, 128 columns, slow
+               and fast corners, no corners of its own
 =============  ==================================================================
 
-Two planted faults are patches in tests/faults/, applied by signoff to a
-copy of the project. In the first, the start-up injector of bias_gen pulls
-vp to vn, which leaves the master current at 0.26 uA at ss_cold and fails
-bias_startup. In the second, the layout script straps one drain column of
-each common-centroid pair to the other device's output, which fails LVS.
-Both are caught.
+Four planted faults are patches in tests/faults/, applied by signoff to a
+copy of the project, and each must fail its row. They are listed below.
 
-The CPU time of one run of each bench at tt, on one thread, is listed below
-(extracted core). The frame times are the wall times of the sign-off run,
-20 minutes with 11 simulations sharing the 8 cores, scaled by that share.
-The whole-circuit frame is over its budget of 8 CPU minutes.
+===============================  =========================================  ==================
+Patch                            Slip                                       Fails
+===============================  =========================================  ==================
+startup_injector_to_vn           start-up injector of bias_gen pulls vp to  bias_startup
+                                 vn, 0.26 uA at ss_cold
+layout_pair_drain_strap          one drain column of each common-centroid   LVS (core)
+                                 pair strapped to the other output
+dac_taps_swapped                 the two switches of the 4 LSB two-tap      model_missing_codes
+                                 cell take each other's taps, so the even   (32 codes, and INL
+                                 codes 192 to 254 are missing               2.6 steps at tt)
+counter_kept_through_hold        the column counter is cleared only by      logic_bench
+                                 load, so a frame cut short by hold leaves
+                                 its count to the next frame
+===============================  =========================================  ==================
 
-=============  ========================================
-Bench          CPU time at tt
-=============  ========================================
-conv           about 14 min (one frame, eight columns)
-boundary       about 14 min (to code 200, twelve columns)
+@FAULTS_SENTENCE@
+
+The wall time of one run of each long bench in the sign-off run, each on
+one ngspice thread with eight runs sharing the eight cores, is listed
+below. The whole-circuit frame alone is over its budget of 8 CPU minutes,
+and the whole `.ci/run` took @CI_MINUTES@ minutes, against the aim of 30
+(both listed in signoff/pending).
+
+=============  ==========================================================
+Bench          Wall time a corner in the sign-off run
+=============  ==========================================================
+conv           22 to 24 min (trim reading and one frame)
+boundary       22 to 23 min (trim reading and one frame to code 200)
+agreement      26 to 27 min (trim reading, then the frame beside the
+               model's block runs)
+trim           12 to 16 min (three pairs of reference conversions and the
+               RAMP sweep over 64 codes)
+model          12 to 13 min (trim reading, ramp run, column runs, Icarus)
+flow           21 min, three threads, no corners
 offset         about 25 s a sample
-latch_offset   about 15 s a sample
-trim           about 4 min
-buffer_ac      about 10 s
-noise          about 2 s
-startup        about 2 s
-ramp_settle    about 11 min at ss_cold
-=============  ========================================
+logic          about 1 s
+=============  ==========================================================
 
-Records that CI does not make are `make ramp-settle` (Ramp settling runs)
-and `make crossings` (Crossing runs), each with its results and failures.
+Records that CI does not make are `make ramp-settle` (Ramp settling runs),
+`make ramp-bow` (section 5.3) and `make crossings` (Crossing runs), each
+with its results and failures.

@@ -487,3 +487,31 @@ refuses. At tt the column's full scale reads 0.11 mV below the RAMP-only
 reading (trim bench at tt, extracted core), so the summing capacitors and
 their wiring add little gain error.
 
+
+9.7 Trip unreadable in hold
+---------------------------
+
+The first hold mode held SR_RST high and left DOUT on the last frame, so no
+column latch could trip while the DAC was parked and nothing carried TRIP
+to a pin. The production trim's two reference conversions could therefore
+not be read through the logic, although the trim bench, which drives the
+control lines itself, found them. In hold the sequencer now clears the
+latches for 16 clocks whenever it parks or moves the DAC and then lets them
+keep their first trip, takes hold only after a whole auto-zero, and DOUT
+shows each column's TRIP in bit 0. The review of this change (Design
+review, section 6) found the need for the 16-clock clear and the deferred
+hold.
+
+9.8 Missing codes as an error
+-----------------------------
+
+The model bench first exited with an error when its sweep left a code
+missing. In the sign-off run of the planted DAC fault, signoff counted that
+as a row that gave no value, not as a row that went from pass to fail, so
+the fault check failed although the bench had found all 32 missing codes
+(fresh-clone run of `.ci/run`). The bench now always prints INL, with a
+missing code's level on the code above it, and prints the missing and
+out-of-order counts as figures, which two rows of the project hold at zero.
+The fault fails model_missing_codes (32 codes) and would fail inl as well
+(2.64 local steps at tt, the same sweep measured again).
+

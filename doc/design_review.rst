@@ -126,8 +126,8 @@ them, so each was first checked with the shortest run that would show it.
      - Two codes wired to one tap leave a missing decision level, yet every transistor row passes, because they judge only eight codes and the model may not read every tap.
      - missing level unseen
      - The model takes RAMP sampled at the falling edge of every code from a run of the ramp generator with its lumped load stepping through a whole ramp, and its bench fails on any missing or out-of-order code from 0 to 255.
-     - model bench (inl row); planted fault dac_taps_swapped
-     - fixed. The model bench converts 16 steps a local step from -4 to 516 LSB and fails on a missing code. With the two switches of the 4 LSB two-tap cell swapping taps, the even codes 192 to 254 are missing and the bench fails, while the conv codes stay within the conversion rows (model bench at tt on a patched copy; the sign-off run's fault check).
+     - model bench (rows inl, model_missing_codes and model_code_order); planted fault dac_taps_swapped
+     - fixed. The model bench converts 16 steps a local step from -4 to 516 LSB and counts the codes that no step reads. With the two switches of the 4 LSB two-tap cell swapping taps, the even codes 192 to 254 are missing (model bench at tt on a patched copy, and the fault run of the fresh-clone sign-off run).
    * - P2
      - Auto-zero stores the pair's offset at the gain it has at VCMI, but a bright pixel is decided at a lower gain, so a bench run near dV = 0 understates the offset.
      - blocks offset row

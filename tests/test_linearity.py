@@ -12,9 +12,14 @@ from nyala_slope import linearity  # noqa: E402
 
 
 def convert(levels, steps=None):
-    """Conversions of an ADC whose decision level c is levels[c] LSB."""
+    """Conversions of an ADC whose decision level c is levels[c] LSB.
+
+    The column trips at the first code whose level lies above the step, and
+    the counter holds the codes before it.
+    """
     steps = steps or linearity.sweep_steps()
-    return [(step, sum(1 for code in range(1, 256) if levels[code] <= step)) for step in steps]
+    return [(step, next((code - 1 for code in range(1, 256) if levels[code] > step), 255))
+            for step in steps]
 
 
 def ideal_levels():
@@ -102,8 +107,23 @@ def test_tap_on_its_neighbour_leaves_a_missing_code():
     missing, out_of_order = linearity.faults(conversions)
     assert missing == [100]
     assert out_of_order == []
-    with pytest.raises(linearity.LinearityError, match="1 codes missing"):
-        linearity.linearity(conversions)
+    result = linearity.linearity(conversions)
+    assert result["levels"][100] == pytest.approx(101, abs=0.05)
+    assert result["inl_code"] == 100
+    assert result["inl_signed_steps"] == pytest.approx(1.0, abs=0.07)
+
+
+def test_swapped_taps_leave_every_second_code_missing():
+    # codes 192 and 193 swap levels, as do 194 and 195
+    levels = ideal_levels()
+    levels[192], levels[193] = levels[193], levels[192]
+    levels[194], levels[195] = levels[195], levels[194]
+    missing, out_of_order = linearity.faults(convert(levels))
+    assert missing == [192, 194]
+    assert out_of_order == []
+    result = linearity.linearity(convert(levels))
+    assert result["inl_code"] == 192
+    assert result["inl_signed_steps"] == pytest.approx(2.0, abs=0.07)
 
 
 def test_code_out_of_order_is_found():
@@ -112,15 +132,18 @@ def test_code_out_of_order_is_found():
     missing, out_of_order = linearity.faults(conversions)
     assert missing == []
     assert out_of_order == [(300.1, 150)]
-    with pytest.raises(linearity.LinearityError, match="1 conversions out of order"):
-        linearity.linearity(conversions)
+    # the code read out of order moves no level
+    assert linearity.linearity(conversions)["inl_steps"] < 0.05
 
 
 def test_sweep_that_misses_full_scale_has_missing_codes():
     steps = [step for step in linearity.sweep_steps() if step < 400]
-    missing, _ = linearity.faults(convert(ideal_levels(), steps))
+    conversions = convert(ideal_levels(), steps)
+    missing, _ = linearity.faults(conversions)
     assert missing[0] == 228
     assert missing[-1] == 255
+    with pytest.raises(linearity.LinearityError, match="no level"):
+        linearity.linearity(conversions)
 
 
 # ----------------------------------------------------------------------------

@@ -8,7 +8,8 @@ level c (1 to 255) is the step at which the code reaches c, placed midway
 between the last step below it and the first step at or above it. The
 common offset is the error of level 64. INL is the error of each level from
 L(c) after the common offset is removed, in local steps, the finer of the
-two code widths beside the level.
+two code widths beside the level. Missing and out-of-order codes are
+counted apart by faults().
 """
 
 import math
@@ -81,15 +82,22 @@ def faults(conversions):
 
 
 def decision_levels(conversions):
-    """Level of each code 1 to 255 in LSB; refused when a code is missing or out of order."""
-    missing, out_of_order = faults(conversions)
-    if missing or out_of_order:
-        raise LinearityError(f"{len(missing)} codes missing and {len(out_of_order)} conversions out of order")
+    """Level of each code 1 to 255 in LSB.
+
+    Codes are taken in the order of the steps, each conversion counting as
+    the highest code read so far, so a code that is never read gets the
+    level of the code above it and a code read out of order moves no level.
+    """
     ordered = sorted(conversions)
     levels = {}
-    for (step_below, code_below), (step_above, code_above) in zip(ordered, ordered[1:]):
-        for code in range(code_below + 1, code_above + 1):
+    highest = ordered[0][1]
+    for (step_below, _), (step_above, code_above) in zip(ordered, ordered[1:]):
+        for code in range(highest + 1, code_above + 1):
             levels[code] = (step_below + step_above) / 2
+        highest = max(highest, code_above)
+    unreached = [code for code in range(1, CODES) if code not in levels]
+    if unreached:
+        raise LinearityError(f"the sweep places no level for codes {unreached[:8]}")
     return levels
 
 
