@@ -333,19 +333,19 @@ missing or out-of-order     none        none        none        none
 The decision levels are found to 1/16 of a local step, so INL and DNL are
 stated to the nearest 0.06.
 
-Figure 3 shows INL and DNL at tt. The largest errors fall on the codes
+Figure 2 shows INL and DNL at tt. The largest errors fall on the codes
 4k + 1 of the 1 LSB region, where Gray bit 0 rises and the DAC output is
 still settling at the falling edge (section 5.2).
 
 .. figure:: plots/linearity_tt.png
 
-   Figure 3. INL and DNL of the model at tt, drawn by
+   Figure 2. INL and DNL of the model at tt, drawn by
    doc/plots/plot_linearity.py from the model bench of the sign-off run.
 
 5.2 Ramp at the slope boundaries
 --------------------------------
 
-Figure 4 shows RAMP, as sampled at the falling edges in the model bench's
+Figure 3 shows RAMP, as sampled at the falling edges in the model bench's
 ramp run at tt, around both slope boundaries, with the ideal levels. At the
 first boundary the step grows from 1 to 2 LSB and at the second from 2 to
 4 LSB, and each code still settles within its own clock. The boundary rows
@@ -353,7 +353,7 @@ judge the same levels through the whole circuit (section 4).
 
 .. figure:: plots/boundaries_tt.png
 
-   Figure 4. RAMP around codes 128 and 192 at tt, drawn by
+   Figure 3. RAMP around codes 128 and 192 at tt, drawn by
    doc/plots/plot_boundaries.py from the model bench of the sign-off run
    (ramp generator schematic).
 
@@ -381,9 +381,11 @@ Code       tt, sigma   ff_hot,      ff_hot,      mean + 3 sigma   In local
 The string's resistor mismatch gives about 0.13 LSB of sigma at code 128 at
 both corners, and the buffer's mirror adds about 0.16 LSB at ff_hot, where
 its gain is lowest. The largest three-sigma bow is 0.57 local step, at
-code 128 at ff_hot, where the finer neighbouring code is 1 LSB wide. Added
-to the nominal INL of the model at that code, it stays below the limit of
-1 local step, with less margin than the nominal figures show.
+code 128 at ff_hot, where the finer neighbouring code is 1 LSB wide. The
+model's INL at that level is 0.06 local step at ff_hot, and its largest
+INL nearby is 0.31 at code 125, so the sum stays below the limit of 1 local
+step (0.88 at most), with less margin than the nominal figures show. The
+model bench holds no mismatch, so this sum is an estimate.
 The worst of the 60 samples has a bow of 0.51 LSB at code 160.
 
 6. Budgets
@@ -428,6 +430,17 @@ is 0.2 to 0.3 mV at PIX over a chain gain of 22 to 33. Two 200 fF MIM capacitors
 dV = 1.0 V. The offset bench measures each sample near dV = 0 and near
 dV = 1.0 V and gives the larger magnitude to the row.
 
+Figure 4 shows the offset of each of the 30 samples at each corner at both
+ends of the range, with the mean and three sigma (offset bench of the
+sign-off run, extracted core). The samples lie on a grid of 0.5 mV because
+each decision level is placed midway between two steps of the bench's
+staircase.
+
+.. figure:: plots/offset.png
+
+   Figure 4. Offset at dV = 0 and dV = 1.0 V, 30 samples a corner, drawn by
+   doc/plots/plot_offset.py from the offset bench of the sign-off run.
+
 7. Comparator core layout
 =========================
 
@@ -452,11 +465,11 @@ sr_latch    31.2 x 16.3     509          58 fF      clean   match
 
 DRC is the kit's KLayout deck and Magic's full rules, LVS is Magic's
 extraction matched by netgen, and the extraction used by every
-whole-circuit run is capacitance only. Figure 2 shows the three cells.
+whole-circuit run is capacitance only. Figure 5 shows the three cells.
 
 .. figure:: plots/comparator_core.png
 
-   Figure 2. Comparator core, preamp (left), latch and sr_latch, drawn by
+   Figure 5. Comparator core, preamp (left), latch and sr_latch, drawn by
    doc/plots/plot_layout.py from build/gds.
 
 The second gain stage carries two cross-coupled 4 fF MIM capacitors that

@@ -65,18 +65,18 @@ The datasheet (doc/datasheet.rst) gives every corner.
 | offset | within 4 mV at 3 sigma | -1.49 to +2.69 mV | ss_cold, ss_hot | slope_adc, core extracted, 30 seeds | met |
 | offset (core) | within 4 mV at 3 sigma | @CORE_OFFSET@ | tt | comparator_core, extracted, 30 seeds | met |
 | noise (stretch) | at most 0.5 mV rms | 0.38 mV rms, kT/C 0.014 mV | ff_hot | slope_adc, core extracted, .noise | met |
-| full_scale | within 3 mV | @FS@ | @FS_CORNER@ | slope_adc, trim through an extracted column | met |
-| trim_step | at most 1 mV | @STEP@ | @STEP_CORNER@ | slope_adc, RAMP in hold mode, schematic | met |
+| full_scale | within 3 mV | +0.46 mV after trim (-0.72 mV before, ss_cold) | ff_hot | slope_adc, trim through an extracted column | met |
+| trim_step | at most 1 mV | 0.85 mV | ss_cold | slope_adc, RAMP in hold mode, schematic | met |
 | buffer_phase_margin | at least 55 deg | 67.5 deg | ss_cold | slope_adc, schematic | met |
 | bias_startup | at least 1.0 uA | 1.70 uA | ss_cold | slope_adc, schematic | met |
 | power | at most 0.8 mW | 0.626 mW | tt | slope_adc, core extracted | met |
 | inl | at most 1 local step | 0.38 local step (code 117) | ss_hot | model, set from block runs (core extracted) | met |
-| model_agreement | at most 1 code | @AGREE@ | @AGREE_CORNER@ | model against slope_adc, core extracted | met |
+| model_agreement | at most 1 code | 0 codes (every conv input, both lists equal) | all | model against slope_adc, core extracted | met |
 | logic_bench | 0 failures | 0 | | Icarus, ideal model | met |
 | logic_reset | 0 unknown outputs | 0 | | Icarus, ideal model | met |
-| flow_violations | 0 | @VIOL@ | | stock flow, sky130hd, 128 columns | met |
-| flow_setup | at least 0 ns | @SETUP@ | slow and fast | stock flow, 5% derate | met |
-| flow_hold | at least 0 ns | @HOLD@ | slow and fast | stock flow, 5% derate | met |
+| flow_violations | 0 | 0 | | stock flow, sky130hd, 128 columns | met |
+| flow_setup | at least 0 ns | +30.67 ns | slow and fast | stock flow, 5% derate | met |
+| flow_hold | at least 0 ns | +0.28 ns | slow and fast | stock flow, 5% derate | met |
 | latch_offset (project row) | at most 10 mV sigma | 5.41 mV | tt | slope_adc, extracted latch, 30 seeds | met |
 | model_missing_codes, model_code_order (project rows) | 0 | 0 codes, 0 conversions | all | model | met |
 | DRC, LVS, extraction of the core | clean, match | @CORE_DRAWN@ | | comparator_core | met |
