@@ -574,7 +574,11 @@ The configuration signoff/slope_adc.toml (kind models) lists the benches
 below, and signoff/comparator_core.toml (kind analog) runs the drawn core's
 DRC, LVS, extraction and its own offset row. The sign-off run is
 `make test` (both configurations), made by `.ci/run` in a fresh clone of
-the commit. @RUN_SENTENCE@
+the commit. The figures of sections 4 to 9 come from the run of commit d877e02 made by
+`.ci/run` in a fresh clone with an empty HOME, whose last lines were
+SIGNOFF PASS for both configurations. A first fresh-clone run, of the
+commit before it, gave the same figure for every row and failed only the
+check of the planted DAC fault (Design notes, section 9.8).
 
 =============  ==================================================================
 Bench          What it runs
@@ -628,12 +632,14 @@ counter_kept_through_hold        the column counter is cleared only by      logi
                                  its count to the next frame
 ===============================  =========================================  ==================
 
-@FAULTS_SENTENCE@
+Each fault failed its row in the sign-off run: the start-up fault at
+ss_cold, the layout fault in LVS, the DAC fault with 32 missing codes at
+every corner, and the logic fault with 4 failures of the logic bench.
 
 The wall time of one run of each long bench in the sign-off run, each on
 one ngspice thread with eight runs sharing the eight cores, is listed
 below. The whole-circuit frame alone is over its budget of 8 CPU minutes,
-and the whole `.ci/run` took @CI_MINUTES@ minutes, against the aim of 30
+and the whole `.ci/run` took about 90 minutes, against the aim of 30
 (both listed in signoff/pending).
 
 =============  ==========================================================

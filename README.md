@@ -63,7 +63,7 @@ The datasheet (doc/datasheet.rst) gives every corner.
 | boundary1_level | within 0.5 local step | +0.15 local step | ff_hot | slope_adc, core extracted | met |
 | boundary2_level | within 0.5 local step | -0.25 local step | ss_cold | slope_adc, core extracted | met |
 | offset | within 4 mV at 3 sigma | -1.49 to +2.69 mV | ss_cold, ss_hot | slope_adc, core extracted, 30 seeds | met |
-| offset (core) | within 4 mV at 3 sigma | @CORE_OFFSET@ | tt | comparator_core, extracted, 30 seeds | met |
+| offset (core) | within 4 mV at 3 sigma | -1.30 to +2.65 mV | tt | comparator_core, extracted, 30 seeds | met |
 | noise (stretch) | at most 0.5 mV rms | 0.38 mV rms, kT/C 0.014 mV | ff_hot | slope_adc, core extracted, .noise | met |
 | full_scale | within 3 mV | +0.46 mV after trim (-0.72 mV before, ss_cold) | ff_hot | slope_adc, trim through an extracted column | met |
 | trim_step | at most 1 mV | 0.85 mV | ss_cold | slope_adc, RAMP in hold mode, schematic | met |
@@ -79,16 +79,21 @@ The datasheet (doc/datasheet.rst) gives every corner.
 | flow_hold | at least 0 ns | +0.28 ns | slow and fast | stock flow, 5% derate | met |
 | latch_offset (project row) | at most 10 mV sigma | 5.41 mV | tt | slope_adc, extracted latch, 30 seeds | met |
 | model_missing_codes, model_code_order (project rows) | 0 | 0 codes, 0 conversions | all | model | met |
-| DRC, LVS, extraction of the core | clean, match | @CORE_DRAWN@ | | comparator_core | met |
+| DRC, LVS, extraction of the core | clean, match | DRC clean, LVS match (preamp 9950 um2, latch 354, sr_latch 509) | | comparator_core | met |
 
-@FAULTS_README@
+All four planted faults are caught in the same run: a start-up injector
+pulled to vn fails bias_startup, a drain strap across the common-centroid
+pair fails LVS, two DAC switches that take each other's taps leave 32
+codes missing for the model (model_missing_codes), and a column counter
+that keeps its count through hold fails the logic bench. One whole-circuit
+frame takes about 14 CPU minutes at tt, against a budget of 8.
 
 signoff/pending holds no row of the specification. It lists the budgets of
 the plan that are not met: the extracted latch's trip delay at ss_cold with
 less than 1 mV of overdrive (22 ns against 15), the ramp's settling at the
 top of the 1 LSB region at ss_cold, the chain gain at two crossings of the
 ranges (17.8 and 19.6 against 20), the CPU time of one whole-circuit frame
-(about 14 minutes against 8) and the CI time (@CI_TIME@ against the aim of
+(about 14 minutes against 8) and the CI time (about 90 minutes on 8 cores against the aim of
 30).
 
 ## Running it
