@@ -639,7 +639,7 @@ every corner, and the logic fault with 4 failures of the logic bench.
 The wall time of one run of each long bench in the sign-off run, each on
 one ngspice thread with eight runs sharing the eight cores, is listed
 below. The whole-circuit frame alone is over its budget of 8 CPU minutes,
-and the whole `.ci/run` took about 90 minutes, against the aim of 30
+and the whole `.ci/run` took 74 minutes, against the aim of 30
 (both listed in signoff/pending).
 
 =============  ==========================================================

@@ -93,7 +93,7 @@ the plan that are not met: the extracted latch's trip delay at ss_cold with
 less than 1 mV of overdrive (22 ns against 15), the ramp's settling at the
 top of the 1 LSB region at ss_cold, the chain gain at two crossings of the
 ranges (17.8 and 19.6 against 20), the CPU time of one whole-circuit frame
-(about 14 minutes against 8) and the CI time (about 90 minutes on 8 cores against the aim of
+(about 14 minutes against 8) and the CI time (about 74 minutes on 8 cores against the aim of
 30).
 
 ## Running it
