@@ -12,7 +12,8 @@ RTL      := rtl/ramp_sequencer.sv rtl/column_counter.sv rtl/slope_adc_logic.sv
 COSIM    := benches/logic_cosim.sv
 LOGIC    := build/logic/slope_adc_logic.vvp
 
-.PHONY: all logic layout conv sim model agreement flow ramp-settle ramp-bow latch-offset crossings plots test signoff pytest clean
+.PHONY: all logic layout conv sim model agreement flow ramp-settle ramp-bow latch-offset latch-delay row-noise \
+        trim-range crossings plots test signoff signoff-models signoff-core pytest clean
 
 all: logic layout
 
@@ -64,6 +65,33 @@ ramp-bow:
 latch-offset:
 	$(SIGNOFF) sim $(CONFIG) latch_offset --corner $(CORNER) --out build/run/latch_offset
 
+latch-delay: layout
+	$(SIGNOFF) sim $(CONFIG) latch_delay --corner $(CORNER) --out build/run/latch_delay
+
+# ramp generator noise referred to PIX at every corner, for the datasheet
+ROW_NOISE_CORNERS := tt ss_cold ss_hot ff_hot
+
+row-noise:
+	mkdir -p build/run/row_noise
+	for corner in $(ROW_NOISE_CORNERS); do \
+	    $(SIGNOFF) sim $(CONFIG) row_noise --corner $$corner --out build/run/row_noise/$$corner \
+	      > build/run/row_noise/$$corner.log 2>&1 || exit 1; done
+	grep -h "^row_noise " build/run/row_noise/*.log
+
+# ----------------------------------------------------------------------------
+# Frames at the ends of the trim range, outside CI
+# ----------------------------------------------------------------------------
+TRIM_RANGE         := benches/trim_range.toml
+TRIM_RANGE_CORNERS := tt_refhi_low tt_refhi_high ss_cold_refhi_low ss_cold_refhi_high
+
+trim-range: logic layout
+	mkdir -p build/run/trim_range
+	for bench in conv boundary; do for corner in $(TRIM_RANGE_CORNERS); do \
+	    echo "$$bench $$corner"; done; done | \
+	  xargs -P $(JOBS) -L 1 sh -c '$(SIGNOFF) sim $(TRIM_RANGE) $$0 --corner $$1 \
+	    --out build/run/trim_range/$$0_$$1 > build/run/trim_range/$$0_$$1.log 2>&1; true'
+	grep -h "^[a-z_]* [a-z_0-9]*:" build/run/trim_range/*.log
+
 # ----------------------------------------------------------------------------
 # Crossings of the ranges, outside CI
 # ----------------------------------------------------------------------------
@@ -97,11 +125,18 @@ plots: layout
 # ----------------------------------------------------------------------------
 test: signoff pytest
 
+# The core's configuration is short, so it runs beside the whole circuit's
+# and takes the cores that the last long frames leave idle.
 signoff: logic layout
-	$(SIGNOFF) run $(CONFIG) -j $(JOBS)
-	$(SIGNOFF) run $(CORE) -j $(JOBS)
+	$(MAKE) -j 2 --output-sync=target signoff-models signoff-core
 	@echo "Pending items (signoff/pending):"
 	@cat signoff/pending
+
+signoff-models:
+	$(SIGNOFF) run $(CONFIG) -j $(JOBS)
+
+signoff-core:
+	$(SIGNOFF) run $(CORE) -j 2
 
 pytest: logic build/requirements.stamp
 	$(PYTHON) -m pytest -q tests

@@ -1,5 +1,5 @@
 * ============================================================================
-* column_load.spice  lumped load of 124 columns on RAMP and LCLK
+* column_load.spice  lumped load of 124 columns on the shared lines
 * ============================================================================
 * Not a part of the IP. The whole-circuit benches hang this on the ramp line
 * and the latch clock so that the ramp generator sees 128 columns.
@@ -53,3 +53,35 @@ XIp  azib AZI  VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32
 * give 0.8 pF.
 XCk LCLK VSSA sky130_fd_pr__cap_mim_m3_1 w={side_lclk} l={side_lclk}
 .ends column_load
+
+* ============================================================================
+* Bias lines of the other columns
+* ============================================================================
+* Each column hangs its first- and second-stage tails (15 VBP units,
+* pfet 2.8/2.8, about 1 pF of gate to VDDA) on VBP, its latch tail (nfet
+* 5.4/2) on VBN, the sources of three gate-clamp pairs on VCMI and of two
+* output-clamp pairs on VCML. The summing-gate clamp pair of each column is
+* already in column_load. Each line runs 2.56 mm past the row; the whole
+* load sits at its far end behind the line, which is the slower case.
+.subckt column_bias_load VBP VBN VCMI VCML VBPFAR VDDA VSSA columns=124
+
+* metal 2, 1 um wide, 0.125 ohm/sq over 2.56 mm, as two pi sections
+Rbp1 VBP  bp1    160
+Rbp2 bp1  VBPFAR 160
+Rbn1 VBN  bn1    160
+Rbn2 bn1  bnfar  160
+Rcm1 VCMI cm1    160
+Rcm2 cm1  cmfar  160
+Rcl1 VCML cl1    160
+Rcl2 cl1  clfar  160
+
+* tail gates as MOS capacitors, channel ends on their own supply
+XTbp VDDA VBPFAR VDDA VDDA sky130_fd_pr__pfet_01v8 w=2.8 l=2.8 m={15*columns} ad=0.81 as=0.81 pd=6.18 ps=6.18
+XTbn VSSA bnfar  VSSA VSSA sky130_fd_pr__nfet_01v8 w=5.4 l=2   m={columns}    ad=1.57 as=1.57 pd=11.4 ps=11.4
+
+* clamp sources, both ends of an off device on the line
+XJin cmfar VSSA cmfar VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m={1.5*columns} ad=0.12 as=0.12 pd=1.42 ps=1.42
+XJip cmfar VDDA cmfar VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m={1.5*columns} ad=0.12 as=0.12 pd=1.42 ps=1.42
+XJon clfar VSSA clfar VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m={columns}     ad=0.12 as=0.12 pd=1.42 ps=1.42
+XJop clfar VDDA clfar VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m={columns}     ad=0.12 as=0.12 pd=1.42 ps=1.42
+.ends column_bias_load

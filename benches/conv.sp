@@ -114,19 +114,20 @@ Bw7 w7 0 v = (v(d7_0)>vth) + 2*(v(d7_1)>vth) + 4*(v(d7_2)>vth) + 8*(v(d7_3)>vth)
 * ----------------------------------------------------------------------------
 .control
 save v(w0) v(w1) v(w2) v(w3) v(w4) v(w5) v(w6) v(w7) v(sr_rst) v(vdda)
-+ i(vdda) i(vddc) i(vrefh) i(vrefl) v(ramp)
++ i(vdda) i(vddc) i(vrefh) i(vrefl) v(ramp) v(refh)
 + v(xcol5.decp) v(xcol5.decn) v(xcol6.decp) v(xcol6.decn)
 
 * XSPICE drops trtol to 1 when an A device is present, which more than
 * doubles the time points; the analog parts keep the default of 7.
 set xtrtol=7
 option klu
-tran 2n 15.41u
+tran 2n 15.46u
 
-* frame clock 0 starts at tframe; DOUT is read in the middle of done clock 1
+* frame clock 0 starts at tframe; DOUT is read in the middle of done clock 1,
+* the frame's last clock (306 of 307)
 let tframe = 110e-9
-let tread  = tframe + 305.5*50e-9
-let tstop  = tframe + 306*50e-9
+let tread  = tframe + 306.5*50e-9
+let tstop  = tframe + 307*50e-9
 meas tran done_level find v(sr_rst) at=$&tread
 meas tran code0 find v(w0) at=$&tread
 meas tran code1 find v(w1) at=$&tread
@@ -142,8 +143,9 @@ meas tran supply avg v(vdda)  from=$&tframe to=$&tstop
 meas tran iadc   avg i(vdda)  from=$&tframe to=$&tstop
 meas tran icol   avg i(vddc)  from=$&tframe to=$&tstop
 meas tran irefh  avg i(vrefh) from=$&tframe to=$&tstop
+meas tran vrefh  avg v(refh)  from=$&tframe to=$&tstop
 meas tran irefl  avg i(vrefl) from=$&tframe to=$&tstop
-let power_mw = 1e3*(-(iadc - 0.75*icol)*supply - irefh*0.65 - irefl*0.15)
+let power_mw = 1e3*(-(iadc - 0.75*icol)*supply - irefh*vrefh - irefl*0.15)
 
 * each column against its ideal code, misses listed by name; DOUT words
 * are whole numbers, and 0.01 only absorbs the measure's interpolation

@@ -97,7 +97,8 @@ def frame_deck(deck_path, header, netlist, code):
     text, count = TRIM_LINE.subn(f".param trim_code = {code}", text)
     if count != 1:
         raise SystemExit(f"frame: {deck_path} must set trim_code once, found {count}")
-    return "\n".join([title, header, f".include {netlist}", kit_cells(text), text, ""])
+    references = f".param vrefhi = {trim_bench.VREFHI}"
+    return "\n".join([title, header, references, f".include {netlist}", kit_cells(text), text, ""])
 
 
 # ----------------------------------------------------------------------------

@@ -3,13 +3,14 @@
 * ============================================================================
 * Element lines for the whole-circuit benches, which set tclk. The logic
 * takes its own supply (vddl) so that its drivers stay out of the power.
+* benches/frame.py sets vrefhi, 0.65 V unless the corner moves it.
 
 * ----------------------------------------------------------------------------
 * Supplies and references
 * ----------------------------------------------------------------------------
 Vdda  vdda  0 {vdd}
 Vddl  vddl  0 {vdd}
-Vrefh refh  0 0.65
+Vrefh refh  0 {vrefhi}
 Vrefl refl  0 0.15
 Rrefh refh  vrefhi 10
 Rrefl refl  vreflo 10
@@ -57,3 +58,8 @@ Rt0   ts0 t0 1k
 Vpl   psl  0 pwl(0 {preset} {tstep} {preset} {tstep+1n} {preset-1.0})
 Rpl   psl  pixl 81
 Cpl   pixl 0 124p
+
+* ----------------------------------------------------------------------------
+* Bias lines of the row's other 124 columns, lumped
+* ----------------------------------------------------------------------------
+Xbload vbp vbn vcmi vcml vbpfar vdda 0 column_bias_load

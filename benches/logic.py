@@ -4,14 +4,15 @@
 # ============================================================================
 """Compile and run benches/logic_bench.sv on the RTL and the ideal model.
 
-signoff runs it once, in $SIGNOFF_DIR. By hand the run folder is given on
-the command line:
+The bench runs once for each trip delay of the model, so that TRIP reaches
+the logic 40 ns and 49.5 ns after the rising edge. signoff runs it once, in
+$SIGNOFF_DIR. By hand the run folder is given on the command line:
 
     python3 benches/logic.py build/logic
 
-The figures failures and unknown_outputs are printed only when the bench
-ran to its end. A failed compile, a crash, a $fatal or $error, or a log
-without both figures exits non-zero.
+The figures failures and unknown_outputs are the sums over the runs, and
+they are printed only when every run reached its end. A failed compile, a
+crash, a $fatal or $error, or a log without both figures exits non-zero.
 """
 
 import os
@@ -25,6 +26,10 @@ ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "logic_bench.sv"
 TOP = "logic_bench"
 FIGURES = ("failures", "unknown_outputs")
+
+# TRIP after the falling edge in ns: the latch budget, and 0.5 ns before the
+# rising edge that samples it
+TRIP_DELAYS_NS = ("15", "24.5")
 
 # The bench runs in well under a second, so this only catches a hang.
 TIMEOUT_S = 300
@@ -100,17 +105,22 @@ def main(arguments):
                        folder, "compile.log")
         if re.search(r"\bsorry\b", compiled, re.I):
             raise BenchError("Icarus left part of the bench unsupported, see compile.log")
-        log = run([vvp, "-n", str(image)], folder, f"{TOP}.log")
-        values = figures(log)
+        values = dict.fromkeys(FIGURES, 0)
+        failed = []
+        for delay in TRIP_DELAYS_NS:
+            log = run([vvp, "-n", str(image), f"+trip_delay_ns={delay}"], folder, f"{TOP}_trip_{delay}ns.log")
+            for name, value in figures(log).items():
+                values[name] += value
+            failed += [f"trip delay {delay} ns: {line}" for line in log.splitlines()
+                       if line.startswith(("FAIL", "UNKNOWN"))]
     except BenchError as error:
         print(f"logic: {error}", file=sys.stderr)
         return 1
 
-    failed = [line for line in log.splitlines() if line.startswith(("FAIL", "UNKNOWN"))]
     for line in failed[:SHOWN_FAILURES]:
         print(line, file=sys.stderr)
     if len(failed) > SHOWN_FAILURES:
-        print(f"... {len(failed) - SHOWN_FAILURES} more in {folder / (TOP + '.log')}", file=sys.stderr)
+        print(f"... {len(failed) - SHOWN_FAILURES} more in the logs of {folder}", file=sys.stderr)
 
     for name in FIGURES:
         print(f"{name} = {values[name]}")

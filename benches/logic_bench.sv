@@ -6,10 +6,12 @@
 module logic_bench;
 
     localparam int  COLUMNS         = 6;
-    localparam int  FRAME_CLOCKS    = 306;
+    localparam int  FRAME_CLOCKS    = 307;
     localparam int  AUTOZERO_CLOCKS = 32;
     localparam int  RAMP_FIRST      = 48;
     localparam int  RAMP_LAST       = 303;
+    localparam int  LOAD_CLOCK      = 304;
+    localparam int  DONE_FIRST      = 305;
     localparam int  RAMP_CLOCKS     = 256;
     localparam int  CLEAR_CLOCKS    = 16;
     localparam int  OUTPUT_BITS     = 8 + 4 + COLUMNS + 8 * COLUMNS + 2;
@@ -173,10 +175,12 @@ module logic_bench;
             fail($sformatf("an output changed %0.1f ns after the rising edge, expected changes only at the edge",
                            $realtime - last_rise));
 
-    real azi_fall = -1.0;
-    real azm_fall = -1.0;
-    real azo_fall = -1.0;
+    real reset_start = 0.0;
+    real azi_fall    = -1.0;
+    real azm_fall    = -1.0;
+    real azo_fall    = -1.0;
 
+    always @(negedge rst_n) reset_start = $realtime;
     always @(negedge azi) azi_fall = $realtime;
     always @(negedge azm) azm_fall = $realtime;
     always @(negedge azo) azo_fall = $realtime;
@@ -184,8 +188,9 @@ module logic_bench;
     // ------------------------------------------------------------------------
     // Checker
     // ------------------------------------------------------------------------
-    // Outputs are sampled a quarter clock after each falling edge, after the
-    // latch decisions and the stimulus (1 ns after the edge) have settled.
+    // Outputs are sampled 0.25 ns before each rising edge, after the latch
+    // decisions (up to 24.5 ns after the falling edge) and the stimulus (1 ns
+    // after it) have settled.
     real                  dv [COLUMNS];
     real                  ramp_dv [COLUMNS];
     int                   codes [1:8][COLUMNS];
@@ -209,10 +214,12 @@ module logic_bench;
         logic [7:0] column_code;
         logic       sr_rst_expected;
 
-        // reset
+        // Reset. The model's latches clear TRIP one trip delay after SR_RST
+        // rises, so TRIP is judged only once reset has lasted half a clock.
         if (rst_n !== 1'b1) begin
             if (gray !== 8'd0 || azi !== 1'b0 || azm !== 1'b0 || azo !== 1'b0 || sr_rst !== 1'b1 ||
-                trip !== '0 || dout !== '0 || done !== 1'b0 || valid !== 1'b0)
+                (trip !== '0 && $realtime - reset_start >= T_CLOCK / 2) || dout !== '0 || done !== 1'b0 ||
+                valid !== 1'b0)
                 fail($sformatf("in reset: gray %b azi %b azm %b azo %b sr_rst %b trip %b dout %h done %b valid %b, expected all low but sr_rst",
                                gray, azi, azm, azo, sr_rst, trip, dout, done, valid));
             valid_expected = 1'b0;
@@ -288,8 +295,8 @@ module logic_bench;
                 fail($sformatf("clock %0d: gray %b, expected %b (code %0d)", frame_clock, gray, gray_of(code), code));
             else if (!close(ramp, ramp_of(code)))
                 fail($sformatf("clock %0d: ramp %0.6f V, expected %0.6f V (code %0d)", frame_clock, ramp, ramp_of(code), code));
-            if (done !== (frame_clock > RAMP_LAST))
-                fail($sformatf("clock %0d: done %b, expected %b", frame_clock, done, frame_clock > RAMP_LAST));
+            if (done !== (frame_clock > LOAD_CLOCK))
+                fail($sformatf("clock %0d: done %b, expected %b", frame_clock, done, frame_clock > LOAD_CLOCK));
 
             // Latch decisions. A column stays low while L(c) <= dV, as the
             // transfer function of the datasheet (section 3.2) counts it.
@@ -310,21 +317,23 @@ module logic_bench;
                     fail($sformatf("azi fell at %0.1f ns, expected %0.1f ns, one clock before azm", azi_fall, last_rise - 2 * T_CLOCK));
             end
 
-            // conversion
-            if (frame_clock == RAMP_LAST + 1) begin
+            // conversion, read in each done clock
+            if (frame_clock == DONE_FIRST) begin
                 if (sr_rst_low != RAMP_CLOCKS)
                     fail($sformatf("sr_rst low for %0d clocks, expected %0d", sr_rst_low, RAMP_CLOCKS));
                 code_frames++;
-                for (int column = 0; column < COLUMNS; column++) begin
-                    column_code = dout[8*column +: 8];
-                    if (code_frames <= 8)
-                        codes[code_frames][column] = column_code;
-                    if (column_code !== 8'(expected_code(ramp_dv[column])))
-                        fail($sformatf("frame %0d: column %0d (dV %0.1f LSB) reads %0d, expected %0d", frame_number,
-                                       column, ramp_dv[column], column_code, expected_code(ramp_dv[column])));
-                end
                 valid_expected = 1'b1;
             end
+            if (frame_clock >= DONE_FIRST)
+                for (int column = 0; column < COLUMNS; column++) begin
+                    column_code = dout[8*column +: 8];
+                    if (frame_clock == DONE_FIRST && code_frames <= 8)
+                        codes[code_frames][column] = column_code;
+                    if (column_code !== 8'(expected_code(ramp_dv[column])))
+                        fail($sformatf("frame %0d, done clock %0d: column %0d (dV %0.1f LSB) reads %0d, expected %0d",
+                                       frame_number, frame_clock - DONE_FIRST, column, ramp_dv[column], column_code,
+                                       expected_code(ramp_dv[column])));
+                end
         end
 
         // DOUT and valid. DOUT takes TRIP at every edge that finds the
@@ -338,7 +347,7 @@ module logic_bench;
                 fail($sformatf("hold: dout %h, expected %h from trip %b", dout, readout, trip_at_edge));
             valid_expected = 1'b0;
         end
-        else if (frame_clock != RAMP_LAST + 1 && dout !== dout_before)
+        else if (frame_clock != DONE_FIRST && dout !== dout_before)
             fail($sformatf("dout changed from %h to %h away from the load, expected no change", dout_before, dout));
         if (valid !== valid_expected)
             fail($sformatf("valid %b, expected %b", valid, valid_expected));
@@ -350,7 +359,7 @@ module logic_bench;
     always @(negedge clk) begin
         foreach (dv[column])
             decided_dv[column] = dv[column];
-        #(T_CLOCK / 4);
+        #(T_CLOCK / 2 - 0.25);
         check_clock();
     end
 
@@ -473,7 +482,7 @@ module logic_bench;
     task automatic convert(input pixel_order_t order);
         wait_clock(AUTOZERO_CLOCKS + 1);
         #1 set_pixels(order);
-        wait_clock(RAMP_LAST + 1);
+        wait_clock(DONE_FIRST);
         #1 set_pixels(RESET_LEVEL);
     endtask
 
@@ -607,7 +616,7 @@ module logic_bench;
         convert(IN_ORDER);
 
         // frame 13 released from reset with hold high
-        wait_clock(RAMP_LAST + 2);
+        wait_clock(DONE_FIRST + 1);
         #1;
         rst_n = 1'b0;
         hold  = 1'b1;

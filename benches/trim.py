@@ -52,15 +52,20 @@ TRIP_AT  = 20e-9
 
 # (centre, step, count) of each staircase in volts of pixel fall. The fall
 # starts (count - 1)/2 steps above the centre and drops one step a clock.
-# The code 255 staircase spans 18 mV each way, about 70 % of the trim range,
-# and a column beyond it gives no trip point. After the code switch, RAMP still
-# creeps down by about 0.1 mV over the following microsecond, which reads
-# full scale about 0.06 mV long at tt; waiting it out costs far more than
-# it is worth at 0.8 mV a trim code.
+# The code 255 staircase spans 33 mV each way, the trim range of about
+# 25 mV with a fifth to spare, so a part whose references are a few percent
+# off still gives a trip point. After the code switch, RAMP still creeps
+# down by about 0.1 mV over the following microsecond, which reads full
+# scale about 0.06 mV long at tt; waiting it out costs far more than it is
+# worth at 0.8 mV a trim code.
 SWEEPS = {
     "code0":   (0.0,             2e-3, 8),
-    "code255": (TARGET_MV * 1e-3, 3e-3, 13),
+    "code255": (TARGET_MV * 1e-3, 3e-3, 23),
 }
+
+# VREFHI of the bench, moved off 0.65 V by a corner parameter vrefhi for
+# the runs at the ends of the trim range
+VREFHI = float(os.environ.get("SIGNOFF_VREFHI", "0.65"))
 
 
 # ----------------------------------------------------------------------------
@@ -72,7 +77,7 @@ SWEEPS = {
 RAMP_BENCH = """
 Vdd   vdda 0 {{vdd}}
 Vss   vssa 0 0
-Vhi   hi   0 0.65
+Vhi   hi   0 {vrefhi}
 Rhi   hi   refhi 2
 Vlo   lo   0 0.15
 Rlo   lo   reflo 2
@@ -97,7 +102,7 @@ Ctest ramp vssa 30p
 CONVERSION_BENCH = """
 Vdd   vdda 0 {vdd}
 Vss   vssa 0 0
-Vhi   hi   0 0.65
+Vhi   hi   0 {vrefhi}
 Rhi   hi   refhi 2
 Vlo   lo   0 0.15
 Rlo   lo   reflo 2
@@ -125,6 +130,7 @@ Vpixl pixl 0 {reset}
 Xramp vdda vssa refhi reflo clk g7 g6 g5 g4 g3 g2 g1 g0 t5 t4 t3 t2 t1 t0
 + ramp lclk vbp vbn vcmi vcml ramp_gen
 Xload ramp lclk azi pixl vcmi vdda vssa column_load
+Xbload vbp vbn vcmi vcml vbpfar vdda vssa column_bias_load
 Xcol  vdda vssa pix ramp azi azm azo lclk sr vbp vbn vcmi vcml trip column
 .option num_threads=1
 """
@@ -253,7 +259,7 @@ class Plan:
 def conversion_deck(header, title, trim_code, vdd, plan):
     netlist = os.environ["SIGNOFF_NETLIST"]
     bench = CONVERSION_BENCH.format(
-        vdd=vdd, half=nanoseconds(TCLK / 2), edge=nanoseconds(EDGE),
+        vdd=vdd, vrefhi=VREFHI, half=nanoseconds(TCLK / 2), edge=nanoseconds(EDGE),
         high=nanoseconds(TCLK / 2 - EDGE), tclk=nanoseconds(TCLK),
         code_bits=static_sources("b", "b", "g", range(7)),
         code_points=edge_points(plan.t_code, 0, vdd),
@@ -345,7 +351,7 @@ def ramp_deck(header, title, control):
         f".include {netlist}",
         f".include {ROOT / 'benches' / 'column_load.spice'}",
         subckt("ramp_gen.spice", "ramp_gen"),
-        RAMP_BENCH.format(code_bits=static_sources("b", "b", "g", range(8)),
+        RAMP_BENCH.format(vrefhi=VREFHI, code_bits=static_sources("b", "b", "g", range(8)),
                           trim_bits=static_sources("t", "ts", "t", range(6))),
         ".control",
         control,

@@ -83,9 +83,9 @@ done, valid        output     done phase, and DOUT holds a finished frame
 3.1 Frame
 ---------
 
-A frame is 306 clocks (15.3 us at 20 MHz). The first rising edge of CLK at
-which rst_n is high starts auto-zero clock 0, and frames then follow without
-a gap. The phases are shown below.
+A frame is 307 clocks (15.35 us at 20 MHz). The first rising edge of CLK
+at which rst_n is high starts auto-zero clock 0, and frames then follow
+without a gap. The phases are shown below.
 
 ===========  ======  =========  ================  ================  =====  ======
 Phase        Clocks  DAC code   AZI               AZM               AZO    SR_RST
@@ -94,6 +94,7 @@ auto-zero    32      0          high, low in      high, low in      high   high
                                 the last two      the last one
 transfer     16      0          low               low               low    high
 ramp         256     0 to 255   low               low               low    low
+last count   1       0          low               low               low    high
 done         2       0          low               low               low    high
 ===========  ======  =========  ================  ================  =====  ======
 
@@ -109,11 +110,18 @@ the ramp phase starts, 15 clocks later. With a 10 kohm source and 1 pF of
 column line (10 ns) this leaves a wide margin.
 
 The DAC code changes on the rising edge of CLK, and each column latch decides
-on the falling edge, half a clock later. The counter takes TRIP on the next
-rising edge. It counts the decisions of codes 1 to 255 that leave TRIP low,
-only in the ramp phase, and saturates at 255. DOUT is loaded at the rising
-edge that starts the done phase and holds until the same edge of the next
-frame.
+on the falling edge, half a clock later. TRIP is asynchronous to the logic.
+One flop a column samples it on the next rising edge, and only that flop's
+output enables the count, so a TRIP that changes inside the flop's aperture
+can move a code by one count but never split the count's bits. The decision
+of code c therefore reaches the count two rising edges after the code
+changed. The counter counts the decisions of codes 1 to 255 that leave TRIP
+low and saturates at 255. The count window and the load of DOUT trail the
+ramp by one clock (the last count clock), so the decision of code 255 is
+counted before DOUT is loaded. DOUT is loaded at the rising edge that
+starts the done phase and holds until the same edge of the next frame.
+TRIP must rise within 15 ns of the falling edge (40 ns after the rising
+edge), which the flow's constraints give as its arrival.
 
 3.2 Transfer function
 ---------------------
@@ -139,8 +147,9 @@ in section 7 (comparator core extracted, ramp generator schematic).
 -------------------
 
 Full scale is trimmed in the buffer's feedback divider, so the trim tree
-carries no DC current. One code moves full scale by 0.8 mV, upwards with the
-code. The trim code is chosen at 27 C and 1.8 V from two reference
+carries no DC current. Each code moves the divider's tap one unit of 2480
+down, so full scale rises with the code as the inverse of the tap's height
+(1240 units at code 32), about 0.8 mV a code and 50 mV over the 64 codes. The trim code is chosen at 27 C and 1.8 V from two reference
 conversions through a column, with TRIM at 32. Each finds the pixel fall at
 which the column trips with the DAC parked by the sequencer's hold input,
 at code 0 and then at code 255.
@@ -161,22 +170,42 @@ listed below.
 3. After the 16 clear clocks, lower the fall one step a clock (the pixel
    rises) and read DOUT bit 0 after each rising edge. The trip point lies
    between the last step that read 0 and the first that read 1.
-4. Set the fall about 18 mV above 992 mV, then raise full. After the 16
-   clear clocks, sweep again for the code 255 trip point.
+4. Set the fall about 33 mV above 992 mV, then raise full. After the 16
+   clear clocks, sweep again for the code 255 trip point, down to about
+   33 mV below 992 mV, so that the whole trim range is read with a fifth
+   to spare.
 5. Return the pixel to its reset level, then release hold.
 
 Each sweep must end within about 200 clocks of AZO, well inside the
-storage time of a frame (the trim bench's last step comes 55 clocks after
+storage time of a frame (the trim bench's last step comes 65 clocks after
 AZO). A sweep that reads 1 from its first step, or never reads 1, gives no
 trip point.
 
 The difference of the two trip points is the column's full scale, 508 LSB
 (992.19 mV) when ideal. It holds the ramp's full scale and the systematic
 gain of the column's summing capacitors and their wiring, which is equal in
-every column. The code is 32 + round((992.19 mV - FS) / 0.8 mV). The trim
-refuses a missing or non-numeric reading, a span of the wrong sign (swapped
-references), a code 0 trip point more than 50 mV from zero and a span
-outside the 64 codes. Trip points of 0 V and 0.99219 V give code 32. The
+every column. Solved for 992.19 mV, the divider's law gives the code
+32 + (992.19 mV - FS) / 0.80015 mV, which is rounded, and an end code is
+taken as long as the code needed lies less than one step beyond it. The
+trim refuses a missing or non-numeric reading, a span of the wrong sign
+(swapped references), a code 0 trip point more than 50 mV from zero and a
+span that needs a code more than one step outside 0 to 63. Trip points of
+0 V and 0.99219 V give code 32. The known answers of the tests are listed
+below (spans in mV).
+
+=================  =========  =================================================
+Span               Code       Case
+=================  =========  =================================================
+992.19             32         ideal column
+1011.39            8          references about 2% high
+972.34             57         references 2% low
+1017.79            0          end of the range
+967.38             63         end of the range
+1018.75, 966.42    refused    1.2 steps beyond either end
+=================  =========  =================================================
+
+A span of 1012.03 mV gives code 7, which leaves 0.16 mV of error against
+0.63 mV at code 8. The
 trim bench interpolates each trip point to a fraction of its step from the
 latch input at the two decisions around the trip.
 
@@ -200,7 +229,7 @@ Parameter                              Min       Typ       Max       Unit    Sou
 resolution                             8 bits over a 9-bit range             design
 LSB                                              1.953               mV      design
 full scale, 508 LSB after trim         992.27    992.27    992.65    mV      trim, through a column
-conversion time (frame)                          15.3                us      design, 20 MHz clock
+conversion time (frame)                          15.35               us      design, 20 MHz clock
 INL                                    0.25      0.25      0.38      steps   model
 DNL                                    0.31      0.31      0.38      widths  model
 boundary 1 level error                 -0.08     +0.05     +0.15     steps   boundary

@@ -5,9 +5,11 @@ Design notes
 Each note records a design failure met while the whole circuit was built,
 with its cause and the fix. Sections 1 to 4 belong to the first circuit
 (falling ramp, one-stage preamplifier), sections 5 to 8 to the rising ramp,
-the two-stage summing comparator and the drawn core, and section 9 to the
+the two-stage summing comparator and the drawn core, section 9 to the
 real-number model, the logic's benches and flow, and the trim through a
-column. Every figure is from a
+column, and section 10 to the sampled TRIP, the faster latch, the DAC's
+make-before-break drivers, the trim's whole range and the loaded bias
+lines. Every figure is from a
 schematic simulation unless it says extracted: the bench named beside it,
 or else a short transient, AC run or operating point of the block alone,
 run outside the committed benches.
@@ -386,7 +388,8 @@ couples QN to the latch's reset clock and 2.3 fF couples QN to QP, and
 2.8 fF couples the SR latch's q to qb. The counter samples TRIP 25 ns after
 the falling edge, so near-metastable decisions at ss_cold have almost no
 margin. The drawn latch and SR latch are not reworked yet, and the case is
-listed in signoff/pending.
+listed in signoff/pending. Section 10.1 records the rework that met the
+15 ns budget.
 
 8.6 Runs outside signoff
 ------------------------
@@ -514,4 +517,121 @@ missing code's level on the code above it, and prints the missing and
 out-of-order counts as figures, which two rows of the project hold at zero.
 The fault fails model_missing_codes (32 codes) and would fail inl as well
 (2.64 local steps at tt, the same sweep measured again).
+
+10. Integration
+===============
+
+10.1 Latch regeneration
+-----------------------
+
+With 1 mV at the latch input, the extracted latch and SR latch raised TRIP
+20.0 ns after the falling clock at ss_cold and 16.5 ns at tt (latch_delay,
+extracted), against the 15 ns budget. With PMOS-only regeneration both
+outputs start at VDDA and fall together at about 0.12 V/ns (about 43 fF a
+node at 5 uA). Regeneration only starts once they are a PMOS threshold
+down, about 8 ns at ss_cold, and QP must then climb back above the high
+threshold of the set decode.
+
+Three attempts did not reach the budget:
+
+* Spreading the QN, QP, q and qb tracks apart, with the reset clock
+  midway between QN and QP, cut the QN to QP coupling from 2.3 to 0.9 fF
+  and the QN to clock coupling from 2.4 to 1.6 fF, but ss_cold went only
+  from 20.0 to 18.8 ns. Balancing the clock's kick on QP (0.47 fF added in
+  a copy of the extracted deck) moved it by 0.2 ns. The delay is set by
+  the total node capacitance, not by the imbalance.
+* lvt cross-coupled PMOS loads made it slower (23.8 ns extracted at
+  ss_cold), because the loads then fight the tail while QN must fall to
+  the low decode threshold.
+* Doubling the PMOS width gave nothing, and l=0.25 PMOS left TRIP low
+  within the run (both tried on the extracted netlist by hand).
+
+A cross-coupled NMOS pair (w=1 l=0.5) between the input pair's drains and
+the outputs makes the latch regenerate from the falling clock. The
+extracted delay is now 11.7, 14.8, 11.7 and 9.2 ns at tt, ss_cold, ss_hot
+and ff_hot (latch_delay, extracted), with 0.2 ns to spare at ss_cold. The
+kickback left at the next edge fell from about 2.2 to 0.2 mV, and the latch
+offset sigma is 5.2 mV (latch_offset, 30 samples at tt, extracted). The
+cells grew to 26.4 x 18.3 um (latch) and 31.2 x 18.0 um (SR latch). Most of
+the remaining capacitance on QN and QP is the set decode's inputs, about
+13 fF a node with the dummies, and about 5 fF of wiring in each cell.
+
+10.2 Start-up with the bias lines loaded
+----------------------------------------
+
+With the tail gates of 128 columns on VBP (about 127 pF to VDDA), the
+supply's rise lifts VBP with it, and the 1 uA VBP mirror pulls it back.
+The far-end replica tail reaches 1% of its final current 90 to 122 us
+after the supply starts to rise (startup bench, schematic, ff_hot to
+ss_cold), against the 44 us of the plan's estimate at the master current.
+The start-up bench runs 160 us, so its final current is taken from the
+last 10 us and the last exit from the 1% window still lies inside the run.
+A first run of the planted start-up fault voided the whole bench, because
+the power-up measure found no exit from the window of a current that never
+rose, and the master current, which the fault must fail, was then not
+judged. The bench now lists that measure as one that may fail and prints
+the power-up time only when the exit was found, so the fault fails
+bias_startup with 0.26 uA at ss_cold.
+
+10.3 Known answer of the trim at code 8
+---------------------------------------
+
+The plan's known answer gives code 8 for a span of 1012.03 mV (references
+2% high) and code 57 for 972.34 mV. The divider's law gives code 7 for the
+first: full scale goes as the inverse of the tap's height above VSSA (1240
+units at code 32, one unit a code), so code 7 leaves 0.16 mV and code 8
+0.63 mV. The trim sweep of RAMP at tt (trim bench, 64 codes, schematic
+ramp generator) gives the same, 0.17 and 0.61 mV, and an average step of
+0.800 mV. The test of code 8 is kept as an expected failure. The trim
+takes the step from the divider (992.19 mV / 1240 = 0.80015 mV), and known
+answers at codes 0, 1, 8, 57, 62 and 63 come from spans that need exactly
+those codes.
+
+10.4 Logic bench checks and a late TRIP
+---------------------------------------
+
+The logic bench checked DOUT and the count a quarter clock after the
+falling edge, so it could not see a TRIP that arrives 24.5 ns after that
+edge (49.5 ns after the rising edge). Its checks now sample 0.25 ns before
+each rising edge. As a cross-check, a TRIP 26 ns after the falling edge,
+past the sampling edge, gives 116 failure lines in the logic bench and
+5,239 in the RTL testbench. In the RTL testbench the end-of-frame wait had
+moved onto the clock in which the checker counts a finished frame, and the
+race counted six frames instead of seven. The wait now ends in the second
+done clock, as before the frame grew by one clock.
+
+10.5 Make before break in the DAC's code drivers
+------------------------------------------------
+
+Each code driver turned N through one inverter and P through two, so a
+rising Gray bit left the switching branch floating for about 225 ps at
+ss_cold (the two lines crossed at 0.20 V), and the branch took up the swing
+of its 0.25 pF gate lines. make ramp-settle at ss_cold gave +0.284 of a
+step at code 125. Each driver is now a cross-coupled NAND pair behind a pin
+inverter, N = NAND(G, P) and P = NAND(not G, N), so a line falls only after
+the other has risen past the NAND's threshold. On a deck of the DAC alone
+(codes 123 to 130, schematic) the lines of bit 0 now overlap by 234 ps at
+ss_cold and 177 ps at ff_hot, crossing at 1.33 and 1.44 V, and make
+ramp-settle gives -0.121, -0.122 and -0.099 of a step in the 1, 2 and
+4 LSB regions at ss_cold (schematic), against 0.2.
+
+Two attempts came first:
+
+* Feedback through two skewed sense inverters gave wide overlaps (159 ps
+  on bit 7 at ss_cold), but the loop of six inversions behaved as a latch
+  when Newton started from zero. The operating points of 44 of the first
+  45 codes failed both gmin methods and fell back to source stepping, and
+  after 42 codes the run had used 18 CPU minutes. The rising line's channel
+  charge also landed well before the falling line took it back, so the DAC
+  output kicked 2.5 times harder (25 to 33 mV). The feedback now comes
+  straight from the lines.
+* A plain NAND pair with minimum-length feedback NMOS overlapped bit 7,
+  which drives one switch pair, by only 33 ps at ff_hot. The feedback
+  NMOS of the narrow driver (bits 2 to 7) is now l=0.5, which gives 88 ps.
+
+The ramp_settle transient takes about 31% more CPU time with the new
+drivers (458 s against 351 s for the transient, 2% more time points and 5%
+more iterations, at the same machine load), and a conv frame at tt about
+15.7 CPU minutes against 14. The cause of the longer time per iteration
+is not found.
 

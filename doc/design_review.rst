@@ -313,7 +313,7 @@ fix column says, and the benches check it.
    * - H5
      - Long sweeps in hold place the code 255 reading about 30 us after AZO, twice the storage time of one frame, so any droop of the stored state enters full scale.
      - trim error, size unknown
-     - Each trip point is found with a short staircase: the trim bench decides its last code 255 step 54 clocks (2.7 us) after AZO falls, well inside the 271 clocks of a frame. The datasheet limits the procedure to the same length.
+     - Each trip point is found with a short staircase: the trim bench decides its last code 255 step 65 clocks (3.2 us) after AZO falls, well inside the 271 clocks of a frame. The datasheet limits the procedure to the same length.
      - trim bench timing tests
      - fixed in the procedure. No droop figure is measured.
    * - H6

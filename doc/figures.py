@@ -38,6 +38,8 @@ ROWS = [
     ("phase margin, deg", "buffer_ac", "pm_deg", "{:.1f}"),
     ("crossover, MHz", "buffer_ac", "crossover_mhz", "{:.1f}"),
     ("master current, uA", "startup", "ibias_ua", "{:.2f}"),
+    ("power-up time, far-end tail, us", "startup", "powerup_us", "{:.0f}"),
+    ("latch and SR latch delay, 1 mV, ns", "latch_delay", "latch_delay_ns", "{:.1f}"),
     ("power, mW", "conv", "power_mw", "{:.3f}"),
     ("INL (model), local steps", "model", "inl_steps", "{:.2f}"),
     ("INL at code (model)", "model", "inl_code", "{:.0f}"),

@@ -16,42 +16,52 @@ bench prints the worst error of each slope region with its code. The limit
 is 0.3 of a step.
 
 The bench runs at ss_cold (ss, 1.7 V, -20 C, resistors and capacitors high)
-with ``make ramp-settle`` and takes about 11 CPU minutes. It is not part of
-CI.
+with ``make ramp-settle`` and takes about 13 CPU minutes, of which the
+transient is 7.6 minutes and the 256 operating points the rest. It is not
+part of CI.
 
 2. Results
 ==========
 
 The table below gives the run on the schematic at ss_cold
 (``signoff sim signoff/slope_adc.toml ramp_settle --corner ss_cold``, the
-command behind ``make ramp-settle``), made after the buffer's mirror was
-matched to its output device (Design notes, section 8.3). The run before
-that change gave +0.318, +0.145 and -0.101.
+command behind ``make ramp-settle``), made with the make-before-break code
+drivers of the DAC. The run before that change, with the same buffer and
+load, is given beside it.
 
-==========  ======  ===========  =======  ==========
-Region      Step    Worst error  At code  Result
-==========  ======  ===========  =======  ==========
-1 to 128    1 LSB   +0.284       125      met
-129 to 192  2 LSB   +0.151       181      met
-193 to 255  4 LSB   -0.100       215      met
-==========  ======  ===========  =======  ==========
+==========  ======  ===========  =======  ============  =======  ======
+Region      Step    Worst error  At code  Before        At code  Result
+==========  ======  ===========  =======  ============  =======  ======
+1 to 128    1 LSB   -0.121       125      +0.284        125      met
+129 to 192  2 LSB   -0.122       189      +0.151        181      met
+193 to 255  4 LSB   -0.099       193      -0.100        215      met
+==========  ======  ===========  =======  ============  =======  ======
 
 The limit of 0.3 of a step is the budget of the tap, the ramp line and both
-preamplifier stages together. RAMP alone uses nearly all of it at the codes
-4k + 1 near the top of the 1 LSB region, so that margin stays listed in
-signoff/pending.
+preamplifier stages together, so RAMP alone now leaves more than half of it
+at every code.
 
 3. Discussion
 =============
 
-Most codes of the 1 LSB region settle to between -0.08 and +0.01 of a step.
-The worst errors fall on the codes 4k + 1, where Gray bit 0 rises. On that
-edge the DAC output jumps by about 6 mV before it settles, and a tail of a
-few tens of nanoseconds remains at the falling edge. In the run before the
-mirror change the error on these codes grew with the code, from -0.04 at
-code 5 to +0.14 at code 65 and +0.32 at code 125. The 2 and 4 LSB regions,
-where the same disturbance is a smaller part of the step, stay well inside
-the limit.
+The worst error of the 1 LSB region still falls on a code 4k + 1, where
+Gray bit 0 rises and its 0.25 pF select lines swing, but it has changed
+sign and more than halved. The old code drivers turned N through one
+inverter and P through two, so on a rising bit the switching branch floated
+for about 0.2 ns and picked up the swing of the gate lines. RAMP then ran
+ahead of its settled level at the codes 4k + 1, by up to +0.284 of a step at
+code 125. Each driver is now a cross-coupled NAND pair, and both select
+lines of the switching level are high together on every edge. The overlap
+only joins the taps of two adjacent codes, 1 to 4 units apart, through at
+least two switches. In a short transient of the DAC alone (schematic,
+codes 123 to 130), the two select lines of bit 0 are both above half the
+supply for 234 ps on its rising edge and 236 ps on its falling edge at
+ss_cold, and for 177 ps and 178 ps at ff_hot. Bit 7, whose lines are the
+lightest, overlaps for 105 ps at ss_cold and 88 ps at ff_hot.
+
+The drivers cost time. The transient of the bench takes 458 s against
+351 s with the old drivers, with 2% more time points and 5% more Newton
+iterations.
 
 A first run had the upper divider resistor of the buffer over the
 substrate. The fast ratio of the divider then moved with the corner, and

@@ -108,6 +108,14 @@ def count_drc_report(path):
     return len(re.findall(r"^\s*violation type:", text, re.MULTILINE))
 
 
+def count_flops(path):
+    """Flip-flops and latches of the final netlist."""
+    if not path.is_file():
+        raise FlowError(f"missing netlist {path}")
+    pattern = r"^\s*sky130_fd_sc_hd__(?:df|edf|sdf|dlx|dlr)\w*\s"
+    return len(re.findall(pattern, path.read_text(errors="replace"), re.MULTILINE))
+
+
 def check_derates(path):
     if not path.is_file():
         raise FlowError(f"missing SDC {path}")
@@ -140,7 +148,8 @@ def collect(run_dir):
         "hold_slack_ns": read_metric(final, "finish__timing__hold__ws"),
     }
     cells = read_metric(final, "finish__design__instance__count__stdcell")
-    return figures, int(cells)
+    flops = count_flops(results / "6_final.v")
+    return figures, int(cells), flops
 
 
 # ----------------------------------------------------------------------------
@@ -160,12 +169,12 @@ def main():
 
     try:
         wall, cpu = run_flow(run_dir, args.columns)
-        figures, cells = collect(run_dir)
+        figures, cells, flops = collect(run_dir)
     except FlowError as error:
         log(f"error: {error}")
         return 1
 
-    log(f"{cells} cells, "
+    log(f"{cells} cells, {flops} flops, "
         f"wall {wall / 60:.1f} min, CPU {cpu / 60:.1f} min")
     print(f"violations = {figures['violations']}")
     print(f"setup_slack_ns = {figures['setup_slack_ns']:.4f}")

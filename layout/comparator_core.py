@@ -70,6 +70,8 @@ SIZE = {
         "XMt":    (5.4,   2,     3,       1),
         "XMip":   (4,     0.5,   1,       1),
         "XMin":   (4,     0.5,   1,       1),
+        "XMyn":   (1,     0.5,   1,       1),
+        "XMyp":   (1,     0.5,   1,       1),
         "XMxp":   (1,     0.5,   1,       1),
         "XMxn":   (1,     0.5,   1,       1),
         "XMrp":   (0.84,  0.15,  1,       1),
@@ -706,18 +708,21 @@ def preamp():
 def latch():
     size = SIZE["latch"]
     d = Drawing("latch")
-    tracks = {net: 6.2 + k * TRACK_PITCH for k, net in enumerate(
-        ["tail", "VBN", "INP", "INN", "LCLK", "HOLD", "lclkb", "QN", "QP", "nc1"])}
+    # Empty tracks keep QN and QP apart, and lclkb lies midway between them
+    # so that its rise at the falling clock kicks both outputs alike.
+    order = ["tail", "xn", "xp", "VBN", "INP", "INN", "HOLD", "LCLK", "nc1", None, "QN", None, "lclkb",
+             None, "QP"]
+    tracks = {net: 6.2 + k * TRACK_PITCH for k, net in enumerate(order) if net}
     pins = {net: [] for net in tracks}
-    y_n, y_p = 1.0, 12.3
-    x_tail = 7.9
-    width = max(x_tail + multi_finger_span(size["XMt"]), 21.4) + 0.6
+    y_n, y_p = 1.0, 6.2 + len(order) * TRACK_PITCH + 0.5
+    x_tail = 11.5
+    width = max(x_tail + multi_finger_span(size["XMt"]), x_tail + 13.5) + 0.6
 
     vss = d.tap_strip(0.0, width, 0.0, "p")
-    vdd = d.tap_strip(0.0, width, 14.6, "n")
-    d.box("nwell", -0.4, 11.6, width + 0.4, 15.4)
+    vdd = d.tap_strip(0.0, width, y_p + 2.3, "n")
+    d.box("nwell", -0.4, y_p - 0.7, width + 0.4, y_p + 3.1)
     d.label("met1", "VSSA", 0.3, 0.2)
-    d.label("met1", "VDDA", 0.3, 14.8)
+    d.label("met1", "VDDA", 0.3, y_p + 2.5)
 
     def single(name, x, y, polarity, nets, rail):
         """One-finger device; nets are gate, source, drain."""
@@ -732,15 +737,18 @@ def latch():
                 pins[net].append(pin)
 
     # ------------------------------------------------------------------------
-    # Reset drive and input pair
+    # Reset drive, input pair and cross-coupled nfets
     # ------------------------------------------------------------------------
     single("XMc1", 1.0, y_n, "n", ("LCLK", "VSSA", "lclkb"), vss[3] - 0.1)
     single("XMc2", 2.8, y_n, "n", ("HOLD", "VSSA", "lclkb"), vss[3] - 0.1)
 
     w, l = size["XMip"][:2]
     columns, gates = d.fingers(4.6, y_n, w, l, 2, "n", lvt=True)
-    for pin, net in zip(columns + gates, ("QN", "tail", "QP", "INP", "INN")):
+    for pin, net in zip(columns + gates, ("xn", "tail", "xp", "INP", "INN")):
         pins[net].append(pin)
+
+    single("XMyn", 7.8, y_n, "n", ("QP", "xn", "QN"), vss[3] - 0.1)
+    single("XMyp", 9.6, y_n, "n", ("QN", "xp", "QP"), vss[3] - 0.1)
 
     # ------------------------------------------------------------------------
     # Tail
@@ -757,8 +765,8 @@ def latch():
     # ------------------------------------------------------------------------
     # Loads, reset and equaliser over the tail
     # ------------------------------------------------------------------------
-    # Every pfet sits above the tail, whose pins end on the two lowest
-    # tracks, so that no pfet drop meets an nfet drop.
+    # Every pfet sits above the tail, whose pins end on tracks below every
+    # pfet track, so that no pfet drop meets an nfet drop.
     rail = vdd[1] + 0.1
     single("XMc3", x_tail + 1.0, y_p, "p", ("HOLD", "VDDA", "nc1"), rail)
     single("XMc4", x_tail + 2.8, y_p, "p", ("LCLK", "nc1", "lclkb"), rail)
@@ -771,7 +779,7 @@ def latch():
         pins[net].append(pin)
 
     single("XMrn", x_tail + 9.4, y_p, "p", ("lclkb", "VDDA", "QN"), rail)
-    single("XMeq", x_tail + 11.2, y_p, "p", ("lclkb", "QN", "QP"), rail)
+    single("XMeq", x_tail + 11.2, y_p, "p", ("lclkb", "QP", "QN"), rail)
 
     for net, y in tracks.items():
         d.track(y, pins[net], name=net if net.isupper() else None)
@@ -786,11 +794,13 @@ def sr_latch():
     d = Drawing("sr_latch")
     # An nfet drain track lies below the pfet drain track of its column
     # wherever the two differ (set under nb1, q under nc1, qb under nd1).
-    order = ["QP", "QN", "qph", "qnl", "qpx", "qnx", "qnh", "set", "q", "qb",
-             "qn2", "SR_RST", "TRIP", "nb1", "nc1", "nd1"]
-    tracks = {net: 3.7 + k * TRACK_PITCH for k, net in enumerate(order)}
+    # Empty tracks part the nets that swing against each other.
+    order = ["QP", None, "QN", "qph", "qnl", "qpx", "qnx", "qnh", "set", "q", None, "qb",
+             None, "qn2", "SR_RST", "TRIP", "nb1", "nc1", "nd1"]
+    tracks = {net: 3.7 + k * TRACK_PITCH for k, net in enumerate(order) if net}
     pins = {net: [] for net in tracks}
-    y_n, y_p = 1.0, 13.1
+    y_n, y_p = 1.0, 3.7 + len(order) * TRACK_PITCH + 0.44
+    rail = y_p + 2.3
 
     columns = [
         # nfet    pfet    gate      nfet drain  pfet source  pfet drain
@@ -815,7 +825,7 @@ def sr_latch():
         pins[gate_net].append(gate)
         pins[n_drain].append(n_cols[1])
         if p_source == "VDDA":
-            d.strap(p_cols[0], 15.5)
+            d.strap(p_cols[0], rail + 0.1)
         else:
             pins[p_source].append(p_cols[0])
         pins[p_drain].append(p_cols[1])
@@ -823,10 +833,10 @@ def sr_latch():
 
     width = x
     d.tap_strip(0.0, width, 0.0, "p")
-    d.tap_strip(0.0, width, 15.4, "n")
-    d.box("nwell", -0.4, 12.4, width + 0.4, 16.2)
+    d.tap_strip(0.0, width, rail, "n")
+    d.box("nwell", -0.4, y_p - 0.7, width + 0.4, rail + 0.8)
     d.label("met1", "VSSA", 0.3, 0.2)
-    d.label("met1", "VDDA", 0.3, 15.6)
+    d.label("met1", "VDDA", 0.3, rail + 0.2)
 
     for net, y in tracks.items():
         d.track(y, pins[net], name=net if net.isupper() else None)

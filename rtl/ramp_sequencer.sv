@@ -25,11 +25,21 @@ module ramp_sequencer (
     localparam int AUTOZERO_CLOCKS = 32;
     localparam int TRANSFER_CLOCKS = 16;
     localparam int RAMP_CLOCKS     = 256;
+    localparam int SAMPLE_CLOCKS   = 1;
     localparam int DONE_CLOCKS     = 2;
 
     localparam int RAMP_FIRST      = AUTOZERO_CLOCKS + TRANSFER_CLOCKS;
     localparam int RAMP_LAST       = RAMP_FIRST + RAMP_CLOCKS - 1;
-    localparam int FRAME_LAST      = RAMP_LAST + DONE_CLOCKS;
+    localparam int LOAD_CLOCK      = RAMP_LAST + SAMPLE_CLOCKS;
+    localparam int FRAME_LAST      = LOAD_CLOCK + DONE_CLOCKS;
+
+    // The columns sample TRIP at the edge that ends each ramp clock, so a
+    // decision reaches the count one clock after its code. The count window
+    // and the load trail the ramp by SAMPLE_CLOCKS, which counts the
+    // decisions of codes 1 to 255. Left in step with the ramp, the window
+    // would count codes 0 to 254, and a load in the ramp's last clock would
+    // miss code 255.
+    localparam int COUNT_FIRST     = RAMP_FIRST + 1 + SAMPLE_CLOCKS;
 
     // SR_RST stays high this long after hold parks the DAC or moves it, as
     // long as the transfer phase, so the latches only see a settled ramp.
@@ -39,6 +49,7 @@ module ramp_sequencer (
     logic [8:0] next_clock;
     logic [7:0] next_code;
     logic       next_ramp;
+    logic       next_counted;
     logic [7:0] parked_gray;
     logic       zeroed;
     logic       hold_taken;
@@ -47,9 +58,10 @@ module ramp_sequencer (
 
     // Frame position of the clock that the next rising edge starts
     always_comb begin
-        next_clock = (frame_clock == 9'(FRAME_LAST)) ? 9'd0 : frame_clock + 9'd1;
-        next_ramp  = (next_clock >= 9'(RAMP_FIRST)) && (next_clock <= 9'(RAMP_LAST));
-        next_code  = next_ramp ? 8'(next_clock - 9'(RAMP_FIRST)) : 8'd0;
+        next_clock   = (frame_clock == 9'(FRAME_LAST)) ? 9'd0 : frame_clock + 9'd1;
+        next_ramp    = (next_clock >= 9'(RAMP_FIRST)) && (next_clock <= 9'(RAMP_LAST));
+        next_code    = next_ramp ? 8'(next_clock - 9'(RAMP_FIRST)) : 8'd0;
+        next_counted = (next_clock >= 9'(COUNT_FIRST)) && (next_clock <= 9'(LOAD_CLOCK));
     end
 
     // Hold code, 255 is 1000_0000 in Gray code
@@ -103,11 +115,9 @@ module ramp_sequencer (
             azm          <= next_clock < 9'(AUTOZERO_CLOCKS - 1);
             azo          <= next_clock < 9'(AUTOZERO_CLOCKS);
             sr_rst       <= !next_ramp;
-            // The decision of code c is counted at the edge that ends clock c,
-            // and the decision of code 0 is never counted.
-            count_enable <= next_ramp && (next_code != 8'd0);
-            load         <= next_clock == 9'(RAMP_LAST);
-            done         <= next_clock > 9'(RAMP_LAST);
+            count_enable <= next_counted;
+            load         <= next_clock == 9'(LOAD_CLOCK);
+            done         <= next_clock > 9'(LOAD_CLOCK);
             zeroed       <= next_clock >= 9'(AUTOZERO_CLOCKS);
             parked       <= 1'b0;
             clear_count  <= 5'd0;

@@ -24,8 +24,10 @@ module slope_adc_logic #(
     logic                 count_enable;
     logic                 load;
     logic [8*COLUMNS-1:0] code;
+    logic [COLUMNS-1:0]   decision;
     logic [COLUMNS-1:0]   trip_held;
     logic                 trip_shown;
+    logic                 trip_live;
     logic                 parked;
 
     // ------------------------------------------------------------------------
@@ -57,27 +59,35 @@ module slope_adc_logic #(
             .count_enable (count_enable),
             .load         (load),
             .trip         (trip[column]),
+            .decision     (decision[column]),
             .code         (code[8*column +: 8])
         );
 
-        assign dout[8*column +: 8] = trip_shown ? {7'd0, trip_held[column]} : code[8*column +: 8];
+        assign dout[8*column +: 8] = !trip_shown ? code[8*column +: 8] :
+                                     trip_live   ? {7'd0, decision[column]} : {7'd0, trip_held[column]};
     end
 
     // ------------------------------------------------------------------------
     // Hold readout
     // ------------------------------------------------------------------------
     // While the sequencer is parked by hold, DOUT carries each column's TRIP
-    // in bit 0. The readout stays on DOUT after hold is released, with valid
-    // low, until the next load.
+    // in bit 0, taken at every rising edge. The readout stays on DOUT after
+    // hold is released, with valid low, until the next load. It shows the
+    // counter's own sample rather than sampling TRIP again, so each TRIP pin
+    // reaches exactly one flop.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             trip_shown <= 1'b0;
+            trip_live  <= 1'b0;
             trip_held  <= '0;
-        end else if (parked) begin
-            trip_shown <= 1'b1;
-            trip_held  <= trip;
-        end else if (load) begin
-            trip_shown <= 1'b0;
+        end else begin
+            trip_live <= parked;
+            if (trip_live)
+                trip_held <= decision;
+            if (parked)
+                trip_shown <= 1'b1;
+            else if (load)
+                trip_shown <= 1'b0;
         end
     end
 

@@ -28,12 +28,18 @@ XMt  tail VBN VSSA VSSA sky130_fd_pr__nfet_01v8 w=5.4 l=2 ad=1.57 as=1.57 pd=11.
 * plus kickback stays below VDDA at the inputs, where the clamps' PMOS
 * junctions would otherwise conduct at ss_cold. Its area sets most of the
 * latch offset.
-XMip QN INP tail VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMin QP INN tail VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMip xn INP tail VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMin xp INN tail VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ----------------------------------------------------------------------------
 * Regenerative loads and reset
 * ----------------------------------------------------------------------------
+* The cross-coupled nfets between the pair and the outputs start the
+* regeneration at the falling clock. With the pfets alone it waited until
+* both outputs had dipped by a pfet threshold, which took most of the
+* 22 ns extracted at ss_cold.
+XMyn QN QP xn VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMyp QP QN xp VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMxp QP QN VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMxn QN QP VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

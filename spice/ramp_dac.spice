@@ -186,21 +186,49 @@ XS1 OUT S1 b VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=
 * ----------------------------------------------------------------------------
 * Code driver
 * ----------------------------------------------------------------------------
-* N follows the pin through one inverter and P through two, so a pair is
-* briefly open on each edge instead of shorting two taps.
+* The driver makes before it breaks on both edges of G. N and P come from a
+* cross-coupled NAND pair, so each line can fall only once the other line
+* has risen past the NAND's threshold, while the line that turns on is
+* pulled up at once by the pin or its inverter. Both select lines of the
+* level are therefore high together on every edge, which joins the taps of
+* codes c and c+1 through two switches and never leaves the branch floating.
 .subckt dac_driver VDDA VSSA G N P
-XNA N G VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPA N G VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNB P N VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPB P N VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* pin inverter
+XNI gb G  VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XPI gb G  VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.42 ps=2.42
+
+* N = not (G and P)
+* The lines of bits 2 to 7 are light, so the feedback NMOS is long to hold
+* the falling line up for about 0.1 ns after the rising one at ff_hot.
+XNNG N  G  VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNPF N  P  VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNNF N  P  sn   VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNNS sn G  VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* P = not (not G and N)
+XPPG P  gb VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPPF P  N  VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPNF P  N  sp   VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPNS sp gb VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends dac_driver
 
 * bits 0 and 1 switch 128 and 64 gate pairs, about 0.25 pF a line
 .subckt dac_driver_wide VDDA VSSA G N P
-XNA N G VSSA VSSA sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=2 ad=0.44 as=0.87 pd=3.58 ps=7.16
-XPA N G VDDA VDDA sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
-XNB P N VSSA VSSA sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=2 ad=0.44 as=0.87 pd=3.58 ps=7.16
-XPB P N VDDA VDDA sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+* pin inverter
+XNI gb G  VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPI gb G  VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* N = not (G and P)
+XNNG N  G  VDDA VDDA sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+XNPF N  P  VDDA VDDA sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+XNNF N  P  sn   VSSA sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+XNNS sn G  VSSA VSSA sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+
+* P = not (not G and N)
+XPPG P  gb VDDA VDDA sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+XPPF P  N  VDDA VDDA sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+XPNF P  N  sp   VSSA sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+XPNS sp gb VSSA VSSA sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
 .ends dac_driver_wide
 
 * ----------------------------------------------------------------------------

@@ -15,6 +15,10 @@ BENCH = ROOT / "tests" / "cases" / "tb_slope_adc_logic.sv"
 # The bench runs about 0.5 s, so 60 s only catches a hang.
 TIMEOUT_S = 60
 
+# TRIP after the falling edge in ns: the latch budget, and 0.5 ns before the
+# rising edge that samples it
+TRIP_DELAYS = ("15.0", "24.5")
+
 
 def tool(name):
     path = shutil.which(name)
@@ -23,10 +27,11 @@ def tool(name):
     return path
 
 
-def compile_bench(sources, work):
+def compile_bench(sources, work, trip_delay=TRIP_DELAYS[0]):
     image = work / "tb.vvp"
     result = subprocess.run(
-        [tool("iverilog"), "-g2012", "-Wall", "-s", "tb_slope_adc_logic", "-o", str(image),
+        [tool("iverilog"), "-g2012", "-Wall", "-s", "tb_slope_adc_logic",
+         f"-Ptb_slope_adc_logic.TRIP_DELAY={trip_delay}", "-o", str(image),
          *map(str, sources), str(BENCH)],
         capture_output=True, text=True, timeout=TIMEOUT_S)
     assert result.returncode == 0, result.stdout + result.stderr
@@ -57,8 +62,9 @@ def figures(log):
 # ----------------------------------------------------------------------------
 # Bench on the RTL
 # ----------------------------------------------------------------------------
-def test_logic_bench_passes(tmp_path):
-    log = run_bench(compile_bench(RTL, tmp_path))
+@pytest.mark.parametrize("trip_delay", TRIP_DELAYS)
+def test_logic_bench_passes(tmp_path, trip_delay):
+    log = run_bench(compile_bench(RTL, tmp_path, trip_delay))
     result = figures(log)
     assert "FAIL" not in log, log
     assert result["failures"] == 0, log
@@ -83,9 +89,37 @@ def faulty_copy(tmp_path, file_name, original, replacement):
     return copies
 
 
-def test_bench_catches_counting_code_zero(tmp_path):
-    sources = faulty_copy(tmp_path, "ramp_sequencer.sv", "next_ramp && (next_code != 8'd0)", "next_ramp")
+# (case, file, original text, deliberate slip)
+SLIPS = [
+    ("counting_code_zero", "ramp_sequencer.sv", "COUNT_FIRST     = RAMP_FIRST + 1 + SAMPLE_CLOCKS;",
+     "COUNT_FIRST     = RAMP_FIRST + SAMPLE_CLOCKS;"),
+    ("window_left_with_the_ramp", "ramp_sequencer.sv", "SAMPLE_CLOCKS   = 1;", "SAMPLE_CLOCKS   = 0;"),
+    ("load_left_at_the_ramp_end", "ramp_sequencer.sv", "load         <= next_clock == 9'(LOAD_CLOCK);",
+     "load         <= next_clock == 9'(RAMP_LAST);"),
+    ("azm_released_with_azi", "ramp_sequencer.sv", "azm          <= next_clock < 9'(AUTOZERO_CLOCKS - 1);",
+     "azm          <= next_clock < 9'(AUTOZERO_CLOCKS - 2);"),
+    ("binary_hold_code", "ramp_sequencer.sv", "8'b1000_0000", "8'hff"),
+    ("sr_rst_held_in_hold", "ramp_sequencer.sv", "sr_rst       <= clear_start || clear_count != 5'd0;",
+     "sr_rst       <= 1'b1;"),
+    ("one_clock_clear", "ramp_sequencer.sv", "localparam int CLEAR_CLOCKS    = 16;",
+     "localparam int CLEAR_CLOCKS    = 1;"),
+]
+
+
+@pytest.mark.parametrize("file_name, original, replacement",
+                         [slip[1:] for slip in SLIPS], ids=[slip[0] for slip in SLIPS])
+def test_bench_catches_a_slip(tmp_path, file_name, original, replacement):
+    sources = faulty_copy(tmp_path, file_name, original, replacement)
     result = figures(run_bench(compile_bench(sources, tmp_path)))
+    assert result["failures"] > 0
+    assert not result["passed"]
+
+
+@pytest.mark.parametrize("trip_delay", TRIP_DELAYS)
+def test_bench_catches_an_unsampled_trip(tmp_path, trip_delay):
+    sources = faulty_copy(tmp_path, "column_counter.sv", "(count_enable && !decision &&",
+                          "(count_enable && !trip &&")
+    result = figures(run_bench(compile_bench(sources, tmp_path, trip_delay)))
     assert result["failures"] > 0
     assert not result["passed"]
 
@@ -94,36 +128,6 @@ def test_bench_catches_an_unreset_output(tmp_path):
     sources = faulty_copy(tmp_path, "slope_adc_logic.sv", "valid <= 1'b0;", "valid <= valid;")
     result = figures(run_bench(compile_bench(sources, tmp_path)))
     assert result["unknown_outputs"] > 0
-    assert not result["passed"]
-
-
-def test_bench_catches_azm_released_with_azi(tmp_path):
-    sources = faulty_copy(tmp_path, "ramp_sequencer.sv", "azm          <= next_clock < 9'(AUTOZERO_CLOCKS - 1);",
-                          "azm          <= next_clock < 9'(AUTOZERO_CLOCKS - 2);")
-    result = figures(run_bench(compile_bench(sources, tmp_path)))
-    assert result["failures"] > 0
-    assert not result["passed"]
-
-
-def test_bench_catches_a_binary_hold_code(tmp_path):
-    sources = faulty_copy(tmp_path, "ramp_sequencer.sv", "8'b1000_0000", "8'hff")
-    result = figures(run_bench(compile_bench(sources, tmp_path)))
-    assert result["failures"] > 0
-
-
-def test_bench_catches_sr_rst_held_in_hold(tmp_path):
-    sources = faulty_copy(tmp_path, "ramp_sequencer.sv", "sr_rst       <= clear_start || clear_count != 5'd0;",
-                          "sr_rst       <= 1'b1;")
-    result = figures(run_bench(compile_bench(sources, tmp_path)))
-    assert result["failures"] > 0
-    assert not result["passed"]
-
-
-def test_bench_catches_a_one_clock_clear(tmp_path):
-    sources = faulty_copy(tmp_path, "ramp_sequencer.sv", "localparam int CLEAR_CLOCKS    = 16;",
-                          "localparam int CLEAR_CLOCKS    = 1;")
-    result = figures(run_bench(compile_bench(sources, tmp_path)))
-    assert result["failures"] > 0
     assert not result["passed"]
 
 

@@ -69,6 +69,48 @@ def test_step_enters_with_its_size():
     assert trim.choose_code(0.002, 0.982, step_mv=0.4) == 62
 
 
+# Away from code 32, in both directions. Full scale goes as the inverse of
+# the tap's height, so a span needing code c is TARGET + (32 - c) steps.
+def span_needing(code):
+    return trim.TARGET_MV + (trim.PRESENT - code) * trim.FS_STEP_MV
+
+
+def test_step_follows_the_divider():
+    assert trim.FS_STEP_MV == pytest.approx(0.80015, abs=1e-5)
+
+
+def test_references_2_percent_high_lower_the_code_to_7():
+    # 1012.03 mV is 24.80 steps long; code 7 leaves 0.16 mV and code 8 0.63 mV
+    assert trim.choose_code(0.0, 1.01203) == 7
+
+
+@pytest.mark.xfail(strict=True, reason="the divider's law gives code 7 for a span of 1012.03 mV, "
+                   "0.16 mV from full scale against 0.63 mV at code 8; the trim sweep of RAMP at tt "
+                   "gives the same (0.17 and 0.61 mV)")
+def test_span_of_1012_03_mv_gives_code_8():
+    assert trim.choose_code(0.0, 1.01203) == 8
+
+
+def test_span_of_972_34_mv_gives_code_57():
+    assert trim.choose_code(0.0, 0.97234) == 57
+
+
+@pytest.mark.parametrize("code", [0, 1, 8, 57, 62, 63])
+def test_span_needing_a_code_gives_it(code):
+    assert trim.choose_code(0.0, span_needing(code) / 1e3) == code
+
+
+@pytest.mark.parametrize("needed, code", [(-0.8, 0), (-0.4, 0), (63.4, 63), (63.8, 63)])
+def test_span_within_a_step_beyond_an_end_takes_the_end_code(needed, code):
+    assert trim.choose_code(0.0, span_needing(needed) / 1e3) == code
+
+
+@pytest.mark.parametrize("needed", [-1.2, -2.0, 64.2, 65.0])
+def test_span_a_step_beyond_an_end_is_refused(needed):
+    with pytest.raises(trim.TrimError, match="outside"):
+        trim.choose_code(0.0, span_needing(needed) / 1e3)
+
+
 def test_readings_as_text():
     assert trim.choose_code("0.002", "0.982", step_mv=0.8) == 47
 
@@ -288,6 +330,14 @@ def test_staircases_rise_through_their_centres():
     for name, (_, falls) in plan.sweeps.items():
         assert all(after < before for before, after in zip(falls, falls[1:]))
         assert falls[0] > centres[name] > falls[-1]
+
+
+def test_code_255_staircase_reads_the_whole_trim_range():
+    # the range with a fifth to spare, and a trip point interpolated inside it
+    _, falls = bench.Plan().sweeps["code255"]
+    reach = 1.2 * (trim.CODES / 2 + 1) * trim.FS_STEP_MV * 1e-3
+    assert falls[0] - trim.TARGET_MV * 1e-3 >= max(reach, 0.030)
+    assert trim.TARGET_MV * 1e-3 - falls[-1] >= max(reach, 0.030)
 
 
 def test_sr_reset_is_low_only_over_the_staircases():

@@ -7,17 +7,27 @@ Both conversions go through the ramp generator and one column at 27 C and
 1.8 V with TRIM at its present code. Each gives the pixel fall at which the
 column trips, with the DAC parked at code 0 and at code 255. Full scale is
 the trip point at code 255 less the trip point at code 0, so it carries the
-column's gain as well as the ramp's. The trim code moves full scale by
-FS_STEP_MV a code, upwards with the code.
+column's gain as well as the ramp's.
+
+The code picks the tap of the buffer's feedback divider that feeds the
+inverting input. Each code moves that tap one unit down a divider whose tap
+sits PRESENT_TAP_UNITS above VSSA at the present code, so the gain, and with
+it full scale, goes as 1 / (PRESENT_TAP_UNITS - (code - PRESENT)). Solved for
+the full scale of TARGET_MV, the code is linear in the reading, with a step
+of TARGET_MV / PRESENT_TAP_UNITS (0.80 mV) at the present code.
 """
 
 import math
 import sys
 
 TARGET_MV = 992.1875
-FS_STEP_MV = 0.8
 PRESENT = 32
 CODES = 64
+
+# 1208 units of the lower divider end, one series unit and 31 units of the
+# trim string below the tap of code 32
+PRESENT_TAP_UNITS = 1240
+FS_STEP_MV = TARGET_MV / PRESENT_TAP_UNITS
 
 # A trip point at code 0 further than this from dV = 0 is no column offset,
 # and most likely a ramp level passed in its place.
@@ -61,9 +71,13 @@ def choose_code(trip_code0_volts, trip_code255_volts, present=PRESENT, step_mv=F
         raise TrimError(f"the trip point at code 0 lies {1e3 * start:.1f} mV from dV = 0, "
                         f"beyond {OFFSET_LIMIT_MV:.0f} mV")
 
-    code = present + round((TARGET_MV - span_mv) / step_mv)
-    if not 0 <= code < CODES:
-        raise TrimError(f"full scale of {span_mv:.2f} mV needs code {code}, outside 0 to {CODES - 1}")
+    # An end code is still taken when it leaves less than one step, so
+    # every part that the range can correct is trimmed.
+    needed = present + (TARGET_MV - span_mv) / step_mv
+    code = min(max(round(needed), 0), CODES - 1)
+    if abs(needed - code) > 1:
+        raise TrimError(f"full scale of {span_mv:.2f} mV needs code {needed:.1f}, "
+                        f"more than one step outside 0 to {CODES - 1}")
     return code
 
 

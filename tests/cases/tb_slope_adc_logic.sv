@@ -1,17 +1,22 @@
 // ============================================================================
 // tb_slope_adc_logic.sv  self-checking testbench of the ADC logic
 // ============================================================================
-`timescale 1ns / 1ns
+`timescale 1ns / 100ps
 
-module tb_slope_adc_logic;
+module tb_slope_adc_logic #(
+    // TRIP after the falling edge in ns, 15 or 24.5 (0.5 ns before the
+    // rising edge that samples it)
+    parameter real TRIP_DELAY = 15.0
+);
 
     localparam int COLUMNS         = 12;
-    localparam int FRAME_CLOCKS    = 306;
+    localparam int FRAME_CLOCKS    = 307;
     localparam int AUTOZERO_CLOCKS = 32;
     localparam int RAMP_FIRST      = 48;
     localparam int RAMP_LAST       = 303;
+    localparam int LOAD_CLOCK      = 304;
+    localparam int DONE_FIRST      = 305;
     localparam int CLEAR_CLOCKS    = 16;
-    localparam int TRIP_DELAY      = 15;
     localparam int OUTPUT_BITS     = 8 + 4 + 8 * COLUMNS + 2;
 
     // ------------------------------------------------------------------------
@@ -58,7 +63,7 @@ module tb_slope_adc_logic;
     task automatic fail(input string message);
         failures++;
         if (failures <= 20)
-            $display("FAIL at %0t ns: %s", $time, message);
+            $display("FAIL at %t: %s", $realtime, message);
     endtask
 
     // ------------------------------------------------------------------------
@@ -218,9 +223,9 @@ module tb_slope_adc_logic;
                 fail($sformatf("clock %0d: azo %b", frame_clock, azo));
             if (sr_rst !== !(frame_clock >= RAMP_FIRST && frame_clock <= RAMP_LAST))
                 fail($sformatf("clock %0d: sr_rst %b", frame_clock, sr_rst));
-            if (done !== (frame_clock > RAMP_LAST))
+            if (done !== (frame_clock > LOAD_CLOCK))
                 fail($sformatf("clock %0d: done %b", frame_clock, done));
-            if (frame_clock == RAMP_LAST + 1) begin
+            if (frame_clock == DONE_FIRST) begin
                 load_expected();
                 valid_expected = 1'b1;
                 frames_done++;
@@ -325,6 +330,7 @@ module tb_slope_adc_logic;
 
     // Inputs change 1 ns after a falling edge, clear of the checkers.
     initial begin
+        $timeformat(-9, 1, " ns", 0);
         set_pixels(1'b0);
 
         // reset, released at a falling edge
@@ -335,10 +341,10 @@ module tb_slope_adc_logic;
         rst_n = 1'b1;
 
         // frame 1, then frame 2 with the columns reversed during transfer
-        wait_clock(RAMP_LAST + 2);
+        wait_clock(DONE_FIRST + 1);
         wait_clock(40);
         #1 set_pixels(1'b1);
-        wait_clock(RAMP_LAST + 2);
+        wait_clock(DONE_FIRST + 1);
 
         // Frame 3 is cut at code 102 by hold at zero, then held at full scale
         // and at zero again. Columns 8 to 11 have tripped in the ramp, and
@@ -363,7 +369,7 @@ module tb_slope_adc_logic;
 
         // frame 4 must start clean after the cut
         wait_clock(0);
-        wait_clock(RAMP_LAST + 2);
+        wait_clock(DONE_FIRST + 1);
 
         // frame 5 with hold requested in auto-zero clock 5
         wait_clock(5);
@@ -374,7 +380,7 @@ module tb_slope_adc_logic;
 
         // frame 6 after it
         wait_clock(0);
-        wait_clock(RAMP_LAST + 2);
+        wait_clock(DONE_FIRST + 1);
 
         // frame 7 with hold at full scale requested in auto-zero clock 30
         wait_clock(30);
@@ -389,7 +395,7 @@ module tb_slope_adc_logic;
 
         // frame 8 after it
         wait_clock(0);
-        wait_clock(RAMP_LAST + 2);
+        wait_clock(DONE_FIRST + 1);
 
         // Frame 9 is held in transfer for the trim. Column 3 is swept at both
         // codes, column 0 trips at code 0 and column 4 only at code 255.
@@ -416,7 +422,7 @@ module tb_slope_adc_logic;
 
         // frame 10 after the trim
         wait_clock(0);
-        wait_clock(RAMP_LAST + 2);
+        wait_clock(DONE_FIRST + 1);
 
         // reset at a falling edge, released with hold high
         @(negedge clk);
@@ -434,7 +440,7 @@ module tb_slope_adc_logic;
 
         // frame 12 after it
         wait_clock(0);
-        wait_clock(RAMP_LAST + 2);
+        wait_clock(DONE_FIRST + 1);
 
         if (entry_clears != 5 || rise_clears != 2 || fall_clears != 1)
             fail($sformatf("clears started in hold by %0d entries, %0d rises and %0d falls of full, expected 5, 2 and 1",

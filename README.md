@@ -6,8 +6,9 @@ SKY130 at 1.8 V. One ramp generator serves 128 columns. Each column turns a
 (1 LSB = 1.953 mV). The ramp rises from 0.30 V in 1 LSB steps for 128 codes,
 2 LSB steps for 64 codes and 4 LSB steps for 64 codes, while the counter
 advances one code a clock, so the quantization step follows the photon shot
-noise. A conversion takes 12.8 us of ramp at 20 MHz plus 2.4 us of
-auto-zero and transfer.
+noise. A frame of 307 clocks takes 15.35 us at 20 MHz: 12.8 us of ramp,
+2.4 us of auto-zero and transfer, and three clocks to count the last
+decision and present DOUT.
 
 Each column couples its pixel and the ramp through two equal 200 fF
 capacitors onto one summing gate, so every decision is taken with the
