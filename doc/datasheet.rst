@@ -328,6 +328,42 @@ common offset included, within half a local step of its ideal level. The
 lowest chain gain of one offset sample, 19.4 at ff_hot, is below the plan's
 20, and the offset row still holds there with 2.69 mV.
 
+4.4 Row noise
+-------------
+
+The ramp generator's own noise reaches every column of a row alike, so it
+is stated beside the comparator's. Each decision compares RAMP with the
+level stored when AZI opened at code 0, more than 0.8 us earlier, so the
+two samples are uncorrelated and the row noise at code c is the root of
+n(0) squared plus n(c) squared. Each n is the .noise of RAMP, with the
+lumped column load in its ramp state, through a first-order response of
+10 ns, from 10 kHz to 1 GHz, and is referred to PIX one to one. The table
+below comes from `make row-noise` on commit f4fc750 (row_noise bench, schematic ramp
+generator, trim code 32). It is an estimate from .noise.
+
+==========================  ==========  ==========  ==========  ==========
+Figure, mV rms              tt          ss_cold     ss_hot      ff_hot
+==========================  ==========  ==========  ==========  ==========
+RAMP noise at code 0        0.20        0.18        0.23        0.23
+RAMP noise at code 128      0.22        0.20        0.26        0.25
+RAMP noise at code 255      0.24        0.24        0.31        0.26
+row noise at code 128       0.30        0.27        0.35        0.34
+row noise at code 255       0.31        0.30        0.39        0.34
+==========================  ==========  ==========  ==========  ==========
+
+4.5 Power-up
+------------
+
+VBP carries the tail gates of every column, about 1 pF a column and
+127 pF for 128 columns. The supply's rise lifts VBP with it, and the 1 uA
+VBP mirror then pulls it back, so the columns' tails reach their current
+long after the master current has started. The startup bench ramps VDDA
+from 0 V in 10 us with the bias lines of 128 columns behind 2.56 mm of
+line, and gives the time from the start of the supply's rise until a
+replica tail at the far end of VBP carries its final current within 1%.
+That power-up time is 90 to 122 us over the corners (section 4.3), and no
+frame should be converted before it.
+
 5. Linearity
 ============
 
