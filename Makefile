@@ -97,7 +97,7 @@ trim-range: logic layout
 # ----------------------------------------------------------------------------
 CROSSINGS        := benches/crossings.toml
 CROSSING_CORNERS := ss_cold_hv ff_hot_lv ss_rc_low ff_rc_high
-CROSSING_BENCHES := startup buffer_ac trim offset latch_offset conv
+CROSSING_BENCHES := startup buffer_ac trim offset latch_offset latch_delay conv
 
 crossings: logic
 	mkdir -p build/run/crossings

@@ -56,8 +56,28 @@ the offset row's 30 mismatch samples are not run at these points. The case
 is listed in signoff/pending.
 
 (2) Over the 15 ns budget of latch and SR latch, with less than 1 mV of
-overdrive at the latch input (Design notes, section 8.5). Listed in
-signoff/pending.
+overdrive at the latch input (Design notes, section 8.5), in the latch
+that was reworked afterwards (table below).
+
+After the latch gained its cross-coupled NMOS pair, the DAC its
+make-before-break drivers and the benches the bias loads of 128 columns,
+the latch_delay and startup benches were run again at the four points on
+commit bfd2a6c (`signoff sim benches/crossings.toml BENCH --corner POINT`,
+latch and SR latch extracted). The other benches were not run again.
+
+=================================  ==========  ==========  ==========  ==========
+Figure (bench)                     ss_cold_hv  ff_hot_lv   ss_rc_low   ff_rc_high
+=================================  ==========  ==========  ==========  ==========
+latch to TRIP, 1 mV, ns            14.9        9.1         9.4         16.5 (3)
+master current, uA (startup)       1.74        2.53        2.87        1.53
+power-up time, us (startup)        119         92          86          128
+=================================  ==========  ==========  ==========  ==========
+
+(3) Over the 15 ns budget. With resistors high at -20 C the master current
+falls to 1.53 uA, so the latch tail, a mirror of it, carries about a
+quarter less than at tt, and the decision regenerates more slowly. The
+case is listed in signoff/pending (latch_delay_crossing). The budget is
+met at the four corners of the sign-off run.
 
 The trim is held at the code chosen at 27 C and 1.8 V for the point's
 process, as in the sign-off run. Full scale stays within 0.8 mV of its

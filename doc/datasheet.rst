@@ -209,6 +209,31 @@ A span of 1012.03 mV gives code 7, which leaves 0.16 mV of error against
 trim bench interpolates each trip point to a fraction of its step from the
 latch input at the two decisions around the trip.
 
+3.4 Ends of the trim range
+--------------------------
+
+The conversion and boundary rows must hold at both ends of the trim range,
+where the divider's fast ratio differs most from its slow one. With
+VREFHI moved to 0.638 V and 0.663 V (references 1.8% low and 2.6% high
+against 0.65 V), the production trim chooses codes within two of each end,
+and conv and boundary run at that code. The table below comes from
+`make trim-range` on commit f4fc750 (comparator core extracted, ramp
+generator schematic). Every conv column read its ideal code (127, 128,
+191, 192, 0, 64, 217, 255) in all eight runs.
+
+==========  ======  =========  ==========  ===========  ===========  =========
+Corner      VREFHI  Trim code  conv error  Boundary 1   Boundary 2   Power
+==========  ======  =========  ==========  ===========  ===========  =========
+tt          0.638   63         0 codes     -0.08 step   -0.12 step   0.626 mW
+tt          0.663   1          0 codes     -0.02 step   -0.20 step   0.627 mW
+ss_cold     0.638   63         0 codes     +0.18 step   -0.10 step   0.497 mW
+ss_cold     0.663   1          0 codes     +0.15 step   -0.20 step   0.498 mW
+==========  ======  =========  ==========  ===========  ===========  =========
+
+The boundary errors stay within 0.2 of a step of the limit's centre at
+both ends, so the divider's fast ratio follows the trim tap closely enough
+and was not changed.
+
 4. Characteristics
 ==================
 
@@ -607,7 +632,8 @@ The ramp sequencer and the column counters are checked by a self-checking
 Icarus testbench around the model (benches/logic_bench.sv), which steps six
 columns by -5, 0.5, 127.5, 506, 510 and 530 LSB, checks their codes against
 the transfer function, the clamp release order, SR_RST, GRAY and DOUT in
-every clock, converts two identical frames, cuts a frame short by hold at
+every clock (DOUT in both done clocks), runs once with TRIP arriving 40 ns
+and once 49.5 ns after the rising edge, converts two identical frames, cuts a frame short by hold at
 code 100 (with full high and then low) and by reset, and checks that the
 next frames convert correctly. A reset test counts every output bit left
 unknown one clock into reset and just after its release.
@@ -615,7 +641,9 @@ unknown one clock into reset and just after its release.
 slope_adc_logic is taken through the kit's stock OpenROAD flow on sky130hd
 by flow/run.py, with the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C,
 1.95 V) Liberty corners and a derate of 5%, at a 50 ns clock with 10 ns of
-input and output delay. It is run with the product's 128 columns, at a core utilisation of 35% and a
+input and output delay, except TRIP, which arrives 40 ns after the rising
+edge (the falling edge plus the latch and SR latch's 15 ns), so that the
+slack covers the path from each column pin to its sampling flop. It is run with the product's 128 columns, at a core utilisation of 35% and a
 placement density of 0.50, which let detailed routing converge in a few
 passes. The results are listed
 below (flow bench of the sign-off run).
@@ -659,9 +687,12 @@ offset         bias and one column, sweeps of 14 mV either side at both ends of
                the range, 30 mismatch samples
 latch_offset   latch and sr_latch behind the output storage and clamps, 30
                mismatch samples
+latch_delay    latch and sr_latch behind the output storage and clamps, 1 mV
+               at the latch input, falling edge of LCLK to TRIP
 noise          .noise of one column at both ends, kT/C estimate, chain gain
                and output time constant
-startup        bias generator with VDDA ramped from 0 V
+startup        bias generator with VDDA ramped from 0 V, the bias lines of 128
+               columns, and a replica tail at the far end of VBP, 160 us
 buffer_ac      loop gain of the ramp buffer, DAC codes 0, 128, 255, trim codes
                0, 32, 63, ramp and auto-zero loads
 trim           the two reference conversions through ramp_gen and one column
@@ -723,5 +754,8 @@ logic          about 1 s
 =============  ==========================================================
 
 Records that CI does not make are `make ramp-settle` (Ramp settling runs),
-`make ramp-bow` (section 5.3) and `make crossings` (Crossing runs), each
-with its results and failures.
+`make ramp-bow` (section 5.3), `make trim-range` (section 3.4),
+`make row-noise` (section 4.4) and `make crossings` (Crossing runs), each
+with its results and failures. The crossing runs were made before the
+latch, the DAC drivers and the bias loads of this revision, and are not
+repeated.

@@ -13,7 +13,11 @@ P1 to P5). The first whole circuit was then run at the corners and reviewed
 (cases C1 to C6), the summing input that replaced its comparator input
 was reviewed before it was designed (cases S1 to S5), and the hold mode
 that lets the production trim read a column's trip through the logic was
-reviewed before it was built into the benches (cases H1 to H7). The tables below keep
+reviewed before it was built into the benches (cases H1 to H7). The drawn
+IP was then read as it would be integrated (cases D1 to D7), and the
+plan's answers were reviewed before they were built (cases I1 to I5). No
+further review was made of the design that answers them, because it
+follows the plan's ports, phases and budgets. The tables below keep
 each failing case, its severity, the fix, the test or run that covers it and
 its state. A state of "open" means that the case is listed in
 signoff/pending.
@@ -337,3 +341,114 @@ the span (swapped references give a negative span), and the readout timing,
 in which TRIP rises within 15 ns of the falling edge and DOUT takes it 25 ns
 later, as the counter does.
 
+7. Review of the drawn slope ADC
+================================
+
+The landed IP, with every row met and both configurations signed off, was
+read as at a design review: its netlists, benches, constraints and pending
+list, with runs of references 2% off. The cases below were shown by those
+files and runs. The fixes follow the plan's answers, and the states give
+the figures of the runs named in the datasheet, section 10.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 24 18 14
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - State
+   * - D1
+     - TRIP fed the count enable of eight flops unsampled. At ss_cold the extracted latch and SR latch raised it 22 ns after the falling edge with under 1 mV at the latch input, 3 ns before the counter's edge, and a TRIP inside the flops' aperture at 127 to 128 could leave any code. The flow gave TRIP an arrival of 10 ns.
+     - blocks conversion rows in silicon; misleading flow slack
+     - One sampling flop a column, whose output alone enables the count. The count window and the load of DOUT move one clock later and the frame is 307 clocks. The flow's constraints give TRIP an arrival of 40 ns. A cross-coupled NMOS pair in the latch brings the delay within 15 ns.
+     - logic bench (TRIP at 40 and 49.5 ns, DOUT read in each done clock); flow slack; latch_delay row at every corner, extracted
+     - fixed. latch_delay 11.7, 14.8, 11.7 and 9.2 ns at tt, ss_cold, ss_hot and ff_hot (extracted); flow setup slack +10.35 ns with TRIP at 40 ns.
+   * - D2
+     - The drawn core is 109.5 um wide, while the benches wire the columns at a 20 um pitch.
+     - misleading settling and power figures
+     - Columns drawn at a 20 um pitch that abut, with the benches' wiring taken from the drawing.
+     - drawn width; an array of four columns through DRC and LVS; frames with the drawn wiring
+     - open, the next piece of work (signoff/pending, column_pitch).
+   * - D3
+     - Each DAC driver turned N through one inverter and P through two, so a rising Gray bit floated the switching branch and a falling one joined two taps. The worst ramp error was +0.284 of a step at code 125 at ss_cold.
+     - degrades boundary margin
+     - Each code driver is a cross-coupled NAND pair behind a pin inverter, so a select line falls only after the other has risen. Bit 0 overlaps by 234 ps at ss_cold and 177 ps at ff_hot.
+     - make ramp-settle at ss_cold
+     - fixed. -0.121, -0.122 and -0.099 of a step in the 1, 2 and 4 LSB regions at ss_cold (make ramp-settle, schematic).
+   * - D4
+     - The trim read the code 255 trip point within 18 mV of 992 mV, while its range corrects about 25 mV, so parts with VREFHI at 0.64 or 0.66 V were refused.
+     - rejects parts that the trim corrects
+     - The code 255 staircase spans 33 mV either side, the range with a fifth to spare. An end code is taken while it leaves less than one step.
+     - trim tests (staircase reach, end codes, refusals beyond both ends); make trim-range
+     - fixed. References 1.8% low and 2.6% high are trimmed to codes 63 and 1, and conv reads every ideal code there at tt and ss_cold, with boundary errors within 0.2 of a step (make trim-range).
+   * - D5
+     - No bench loaded the bias lines beyond eight columns, although VBP carries about 1 pF of tail gates a column.
+     - misleading start-up figure
+     - The tail gates, latch tails and clamp sources of the other columns load VBP, VBN, VCMI and VCML behind 2.56 mm of line in every frame and in the trim's conversions, and those of 128 columns in the start-up bench, which prints the power-up time of a far-end replica tail.
+     - startup bench (bias_startup row, power-up time)
+     - fixed. Power-up time 90 to 122 us, master current 1.70 to 2.57 uA (startup, schematic).
+   * - D6
+     - The noise bench drove RAMP from an ideal source, so the ramp generator's own noise, common to a row, was stated nowhere.
+     - misleading noise figure
+     - A row-noise bench gives the ramp generator's noise at RAMP, referred to PIX through the column's 10 ns response.
+     - make row-noise (datasheet, section 4.4)
+     - fixed. 0.27 to 0.35 mV rms at code 128 and 0.30 to 0.39 mV rms at code 255 (row_noise, schematic).
+   * - D7
+     - A fresh-clone CI took 49.7 minutes against the aim of 30.
+     - degrades landing margin
+     - The frames and the flow are listed first, and the core's configuration runs beside the whole circuit's.
+     - CI time recorded in the README
+     - @D7STATE@
+
+8. Review of the integration change
+===================================
+
+The plan's answers to D1 to D7 were reviewed by one reviewer with only the
+specification, the plan and the measured figures, who found the cases
+below. Make before break at the tree's upper levels was worked and held,
+as did the settling budget and the 20 um pitch for the capacitors and the
+input pair.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 24 18 14
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - State
+   * - I1
+     - The sampling flop delays each decision by one clock. The old count window counts the decisions of codes 0 to 254, and a window moved alone counts code 255 only at the first done edge, so 510 LSB reads 254 in done clock 0.
+     - blocks conversion rows
+     - Count window and DOUT load one clock later, two done clocks after the load, a frame of 307 clocks.
+     - logic bench reading DOUT in each done clock, with TRIP at 40 and 49.5 ns
+     - fixed. 0 failures and 0 unknown outputs with TRIP at both times (logic).
+   * - I2
+     - A known answer at code 32 alone passes a trim whose step has the wrong sign or size, and the range-end runs at 0.64 and 0.66 V reach codes 57 and 8, not the ends.
+     - blocks full-scale row off centre
+     - Known answers at codes 0, 1, 8, 57, 62 and 63, refusals beyond both ends, range-end runs within two codes of each end.
+     - trim tests; make trim-range
+     - fixed, with one listed miss: the plan's answer of code 8 for 1012.03 mV reads 7 (design notes, section 10.3). The range-end runs chose codes 63 and 1 (make trim-range).
+   * - I3
+     - Twelve frames at the 8-minute ceiling and the other runs make 244 CPU minutes, 30.5 minutes on 8 cores perfectly packed.
+     - degrades landing margin
+     - Longest runs first.
+     - CI time recorded
+     - @I3STATE@
+   * - I4
+     - Row noise read at code c alone shows 71% of the noise that a decision sees.
+     - misleading noise figure
+     - The root of n(0) squared plus n(c) squared at codes 128 and 255.
+     - make row-noise
+     - fixed.
+   * - I5
+     - A power-up time taken when VBP is within 1% ends early, because 1% of its gate voltage is about 40% of a weak-inversion tail current.
+     - misleading power-up figure
+     - A far-end replica tail judged to 1% of its current, and a bench of 160 us.
+     - startup bench
+     - fixed.

@@ -38,8 +38,8 @@ Region      Step    Worst error  At code  Before        At code  Result
 ==========  ======  ===========  =======  ============  =======  ======
 
 The limit of 0.3 of a step is the budget of the tap, the ramp line and both
-preamplifier stages together, so RAMP alone now leaves more than half of it
-at every code.
+preamplifier stages together. RAMP alone may use at most 0.2 of a step, so
+that the preamplifier's lag keeps its share, and now uses at most 0.122.
 
 3. Discussion
 =============

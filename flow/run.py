@@ -50,7 +50,10 @@ def run_flow(run_dir, columns):
     for folder in ("objects", "logs", "reports", "results"):
         shutil.rmtree(run_dir / folder, ignore_errors=True)
 
-    env = dict(os.environ)
+    # The stock flow's stages are not safe to run in parallel, so the flow
+    # must not join the job server of a make that called signoff.
+    env = {name: value for name, value in os.environ.items()
+           if name not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES")}
     env["TMPDIR"] = "/tmp"
 
     command = [

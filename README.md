@@ -18,6 +18,9 @@ follow. The DAC tree is addressed in reflected Gray code, so each step
 switches one level of the tree. The code changes on the rising clock edge
 and the column latch decides on the falling edge, half a clock later, so
 every decision belongs to the step that made it in all three slope regions.
+Each column's TRIP is sampled by one flop before it enables the count, so
+a decision close to the clock edge can move a code by one count but never
+split its bits.
 
 ## Block diagram
 
@@ -133,11 +136,15 @@ pytest from requirements.txt and run the Python and logic tests:
 
 Longer records outside CI are `make ramp-settle` (RAMP at every falling edge
 of a frame at ss_cold), `make ramp-bow` (the ramp's bow over 30 mismatch
-samples at ff_hot), `make latch-offset`, `make flow` (the stock flow alone)
-and `make crossings` (each block's shortest bench at the crossings of the
-supply, temperature and passive ranges). `make plots` draws the datasheet's
-figures from the last `make signoff`. `.ci/run` installs GNU make and checks
-for the tools of the image before it runs `make test`.
+samples at ff_hot), `make trim-range` (conv and boundary at tt and ss_cold
+with VREFHI moved so that the trim chooses a code near each end of its
+range), `make row-noise` (the ramp generator's noise referred to PIX at
+every corner), `make latch-offset`, `make latch-delay`, `make flow` (the
+stock flow alone) and `make crossings` (each block's shortest bench at the
+crossings of the supply, temperature and passive ranges). `make plots`
+draws the datasheet's figures from the last `make signoff`. `.ci/run`
+installs GNU make and checks for the tools of the image before it runs
+`make test`, which runs the two configurations side by side.
 
 ## Layout of the repository
 
