@@ -253,22 +253,26 @@ Parameter                              Min       Typ       Max       Unit    Sou
 =====================================  ========  ========  ========  ======  ======================
 resolution                             8 bits over a 9-bit range             design
 LSB                                              1.953               mV      design
-full scale, 508 LSB after trim         992.27    992.27    992.65    mV      trim, through a column
+full scale, 508 LSB after trim         992.24    992.24    992.35    mV      trim, through a column
 conversion time (frame)                          15.35               us      design, 20 MHz clock
-INL                                    0.25      0.25      0.38      steps   model
-DNL                                    0.31      0.31      0.38      widths  model
-boundary 1 level error                 -0.08     +0.05     +0.15     steps   boundary
-boundary 2 level error                 -0.25     -0.17     -0.04     steps   boundary
-offset, 3 sigma range of 30 samples    -1.49               +2.69     mV      offset
-input noise (.noise estimate)          0.30      0.33      0.38      mV rms  noise
-chain gain from PIX                    22.5      27.2      32.8              noise
+INL                                    0.06      0.15      0.20      steps   model
+DNL                                    0.09      0.11      0.11      widths  model
+boundary 1 level error                 -0.05     -0.05     +0.16     steps   boundary
+boundary 2 level error                 -0.22     -0.19     -0.04     steps   boundary
+offset, 3 sigma range of 30 samples    -1.98               +2.47     mV      offset
+input noise (.noise estimate)          0.29      0.33      0.38      mV rms  noise
+row noise at code 255 (.noise)         0.30      0.31      0.39      mV rms  row_noise
+chain gain from PIX                    22.2      26.9      32.4              noise
+latch and SR latch delay, 1 mV         9.2       11.7      14.8      ns      latch_delay
 trim step                              0.82      0.84      0.85      mV      trim, RAMP
 buffer phase margin                    67.5      70.1      72.8      deg     buffer_ac
-power, ramp generator and one column   0.496     0.626     0.825     mW      conv
+power-up time                          90        106       122       us      startup
+power, ramp generator and one column   0.497     0.627     0.828     mW      conv
 =====================================  ========  ========  ========  ======  ======================
 
 The power row of the specification holds at tt, where it is stated. At
-ff_hot the same slice draws 0.825 mW.
+ff_hot the same slice draws 0.828 mW. The row noise comes from
+`make row-noise` (section 4.4), not from the sign-off run.
 
 4.2 Rows of the specification
 -----------------------------
@@ -285,24 +289,25 @@ conversion_typical     at most 1 code      0 codes                       tt     
 conversion             at most 2 codes     0 codes                       all       met
 boundary1_distinct     at least 1 code     1 code                        all       met
 boundary2_distinct     at least 1 code     1 code                        all       met
-boundary1_level        within 0.5 step     +0.15 step                    ff_hot    met
-boundary2_level        within 0.5 step     -0.25 step                    ss_cold   met
-offset                 within 4 mV, 3 sd   -1.49 to +2.69 mV             ss_cold,  met
+boundary1_level        within 0.5 step     +0.16 step                    ss_cold   met
+boundary2_level        within 0.5 step     -0.22 step                    ss_hot    met
+offset                 within 4 mV, 3 sd   -1.98 to +2.47 mV             ss_cold,  met
                                                                          ss_hot
 noise (stretch)        at most 0.5 mV rms  0.38 mV rms                   ff_hot    met
-full_scale             within 3 mV         +0.46 mV                      ff_hot    met
+full_scale             within 3 mV         +0.16 mV                      ss_hot    met
 trim_step              at most 1 mV        0.85 mV                       ss_cold   met
 buffer_phase_margin    at least 55 deg     67.5 deg                      ss_cold   met
 bias_startup           at least 1.0 uA     1.70 uA                       ss_cold   met
-power                  at most 0.8 mW      0.626 mW                      tt        met
-inl                    at most 1 step      0.38 step (model)             ss_hot    met
+power                  at most 0.8 mW      0.627 mW                      tt        met
+inl                    at most 1 step      0.20 step (model)             ss_hot    met
 model_agreement        at most 1 code      0 codes                       all       met
 logic_bench            0 failures          0                             (none)    met
 logic_reset            0 outputs           0                             (none)    met
 flow_violations        0                   0                             (none)    met
-flow_setup             at least 0 ns       +30.67 ns                     slow/fast met
-flow_hold              at least 0 ns       +0.28 ns                      slow/fast met
-latch_offset (own)     at most 10 mV, sd   5.41 mV                       tt        met
+flow_setup             at least 0 ns       +10.35 ns                     slow/fast met
+flow_hold              at least 0 ns       +0.24 ns                      slow/fast met
+latch_offset (own)     at most 10 mV, sd   5.23 mV                       tt        met
+latch_delay (own)      at most 15 ns       14.8 ns                       ss_cold   met
 model_missing_codes    0 codes (own)       0 (model)                     all       met
 model_code_order       0 (own)             0 (model)                     all       met
 =====================  ==================  ============================  ========  ======
@@ -318,40 +323,41 @@ Figure                                  tt          ss_cold     ss_hot      ff_h
 ======================================  ==========  ==========  ==========  ==========
 trim code chosen at 27 C, 1.8 V         33          33          33          33
 conv codes, 8 columns                   ideal       ideal       ideal       ideal
-boundary 1 error, steps                 +0.05       -0.08       -0.02       +0.15
-boundary 2 error, steps                 -0.17       -0.25       -0.19       -0.04
-chain gain from PIX (noise)             27.2        32.8        31.5        22.5
-output time constant, ns                9.0         9.1         9.6         8.7
-input noise, mV rms                     0.33        0.30        0.35        0.38
+boundary 1 error, steps                 -0.05       +0.16       +0.03       -0.01
+boundary 2 error, steps                 -0.19       -0.17       -0.22       -0.04
+chain gain from PIX (noise)             26.9        32.4        31.1        22.2
+output time constant, ns                9.2         9.3         9.8         8.8
+input noise, mV rms                     0.33        0.29        0.35        0.38
 kT/C of the AZO sample, mV              0.011       0.008       0.010       0.014
-code 0 trip point, mV                   -0.21       -0.25       -0.34       -0.13
-code 255 trip point, mV                 992.06      992.02      992.03      992.52
-full scale before trim, mV              -0.69       -0.72       -0.58       -0.31
-full scale after trim, mV               +0.08       +0.09       +0.18       +0.46
+code 0 trip point, mV                   -0.09       -0.06       -0.13       -0.08
+code 255 trip point, mV                 992.15      992.22      992.21      992.27
+full scale before trim, mV              -0.72       -0.71       -0.60       -0.66
+full scale after trim, mV               +0.05       +0.09       +0.16       +0.16
 trim step, mV                           0.84        0.85        0.82        0.84
 phase margin, deg                       70.1        67.5        72.8        69.1
 crossover, MHz                          31.8        36.1        26.6        22.2
 master current, uA                      2.05        1.70        2.05        2.57
-power, mW                               0.626       0.496       0.595       0.825
-INL (model), local steps                0.25        0.31        0.38        0.31
-INL at code (model)                     105         109         117         125
-DNL (model), code widths                0.31        0.31        0.38        0.31
-model column gain                       1.0000      1.0000      1.0000      1.0000
-model column offset, mV                 +0.26       +0.26       +0.26       +0.25
-model preamp tau, ns                    9.0         9.1         9.6         8.7
-model trip delay, ns                    14.6        18.1        14.9        12.3
+power-up time, far-end tail, us         106         122         107         90
+latch and SR latch delay, 1 mV, ns      11.7        14.8        11.7        9.2
+power, mW                               0.627       0.497       0.596       0.828
+INL (model), local steps                0.15        0.17        0.20        0.06
+INL at code (model)                     193         169         201         1
+DNL (model), code widths                0.11        0.11        0.11        0.09
+model column gain                       0.9995      0.9995      0.9995      0.9995
+model column offset, mV                 -0.23       -0.23       -0.22       -0.23
+model preamp tau, ns                    9.2         9.3         9.8         8.8
+model trip delay, ns                    12.1        15.6        12.6        9.8
 model against transistors, codes        0           0           0           0
-offset at dV = 0, mean, mV (samples)    +0.24 (30)  +0.19 (30)  +0.29 (30)  +0.27 (30)
-offset at dV = 0, sigma, mV             0.25        0.17        0.22        0.25
-offset at dV = 1 V, mean, mV (samples)  +0.51 (30)  +0.39 (30)  +0.54 (30)  +0.57 (30)
-offset at dV = 1 V, sigma, mV           0.77        0.74        0.77        0.77
+offset at dV = 0, mean, mV (samples)    -0.15 (30)  -0.13 (30)  -0.06 (30)  -0.15 (30)
+offset at dV = 0, sigma, mV             0.27        0.24        0.24        0.27
+offset at dV = 1 V, mean, mV (samples)  +0.15 (30)  +0.15 (30)  +0.22 (30)  +0.13 (30)
+offset at dV = 1 V, sigma, mV           0.70        0.74        0.75        0.72
 ======================================  ==========  ==========  ==========  ==========
 
 The inputs of conv sit half a local step either side of each slope
 boundary, so a distinct pair of codes there needs the whole transfer,
-common offset included, within half a local step of its ideal level. The
-lowest chain gain of one offset sample, 19.4 at ff_hot, is below the plan's
-20, and the offset row still holds there with 2.69 mV.
+common offset included, within half a local step of its ideal level. The power-up
+time is taken from the start of the supply's rise (section 4.5).
 
 4.4 Row noise
 -------------
@@ -413,19 +419,20 @@ run, ramp generator schematic, comparator core extracted).
 ==========================  ==========  ==========  ==========  ==========
 Figure                      tt          ss_cold     ss_hot      ff_hot
 ==========================  ==========  ==========  ==========  ==========
-INL, local steps (code)     0.25 (105)  0.31 (109)  0.38 (117)  0.31 (125)
-DNL, code widths (code)     0.31 (104)  0.31 (108)  0.38 (120)  0.31 (124)
-common offset, LSB          -0.19       -0.25       -0.25       -0.13
-RAMP(255) - RAMP(0), mV     991.99      991.92      992.06      992.62
+INL, local steps (code)     0.15 (193)  0.17 (169)  0.20 (201)  0.06 (1)
+DNL, code widths (code)     0.11 (192)  0.11 (128)  0.11 (128)  0.09 (127)
+common offset, LSB          0.00        -0.06       -0.06       +0.06
+RAMP(255) - RAMP(0), mV     991.97      991.92      992.07      992.62
 missing or out-of-order     none        none        none        none
 ==========================  ==========  ==========  ==========  ==========
 
 The decision levels are found to 1/16 of a local step, so INL and DNL are
 stated to the nearest 0.06.
 
-Figure 2 shows INL and DNL at tt. The largest errors fall on the codes
-4k + 1 of the 1 LSB region, where Gray bit 0 rises and the DAC output is
-still settling at the falling edge (section 5.2).
+Figure 2 shows INL and DNL at tt. With the make-before-break code
+drivers the codes 4k + 1 of the 1 LSB region no longer stand out, and the
+largest errors fall in the 2 and 4 LSB regions, within 0.2 of a local
+step.
 
 .. figure:: plots/linearity_tt.png
 
@@ -484,7 +491,7 @@ The worst of the 60 samples has a bow of 0.51 LSB at code 160.
 6.1 Power
 ---------
 
-The ramp generator and one column draw 0.626 mW at tt (conv,
+The ramp generator and one column draw 0.627 mW at tt (conv,
 sign-off run, extracted core), against a limit of 0.8 mW. The breakdown
 below comes from operating points of the blocks at tt (schematic) and is
 given at 1.8 V, with the string's current drawn from the references.
@@ -513,10 +520,9 @@ which auto-zero stored the offsets of both stages, so the stage offsets
 cancel at both ends of the range. What remains is the latch offset with the
 release of the output clamps, divided by the chain gain from PIX, and the
 mismatch of the two summing capacitors times dV. The latch alone shows a
-sigma of 5.41 mV at its input at tt (latch_offset row of the sign-off run,
-30 samples, extracted) and 5.3 to 5.7 mV over the four corners (the same
-bench run with 30 samples at each corner by `signoff sim`, extracted), which
-is 0.2 to 0.3 mV at PIX over a chain gain of 22 to 33. Two 200 fF MIM capacitors differ by about 0.066% sigma, 0.66 mV at
+sigma of 5.23 mV at its input at tt (latch_offset row of the sign-off run,
+30 samples, extracted), which is 0.2 mV at PIX over a chain gain of 22 to
+32. Two 200 fF MIM capacitors differ by about 0.066% sigma, 0.66 mV at
 dV = 1.0 V. The offset bench measures each sample near dV = 0 and near
 dV = 1.0 V and gives the larger magnitude to the row.
 
@@ -549,8 +555,8 @@ side by side with mirrored plate connections. The cells are listed below
 Cell        Size (um)       Area (um2)   Wiring     DRC     LVS
 ==========  ==============  ===========  =========  ======  =====
 preamp      109.5 x 90.9    9950         336 fF     clean   match
-latch       22.8 x 15.5     354          38 fF      clean   match
-sr_latch    31.2 x 16.3     509          58 fF      clean   match
+latch       26.4 x 18.3     484          48 fF      clean   match
+sr_latch    31.2 x 18.0     562          60 fF      clean   match
 ==========  ==============  ===========  =========  ======  =====
 
 DRC is the kit's KLayout deck and Magic's full rules, LVS is Magic's
@@ -561,6 +567,12 @@ whole-circuit run is capacitance only. Figure 5 shows the three cells.
 
    Figure 5. Comparator core, preamp (left), latch and sr_latch, drawn by
    doc/plots/plot_layout.py from build/gds.
+
+The latch regenerates through a cross-coupled NMOS pair between its input
+pair and its outputs as well as through its PMOS loads, so its decision
+starts at the falling clock. QN and QP, and the SR latch's q and qb, run on
+tracks kept apart by empty ones, with the reset clock midway between QN
+and QP.
 
 The second gain stage carries two cross-coupled 4 fF MIM capacitors that
 neutralise the gate-drain capacitance of its pair and wiring. They are
@@ -608,10 +620,10 @@ bench measured (sign-off run, extracted core).
 Plusarg             Meaning                           tt       ss_cold  ss_hot   ff_hot
 ==================  ================================  =======  =======  =======  =======
 +ramp_levels=FILE   RAMP(c) at each falling edge      file     file     file     file
-+column_gain        g, trip fall over ramp rise       1.0000   1.0000   1.0000   1.0000
-+column_offset_mv   Vos, extra ramp rise at the trip  +0.26    +0.26    +0.26    +0.25
-+preamp_tau_ns      tau, preamplifier output          9.0      9.1      9.6      8.7
-+trip_delay_ns      deciding edge to TRIP             14.6     18.1     14.9     12.3
++column_gain        g, trip fall over ramp rise       0.9995   0.9995   0.9995   0.9995
++column_offset_mv   Vos, extra ramp rise at the trip  -0.23    -0.23    -0.22    -0.23
++preamp_tau_ns      tau, preamplifier output          9.2      9.3      9.8      8.8
++trip_delay_ns      deciding edge to TRIP             12.1     15.6     12.6     9.8
 ==================  ================================  =======  =======  =======  =======
 
 The gain and offset come from the column's trip points near dV = 0 and near
@@ -646,17 +658,17 @@ edge (the falling edge plus the latch and SR latch's 15 ns), so that the
 slack covers the path from each column pin to its sampling flop. It is run with the product's 128 columns, at a core utilisation of 35% and a
 placement density of 0.50, which let detailed routing converge in a few
 passes. The results are listed
-below (flow bench of the sign-off run).
+below (flow bench of the fresh-clone run of commit af9bddb).
 
 =====================================  ====================
 Figure                                 Value
 =====================================  ====================
 routing violations                     0
-worst setup slack, slow and fast       +30.67 ns
-worst hold slack, slow and fast        +0.28 ns
-cells, fill excluded                   16,346
-flip-flops                             2,209
-die                                    543 x 543 um
+worst setup slack, slow and fast       +10.35 ns
+worst hold slack, slow and fast        +0.24 ns
+cells, fill excluded                   16,455
+flip-flops                             2,338 (128 of them sample TRIP)
+die                                    553 x 553 um
 cell utilisation of the core           43%
 =====================================  ====================
 
@@ -666,12 +678,14 @@ cell utilisation of the core           43%
 The configuration signoff/slope_adc.toml (kind models) lists the benches
 below, and signoff/comparator_core.toml (kind analog) runs the drawn core's
 DRC, LVS, extraction and its own offset row. The sign-off run is
-`make test` (both configurations), made by `.ci/run` in a fresh clone of
-the commit. The figures of sections 4 to 9 come from the run of commit d877e02 made by
-`.ci/run` in a fresh clone with an empty HOME, whose last lines were
-SIGNOFF PASS for both configurations. A first fresh-clone run, of the
-commit before it, gave the same figure for every row and failed only the
-check of the planted DAC fault (Design notes, section 9.8).
+`make test` (both configurations side by side), made by `.ci/run` in a
+fresh clone of the commit with an empty HOME. The figures of sections 4 to
+8 come from the run of commit bfd2a6c. Its comparator_core configuration
+ended in SIGNOFF PASS, and its slope_adc configuration passed every row and
+caught every planted fault but failed the three flow rows, because the
+stock flow had joined the job server of the calling make (Design notes,
+section 10.6). The flow's figures of section 9 and the verdicts come from
+the run of commit af9bddb, which mends that (@CI2VERDICT@).
 
 =============  ==================================================================
 Bench          What it runs
@@ -729,27 +743,33 @@ counter_kept_through_hold        the column counter is cleared only by      logi
 ===============================  =========================================  ==================
 
 Each fault failed its row in the sign-off run: the start-up fault at
-ss_cold, the layout fault in LVS, the DAC fault with 32 missing codes at
-every corner, and the logic fault with 4 failures of the logic bench.
+ss_cold, the layout fault in LVS, the DAC fault with missing codes at
+every corner, and the logic fault with failures of the logic bench.
 
-The wall time of one run of each long bench in the sign-off run, each on
-one ngspice thread with eight runs sharing the eight cores, is listed
-below. The whole-circuit frame alone is over its budget of 8 CPU minutes,
-and the whole `.ci/run` took 74 minutes, against the aim of 30
-(both listed in signoff/pending).
+The wall time of one run of each long bench in the run of commit bfd2a6c,
+each on one ngspice thread with eight runs sharing the eight cores, is
+listed below. The whole-circuit frame alone is over its budget of 8 CPU
+minutes, and the whole `.ci/run` is over the aim of 30 minutes (both
+listed in signoff/pending, with the README's record of the CI time).
+signoff starts the benches in the order of the locked rows, so conv and
+boundary ran first, the block benches and model after 28 minutes, and
+agreement and the flow after 38 minutes. The planted faults then took
+another 23 minutes, most of it in the DAC fault's model runs.
 
 =============  ==========================================================
 Bench          Wall time a corner in the sign-off run
 =============  ==========================================================
 conv           22 to 24 min (trim reading and one frame)
-boundary       22 to 23 min (trim reading and one frame to code 200)
-agreement      26 to 27 min (trim reading, then the frame beside the
-               model's block runs)
-trim           12 to 16 min (three pairs of reference conversions and the
+boundary       22 to 24 min (trim reading and one frame to code 200)
+agreement      19 min (trim reading, then the frame beside the model's
+               block runs)
+trim           9 to 14 min (three pairs of reference conversions and the
                RAMP sweep over 64 codes)
-model          12 to 13 min (trim reading, ramp run, column runs, Icarus)
-flow           21 min, three threads, no corners
+model          8 to 9 min (trim reading, ramp run, column runs, Icarus)
+flow           20 min, three threads, no corners
 offset         about 25 s a sample
+startup        under 1 min (160 us with the bias lines of 128 columns)
+latch_delay    under 1 min
 logic          about 1 s
 =============  ==========================================================
 

@@ -635,3 +635,32 @@ more iterations, at the same machine load), and a conv frame at tt about
 15.7 CPU minutes against 14. The cause of the longer time per iteration
 is not found.
 
+10.6 Stock flow under a parallel make
+-------------------------------------
+
+To use the cores that the last long frames leave idle, `make signoff` now
+runs the two configurations side by side with `make -j 2`. In the first
+fresh-clone run of that Makefile (commit bfd2a6c), the stock flow stopped
+at once with "No rule to make target ... 2_1_floorplan.sdc", and the three
+flow rows failed. The flow inherited MAKEFLAGS through signoff and joined
+the outer make's job server, so its own make ran stages in parallel that
+are not safe to run so. flow/run.py now removes MAKEFLAGS, MFLAGS,
+MAKELEVEL and MAKEOVERRIDES from the flow's environment. A flow run with
+MAKEFLAGS set to "-j2 -O" (`signoff sim ... flow`) then finished as
+before.
+
+10.7 Order of the long runs
+---------------------------
+
+The configuration lists the frames of conv, boundary and agreement and the
+flow first, but `signoff run -j 8` starts the benches in the order of the
+locked limits file's rows. In the fresh-clone run, conv and boundary
+started at once, offset, noise, trim, buffer_ac, startup and model after
+28 minutes, and agreement's four frames, the flow and the logic and latch
+benches after 38 minutes, so agreement's frames set the end of the run.
+The order cannot be set from the project, and the case is listed in
+signoff/pending with a reason that starts with "tool:". No change of the
+circuit or the benches was found that cuts the frame's CPU time without
+loosening a tolerance (the attempts of section 4 stand), and the
+make-before-break drivers raised it (section 10.5).
+

@@ -45,18 +45,21 @@ split its bits.
 
 ## Results
 
-The table below lists every row of the specification with its present
-figure, the worst over the four corners of the locked limits (tt, ss_cold,
-ss_hot, ff_hot). The figures come from `signoff run` on both configurations,
-made by `.ci/run` in a fresh clone of the commit that brought the model,
-the logic's benches and flow, and the trim through a column (the run named
-in the datasheet, section 10). In every whole-circuit and column bench the
-comparator core is its extracted layout (capacitance only) and the ramp
-generator and bias are schematics; signoff marks those rows "on the
-schematic" because part of the circuit is not drawn. The model's rows come
-from the real-number model, set from those block runs at each corner.
-Items that are not met are listed in `signoff/pending` with their reasons.
-The datasheet (doc/datasheet.rst) gives every corner.
+The table below lists every row of the specification and of the project
+with its present figure, the worst over the four corners of the locked
+limits (tt, ss_cold, ss_hot, ff_hot). The figures come from `signoff run`
+on both configurations, made by `.ci/run` in a fresh clone of commit
+bfd2a6c with an empty HOME. The flow's rows failed in that run, because
+the stock flow joined the job server of the calling make. Their figures
+come from the run of commit af9bddb, which mends that (datasheet,
+section 10). Three of the seven analog blocks are drawn: the preamp, the
+latch and the SR latch. In every whole-circuit and column bench they are
+their extracted layout (capacitance only), while the ramp DAC, ramp
+buffer, bias generator and clock buffer are schematics, so signoff marks
+those rows "on the schematic". The model's rows come from the real-number
+model, set from those block runs at each corner. Items that are not met
+are listed in `signoff/pending` with their reasons, and the datasheet
+(doc/datasheet.rst) gives every corner.
 
 | Row | Limit | Figure (worst) | Corner | Run | State |
 |---|---|---|---|---|---|
@@ -64,41 +67,66 @@ The datasheet (doc/datasheet.rst) gives every corner.
 | conversion | at most 2 codes | 0 codes | all | slope_adc, core extracted | met |
 | boundary1_distinct | at least 1 code | 1 code | all | slope_adc, core extracted | met |
 | boundary2_distinct | at least 1 code | 1 code | all | slope_adc, core extracted | met |
-| boundary1_level | within 0.5 local step | +0.15 local step | ff_hot | slope_adc, core extracted | met |
-| boundary2_level | within 0.5 local step | -0.25 local step | ss_cold | slope_adc, core extracted | met |
-| offset | within 4 mV at 3 sigma | -1.49 to +2.69 mV | ss_cold, ss_hot | slope_adc, core extracted, 30 seeds | met |
-| offset (core) | within 4 mV at 3 sigma | -1.30 to +2.65 mV | tt | comparator_core, extracted, 30 seeds | met |
+| boundary1_level | within 0.5 local step | +0.16 local step | ss_cold | slope_adc, core extracted | met |
+| boundary2_level | within 0.5 local step | -0.22 local step | ss_hot | slope_adc, core extracted | met |
+| offset | within 4 mV at 3 sigma | -1.98 to +2.47 mV | ss_cold, ss_hot | slope_adc, core extracted, 30 seeds | met |
+| offset (core) | within 4 mV at 3 sigma | -1.88 to +2.27 mV | tt | comparator_core, extracted, 30 seeds | met |
 | noise (stretch) | at most 0.5 mV rms | 0.38 mV rms, kT/C 0.014 mV | ff_hot | slope_adc, core extracted, .noise | met |
-| full_scale | within 3 mV | +0.46 mV after trim (-0.72 mV before, ss_cold) | ff_hot | slope_adc, trim through an extracted column | met |
+| full_scale | within 3 mV | +0.16 mV after trim (-0.72 mV before, tt) | ss_hot, ff_hot | slope_adc, trim through an extracted column | met |
 | trim_step | at most 1 mV | 0.85 mV | ss_cold | slope_adc, RAMP in hold mode, schematic | met |
 | buffer_phase_margin | at least 55 deg | 67.5 deg | ss_cold | slope_adc, schematic | met |
-| bias_startup | at least 1.0 uA | 1.70 uA | ss_cold | slope_adc, schematic | met |
-| power | at most 0.8 mW | 0.626 mW | tt | slope_adc, core extracted | met |
-| inl | at most 1 local step | 0.38 local step (code 117) | ss_hot | model, set from block runs (core extracted) | met |
+| bias_startup | at least 1.0 uA | 1.70 uA | ss_cold | slope_adc, schematic, bias lines of 128 columns | met |
+| power | at most 0.8 mW | 0.627 mW | tt | slope_adc, core extracted | met |
+| inl | at most 1 local step | 0.20 local step (code 201) | ss_hot | model, set from block runs (core extracted) | met |
 | model_agreement | at most 1 code | 0 codes (every conv input, both lists equal) | all | model against slope_adc, core extracted | met |
-| logic_bench | 0 failures | 0 | | Icarus, ideal model | met |
+| logic_bench | 0 failures | 0, TRIP at 40 and 49.5 ns | | Icarus, ideal model | met |
 | logic_reset | 0 unknown outputs | 0 | | Icarus, ideal model | met |
 | flow_violations | 0 | 0 | | stock flow, sky130hd, 128 columns | met |
-| flow_setup | at least 0 ns | +30.67 ns | slow and fast | stock flow, 5% derate | met |
-| flow_hold | at least 0 ns | +0.28 ns | slow and fast | stock flow, 5% derate | met |
-| latch_offset (project row) | at most 10 mV sigma | 5.41 mV | tt | slope_adc, extracted latch, 30 seeds | met |
+| flow_setup | at least 0 ns | +10.35 ns, on a trip pin to its sampling flop | slow and fast | stock flow, 5% derate, TRIP at 40 ns | met |
+| flow_hold | at least 0 ns | +0.24 ns | slow and fast | stock flow, 5% derate | met |
+| latch_offset (project row) | at most 10 mV sigma | 5.23 mV | tt | slope_adc, extracted latch, 30 seeds | met |
+| latch_delay (project row) | at most 15 ns | 14.8 ns (11.7, 11.7 and 9.2 at tt, ss_hot, ff_hot) | ss_cold | slope_adc, extracted latch and SR latch, 1 mV | met |
 | model_missing_codes, model_code_order (project rows) | 0 | 0 codes, 0 conversions | all | model | met |
-| DRC, LVS, extraction of the core | clean, match | DRC clean, LVS match (preamp 9950 um2, latch 354, sr_latch 509) | | comparator_core | met |
+| DRC, LVS, extraction of the core | clean, match | DRC clean, LVS match (preamp 9950 um2, latch 484, sr_latch 562) | | comparator_core | met |
 
-All four planted faults are caught in the same run: a start-up injector
+The four planted faults are caught in the same run: a start-up injector
 pulled to vn fails bias_startup, a drain strap across the common-centroid
 pair fails LVS, two DAC switches that take each other's taps leave 32
 codes missing for the model (model_missing_codes), and a column counter
-that keeps its count through hold fails the logic bench. One whole-circuit
-frame takes about 14 CPU minutes at tt, against a budget of 8.
+that keeps its count through hold fails the logic bench.
+
+Figures of the datasheet that no row holds, each from the run named:
+
+| Figure | Value | Run |
+|---|---|---|
+| power-up time, supply rise to a far-end column tail within 1% | 90 to 122 us | startup, schematic, sign-off run |
+| row noise referred to PIX, codes 128 and 255 | 0.27 to 0.35 and 0.30 to 0.39 mV rms | make row-noise, schematic, .noise estimate |
+| RAMP settling at the falling edge, ss_cold | at most 0.122 of a step (code 189) | make ramp-settle, schematic |
+| conversion at the ends of the trim range (VREFHI 0.638 and 0.663 V) | trim codes 63 and 1, every ideal code, boundary errors within 0.2 step | make trim-range, tt and ss_cold, core extracted |
+| frame | 307 clocks, 15.35 us at 20 MHz | design |
 
 signoff/pending holds no row of the specification. It lists the budgets of
-the plan that are not met: the extracted latch's trip delay at ss_cold with
-less than 1 mV of overdrive (22 ns against 15), the ramp's settling at the
-top of the 1 LSB region at ss_cold, the chain gain at two crossings of the
-ranges (17.8 and 19.6 against 20), the CPU time of one whole-circuit frame
-(about 14 minutes against 8) and the CI time (about 74 minutes on 8 cores against the aim of
-30).
+the plan that are not met: the chain gain at two crossings of the ranges
+(17.8 and 19.6 against 20), the latch delay at one crossing (16.5 ns at
+ff, 1.9 V, -20 C with resistors high, against 15), the CPU time of one
+whole-circuit frame (about 15.7 minutes against 8) and the CI time, with
+the order in which signoff starts the benches. It also lists the parts of
+the plan not built yet: the columns at a 20 um pitch and the drawn ramp
+generator.
+
+### CI time
+
+`.ci/run` in a fresh clone of commit bfd2a6c, with an empty HOME and a
+read-only copy of shared/ beside it, took 81 minutes of wall time on 8
+cores and 460 CPU minutes (user and system time of the run and its
+children, from /usr/bin/time). The comparator_core configuration took
+about 7 minutes beside the whole circuit's, whose rows took 58 minutes and
+whose planted faults another 23. Other runs shared the machine in its
+last 25 minutes. The aim is 30 minutes. One whole-circuit frame takes
+about 15.7 CPU minutes against a budget of 8, twelve frames run in every
+sign-off, and signoff starts agreement's frames and the flow only after
+the block benches (signoff/pending, frame_cpu_time, ci_time and
+ci_longest_first). @CI2TIME@
 
 ## Running it
 
