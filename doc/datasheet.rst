@@ -685,7 +685,9 @@ ended in SIGNOFF PASS, and its slope_adc configuration passed every row and
 caught every planted fault but failed the three flow rows, because the
 stock flow had joined the job server of the calling make (Design notes,
 section 10.6). The flow's figures of section 9 and the verdicts come from
-the run of commit af9bddb, which mends that (@CI2VERDICT@).
+the run of commit af9bddb, which mends that and whose last lines were
+SIGNOFF PASS for both configurations. Every other figure of that run
+equals the one of bfd2a6c.
 
 =============  ==================================================================
 Bench          What it runs

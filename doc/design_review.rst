@@ -102,7 +102,7 @@ The first review found the cases below.
      - degrades power margin
      - Lumped LCLK load for the other columns in every whole-circuit bench, 0.06 mW booked for 128 columns.
      - conv.power_mw
-     - fixed. 0.626 mW at tt with the lumped load of C6.
+     - fixed. 0.627 mW at tt with the lumped load of C6.
    * - R12
      - .noise cannot show the kT/C noise sampled at auto-zero, so the stretch row reads low.
      - misleading figure
@@ -199,19 +199,19 @@ core, from the runs named in the datasheet, section 4.
      - blocks boundary rows at corners
      - benches/frame.py reads the ramp at 27 C and 1.8 V with the corner's process, lets the production trim choose the code and runs the frame at it.
      - conv and boundary print trim_code
-     - fixed. The production trim chooses code 33 at every corner, and full scale after trim lies within +0.24 to +0.61 mV.
+     - fixed. The production trim chooses code 33 at every corner, and full scale after trim lies within +0.05 to +0.16 mV.
    * - C5
      - make ramp-settle jumped across 22 to 61 codes and showed an overshoot that a frame never makes.
      - misleading record
      - RAMP is sampled at every falling edge of a whole ramp at ss_cold and compared with each code's settled level.
      - make ramp-settle (Ramp settling runs)
-     - built. The worst error is +0.284 of a step at code 125 at ss_cold, inside the 0.3 that tap, line and preamplifier share but with no margin left for the preamplifier; listed in signoff/pending.
+     - built. The worst error was +0.284 of a step at code 125 at ss_cold, and is -0.122 at code 189 with the make-before-break drivers of D3.
    * - C6
      - The lumped LCLK load was 2.6 pF, about three times what 124 clock pins and the line present.
      - misstates the power row
      - 124 times the 4 fF clock pin of one column plus 0.3 pF of line, 0.8 pF.
      - conv.power_mw
-     - fixed. conv.power_mw is 0.626 mW at tt.
+     - fixed. conv.power_mw is 0.627 mW at tt.
 
 5. Review of the summing input
 ==============================

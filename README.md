@@ -49,9 +49,10 @@ The table below lists every row of the specification and of the project
 with its present figure, the worst over the four corners of the locked
 limits (tt, ss_cold, ss_hot, ff_hot). The figures come from `signoff run`
 on both configurations, made by `.ci/run` in a fresh clone of commit
-bfd2a6c with an empty HOME. The flow's rows failed in that run, because
-the stock flow joined the job server of the calling make. Their figures
-come from the run of commit af9bddb, which mends that (datasheet,
+af9bddb with an empty HOME, whose last lines were SIGNOFF PASS for both
+configurations. An earlier fresh-clone run of commit bfd2a6c gave the
+same figure for every other row and failed the three flow rows, because
+the stock flow joined the job server of the calling make (datasheet,
 section 10). Three of the seven analog blocks are drawn: the preamp, the
 latch and the SR latch. In every whole-circuit and column bench they are
 their extracted layout (capacitance only), while the ramp DAC, ramp
@@ -126,7 +127,10 @@ last 25 minutes. The aim is 30 minutes. One whole-circuit frame takes
 about 15.7 CPU minutes against a budget of 8, twelve frames run in every
 sign-off, and signoff starts agreement's frames and the flow only after
 the block benches (signoff/pending, frame_cpu_time, ci_time and
-ci_longest_first). @CI2TIME@
+ci_longest_first). The run of commit af9bddb, which ended in SIGNOFF
+PASS on both configurations, took 68 minutes of wall time and 382 CPU
+minutes (rows 53 minutes, planted faults 14 minutes). The other fresh-clone
+run and a flow run shared the machine in its first 25 minutes.
 
 ## Running it
 
