@@ -41,37 +41,38 @@ $(CORE_GDS) &: layout/comparator_core.py
 # ----------------------------------------------------------------------------
 # Benches
 # ----------------------------------------------------------------------------
-conv: logic
-	$(SIGNOFF) sim $(CONFIG) conv --corner $(CORNER) --out build/run/conv
+# Every bench target builds what the configurations list, the logic for
+# d_cosim and the drawn core's GDS, so that each runs in a fresh clone.
 
-sim: logic
+# The whole circuit at one corner, with the trim's and the model's figures
+# (INL, missing codes, agreement) from the same run
+conv: all
+	$(SIGNOFF) sim $(CONFIG) conv --corner $(CORNER) --out build/run/conv_$(CORNER)
+
+model agreement: conv
+
+sim: all
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER) --out build/run/$(BENCH)
 
-model: layout
-	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER) --out build/run/model
-
-agreement: logic layout
-	$(SIGNOFF) sim $(CONFIG) agreement --corner $(CORNER) --out build/run/agreement
-
-flow:
+flow: all
 	$(SIGNOFF) sim $(CONFIG) flow --out build/run/flow
 
-ramp-settle:
+ramp-settle: all
 	$(SIGNOFF) sim $(CONFIG) ramp_settle --corner ss_cold --out build/run/ramp_settle
 
-ramp-bow:
+ramp-bow: all
 	$(SIGNOFF) sim $(CONFIG) ramp_bow --corner ff_hot --samples 30 -j $(JOBS) --out build/run/ramp_bow
 
-latch-offset:
+latch-offset: all
 	$(SIGNOFF) sim $(CONFIG) latch_offset --corner $(CORNER) --out build/run/latch_offset
 
-latch-delay: layout
+latch-delay: all
 	$(SIGNOFF) sim $(CONFIG) latch_delay --corner $(CORNER) --out build/run/latch_delay
 
 # ramp generator noise referred to PIX at every corner, for the datasheet
 ROW_NOISE_CORNERS := tt ss_cold ss_hot ff_hot
 
-row-noise:
+row-noise: all
 	mkdir -p build/run/row_noise
 	for corner in $(ROW_NOISE_CORNERS); do \
 	    $(SIGNOFF) sim $(CONFIG) row_noise --corner $$corner --out build/run/row_noise/$$corner \
@@ -79,18 +80,19 @@ row-noise:
 	grep -h "^row_noise " build/run/row_noise/*.log
 
 # ----------------------------------------------------------------------------
-# Frames at the ends of the trim range, outside CI
+# Whole circuit at the ends of the trim range, outside CI
 # ----------------------------------------------------------------------------
+# Each conv run holds two ngspice processes, so half as many runs as cores
+# go at once.
 TRIM_RANGE         := benches/trim_range.toml
-TRIM_RANGE_CORNERS := tt_refhi_low tt_refhi_high ss_cold_refhi_low ss_cold_refhi_high
+TRIM_RANGE_CORNERS := tt_refhi_low tt_refhi_high ss_cold_refhi_low ss_cold_refhi_high ss_cold_hv_refhi_high
 
-trim-range: logic layout
+trim-range: all
 	mkdir -p build/run/trim_range
-	for bench in conv boundary; do for corner in $(TRIM_RANGE_CORNERS); do \
-	    echo "$$bench $$corner"; done; done | \
-	  xargs -P $(JOBS) -L 1 sh -c '$(SIGNOFF) sim $(TRIM_RANGE) $$0 --corner $$1 \
-	    --out build/run/trim_range/$$0_$$1 > build/run/trim_range/$$0_$$1.log 2>&1; true'
-	grep -h "^[a-z_]* [a-z_0-9]*:" build/run/trim_range/*.log
+	for corner in $(TRIM_RANGE_CORNERS); do echo $$corner; done | \
+	  xargs -P $$(( $(JOBS) / 2 )) -L 1 sh -c '$(SIGNOFF) sim $(TRIM_RANGE) conv --corner $$0 \
+	    --out build/run/trim_range/$$0 > build/run/trim_range/$$0.log 2>&1; true'
+	grep -h "^conv [a-z_0-9]*:" build/run/trim_range/*.log
 
 # ----------------------------------------------------------------------------
 # Crossings of the ranges, outside CI
@@ -99,7 +101,7 @@ CROSSINGS        := benches/crossings.toml
 CROSSING_CORNERS := ss_cold_hv ff_hot_lv ss_rc_low ff_rc_high
 CROSSING_BENCHES := startup buffer_ac trim offset latch_offset latch_delay conv
 
-crossings: logic
+crossings: all
 	mkdir -p build/run/crossings
 	for bench in $(CROSSING_BENCHES); do for corner in $(CROSSING_CORNERS); do \
 	    echo "$$bench $$corner"; done; done | \
@@ -109,13 +111,13 @@ crossings: logic
 
 # Figures of the datasheet, from the runs of the last `make signoff`; they
 # need matplotlib
-plots: layout
+plots: all
 	$(PYTHON) doc/plots/plot_transfer.py build/signoff/slope_adc/spec/conv/tt/command.log \
 	    doc/plots/transfer_tt.png "conv at tt, comparator core extracted (sign-off run)"
 	$(KLAYOUT_PYTHON) doc/plots/plot_layout.py
-	$(PYTHON) doc/plots/plot_linearity.py build/signoff/slope_adc/spec/model/tt/sweep.log \
+	$(PYTHON) doc/plots/plot_linearity.py build/signoff/slope_adc/spec/conv/tt/sweep.log \
 	    doc/plots/linearity_tt.png "INL and DNL, model at tt, comparator core extracted (sign-off run)"
-	$(PYTHON) doc/plots/plot_boundaries.py build/signoff/slope_adc/spec/model/tt/sweep_ramp.txt \
+	$(PYTHON) doc/plots/plot_boundaries.py build/signoff/slope_adc/spec/conv/tt/sweep_ramp.txt \
 	    doc/plots/boundaries_tt.png "RAMP at the slope boundaries, tt (sign-off run)"
 	$(PYTHON) doc/plots/plot_offset.py build/signoff/slope_adc/spec/offset \
 	    doc/plots/offset.png "comparator offset, core extracted (sign-off run)"
@@ -125,18 +127,23 @@ plots: layout
 # ----------------------------------------------------------------------------
 test: signoff pytest
 
-# The core's configuration is short, so it runs beside the whole circuit's
-# and takes the cores that the last long frames leave idle.
+# Both configurations run side by side within eight processes. A conv run
+# holds two ngspice processes and the flow three threads, so three runs of
+# the whole circuit's configuration take at most seven (two conv runs and
+# the flow), and the core's configuration takes the eighth.
+MODELS_JOBS ?= 3
+CORE_JOBS   ?= 1
+
 signoff: logic layout
 	$(MAKE) -j 2 --output-sync=target signoff-models signoff-core
 	@echo "Pending items (signoff/pending):"
 	@cat signoff/pending
 
 signoff-models:
-	$(SIGNOFF) run $(CONFIG) -j $(JOBS)
+	$(SIGNOFF) run $(CONFIG) -j $(MODELS_JOBS)
 
 signoff-core:
-	$(SIGNOFF) run $(CORE) -j 2
+	$(SIGNOFF) run $(CORE) -j $(CORE_JOBS)
 
 pytest: logic build/requirements.stamp
 	$(PYTHON) -m pytest -q tests

@@ -1,16 +1,16 @@
 * ============================================================================
-* column_load.spice  lumped load of 124 columns on the shared lines
+* column_load.spice  lumped load of the row's other columns
 * ============================================================================
-* Not a part of the IP. The whole-circuit benches hang this on the ramp line
-* and the latch clock so that the ramp generator sees 128 columns.
+* Not a part of the IP. The benches hang this on the ramp line and the latch
+* clock so that the ramp generator sees 128 columns: 124 beside the IP's four
+* by default, fewer where a bench carries more real columns.
 
-.subckt column_load RAMP LCLK AZI PIXL VCMI VDDA VSSA
+.subckt column_load RAMP LCLK AZI PIXL VCMI VDDA VSSA columns=124
 
 * ----------------------------------------------------------------------------
 * Column values
 * ----------------------------------------------------------------------------
 * Update these with the comparator's sizes.
-.param columns   = 124
 .param col_c     = 200f
 .param col_cgate = 25f
 .param col_lclk  = 4f
@@ -29,18 +29,19 @@ Cnear RAMP VSSA 0.3p
 Cfar  far  VSSA 0.3p
 
 * ----------------------------------------------------------------------------
-* Summing gates of 124 columns, lumped
+* Summing gates, lumped
 * ----------------------------------------------------------------------------
 * During auto-zero the clamps hold the gate node, so RAMP sees C a column
-* (24.8 pF). During the ramp it sees C in series with C + Cgate (13.1 pF).
+* (24.8 pF for 124). During the ramp it sees C in series with C + Cgate
+* (13.1 pF for 124).
 * The bench steps PIXL with the row's pixels at transfer.
 XCr far  gate sky130_fd_pr__cap_mim_m3_1 w={side_c} l={side_c}
 XCp PIXL gate sky130_fd_pr__cap_mim_m3_1 w={side_c} l={side_c}
 XCg gate VSSA sky130_fd_pr__cap_mim_m3_1 w={side_cgate} l={side_cgate}
 
 * clamps to VCMI, transmission gates because VCMI lies between 0.8 and 1.2 V
-XSwn gate AZI  VCMI VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=124 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XSwp gate azib VCMI VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=124 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSwn gate AZI  VCMI VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m={columns} ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSwp gate azib VCMI VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m={columns} ad=0.12 as=0.12 pd=1.42 ps=1.42
 XIn  azib AZI  VSSA VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=5.16 ps=10.32
 XIp  azib AZI  VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
 

@@ -1,6 +1,6 @@
-conv: one frame, eight columns on one ramp, codes read from DOUT
+conv: one frame, eight columns on one ramp, codes read from DOUT, boundary levels
 * ============================================================================
-* conv.sp  whole-circuit conversion at both slope boundaries
+* conv.sp  whole-circuit frame at both slope boundaries
 * ============================================================================
 .include ../spice/slope_adc.spice
 .include ../spice/column.spice
@@ -26,61 +26,74 @@ conv: one frame, eight columns on one ramp, codes read from DOUT
 .param dv6 = 358
 .param dv7 = 530
 
+* Each decision level is read from two columns half a local step either
+* side of it: columns 0 and 1 at 128 LSB, 2 and 3 at 256 LSB, and 8 with 5
+* at 64 LSB.
+.param dv8 = 63.5
+
+* the row's 128 columns less the nine real ones
+.param lumped = 119
+
 * ----------------------------------------------------------------------------
 * Supplies, references, clock, reset and trim code
 * ----------------------------------------------------------------------------
 .include frame_drive.spice
 
-* the four range columns have their own supply, for the power figure
+* every column outside the IP has its own supply, for the power figure
 Vddc  vddc  0 {vdd}
 
 * ----------------------------------------------------------------------------
 * Pixels, 10 kohm and 1 pF of column line, stepped one clock after AZO falls
 * ----------------------------------------------------------------------------
-Vp0 ps0 0 pwl(0 {preset} {tstep} {preset} {tstep+1n} {preset-dv0*lsb})
-Vp1 ps1 0 pwl(0 {preset} {tstep} {preset} {tstep+1n} {preset-dv1*lsb})
-Vp2 ps2 0 pwl(0 {preset} {tstep} {preset} {tstep+1n} {preset-dv2*lsb})
-Vp3 ps3 0 pwl(0 {preset} {tstep} {preset} {tstep+1n} {preset-dv3*lsb})
-Vp4 ps4 0 pwl(0 {preset} {tstep} {preset} {tstep+1n} {preset-dv4*lsb})
-Vp5 ps5 0 pwl(0 {preset} {tstep} {preset} {tstep+1n} {preset-dv5*lsb})
-Vp6 ps6 0 pwl(0 {preset} {tstep} {preset} {tstep+1n} {preset-dv6*lsb})
-Vp7 ps7 0 pwl(0 {preset} {tstep} {preset} {tstep+1n} {preset-dv7*lsb})
-Rp0 ps0 pix0 10k
-Rp1 ps1 pix1 10k
-Rp2 ps2 pix2 10k
-Rp3 ps3 pix3 10k
-Rp4 ps4 pix4 10k
-Rp5 ps5 pix5 10k
-Rp6 ps6 pix6 10k
-Rp7 ps7 pix7 10k
-Cp0 pix0 0 1p
-Cp1 pix1 0 1p
-Cp2 pix2 0 1p
-Cp3 pix3 0 1p
-Cp4 pix4 0 1p
-Cp5 pix5 0 1p
-Cp6 pix6 0 1p
-Cp7 pix7 0 1p
+Vp0  ps0  0 pwl(0 {preset} {tstep} {preset} {tstep+1n} {preset-dv0*lsb})
+Vp1  ps1  0 pwl(0 {preset} {tstep} {preset} {tstep+1n} {preset-dv1*lsb})
+Vp2  ps2  0 pwl(0 {preset} {tstep} {preset} {tstep+1n} {preset-dv2*lsb})
+Vp3  ps3  0 pwl(0 {preset} {tstep} {preset} {tstep+1n} {preset-dv3*lsb})
+Vp4  ps4  0 pwl(0 {preset} {tstep} {preset} {tstep+1n} {preset-dv4*lsb})
+Vp5  ps5  0 pwl(0 {preset} {tstep} {preset} {tstep+1n} {preset-dv5*lsb})
+Vp6  ps6  0 pwl(0 {preset} {tstep} {preset} {tstep+1n} {preset-dv6*lsb})
+Vp7  ps7  0 pwl(0 {preset} {tstep} {preset} {tstep+1n} {preset-dv7*lsb})
+Vp8  ps8  0 pwl(0 {preset} {tstep} {preset} {tstep+1n} {preset-dv8*lsb})
+Rp0  ps0  pix0  10k
+Rp1  ps1  pix1  10k
+Rp2  ps2  pix2  10k
+Rp3  ps3  pix3  10k
+Rp4  ps4  pix4  10k
+Rp5  ps5  pix5  10k
+Rp6  ps6  pix6  10k
+Rp7  ps7  pix7  10k
+Rp8  ps8  pix8  10k
+Cp0  pix0  0 1p
+Cp1  pix1  0 1p
+Cp2  pix2  0 1p
+Cp3  pix3  0 1p
+Cp4  pix4  0 1p
+Cp5  pix5  0 1p
+Cp6  pix6  0 1p
+Cp7  pix7  0 1p
+Cp8  pix8  0 1p
 
 * ----------------------------------------------------------------------------
-* Circuit: the IP, four range columns and the other 124 columns lumped
+* Circuit: the IP, five more columns and the row's other columns lumped
 * ----------------------------------------------------------------------------
 Xadc vdda 0 vrefhi vreflo clk g7 g6 g5 g4 g3 g2 g1 g0 t5 t4 t3 t2 t1 t0
 + azi azm azo sr_rst pix3 pix2 pix1 pix0 trip3 trip2 trip1 trip0
 + ramp lclk vbp vbn vcmi vcml slope_adc
 
-Xcol4 vddc 0 pix4 ramp azi azm azo lclk sr_rst vbp vbn vcmi vcml trip4 column
-Xcol5 vddc 0 pix5 ramp azi azm azo lclk sr_rst vbp vbn vcmi vcml trip5 column
-Xcol6 vddc 0 pix6 ramp azi azm azo lclk sr_rst vbp vbn vcmi vcml trip6 column
-Xcol7 vddc 0 pix7 ramp azi azm azo lclk sr_rst vbp vbn vcmi vcml trip7 column
+Xcol4  vddc 0 pix4  ramp azi azm azo lclk sr_rst vbp vbn vcmi vcml trip4  column
+Xcol5  vddc 0 pix5  ramp azi azm azo lclk sr_rst vbp vbn vcmi vcml trip5  column
+Xcol6  vddc 0 pix6  ramp azi azm azo lclk sr_rst vbp vbn vcmi vcml trip6  column
+Xcol7  vddc 0 pix7  ramp azi azm azo lclk sr_rst vbp vbn vcmi vcml trip7  column
+Xcol8  vddc 0 pix8  ramp azi azm azo lclk sr_rst vbp vbn vcmi vcml trip8  column
 
-Xload ramp lclk azi pixl vcmi vdda 0 column_load
+Xload ramp lclk azi pixl vcmi vdda 0 column_load columns={lumped}
 
 * ----------------------------------------------------------------------------
-* Logic, with four unused counters
+* Logic, with three unused counters
 * ----------------------------------------------------------------------------
+* Column 8 is read at its latch input, and its count is not read.
 Xlogic vddl 0 clk rst_n hold full
-+ trip0 trip1 trip2 trip3 trip4 trip5 trip6 trip7 0 0 0 0
++ trip0 trip1 trip2 trip3 trip4 trip5 trip6 trip7 trip8 0 0 0
 + g7 g6 g5 g4 g3 g2 g1 g0 azi azm azo sr_rst
 + d0_0 d0_1 d0_2 d0_3 d0_4 d0_5 d0_6 d0_7
 + d1_0 d1_1 d1_2 d1_3 d1_4 d1_5 d1_6 d1_7
@@ -115,7 +128,9 @@ Bw7 w7 0 v = (v(d7_0)>vth) + 2*(v(d7_1)>vth) + 4*(v(d7_2)>vth) + 8*(v(d7_3)>vth)
 .control
 save v(w0) v(w1) v(w2) v(w3) v(w4) v(w5) v(w6) v(w7) v(sr_rst) v(vdda)
 + i(vdda) i(vddc) i(vrefh) i(vrefl) v(ramp) v(refh)
-+ v(xcol5.decp) v(xcol5.decn) v(xcol6.decp) v(xcol6.decn)
++ v(xadc.xcol0.decp) v(xadc.xcol0.decn) v(xadc.xcol1.decp) v(xadc.xcol1.decn)
++ v(xadc.xcol2.decp) v(xadc.xcol2.decn) v(xadc.xcol3.decp) v(xadc.xcol3.decn)
++ v(xcol5.decp) v(xcol5.decn) v(xcol6.decp) v(xcol6.decn) v(xcol8.decp) v(xcol8.decn)
 
 * XSPICE drops trtol to 1 when an A device is present, which more than
 * doubles the time points; the analog parts keep the default of 7.
@@ -129,40 +144,24 @@ let tframe = 110e-9
 let tread  = tframe + 306.5*50e-9
 let tstop  = tframe + 307*50e-9
 meas tran done_level find v(sr_rst) at=$&tread
-meas tran code0 find v(w0) at=$&tread
-meas tran code1 find v(w1) at=$&tread
-meas tran code2 find v(w2) at=$&tread
-meas tran code3 find v(w3) at=$&tread
-meas tran code4 find v(w4) at=$&tread
-meas tran code5 find v(w5) at=$&tread
-meas tran code6 find v(w6) at=$&tread
-meas tran code7 find v(w7) at=$&tread
+meas tran word0 find v(w0) at=$&tread
+meas tran word1 find v(w1) at=$&tread
+meas tran word2 find v(w2) at=$&tread
+meas tran word3 find v(w3) at=$&tread
+meas tran word4 find v(w4) at=$&tread
+meas tran word5 find v(w5) at=$&tread
+meas tran word6 find v(w6) at=$&tread
+meas tran word7 find v(w7) at=$&tread
 
-* ramp generator and one column: the IP less three of its columns
+* ramp generator and one column: the IP's four columns less three columns'
+* share of the five on vddc
 meas tran supply avg v(vdda)  from=$&tframe to=$&tstop
 meas tran iadc   avg i(vdda)  from=$&tframe to=$&tstop
 meas tran icol   avg i(vddc)  from=$&tframe to=$&tstop
 meas tran irefh  avg i(vrefh) from=$&tframe to=$&tstop
 meas tran vrefh  avg v(refh)  from=$&tframe to=$&tstop
 meas tran irefl  avg i(vrefl) from=$&tframe to=$&tstop
-let power_mw = 1e3*(-(iadc - 0.75*icol)*supply - irefh*vrefh - irefl*0.15)
-
-* each column against its ideal code, misses listed by name; DOUT words
-* are whole numbers, and 0.01 only absorbs the measure's interpolation
-let code_error_max = 0
-let column = 0
-foreach expected 127 128 191 192 0 64 217 255
-  set name = code$&column
-  let read = $name
-  let error = read - $expected
-  if abs(error) > abs(code_error_max)
-    let code_error_max = abs(error)
-  end
-  if abs(error) > 0.01
-    echo "miss: column $&column read $&read, expected $expected"
-  end
-  let column = column + 1
-end
+let power_mw = 1e3*(-(iadc - 3*icol/5)*supply - irefh*vrefh - irefl*0.15)
 print power_mw
 
 * Chain gain from the latch inputs at the two falling edges around a
@@ -187,15 +186,56 @@ let chain_gain_dark = (d5b - d5a)/(r5b - r5a)
 let chain_gain_bright = (d6b - d6a)/(r6b - r6a)
 print chain_gain_dark chain_gain_bright
 
+* Boundary levels: each pair's latch inputs are read at the falling edge of
+* its deciding code, just before LCLK falls, and the level is the zero of
+* the line through them, in local steps about the nominal level.
+let t64  = tfall + (48 + 64)*50e-9
+let t128 = tfall + (48 + 128)*50e-9
+let t192 = tfall + (48 + 192)*50e-9
+let d0 = v(xadc.xcol0.decp) - v(xadc.xcol0.decn)
+let d1 = v(xadc.xcol1.decp) - v(xadc.xcol1.decn)
+let d2 = v(xadc.xcol2.decp) - v(xadc.xcol2.decn)
+let d3 = v(xadc.xcol3.decp) - v(xadc.xcol3.decn)
+let d8 = v(xcol8.decp) - v(xcol8.decn)
+meas tran y64a  find d8 at=$&t64
+meas tran y64b  find d5 at=$&t64
+meas tran y128a find d0 at=$&t128
+meas tran y128b find d1 at=$&t128
+meas tran y256a find d2 at=$&t192
+meas tran y256b find d3 at=$&t192
+let slope64  = y64b - y64a
+let slope128 = y128b - y128a
+let slope256 = y256b - y256a
+let level64_steps  = -(y64a + y64b)/2/slope64
+let level128_steps = -(y128a + y128b)/2/slope128
+let level256_steps = -(y256a + y256b)/2/slope256
+
+* common offset at 64 LSB in volts, then removed from each boundary
+let common_offset_mv = level64_steps*1e3/512
+let b1_error_steps = level128_steps - level64_steps
+let b2_error_steps = level256_steps - level64_steps/2
+print slope64 slope128 slope256
+
+* chain gain from PIX at each level; a larger pixel fall lowers DECP - DECN
+let chain_gain_b64  = -slope64/(1.0/512)
+let chain_gain_b128 = -slope128/(1.0/512)
+let chain_gain_b256 = -slope256/(2.0/512)
+print chain_gain_b64 chain_gain_b128 chain_gain_b256
+print level64_steps level128_steps level256_steps
+print common_offset_mv b1_error_steps b2_error_steps
+
 * SR_RST is high only in the done and auto-zero phases, so a low level
-* means that the read missed DOUT and no code figure may be given
+* means that the read missed DOUT and no code may be given
 if done_level > supply/2
-  let b1_code_step = code1 - code0
-  let b2_code_step = code3 - code2
+  let code0 = word0
+  let code1 = word1
+  let code2 = word2
+  let code3 = word3
+  let code4 = word4
+  let code5 = word5
+  let code6 = word6
+  let code7 = word7
   print code0 code1 code2 code3 code4 code5 code6 code7
-  print code_error_max
-  print b1_code_step
-  print b2_code_step
 else
   echo "conv: DOUT was not read in the done phase"
 end

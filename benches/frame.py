@@ -1,17 +1,11 @@
-#!/usr/bin/env python3
 # ============================================================================
-# frame.py  whole-circuit frame at the production trim code
+# frame.py  deck assembly for the whole-circuit benches
 # ============================================================================
-"""Run a whole-circuit deck at the trim code that production would choose.
+"""A bench deck made ready for ngspice under signoff.
 
-The production trim first converts through the ramp generator and one
-column at 27 C and 1.8 V with the corner's process models (benches/trim.py),
-so the bench must list the comparator cells as well as the ramp generator's.
-The deck named on the command line is then run at the corner with the chosen
-code on TRIM[5:0], through the netlist that signoff supplies for the leaf
-cells.
-
-    python3 benches/frame.py benches/conv.sp
+The deck's .include files are inlined, the subcircuits that signoff's
+netlist supplies for the leaf cells are dropped, the kit's standard cells
+that the deck instantiates are added, and the trim code and VREFHI are set.
 """
 
 import os
@@ -20,9 +14,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 import trim as trim_bench  # noqa: E402
-from nyala_slope.trim import TrimError, choose_code  # noqa: E402
 
 ROOT = Path.cwd()
 TRIM_LINE = re.compile(r"^\.param\s+trim_code\s*=\s*\S+\s*$", re.M | re.I)
@@ -99,36 +91,3 @@ def frame_deck(deck_path, header, netlist, code):
         raise SystemExit(f"frame: {deck_path} must set trim_code once, found {count}")
     references = f".param vrefhi = {trim_bench.VREFHI}"
     return "\n".join([title, header, references, f".include {netlist}", kit_cells(text), text, ""])
-
-
-# ----------------------------------------------------------------------------
-# Run
-# ----------------------------------------------------------------------------
-def main(arguments):
-    if len(arguments) != 1:
-        print("usage: python3 benches/frame.py DECK", file=sys.stderr)
-        return 2
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
-        if not os.environ.get(name):
-            print(f"frame: ${name} is not set", file=sys.stderr)
-            return 2
-    deck_path = Path(arguments[0])
-    header = trim_bench.header_text()
-
-    trip_code0, trip_code255 = trim_bench.read_typical(header)
-    try:
-        code = choose_code(trip_code0, trip_code255)
-    except TrimError as error:
-        print(f"frame: trim refused, {error}", file=sys.stderr)
-        return 1
-
-    text = frame_deck(deck_path, header, os.environ["SIGNOFF_NETLIST"], code)
-    for line in trim_bench.ngspice(deck_path.stem, text).splitlines():
-        if line.startswith("miss:") or re.match(r"^\w+ = \S+$", line):
-            print(line)
-    print(f"trim_code = {code}")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main(sys.argv[1:]))

@@ -1,8 +1,9 @@
 * ============================================================================
 * frame_drive.spice  supplies, references and pins of a whole-circuit frame
 * ============================================================================
-* Element lines for the whole-circuit benches, which set tclk. The logic
-* takes its own supply (vddl) so that its drivers stay out of the power.
+* Element lines for the whole-circuit frame, whose deck sets tclk and
+* lumped. The logic takes its own supply (vddl) so that its drivers stay out
+* of the power.
 * benches/frame.py sets vrefhi, 0.65 V unless the corner moves it.
 
 * ----------------------------------------------------------------------------
@@ -51,15 +52,17 @@ Rt1   ts1 t1 1k
 Rt0   ts0 t0 1k
 
 * ----------------------------------------------------------------------------
-* The row's other 124 pixels, lumped
+* The row's other pixels, lumped
 * ----------------------------------------------------------------------------
-* They step with the bench's pixels by the full 1.0 V, the largest charge
-* that a row can pull from RAMP through the summing gates.
+* The deck sets lumped, the row's columns that it does not carry. They step
+* with the bench's pixels by the full 1.0 V, the largest charge that a row
+* can pull from RAMP through the summing gates, each through 10 kohm and 1 pF
+* of column line.
 Vpl   psl  0 pwl(0 {preset} {tstep} {preset} {tstep+1n} {preset-1.0})
-Rpl   psl  pixl 81
-Cpl   pixl 0 124p
+Rpl   psl  pixl {10k/lumped}
+Cpl   pixl 0 {lumped*1p}
 
 * ----------------------------------------------------------------------------
-* Bias lines of the row's other 124 columns, lumped
+* Bias lines of the lumped columns
 * ----------------------------------------------------------------------------
-Xbload vbp vbn vcmi vcml vbpfar vdda 0 column_bias_load
+Xbload vbp vbn vcmi vcml vbpfar vdda 0 column_bias_load columns={lumped}

@@ -1,22 +1,17 @@
-#!/usr/bin/env python3
 # ============================================================================
-# model.py  model parameters from block runs, then INL
+# model.py  real-number model set from block runs
 # ============================================================================
 """Set the real-number model from block simulations at the corner.
 
 The ramp generator with its lumped column load steps through every code at
-the trim code that production chooses, and RAMP is read at each falling
-edge. One column with its bias is swept near dV = 0 and near dV = 1.0 V for
-its offset, gain and trip delay, and an AC run at the decision state gives
-its output time constant. The model then
-converts a sweep of pixel steps in Icarus, and the decision levels give INL
-and DNL. The missing and out-of-order codes are printed as figures, which
-the rows model_missing_codes and model_code_order hold at zero.
-
-    python3 benches/model.py
+the trim code that production chooses and the corner's VREFHI, and RAMP is
+read at each falling edge. One column with its bias is swept near dV = 0 and
+near dV = 1.0 V for its offset, gain and trip delay, and an AC run at the
+decision state gives its output time constant. The model then converts a
+sweep of pixel steps in Icarus, and the decision levels give INL and DNL.
+The conv bench runs these beside its frame.
 """
 
-import os
 import re
 import subprocess
 import sys
@@ -27,13 +22,13 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 import frame  # noqa: E402
 import trim as trim_bench  # noqa: E402
 from nyala_slope import linearity  # noqa: E402
-from nyala_slope.trim import TrimError, choose_code  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 RTL = sorted((ROOT / "rtl").glob("*.sv"))
 MODEL = sorted((ROOT / "model").glob("*.sv"))
 SWEEP = ROOT / "benches" / "model_sweep.sv"
 COLUMNS = 128
+VREFHI_LINE = re.compile(r"^\.param\s+vrefhi\s*=\s*\S+\s*$", re.M | re.I)
 
 # ----------------------------------------------------------------------------
 # Ramp, read at every falling edge
@@ -137,7 +132,7 @@ end
 """
 
 
-def circuit(path, header, netlist, code=None):
+def circuit(path, header, netlist, code=None, vrefhi=None):
     """A deck's circuit, everything ahead of its .control block, with the header."""
     lines = frame.expand(path.resolve(), {path.resolve()})
     title, body = lines[0], lines[1:]
@@ -148,12 +143,17 @@ def circuit(path, header, netlist, code=None):
         text, count = frame.TRIM_LINE.subn(f".param trim_code = {code}", text)
         if count != 1:
             raise SystemExit(f"model: {path} must set trim_code once, found {count}")
+    if vrefhi is not None:
+        text, count = VREFHI_LINE.subn(f".param vrefhi = {vrefhi}", text)
+        if count != 1:
+            raise SystemExit(f"model: {path} must set vrefhi once, found {count}")
     return "\n".join([title, header, f".include {netlist}", frame.kit_cells(text), text])
 
 
 def ramp_levels(header, netlist, code):
     """RAMP at the falling edge of each code, in volts."""
-    deck = circuit(ROOT / "benches" / "ramp_settle.sp", header, netlist, code) + RAMP_CONTROL
+    deck = circuit(ROOT / "benches" / "ramp_settle.sp", header, netlist, code,
+                   trim_bench.VREFHI) + RAMP_CONTROL
     values = trim_bench.run("model_ramp", deck)
     missing = [c for c in range(256) if f"level_{c}" not in values]
     if missing:
@@ -184,16 +184,6 @@ def column_parameters(header, netlist):
     }
 
 
-def parameters(header, netlist):
-    """Trim code, ramp levels and column parameters at the corner."""
-    code0, code255 = trim_bench.read_typical(header)
-    try:
-        code = choose_code(code0, code255)
-    except TrimError as error:
-        raise SystemExit(f"model: trim refused, {error}") from None
-    return code, ramp_levels(header, netlist, code), column_parameters(header, netlist)
-
-
 # ----------------------------------------------------------------------------
 # Model in Icarus
 # ----------------------------------------------------------------------------
@@ -220,40 +210,20 @@ def convert(work, levels, column, steps, columns=COLUMNS, name="sweep"):
     return conversions
 
 
-def main():
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
-        if not os.environ.get(name):
-            print(f"model: ${name} is not set", file=sys.stderr)
-            return 2
-    work = Path(os.environ["SIGNOFF_DIR"])
-    header = trim_bench.header_text()
-    code, levels, column = parameters(header, os.environ["SIGNOFF_NETLIST"])
-
-    print(f"trim_code = {code}")
-    for key, value in column.items():
-        print(f"{key} = {value:.5f}")
-    print(f"full_scale_mv = {1e3 * (levels[255] - levels[0]):.3f}")
-
+def sweep_figures(work, levels, column):
+    """INL, DNL and the missing and out-of-order codes of the model's sweep."""
     conversions = convert(work, levels, column, linearity.sweep_steps())
     missing, out_of_order = linearity.faults(conversions)
     if missing or out_of_order:
         print(f"model: codes missing {missing[:16]}, out of order {out_of_order[:8]}")
-
-    try:
-        result = linearity.linearity(conversions)
-    except linearity.LinearityError as error:
-        print(f"model: {error}", file=sys.stderr)
-        return 1
-    print(f"missing_codes = {len(missing)}")
-    print(f"out_of_order = {len(out_of_order)}")
-    print(f"offset_lsb = {result['offset_lsb']:.4f}")
-    print(f"inl_code = {result['inl_code']}")
-    print(f"inl_signed_steps = {result['inl_signed_steps']:.4f}")
-    print(f"dnl_steps = {result['dnl_steps']:.4f}")
-    print(f"dnl_code = {result['dnl_code']}")
-    print(f"inl_steps = {result['inl_steps']:.4f}")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())
+    result = linearity.linearity(conversions)
+    return {
+        "missing_codes": len(missing),
+        "out_of_order": len(out_of_order),
+        "offset_lsb": f"{result['offset_lsb']:.4f}",
+        "inl_code": result["inl_code"],
+        "inl_signed_steps": f"{result['inl_signed_steps']:.4f}",
+        "dnl_steps": f"{result['dnl_steps']:.4f}",
+        "dnl_code": result["dnl_code"],
+        "inl_steps": f"{result['inl_steps']:.4f}",
+    }

@@ -17,9 +17,12 @@ ramp generator settling through a whole ramp
 * ----------------------------------------------------------------------------
 * Supplies and references
 * ----------------------------------------------------------------------------
+* The model bench replaces the vrefhi line with the corner's VREFHI, so
+* the deck must set it on exactly one line.
+.param vrefhi = 0.65
 Vdd   vdda 0 {vdd}
 Vss   vssa 0 0
-Vhi   hi   0 0.65
+Vhi   hi   0 {vrefhi}
 Rhi   hi   refhi 2
 Chi   refhi 0 10n
 Vlo   lo   0 0.15

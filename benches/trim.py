@@ -13,8 +13,8 @@ conversions are then run at the corner's own temperature and supply, at
 TRIM 32 and at the chosen code. The step between adjacent trim codes is
 read from RAMP in hold mode over every code.
 
-The whole-circuit benches import this module and call read_typical() to
-run at the code that the trim chooses for their corner.
+The conv bench imports this module, reads the trim once with
+read_typical() and runs corner_checks() beside its frame.
 """
 
 import os
@@ -184,17 +184,35 @@ def corner_vdd(text):
     return float(match.group(1))
 
 
+# CPU seconds of each ngspice run by deck name, for the bench's time figures
+CPU_SECONDS = {}
+
+
 def ngspice(name, text):
     """Run one deck in $SIGNOFF_DIR, keep its log and return its output."""
     work = Path(os.environ["SIGNOFF_DIR"])
     path = work / f"{name}.sp"
     path.write_text(text)
-    result = subprocess.run(["ngspice", "-b", str(path)], cwd=work,
-                            capture_output=True, text=True)
-    (work / f"{name}.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or re.search(r"^\s*error", result.stdout + result.stderr, re.M | re.I):
+    log = work / f"{name}.log"
+
+    # reaped here rather than by subprocess, so that this child's own CPU
+    # time is known while another run goes on beside it; stderr is kept
+    # apart because its notes would split the figure lines
+    errors = work / f"{name}.err"
+    with log.open("w") as output, errors.open("w") as error_output:
+        process = subprocess.Popen(["ngspice", "-b", str(path)], cwd=work,
+                                   stdout=output, stderr=error_output)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    CPU_SECONDS[name] = usage.ru_utime + usage.ru_stime
+
+    stdout = log.read_text(errors="replace")
+    stderr = errors.read_text(errors="replace")
+    log.write_text(stdout + stderr)
+    errors.unlink()
+    if process.returncode != 0 or re.search(r"^\s*error", stdout + stderr, re.M | re.I):
         raise SystemExit(f"ngspice failed on {name}, see {name}.log")
-    return result.stdout
+    return stdout
 
 
 def run(name, text):
@@ -364,11 +382,14 @@ def ramp_deck(header, title, control):
 def sweep_corner(header):
     """Full scale of RAMP at every trim code at the corner, in mV."""
     vdd = corner_vdd(header)
-    lines = []
+
+    # gmin stepping from the start and KLU, as in the DAC's level bench; each
+    # op's plot is destroyed first, so that a failed op leaves no stale level
+    lines = ["option noopiter klu"]
     for code in range(CODES):
         lines += [set_trim(code, vdd),
-                  set_code(0, vdd), "op", "let r0 = v(ramp)", 'set start = "$&r0"',
-                  set_code(255, vdd), "op", "let fs = 1e3*(v(ramp) - $start)",
+                  set_code(0, vdd), "destroy all", "op", "let r0 = v(ramp)", 'set start = "$&r0"',
+                  set_code(255, vdd), "destroy all", "op", "let fs = 1e3*(v(ramp) - $start)",
                   f'echo "fs_{code} = $&fs"']
     values = run("sweep", ramp_deck(header, "trim sweep of RAMP at the corner", "\n".join(lines)))
     full_scale = []
@@ -383,6 +404,34 @@ def report(label, trips):
     for reference, volts in zip(("code0", "code255"), trips):
         if volts is not None:
             print(f"trip_{reference}_{label}_mv = {1e3 * volts:.4f}")
+
+
+def corner_checks(header, typical, code):
+    """Full-scale errors before and after trim, and the step, at the corner.
+
+    typical holds the trip points read at 27 C and 1.8 V, which stand for
+    the corner's own at trim code 32 when the corner is that condition.
+    Returns the figures by name, or None when a trip point is missing.
+    """
+    if typical_header(header) == header:
+        present = typical
+    else:
+        present = convert("corner_present", header, PRESENT, "trim conversions at the corner, code 32")
+    report("pre", present)
+    chosen = convert("corner_chosen", header, code, f"trim conversions at the corner, code {code}")
+    report("trim", chosen)
+    missing = [label for label, trips in ((f"code {PRESENT}", present), (f"code {code}", chosen))
+               if None in trips]
+    if missing:
+        print(f"trim: no trip point at the corner at trim {' and '.join(missing)}", file=sys.stderr)
+        return None
+
+    # the step between codes is read from RAMP, one operating point a code
+    return {
+        "fs_error_pre_mv": 1e3 * (present[1] - present[0]) - TARGET_MV,
+        "fs_error_mv": 1e3 * (chosen[1] - chosen[0]) - TARGET_MV,
+        "step_mv": largest_step(sweep_corner(header)),
+    }
 
 
 def main():
@@ -400,26 +449,11 @@ def main():
         print(f"trim: refused, {error}", file=sys.stderr)
         return 1
 
-    # at 27 C and 1.8 V the corner's conversions at code 32 are the typical ones
-    if typical_header(header) == header:
-        present = typical
-    else:
-        present = convert("corner_present", header, PRESENT, "trim conversions at the corner, code 32")
-    report("pre", present)
-    chosen = convert("corner_chosen", header, code, f"trim conversions at the corner, code {code}")
-    report("trim", chosen)
-    missing = [label for label, trips in ((f"code {PRESENT}", present), (f"code {code}", chosen))
-               if None in trips]
-    if missing:
-        print(f"trim: no trip point at the corner at trim {' and '.join(missing)}", file=sys.stderr)
+    figures = corner_checks(header, typical, code)
+    if figures is None:
         return 1
-
-    # the step between codes is read from RAMP, one operating point a code
-    step = largest_step(sweep_corner(header))
-
-    print(f"fs_error_pre_mv = {1e3 * (present[1] - present[0]) - TARGET_MV:.4f}")
-    print(f"fs_error_mv = {1e3 * (chosen[1] - chosen[0]) - TARGET_MV:.4f}")
-    print(f"step_mv = {step:.4f}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}")
     print(f"trim_code = {code}")
     return 0
 

@@ -21,10 +21,12 @@ set port_delay [expr {0.2 * $clk_period}]
 set_input_delay  $port_delay -clock clk [all_inputs -no_clocks]
 set_output_delay $port_delay -clock clk [all_outputs]
 
-# TRIP rises 15 ns after the falling edge that the column latch decides on,
-# half a period after the rising edge, so it arrives 40 ns into the clock.
-# Its sampling flop then has what is left of the period.
-set trip_delay [expr {0.5 * $clk_period + 15.0}]
+# TRIP rises after the falling edge that the column latch decides on, half
+# a period after the rising edge. The slowest latch and SR latch recorded
+# took 16.5 ns (ff, 1.9 V, -20 C, passives high), so 17.5 ns is allowed and
+# TRIP arrives 42.5 ns into the clock. Its sampling flop then has what is
+# left of the period.
+set trip_delay [expr {0.5 * $clk_period + 17.5}]
 set_input_delay  $trip_delay -clock clk [get_ports {trip[*]}]
 
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs -no_clocks]

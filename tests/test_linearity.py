@@ -29,6 +29,14 @@ def ideal_levels():
 # ----------------------------------------------------------------------------
 # Known answers
 # ----------------------------------------------------------------------------
+@pytest.mark.parametrize("step, code", [
+    (-5, 0), (0.5, 0), (1, 1), (64.5, 64), (127.5, 127), (128, 128), (128.5, 128),
+    (129.99, 128), (130, 129), (255, 191), (256, 192), (257, 192), (358, 217),
+    (507.99, 254), (508, 255), (530, 255)])
+def test_ideal_code(step, code):
+    assert linearity.ideal_code(step) == code
+
+
 def test_ideal_ramp_has_no_inl():
     result = linearity.linearity(convert(ideal_levels()))
     assert result["inl_steps"] < 0.05

@@ -5,7 +5,7 @@
 """Plot the sampled RAMP levels around the two slope boundaries.
 
 Usage: python3 doc/plots/plot_boundaries.py RAMP_LEVELS_TXT OUTPUT_PNG TITLE
-RAMP_LEVELS_TXT is sweep_ramp.txt in the run folder of the model bench.
+RAMP_LEVELS_TXT is sweep_ramp.txt in the run folder of the conv bench.
 """
 
 import math

@@ -2,10 +2,10 @@
 # ============================================================================
 # plot_linearity.py  INL and DNL of a model run
 # ============================================================================
-"""Plot INL and DNL from the conversions of a model bench run.
+"""Plot INL and DNL from the model sweep of a conv bench run.
 
 Usage: python3 doc/plots/plot_linearity.py SWEEP_LOG OUTPUT_PNG TITLE
-SWEEP_LOG is sweep.log in the run folder of the model bench.
+SWEEP_LOG is sweep.log in the run folder of the conv bench.
 """
 
 import sys

@@ -35,8 +35,8 @@ def ideal_code(dv):
 
 def inputs():
     text = (ROOT / "benches" / "conv.sp").read_text()
-    found = dict(re.findall(r"^\.param dv(\d) = (\S+)$", text, re.M))
-    if sorted(found) != [str(column) for column in range(8)]:
+    found = dict(re.findall(r"^\.param dv(\d+) = (\S+)$", text, re.M))
+    if any(str(column) not in found for column in range(8)):
         raise SystemExit("plot_transfer: benches/conv.sp does not set dv0 to dv7")
     return [float(found[str(column)]) for column in range(8)]
 

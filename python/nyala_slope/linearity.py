@@ -31,6 +31,11 @@ def ideal_level(code):
     return 256 + 4 * (code - 192)
 
 
+def ideal_code(step):
+    """Code of a pixel step in LSB, the count of levels L(c) at or below it."""
+    return sum(1 for code in range(1, CODES) if ideal_level(code) <= step)
+
+
 def code_width(code):
     """Width of a code in LSB."""
     if code < 128:

@@ -143,18 +143,19 @@ project's sign-off tool. Only a last line of `SIGNOFF PASS` from `signoff`
 is signed off. `SIGNOFF OPEN` means that every failing item is listed in
 `signoff/pending`.
 
-The main job, one frame of the whole circuit at typical with four columns on
-one ramp and four range columns, printing the codes read from DOUT, at the
-trim code that the production trim chooses first in the same run:
+The main job runs the whole circuit once at a corner. The production trim
+reads its two reference conversions and chooses the trim code, and one
+frame of the ramp generator with nine columns on one ramp (the IP's four,
+four range columns and one boundary column, with the row's other 119
+columns lumped) then converts at that code, while the real-number model's
+block runs and the trim's checks at the corner run beside it. It prints
+the codes read from DOUT, the boundary levels, the power, the full-scale
+error and trim step, the model's INL, missing codes and order, and the
+model's codes on the same inputs:
 
-    make conv
+    make conv CORNER=tt
 
-The real-number model's linearity at a corner, from block runs of the ramp
-generator and one column, and the model against the transistors on the conv
-inputs:
-
-    make model CORNER=tt
-    make agreement CORNER=tt
+`make model` and `make agreement` are the same run.
 
 The comparator core is drawn by a script, which writes build/gds/:
 
@@ -168,9 +169,9 @@ pytest from requirements.txt and run the Python and logic tests:
 
 Longer records outside CI are `make ramp-settle` (RAMP at every falling edge
 of a frame at ss_cold), `make ramp-bow` (the ramp's bow over 30 mismatch
-samples at ff_hot), `make trim-range` (conv and boundary at tt and ss_cold
-with VREFHI moved so that the trim chooses a code near each end of its
-range), `make row-noise` (the ramp generator's noise referred to PIX at
+samples at ff_hot), `make trim-range` (conv at tt, ss_cold and ss at
+1.9 V and -20 C with VREFHI moved so that the trim chooses a code near
+each end of its range), `make row-noise` (the ramp generator's noise referred to PIX at
 every corner), `make latch-offset`, `make latch-delay`, `make flow` (the
 stock flow alone) and `make crossings` (each block's shortest bench at the
 crossings of the supply, temperature and passive ranges). `make plots`
@@ -189,7 +190,7 @@ The folders are listed below.
 | model/ | real-number model of the ramp and columns around the logic |
 | flow/ | configuration and script of the stock OpenROAD flow on the logic |
 | layout/ | the klayout.db script that draws the comparator core |
-| benches/ | ngspice decks, the command benches (frame, trim, model, agreement, logic) and the d_cosim wrapper |
+| benches/ | ngspice decks, the command benches (conv, dac_codes, logic) with the trim, model and deck modules they join, and the d_cosim wrapper |
 | python/ | the production trim and the linearity measurement |
 | tests/ | tests of the trim, the linearity measurement and the logic, inputs in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | the two sign-off configurations, their locked limits and the pending list |
