@@ -13,7 +13,7 @@ COSIM    := benches/logic_cosim.sv
 LOGIC    := build/logic/slope_adc_logic.vvp
 
 .PHONY: all logic layout conv sim model agreement flow ramp-settle ramp-bow latch-offset latch-delay row-noise \
-        trim-range crossings plots test signoff signoff-models signoff-core pytest clean
+        trim-range trim-range-probe crossings plots test signoff signoff-models signoff-core pytest clean
 
 all: logic layout
 
@@ -93,6 +93,13 @@ trim-range: all
 	  xargs -P $$(( $(JOBS) / 2 )) -L 1 sh -c '$(SIGNOFF) sim $(TRIM_RANGE) conv --corner $$0 \
 	    --out build/run/trim_range/$$0 > build/run/trim_range/$$0.log 2>&1; true'
 	grep -h "^conv [a-z_0-9]*:" build/run/trim_range/*.log
+
+# the model's worst decision level at the high-supply corner, on transistors
+trim-range-probe: all
+	$(SIGNOFF) sim $(TRIM_RANGE) conv --corner ss_cold_hv_refhi_high_probe \
+	  --out build/run/trim_range/probe > build/run/trim_range/probe.log 2>&1; \
+	  grep -h "^conv [a-z_0-9]*:" build/run/trim_range/probe.log
+	grep -h "^steps_lsb\|^model\|^transistors\|^miss" build/run/trim_range/probe/spec/conv/*/command.log
 
 # ----------------------------------------------------------------------------
 # Crossings of the ranges, outside CI

@@ -112,10 +112,8 @@ def code_figures(codes, steps):
 
 
 def main():
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
-        if not os.environ.get(name):
-            print(f"conv: ${name} is not set", file=sys.stderr)
-            return 2
+    if trim_bench.environment_missing("conv"):
+        return 2
     work = Path(os.environ["SIGNOFF_DIR"])
     netlist = os.environ["SIGNOFF_NETLIST"]
     header = trim_bench.header_text()

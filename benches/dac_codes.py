@@ -56,10 +56,8 @@ def dac_levels(header):
 
 
 def main():
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
-        if not os.environ.get(name):
-            print(f"dac_codes: ${name} is not set", file=sys.stderr)
-            return 2
+    if trim_bench.environment_missing("dac_codes"):
+        return 2
     work = Path(os.environ["SIGNOFF_DIR"])
     levels = dac_levels(trim_bench.header_text())
 

@@ -2,7 +2,7 @@
 # ============================================================================
 # trim.py  production full-scale trim through one column
 # ============================================================================
-"""Production full-scale trim, run by signoff once a corner.
+"""Production full-scale trim, a bench of its own at the crossings.
 
 Two reference conversions go through the ramp generator and one column
 with TRIM at 32, at 27 C and 1.8 V with the corner's process models. With
@@ -162,6 +162,15 @@ def set_code(code, vdd):
 
 def set_trim(code, vdd):
     return "\n".join(f"alter vt{bit} dc={vdd if code >> bit & 1 else 0}" for bit in range(6))
+
+
+def environment_missing(bench):
+    """True, with a message, when signoff has not set the bench's variables."""
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        if not os.environ.get(name):
+            print(f"{bench}: ${name} is not set", file=sys.stderr)
+            return True
+    return False
 
 
 def header_text():
@@ -435,10 +444,8 @@ def corner_checks(header, typical, code):
 
 
 def main():
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
-        if not os.environ.get(name):
-            print(f"trim: ${name} is not set", file=sys.stderr)
-            return 2
+    if environment_missing("trim"):
+        return 2
     header = header_text()
 
     typical = read_typical(header)

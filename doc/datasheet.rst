@@ -692,13 +692,17 @@ equals the one of bfd2a6c.
 =============  ==================================================================
 Bench          What it runs
 =============  ==================================================================
-conv           benches/frame.py: the production trim's reference conversions
-               at 27 C and 1.8 V, then one frame of the slice with four more
-               columns and 124 lumped ones at the chosen code, the logic
+conv           benches/conv.py: the production trim's reference conversions
+               at 27 C and 1.8 V, then one frame of the slice with five more
+               columns and 119 lumped ones at the chosen code, the logic
                through d_cosim, eight inputs across both boundaries and the
-               range, codes read from DOUT
-boundary       the same trim, then one frame to code 200 with twelve columns
-               around 64, 128 and 256 LSB, decision levels from the latch inputs
+               range read from DOUT, three decision levels from the latch
+               inputs; beside the frame, RAMP at every falling edge of a
+               whole ramp, one column's offset, gain, trip delay and time
+               constant, the trim's conversions at the corner at trim codes
+               32 and the chosen one and full scale from RAMP over all 64
+               codes; then the model's sweep of 4,176 steps and the model
+               on the eight conv inputs in Icarus
 offset         bias and one column, sweeps of 14 mV either side at both ends of
                the range, 30 mismatch samples
 latch_offset   latch and sr_latch behind the output storage and clamps, 30
@@ -711,15 +715,8 @@ startup        bias generator with VDDA ramped from 0 V, the bias lines of 128
                columns, and a replica tail at the far end of VBP, 160 us
 buffer_ac      loop gain of the ramp buffer, DAC codes 0, 128, 255, trim codes
                0, 32, 63, ramp and auto-zero loads
-trim           the two reference conversions through ramp_gen and one column
-               at 27 C and 1.8 V, then the same at the corner at trim codes 32
-               and the chosen one, and full scale from RAMP over all 64 codes
-               for the trim step
-model          the trim, RAMP at every falling edge of a whole ramp, one
-               column's offset, gain, trip delay and time constant, then the
-               model's sweep of 4,176 steps in Icarus
-agreement      the trim, the model's block runs and the conv frame side by
-               side, then the model on the eight conv inputs
+dac_codes      tt only: RAMP from an operating point at every DAC code at trim
+               code 32, then the model's sweep with an ideal column
 logic          the self-checking Icarus testbench around the ideal model and
                the reset test, no corners
 flow           the stock OpenROAD flow on slope_adc_logic, 128 columns, slow
@@ -736,9 +733,9 @@ startup_injector_to_vn           start-up injector of bias_gen pulls vp to  bias
                                  vn, 0.26 uA at ss_cold
 layout_pair_drain_strap          one drain column of each common-centroid   LVS (core)
                                  pair strapped to the other output
-dac_taps_swapped                 the two switches of the 4 LSB two-tap      model_missing_codes
-                                 cell take each other's taps, so the even   (32 codes, and INL
-                                 codes 192 to 254 are missing               2.6 steps at tt)
+dac_taps_swapped                 the two switches of the 4 LSB two-tap      dac_missing_codes
+                                 cell take each other's taps, so the even   (32 codes at tt)
+                                 codes 192 to 254 are missing
 counter_kept_through_hold        the column counter is cleared only by      logic_bench
                                  load, so a frame cut short by hold leaves
                                  its count to the next frame

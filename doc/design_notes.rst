@@ -7,9 +7,10 @@ with its cause and the fix. Sections 1 to 4 belong to the first circuit
 (falling ramp, one-stage preamplifier), sections 5 to 8 to the rising ramp,
 the two-stage summing comparator and the drawn core, section 9 to the
 real-number model, the logic's benches and flow, and the trim through a
-column, and section 10 to the sampled TRIP, the faster latch, the DAC's
+column, section 10 to the sampled TRIP, the faster latch, the DAC's
 make-before-break drivers, the trim's whole range and the loaded bias
-lines. Every figure is from a
+lines, and section 11 to the whole circuit run once a corner. Every figure
+is from a
 schematic simulation unless it says extracted: the bench named beside it,
 or else a short transient, AC run or operating point of the block alone,
 run outside the committed benches.
@@ -664,3 +665,116 @@ circuit or the benches was found that cuts the frame's CPU time without
 loosening a tolerance (the attempts of section 4 stand), and the
 make-before-break drivers raised it (section 10.5).
 
+
+11. One frame a corner
+======================
+
+11.1 The whole circuit once a corner
+------------------------------------
+
+The conv, boundary, agreement, trim and model benches each read the
+production trim at 27 C and 1.8 V, and three of them ran the same frame at
+the same trim code. They are now one bench, benches/conv.py. It reads the
+trim once, then runs the frame in one ngspice process while the model's
+block runs (RAMP at every falling edge, the column's offset, gain, delay
+and time constant) and the trim's checks at the corner (the trip points at
+trim code 32 and at the chosen code, and the full scale at every code)
+run one after another in a second process. The model's sweep and the
+model's codes on the conv inputs follow in Icarus. The figures of the
+five old benches and of the new one at tt and ss_cold are listed below
+(old: `signoff sim` of each bench at commit fb807ef; new: `signoff sim
+... conv` of commit 8d667b3; comparator core extracted, ramp generator
+schematic).
+
+==================================  ==========  ==========  ==========  ==========
+Figure                              tt, old     tt, new     ss_cold,    ss_cold,
+                                                            old         new
+==================================  ==========  ==========  ==========  ==========
+codes of the eight conv columns     ideal       ideal       ideal       ideal
+boundary 1 error, local steps       -0.051      -0.086      +0.157      +0.155
+boundary 2 error, local steps       -0.192      -0.195      -0.166      -0.168
+common offset, mV                   -0.681      -0.680      -0.816      -0.821
+chain gain, dark and bright (conv)  25.2, 26.0  25.2, 26.0  31.4, 29.1  31.3, 29.1
+chain gain at 64, 128, 256 LSB      26.9, 26.9, 26.9, 26.9, 30.9, 30.7, 30.8, 30.7,
+                                    26.7        26.7        30.4        30.5
+power, mW                           0.6266      0.6257      0.4974      0.4966
+full scale before trim, mV          -0.72       -0.72       -0.71       -0.71
+full scale after trim, mV           +0.05       +0.05       +0.09       +0.09
+trim step, mV                       0.84        0.84        0.85        0.85
+trim code                           33          33          33          33
+INL, local steps (code)             0.15 (193)  0.15 (193)  0.17 (169)  0.17 (169)
+model against transistors, codes    0           0           0           0
+CPU minutes of the benches          80.0        26.6        85.0        29.5
+==================================  ==========  ==========  ==========  ==========
+
+The new frame carries 128 columns on the ramp, where conv carried 132 and
+boundary 136, and its power moved by -0.15% at tt and -0.16% at ss_cold.
+Of the new bench's CPU time at tt, the trim reading took 2.9 minutes, the
+frame 14.3 and the block runs 9.2.
+
+11.2 Boundary columns
+---------------------
+
+The boundary bench placed four columns within 3/8 of a local step of each
+decision level and fitted a line through their latch inputs. Its own runs
+at tt and ss_cold show the latch input linear to better than 0.001 of a
+step there: a line through any two of the four columns places each level
+within 0.0006 of a step of the four-column fit. The conv columns at 127.5
+and 128.5 LSB and at 255 and 257 LSB already sit half a local step either
+side of the two boundaries, so the frame reads those levels from them, and
+one more column at 63.5 LSB pairs with the range column at 64.5 LSB for the
+common offset. In a frame at tt with four more columns at 128 LSB plus and
+minus 1/8 and 3/8 of a step, the pair at 127.5 and 128.5 LSB placed the
+level within 0.0006 of a step of the four-column fit.
+
+Against the twelve-column fit of the old boundary bench the new frame reads
+within 0.004 of a step for both boundaries at ss_cold and for the second
+boundary at tt, but the first boundary at tt reads -0.086 against -0.051,
+0.035 of a step apart. The difference comes with the row's load and not
+with the fit: the frame with four more real columns (and four fewer
+lumped ones) read -0.073 at the same corner. The boundary errors move by a
+few hundredths of a step with the mix of real and lumped columns on the
+ramp, against a limit of 0.5.
+
+11.3 Lumped columns
+-------------------
+
+column_load.spice fixed 124 lumped columns, so every frame that carried
+more real columns loaded the ramp with more than 128. The count is now a
+parameter of the subcircuit, 124 by default for the benches that carry the
+IP's four columns, and conv passes 119 for its nine. The lumped pixels of
+frame_drive.spice (1 pF and 10 kohm a column) and the bias lines follow the
+same count. The power figure removes three columns' share of the five
+columns on the column supply from the IP's supply, so that it stays the
+ramp generator and one column.
+
+11.4 Split figure lines
+-----------------------
+
+To know each ngspice run's own CPU time beside another run, the runner
+first wrote the child's stdout and stderr into one log and read the figures
+from it. The DAC bench then failed on three of its 256 levels, because
+ngspice writes its gmin-stepping notes to stderr unbuffered, and they split
+lines of the buffered stdout. The runner now keeps stderr apart and appends
+it to the log after the run, and reads the figures from stdout alone.
+
+11.5 Operating points of the DAC
+--------------------------------
+
+An operating point of the ramp generator at each of the 256 DAC codes took
+about 290 CPU seconds, because direct Newton from zero failed at 235 codes
+and gmin stepping followed each failure. With `option noopiter klu`, gmin
+stepping comes first and the same 256 levels are found in about 104 seconds
+(dac_codes at tt). The trim's sweep of full scale over 64 trim codes takes
+the same options, and its step is unchanged (0.84 mV at tt, 0.85 mV at
+ss_cold).
+
+11.6 Time step of the offset bench
+----------------------------------
+
+The offset bench runs 30 samples at four corners in each configuration,
+about 68 CPU minutes of a sign-off. With a largest time step of 1 ns
+instead of 0.5 ns, its 30 samples at tt took 342 CPU seconds instead of 510,
+but the 3 sigma figure moved from +2.27 to +2.42 mV, because the
+decisions of some samples moved by a staircase step. At 2 ns two single
+samples moved by 0.5 mV. The bench keeps 0.5 ns.
