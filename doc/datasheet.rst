@@ -121,7 +121,9 @@ ramp by one clock (the last count clock), so the decision of code 255 is
 counted before DOUT is loaded. DOUT is loaded at the rising edge that
 starts the done phase and holds until the same edge of the next frame.
 TRIP must rise within 15 ns of the falling edge (40 ns after the rising
-edge), which the flow's constraints give as its arrival.
+edge). The flow's constraints give it an arrival of 42.5 ns, the slowest
+latch and SR latch delay recorded anywhere (16.5 ns at a crossing of the
+ranges) with 1 ns of margin.
 
 3.2 Transfer function
 ---------------------
@@ -212,27 +214,48 @@ latch input at the two decisions around the trip.
 3.4 Ends of the trim range
 --------------------------
 
-The conversion and boundary rows must hold at both ends of the trim range,
-where the divider's fast ratio differs most from its slow one. With
+The conversion, boundary and INL rows must hold at both ends of the trim
+range, where the divider's fast ratio differs most from its slow one. With
 VREFHI moved to 0.638 V and 0.663 V (references 1.8% low and 2.6% high
 against 0.65 V), the production trim chooses codes within two of each end,
-and conv and boundary run at that code. The table below comes from
-`make trim-range` on commit f4fc750 (comparator core extracted, ramp
-generator schematic). Every conv column read its ideal code (127, 128,
-191, 192, 0, 64, 217, 255) in all eight runs.
+and conv runs the whole circuit at that code with the model's block runs at
+the same VREFHI. A fifth corner, ss at 1.9 V and -20 C with VREFHI at
+0.6625 V, is the one at which held-out pixel levels once read one code
+high. The table below comes from `make trim-range` on commit 8d667b3
+(comparator core extracted, ramp generator schematic, INL from the model).
+Every conv column read its ideal code (127, 128, 191, 192, 0, 64, 217, 255)
+and the model agreed with the transistors on all eight in all five runs,
+with no missing or out-of-order code.
 
-==========  ======  =========  ==========  ===========  ===========  =========
-Corner      VREFHI  Trim code  conv error  Boundary 1   Boundary 2   Power
-==========  ======  =========  ==========  ===========  ===========  =========
-tt          0.638   63         0 codes     -0.08 step   -0.12 step   0.626 mW
-tt          0.663   1          0 codes     -0.02 step   -0.20 step   0.627 mW
-ss_cold     0.638   63         0 codes     +0.18 step   -0.10 step   0.497 mW
-ss_cold     0.663   1          0 codes     +0.15 step   -0.20 step   0.498 mW
-==========  ======  =========  ==========  ===========  ===========  =========
+====================  ======  ====  =========  =========  ==========  =============  ===========
+Corner                VREFHI  Trim  Boundary   Boundary   Full scale  INL, steps     Model's
+                      (V)     code  1 (step)   2 (step)   after trim  (code)         RAMP(255) -
+                                                          (mV)                       RAMP(0) (mV)
+====================  ======  ====  =========  =========  ==========  =============  ===========
+tt                    0.638   63    -0.06      -0.12      -0.41       0.13 (69)      992.56
+tt                    0.663   1     -0.07      -0.21      +1.04       0.18 (194)     991.73
+ss_cold               0.638   63    +0.18      -0.11      +0.70       0.13 (3)       992.29
+ss_cold               0.663   1     +0.15      -0.20      +0.16       0.24 (195)     992.02
+ss, 1.9 V, -20 C      0.6625  2     -0.06      -0.26      +0.83       0.24 (194)     991.03
+====================  ======  ====  =========  =========  ==========  =============  ===========
 
-The boundary errors stay within 0.2 of a step of the limit's centre at
-both ends, so the divider's fast ratio follows the trim tap closely enough
-and was not changed.
+The largest boundary error is 0.26 of a step and the largest INL 0.24 of a
+step, against limits of 0.5 and 1. Near the end of the range at code 1 or
+2 the decision levels of the 4 LSB region sit uniformly about 1 LSB low in
+the model (INL -0.24 step from code 194 to 255 at the fifth corner), the
+slope-following error of the divider's fast ratio that section 5 of the
+plan foresees. Before the model's ramp run took the corner's VREFHI, the
+model read the ramp at 0.65 V whatever the trim code, spanned 966.8 mV at
+code 2 and showed 2.9 steps of INL there.
+
+The model's worst level at the fifth corner, code 232 at 414.9 LSB (1.1 LSB
+low before the common offset is removed), was checked on transistors by
+`make trim-range-probe` on commit 290c0c4, which moves the two outer range
+columns of the same frame to 414.4 and 415.4 LSB. The transistors read 231
+and 232, as the model does, so the level lies between 414.4 and 415.4 LSB.
+With the frame's common offset of -0.86 mV (-0.44 LSB) removed, its INL lies
+between -0.29 and -0.04 of a step, against the model's -0.24 and the limit
+of 1. No level needed mending.
 
 4. Characteristics
 ==================
@@ -253,21 +276,21 @@ Parameter                              Min       Typ       Max       Unit    Sou
 =====================================  ========  ========  ========  ======  ======================
 resolution                             8 bits over a 9-bit range             design
 LSB                                              1.953               mV      design
-full scale, 508 LSB after trim         992.24    992.24    992.35    mV      trim, through a column
+full scale, 508 LSB after trim         992.24    992.24    992.35    mV      conv, through a column
 conversion time (frame)                          15.35               us      design, 20 MHz clock
 INL                                    0.06      0.15      0.20      steps   model
 DNL                                    0.09      0.11      0.11      widths  model
-boundary 1 level error                 -0.05     -0.05     +0.16     steps   boundary
-boundary 2 level error                 -0.22     -0.19     -0.04     steps   boundary
+boundary 1 level error                 -0.09     -0.09     +0.15     steps   conv
+boundary 2 level error                 -0.21     -0.20     -0.04     steps   conv
 offset, 3 sigma range of 30 samples    -1.98               +2.47     mV      offset
 input noise (.noise estimate)          0.29      0.33      0.38      mV rms  noise
 row noise at code 255 (.noise)         0.30      0.31      0.39      mV rms  row_noise
 chain gain from PIX                    22.2      26.9      32.4              noise
 latch and SR latch delay, 1 mV         9.2       11.7      14.8      ns      latch_delay
-trim step                              0.82      0.84      0.85      mV      trim, RAMP
+trim step                              0.82      0.84      0.85      mV      conv, RAMP
 buffer phase margin                    67.5      70.1      72.8      deg     buffer_ac
 power-up time                          90        106       122       us      startup
-power, ramp generator and one column   0.497     0.627     0.828     mW      conv
+power, ramp generator and one column   0.497     0.626     0.828     mW      conv
 =====================================  ========  ========  ========  ======  ======================
 
 The power row of the specification holds at tt, where it is stated. At
@@ -289,8 +312,8 @@ conversion_typical     at most 1 code      0 codes                       tt     
 conversion             at most 2 codes     0 codes                       all       met
 boundary1_distinct     at least 1 code     1 code                        all       met
 boundary2_distinct     at least 1 code     1 code                        all       met
-boundary1_level        within 0.5 step     +0.16 step                    ss_cold   met
-boundary2_level        within 0.5 step     -0.22 step                    ss_hot    met
+boundary1_level        within 0.5 step     +0.15 step                    ss_cold   met
+boundary2_level        within 0.5 step     -0.21 step                    ss_hot    met
 offset                 within 4 mV, 3 sd   -1.98 to +2.47 mV             ss_cold,  met
                                                                          ss_hot
 noise (stretch)        at most 0.5 mV rms  0.38 mV rms                   ff_hot    met
@@ -298,18 +321,19 @@ full_scale             within 3 mV         +0.16 mV                      ss_hot 
 trim_step              at most 1 mV        0.85 mV                       ss_cold   met
 buffer_phase_margin    at least 55 deg     67.5 deg                      ss_cold   met
 bias_startup           at least 1.0 uA     1.70 uA                       ss_cold   met
-power                  at most 0.8 mW      0.627 mW                      tt        met
+power                  at most 0.8 mW      0.626 mW                      tt        met
 inl                    at most 1 step      0.20 step (model)             ss_hot    met
 model_agreement        at most 1 code      0 codes                       all       met
 logic_bench            0 failures          0                             (none)    met
 logic_reset            0 outputs           0                             (none)    met
 flow_violations        0                   0                             (none)    met
-flow_setup             at least 0 ns       +10.35 ns                     slow/fast met
+flow_setup             at least 0 ns       +7.84 ns                      slow/fast met
 flow_hold              at least 0 ns       +0.24 ns                      slow/fast met
 latch_offset (own)     at most 10 mV, sd   5.23 mV                       tt        met
 latch_delay (own)      at most 15 ns       14.8 ns                       ss_cold   met
 model_missing_codes    0 codes (own)       0 (model)                     all       met
 model_code_order       0 (own)             0 (model)                     all       met
+dac_missing_codes      0 codes (own)       0 (model, DAC levels)         tt        met
 =====================  ==================  ============================  ========  ======
 
 4.3 Figures at each corner
@@ -323,8 +347,8 @@ Figure                                  tt          ss_cold     ss_hot      ff_h
 ======================================  ==========  ==========  ==========  ==========
 trim code chosen at 27 C, 1.8 V         33          33          33          33
 conv codes, 8 columns                   ideal       ideal       ideal       ideal
-boundary 1 error, steps                 -0.05       +0.16       +0.03       -0.01
-boundary 2 error, steps                 -0.19       -0.17       -0.22       -0.04
+boundary 1 error, steps                 -0.09       +0.15       +0.03       -0.01
+boundary 2 error, steps                 -0.20       -0.17       -0.21       -0.04
 chain gain from PIX (noise)             26.9        32.4        31.1        22.2
 output time constant, ns                9.2         9.3         9.8         8.8
 input noise, mV rms                     0.33        0.29        0.35        0.38
@@ -339,7 +363,7 @@ crossover, MHz                          31.8        36.1        26.6        22.2
 master current, uA                      2.05        1.70        2.05        2.57
 power-up time, far-end tail, us         106         122         107         90
 latch and SR latch delay, 1 mV, ns      11.7        14.8        11.7        9.2
-power, mW                               0.627       0.497       0.596       0.828
+power, mW                               0.626       0.497       0.595       0.828
 INL (model), local steps                0.15        0.17        0.20        0.06
 INL at code (model)                     193         169         201         1
 DNL (model), code widths                0.11        0.11        0.11        0.09
@@ -403,18 +427,20 @@ frame should be converted before it.
 
 The ramp's whole transfer is judged by the real-number model of section 8,
 because a transistor frame can convert only a few inputs. At each corner the
-model bench reads RAMP at the falling edge of every code from a 13 us run of
-the ramp generator with its lumped column load, at the trim code that the
-production trim chooses for the corner, and measures one column's offset,
-gain, output time constant and trip delay. The model then converts 4,176
+conv bench, beside its frame, reads RAMP at the falling edge of every code
+from a 13 us run of the ramp generator with its lumped column load, at the
+trim code that the production trim chooses for the corner and the corner's
+VREFHI, and measures one column's offset, gain, output time constant and
+trip delay. The model then converts 4,176
 pixel steps, 16 to a local step, from -4 to 516 LSB. Each decision level
 lies midway between the last step below it and the first at or above it.
 INL is the error of each level from L(c) after the common offset (the error
 of level 64) is removed, in local steps. DNL is each code's width against
 its nominal width. The bench also prints the number of codes from 0 to 255
 that no step reads and of conversions that read below an earlier code, and
-two rows of the project hold both at zero. The figures are listed below (model bench of the sign-off
-run, ramp generator schematic, comparator core extracted).
+two rows of the project hold both at zero. The figures are listed below
+(conv bench of the sign-off run, ramp generator schematic, comparator core
+extracted).
 
 ==========================  ==========  ==========  ==========  ==========
 Figure                      tt          ss_cold     ss_hot      ff_hot
@@ -437,12 +463,12 @@ step.
 .. figure:: plots/linearity_tt.png
 
    Figure 2. INL and DNL of the model at tt, drawn by
-   doc/plots/plot_linearity.py from the model bench of the sign-off run.
+   doc/plots/plot_linearity.py from the conv bench of the sign-off run.
 
 5.2 Ramp at the slope boundaries
 --------------------------------
 
-Figure 3 shows RAMP, as sampled at the falling edges in the model bench's
+Figure 3 shows RAMP, as sampled at the falling edges in the conv bench's
 ramp run at tt, around both slope boundaries, with the ideal levels. At the
 first boundary the step grows from 1 to 2 LSB and at the second from 2 to
 4 LSB, and each code still settles within its own clock. The boundary rows
@@ -451,7 +477,7 @@ judge the same levels through the whole circuit (section 4).
 .. figure:: plots/boundaries_tt.png
 
    Figure 3. RAMP around codes 128 and 192 at tt, drawn by
-   doc/plots/plot_boundaries.py from the model bench of the sign-off run
+   doc/plots/plot_boundaries.py from the conv bench of the sign-off run
    (ramp generator schematic).
 
 5.3 Ramp mismatch
@@ -482,7 +508,7 @@ code 128 at ff_hot, where the finer neighbouring code is 1 LSB wide. The
 model's INL at that level is 0.06 local step at ff_hot, and its largest
 INL nearby is 0.31 at code 125, so the sum stays below the limit of 1 local
 step (0.88 at most), with less margin than the nominal figures show. The
-model bench holds no mismatch, so this sum is an estimate.
+model holds no mismatch, so this sum is an estimate.
 The worst of the 60 samples has a bow of 0.51 LSB at code 160.
 
 6. Budgets
@@ -491,7 +517,7 @@ The worst of the 60 samples has a bow of 0.51 LSB at code 160.
 6.1 Power
 ---------
 
-The ramp generator and one column draw 0.627 mW at tt (conv,
+The ramp generator and one column draw 0.626 mW at tt (conv,
 sign-off run, extracted core), against a limit of 0.8 mW. The breakdown
 below comes from operating points of the blocks at tt (schematic) and is
 given at 1.8 V, with the string's current drawn from the references.
@@ -613,7 +639,7 @@ x = g (RAMP - RAMP_az) - (PIX_az - PIX) - Vos, and the preamplifier output
 follows it with one time constant tau. The latch decides on the falling
 edge of clk and trips when the output is above zero, the SR latch holds the
 trip until SR_RST, and TRIP rises a trip delay after the deciding edge.
-Each parameter is a plusarg, listed below with the values that the model
+Each parameter is a plusarg, listed below with the values that the conv
 bench measured (sign-off run, extracted core).
 
 ==================  ================================  =======  =======  =======  =======
@@ -653,20 +679,22 @@ unknown one clock into reset and just after its release.
 slope_adc_logic is taken through the kit's stock OpenROAD flow on sky130hd
 by flow/run.py, with the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C,
 1.95 V) Liberty corners and a derate of 5%, at a 50 ns clock with 10 ns of
-input and output delay, except TRIP, which arrives 40 ns after the rising
-edge (the falling edge plus the latch and SR latch's 15 ns), so that the
-slack covers the path from each column pin to its sampling flop. It is run with the product's 128 columns, at a core utilisation of 35% and a
-placement density of 0.50, which let detailed routing converge in a few
-passes. The results are listed
-below (flow bench of the fresh-clone run of commit af9bddb).
+input and output delay, except TRIP, which arrives 42.5 ns after the
+rising edge (the falling edge plus the slowest recorded latch and SR latch
+delay of 16.5 ns and 1 ns of margin), so that the slack covers the path
+from each column pin to its sampling flop. It is run with the product's
+128 columns, at a core utilisation of 35% and a placement density of 0.50,
+which let detailed routing converge in a few passes. The results are
+listed below (flow bench of the fresh-clone run of commit 290c0c4, 14.2
+minutes on three threads).
 
 =====================================  ====================
 Figure                                 Value
 =====================================  ====================
 routing violations                     0
-worst setup slack, slow and fast       +10.35 ns
+worst setup slack, slow and fast       +7.84 ns
 worst hold slack, slow and fast        +0.24 ns
-cells, fill excluded                   16,455
+cells, fill excluded                   16,460
 flip-flops                             2,338 (128 of them sample TRIP)
 die                                    553 x 553 um
 cell utilisation of the core           43%
@@ -680,14 +708,8 @@ below, and signoff/comparator_core.toml (kind analog) runs the drawn core's
 DRC, LVS, extraction and its own offset row. The sign-off run is
 `make test` (both configurations side by side), made by `.ci/run` in a
 fresh clone of the commit with an empty HOME. The figures of sections 4 to
-8 come from the run of commit bfd2a6c. Its comparator_core configuration
-ended in SIGNOFF PASS, and its slope_adc configuration passed every row and
-caught every planted fault but failed the three flow rows, because the
-stock flow had joined the job server of the calling make (Design notes,
-section 10.6). The flow's figures of section 9 and the verdicts come from
-the run of commit af9bddb, which mends that and whose last lines were
-SIGNOFF PASS for both configurations. Every other figure of that run
-equals the one of bfd2a6c.
+9 come from the run of commit 290c0c4, whose last lines were SIGNOFF PASS
+for both configurations.
 
 =============  ==================================================================
 Bench          What it runs
@@ -742,38 +764,37 @@ counter_kept_through_hold        the column counter is cleared only by      logi
 ===============================  =========================================  ==================
 
 Each fault failed its row in the sign-off run: the start-up fault at
-ss_cold, the layout fault in LVS, the DAC fault with missing codes at
-every corner, and the logic fault with failures of the logic bench.
+ss_cold, the layout fault in LVS, the DAC fault with 32 missing codes at
+tt, and the logic fault with failures of the logic bench. The faults took
+1.7 minutes.
 
-The wall time of one run of each long bench in the run of commit bfd2a6c,
-each on one ngspice thread with eight runs sharing the eight cores, is
-listed below. The whole-circuit frame alone is over its budget of 8 CPU
-minutes, and the whole `.ci/run` is over the aim of 30 minutes (both
-listed in signoff/pending, with the README's record of the CI time).
-signoff starts the benches in the order of the locked rows, so conv and
-boundary ran first, the block benches and model after 28 minutes, and
-agreement and the flow after 38 minutes. The planted faults then took
-another 23 minutes, most of it in the DAC fault's model runs.
+The times of the sign-off run are listed below. signoff starts the runs in
+the order of the locked rows, so the whole circuit starts first. The
+whole circuit's configuration runs three benches at a time and the core's
+one, so that no more than eight processes run: a conv run holds two
+ngspice processes and the flow three threads. The conv runs at tt, ss_cold
+and ss_hot started at once and ended after 18 minutes, and conv at ff_hot
+then ran beside the flow and the offset samples. `.ci/run` took 50.2
+minutes of wall time and 217.6 CPU minutes, against a budget of 220 CPU
+minutes and an aim of 30 minutes (README, signoff/pending).
 
 =============  ==========================================================
-Bench          Wall time a corner in the sign-off run
+Bench          Time a corner in the sign-off run
 =============  ==========================================================
-conv           22 to 24 min (trim reading and one frame)
-boundary       22 to 24 min (trim reading and one frame to code 200)
-agreement      19 min (trim reading, then the frame beside the model's
-               block runs)
-trim           9 to 14 min (three pairs of reference conversions and the
-               RAMP sweep over 64 codes)
-model          8 to 9 min (trim reading, ramp run, column runs, Icarus)
-flow           20 min, three threads, no corners
-offset         about 25 s a sample
+conv           18 to 23 min wall, 26 to 39 CPU min: trim reading 2.4 to
+               2.8, frame 14.4 to 20.4 (the most at ff_hot), block runs
+               beside it 8.7 to 16.2
+flow           14.2 min wall, 35.5 CPU min, three threads, no corners
+offset         about 17 CPU s a sample
+dac_codes      2 CPU min, tt only
 startup        under 1 min (160 us with the bias lines of 128 columns)
 latch_delay    under 1 min
 logic          about 1 s
 =============  ==========================================================
 
 Records that CI does not make are `make ramp-settle` (Ramp settling runs),
-`make ramp-bow` (section 5.3), `make trim-range` (section 3.4),
+`make ramp-bow` (section 5.3), `make trim-range` and `make trim-range-probe`
+(section 3.4),
 `make row-noise` (section 4.4) and `make crossings` (Crossing runs), each
 with its results and failures. The crossing runs were made before the
 latch, the DAC drivers and the bias loads of this revision, and are not

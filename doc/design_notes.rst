@@ -778,3 +778,35 @@ instead of 0.5 ns, its 30 samples at tt took 342 CPU seconds instead of 510,
 but the 3 sigma figure moved from +2.27 to +2.42 mV, because the
 decisions of some samples moved by a staircase step. At 2 ns two single
 samples moved by 0.5 mV. The bench keeps 0.5 ns.
+
+11.7 Model at the ends of the trim range
+----------------------------------------
+
+The model's ramp run took its circuit from the ramp-settling deck, which
+held VREFHI at 0.65 V, while the trim chose its code with the corner's
+VREFHI. With VREFHI at 0.6625 V the trim chose code 2, the model's ramp
+spanned 966.8 mV and its INL read 2.9 local steps. The deck now sets VREFHI
+on one parameter line, 0.65 V by default, and the model's deck assembly
+replaces that line with the corner's VREFHI and refuses a deck that sets it
+other than once (tests/test_model.py). At ss, 1.9 V and -20 C with VREFHI
+at 0.6625 V the model's ramp spans 991.0 mV and its INL is 0.24 of a step,
+with the levels of the 4 LSB region about 1 LSB low. The transistors read
+the model's codes on both sides of the worst level, code 232 (datasheet,
+section 3.4, `make trim-range` and `make trim-range-probe`), where held-out
+pixel levels had once read one code high, so that level lies 0.04 to 0.29
+of a step low and needs no mending.
+
+11.8 CI time
+------------
+
+`.ci/run` in a fresh clone of commit 290c0c4 took 50.2 minutes of wall time
+and 217.6 CPU minutes, against the budget of 220 CPU minutes, where the run
+of commit af9bddb took 68 minutes and 382 CPU minutes. The whole circuit's
+configuration runs three benches at a time, because a conv run holds two
+ngspice processes and the flow three threads, and the core's configuration
+runs one, so that no more than eight processes share the cores. The conv
+runs at tt, ss_cold and ss_hot ran together for 18 minutes, and the fourth,
+at ff_hot, took 23.4 minutes beside the flow and the offset samples, so the
+wall time is set by two conv runs in a row. conv's time limit is now 36
+minutes, half again over that run. The aim of 30 minutes stays open
+(signoff/pending, ci_time), held by the frame's CPU time.

@@ -15,9 +15,12 @@ was reviewed before it was designed (cases S1 to S5), and the hold mode
 that lets the production trim read a column's trip through the logic was
 reviewed before it was built into the benches (cases H1 to H7). The drawn
 IP was then read as it would be integrated (cases D1 to D7), and the
-plan's answers were reviewed before they were built (cases I1 to I5). No
-further review was made of the design that answers them, because it
-follows the plan's ports, phases and budgets. The tables below keep
+plan's answers were reviewed before they were built (cases I1 to I5). The
+integrated IP was read again with held-out runs (cases F1 to F7), and the
+plan's answer to F1, one frame a corner, was reviewed before it was built
+(cases G1 to G5). No further review was made of the design that answers
+them, because it follows the plan's ports, phases and budgets, and the
+frame change moves only benches. The tables below keep
 each failing case, its severity, the fix, the test or run that covers it and
 its state. A state of "open" means that the case is listed in
 signoff/pending.
@@ -130,7 +133,7 @@ them, so each was first checked with the shortest run that would show it.
      - Two codes wired to one tap leave a missing decision level, yet every transistor row passes, because they judge only eight codes and the model may not read every tap.
      - missing level unseen
      - The model takes RAMP sampled at the falling edge of every code from a run of the ramp generator with its lumped load stepping through a whole ramp, and its bench fails on any missing or out-of-order code from 0 to 255.
-     - model bench (rows inl, model_missing_codes and model_code_order); planted fault dac_taps_swapped
+     - conv bench (rows inl, model_missing_codes and model_code_order); dac_codes bench (row dac_missing_codes) with the planted fault dac_taps_swapped
      - fixed. The model bench converts 16 steps a local step from -4 to 516 LSB and counts the codes that no step reads. With the two switches of the 4 LSB two-tap cell swapping taps, the even codes 192 to 254 are missing (model bench at tt on a patched copy, and the fault run of the fresh-clone sign-off run).
    * - P2
      - Auto-zero stores the pair's offset at the gain it has at VCMI, but a bright pixel is decided at a lower gain, so a bench run near dV = 0 understates the offset.
@@ -401,7 +404,7 @@ the figures of the runs named in the datasheet, section 10.
      - degrades landing margin
      - The frames and the flow are listed first, and the core's configuration runs beside the whole circuit's.
      - CI time recorded in the README
-     - @D7STATE@
+     - open. The frames of conv, boundary and agreement became one conv run a corner (cases F1 and G1 to G5). The fresh-clone run of commit 290c0c4 took 50.2 minutes of wall time and 217.6 CPU minutes (README), so the aim of 30 minutes is still missed and stays listed as ci_time in signoff/pending.
 
 8. Review of the integration change
 ===================================
@@ -439,7 +442,7 @@ input pair.
      - degrades landing margin
      - Longest runs first.
      - CI time recorded
-     - @I3STATE@
+     - open for the wall time. One frame a corner replaces twelve frames, and CI took 217.6 CPU minutes against the budget of 220 and 50.2 minutes of wall time (fresh-clone run of commit 290c0c4). The frame itself takes 14.4 to 20.4 CPU minutes (frame_cpu_time and ci_time in signoff/pending).
    * - I4
      - Row noise read at code c alone shows 71% of the noise that a decision sees.
      - misleading noise figure
@@ -452,3 +455,115 @@ input pair.
      - A far-end replica tail judged to 1% of its current, and a bench of 160 us.
      - startup bench
      - fixed.
+
+9. Review of the integrated IP
+==============================
+
+The landed IP, with the sampled TRIP, the faster latch, the
+make-before-break DAC drive, the whole trim range and the bias lines
+loaded as 128 columns, was read as at a design review, with a fresh-clone
+CI run and held-out pixel levels through copies of the conv deck. The
+cases below were shown by those files and runs. The states give the
+figures of the runs named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 24 18 14
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - State
+   * - F1
+     - A fresh-clone CI took 68 to 85 minutes and 382 to 488 CPU minutes. Twelve frames ran the same circuit at the same trim code, each after its own trim reading, and agreement's frames and the flow started after 37 minutes.
+     - degrades landing margin
+     - One conv run a corner gives the conv, boundary, agreement, trim and model figures, and the locked rows start it first.
+     - fresh-clone CI time in the README; start times in the sign-off logs
+     - open for the wall time. The fresh-clone run of commit 290c0c4 took 217.6 CPU minutes and 50.2 minutes of wall time, and the conv runs started at 0 minutes (ci_time in signoff/pending).
+   * - F2
+     - The plan gave code 8 for a span of 1012.03 mV, while the divider's law gives code 7, which the trim returns.
+     - misleading test
+     - The plan gives code 7. The test of code 8 stays as a listed miss.
+     - trim tests
+     - fixed. tests/test_trim.py gives code 7 and keeps code 8 as an expected failure (175 passed, 1 expected failure, sign-off run).
+   * - F3
+     - The review table held placeholders in place of the states of D7 and I3.
+     - misleading record
+     - States written from the runs.
+     - this table
+     - fixed. Both states name the fresh-clone run of commit 290c0c4.
+   * - F4
+     - The flow's constraints gave TRIP an arrival of 25 + 15 ns, the budget, while a crossing recorded 16.5 ns.
+     - misleading slack
+     - TRIP arrives at 42.5 ns, the worst recorded delay and 1 ns of margin.
+     - flow slack
+     - fixed. Setup slack +7.84 ns and hold slack +0.24 ns at the slow and fast corners, no violation (flow, sign-off run of commit 290c0c4).
+   * - F5
+     - `make conv` stopped in a fresh clone, because its target built the logic and not the layout.
+     - blocks a new user
+     - Every bench target builds what the configurations list.
+     - the README's main command in a fresh clone
+     - fixed. `make conv` in a fresh clone of commit 8d667b3 with an empty HOME built the logic and the layout and printed every figure (every ideal code, power 0.626 mW at tt).
+   * - F6
+     - The model's ramp run held VREFHI at 0.65 V while the trim chose its code with the corner's VREFHI. At 0.6625 V the model's ramp spanned 966.8 mV and its INL read 2.9 local steps.
+     - misleading model figures off the nominal references
+     - The deck keeps 0.65 V as its default, and the model's deck assembly sets the corner's VREFHI once.
+     - tests/test_model.py; make trim-range
+     - fixed. At VREFHI 0.6625 V the model's ramp spans 991.0 mV and its INL is 0.24 local step (make trim-range, ss at 1.9 V and -20 C).
+   * - F7
+     - Held-out pixel levels at ss, 1.9 V, -20 C with VREFHI at 0.6625 V read 232 where 231 is ideal, so the level of code 232 sits at least 0.2 local step low after the common offset is removed, and no row sees it.
+     - degrades linearity at the ends of the trim range
+     - The model's INL over the whole range at both ends of the trim range, held to 1 local step, with its worst level checked on transistors.
+     - make trim-range; make trim-range-probe
+     - fixed. The model's INL is 0.13 to 0.24 local step at five range-end corners. At the corner of the case the levels of the 4 LSB region sit 0.24 step low in the model, and the transistors read 231 at 414.4 LSB and 232 at 415.4 LSB as the model does, which places code 232's INL between -0.29 and -0.04 step (datasheet, section 3.4). No level needed mending.
+
+10. Review of the frame change
+==============================
+
+The plan's answer to F1 and the repairs F5 to F7 were read by one reviewer
+with the specification, the plan, the locked limits, the work order and
+the benches, by reading alone. The cases below were found. The states give
+the figures of the runs named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 24 18 14
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - State
+   * - G1
+     - The merged conv with twelve more columns and the model beside it would take 24 to 31 CPU minutes against a limit of 35, and with the flow, three trims and the core's configuration about 16 processes would share 8 cores.
+     - blocks sign-off
+     - As few boundary columns as keep the fit, a time limit from a measured run with half again as margin, and two processes counted for a conv run.
+     - fresh-clone CI; start and end times in the sign-off logs
+     - fixed. The frame carries one boundary column and reads each level from two columns half a step either side (Design notes, section 11.2). conv's limit is now 36 minutes, half again over the 23.4 minutes of its longest run there (the run itself had a limit of 45). The whole circuit's configuration runs three benches at a time and the core's one, at most eight processes. In the sign-off run of commit 290c0c4 conv at tt, ss_cold and ss_hot ran from 0 to 18 minutes and conv at ff_hot from 18 to 41 minutes.
+   * - G2
+     - The planted DAC fault reran the model bench at four corners after every row, 14 to 22 minutes.
+     - misleading target
+     - The DAC fault is aimed at a row of missing codes at tt alone, read from a short bench of the DAC's levels through the model.
+     - dac_codes bench and its fault
+     - fixed. dac_codes takes 2 CPU minutes, and the three faults of the whole circuit took 1.7 minutes; the fault left 32 codes missing (sign-off run of commit 290c0c4).
+   * - G3
+     - column_load.spice fixed 124 lumped columns for every bench, so conv loaded the ramp with 132 columns and boundary with 136.
+     - misleading phase margin, trim and settling
+     - The count of lumped columns is a parameter passed by conv alone, for the ramp line, the lumped pixels and the bias lines.
+     - conv; buffer_ac unchanged
+     - fixed. conv carries nine real columns and 119 lumped ones. buffer_ac, the trim and the model's ramp keep 124 and their figures are unchanged (67.5 deg worst phase margin, 0.84 mV trim step at tt).
+   * - G4
+     - conv's power formula removed three of the four column-supply columns, so more columns on that supply would give a false pass, and on the main supply a false fail.
+     - misleading power row
+     - The extra columns go on the column supply and the formula removes all but one.
+     - conv at tt before and after
+     - fixed. 0.6266 mW before and 0.6257 mW after at tt, -0.15% (Design notes, section 11.1).
+   * - G5
+     - A ramp deck that sets VREFHI itself either breaks the model (no default) or leaves F6 unmended (a default that nothing overrides).
+     - blocks the model rows or leaves F6
+     - The deck keeps 0.65 V as its default and the model's deck assembly sets the corner's VREFHI exactly once, with a test, and the trim-range runs add the corner of F7.
+     - tests/test_model.py; make trim-range
+     - fixed. The tests pass, and the model follows the corner's VREFHI in the range-end runs (F6).

@@ -49,52 +49,52 @@ The table below lists every row of the specification and of the project
 with its present figure, the worst over the four corners of the locked
 limits (tt, ss_cold, ss_hot, ff_hot). The figures come from `signoff run`
 on both configurations, made by `.ci/run` in a fresh clone of commit
-af9bddb with an empty HOME, whose last lines were SIGNOFF PASS for both
-configurations. An earlier fresh-clone run of commit bfd2a6c gave the
-same figure for every other row and failed the three flow rows, because
-the stock flow joined the job server of the calling make (datasheet,
-section 10). Three of the seven analog blocks are drawn: the preamp, the
-latch and the SR latch. In every whole-circuit and column bench they are
-their extracted layout (capacitance only), while the ramp DAC, ramp
+290c0c4 with an empty HOME, whose last lines were SIGNOFF PASS for both
+configurations. Three of the seven analog blocks are drawn: the preamp,
+the latch and the SR latch. In every whole-circuit and column bench they
+are their extracted layout (capacitance only), while the ramp DAC, ramp
 buffer, bias generator and clock buffer are schematics, so signoff marks
-those rows "on the schematic". The model's rows come from the real-number
-model, set from those block runs at each corner. Items that are not met
-are listed in `signoff/pending` with their reasons, and the datasheet
-(doc/datasheet.rst) gives every corner.
+those rows "on the schematic". The whole circuit runs once a corner in the
+conv bench, which also gives the trim's figures at the corner and the
+real-number model's, set from block runs at the same corner. Items that
+are not met are listed in `signoff/pending` with their reasons, and the
+datasheet (doc/datasheet.rst) gives every corner.
 
 | Row | Limit | Figure (worst) | Corner | Run | State |
 |---|---|---|---|---|---|
-| conversion_typical | at most 1 code | 0 codes (127, 128, 191, 192, 0, 64, 217, 255) | tt | slope_adc, core extracted | met |
-| conversion | at most 2 codes | 0 codes | all | slope_adc, core extracted | met |
-| boundary1_distinct | at least 1 code | 1 code | all | slope_adc, core extracted | met |
-| boundary2_distinct | at least 1 code | 1 code | all | slope_adc, core extracted | met |
-| boundary1_level | within 0.5 local step | +0.16 local step | ss_cold | slope_adc, core extracted | met |
-| boundary2_level | within 0.5 local step | -0.22 local step | ss_hot | slope_adc, core extracted | met |
-| offset | within 4 mV at 3 sigma | -1.98 to +2.47 mV | ss_cold, ss_hot | slope_adc, core extracted, 30 seeds | met |
+| conversion_typical | at most 1 code | 0 codes (127, 128, 191, 192, 0, 64, 217, 255) | tt | conv, core extracted | met |
+| conversion | at most 2 codes | 0 codes | all | conv, core extracted | met |
+| boundary1_distinct | at least 1 code | 1 code | all | conv, core extracted | met |
+| boundary2_distinct | at least 1 code | 1 code | all | conv, core extracted | met |
+| boundary1_level | within 0.5 local step | +0.15 local step | ss_cold | conv, core extracted | met |
+| boundary2_level | within 0.5 local step | -0.21 local step | ss_hot | conv, core extracted | met |
+| model_agreement | at most 1 code | 0 codes (every conv input, both lists equal) | all | model against the conv frame, core extracted | met |
+| inl | at most 1 local step | 0.20 local step (code 201) | ss_hot | model in conv, set from block runs (core extracted) | met |
+| full_scale | within 3 mV | +0.16 mV after trim (-0.72 mV before, tt) | ss_hot, ff_hot | conv, trim through an extracted column | met |
+| trim_step | at most 1 mV | 0.85 mV | ss_cold | conv, RAMP in hold mode, schematic | met |
+| power | at most 0.8 mW | 0.626 mW | tt | conv, core extracted | met |
+| flow_violations | 0 | 0 | | stock flow, sky130hd, 128 columns | met |
+| flow_setup | at least 0 ns | +7.84 ns | slow and fast | stock flow, 5% derate, TRIP at 42.5 ns | met |
+| flow_hold | at least 0 ns | +0.24 ns | slow and fast | stock flow, 5% derate | met |
+| offset | within 4 mV at 3 sigma | -1.98 to +2.47 mV | ss_cold, ss_hot | offset, core extracted, 30 seeds | met |
 | offset (core) | within 4 mV at 3 sigma | -1.88 to +2.27 mV | tt | comparator_core, extracted, 30 seeds | met |
-| noise (stretch) | at most 0.5 mV rms | 0.38 mV rms, kT/C 0.014 mV | ff_hot | slope_adc, core extracted, .noise | met |
-| full_scale | within 3 mV | +0.16 mV after trim (-0.72 mV before, tt) | ss_hot, ff_hot | slope_adc, trim through an extracted column | met |
-| trim_step | at most 1 mV | 0.85 mV | ss_cold | slope_adc, RAMP in hold mode, schematic | met |
-| buffer_phase_margin | at least 55 deg | 67.5 deg | ss_cold | slope_adc, schematic | met |
-| bias_startup | at least 1.0 uA | 1.70 uA | ss_cold | slope_adc, schematic, bias lines of 128 columns | met |
-| power | at most 0.8 mW | 0.627 mW | tt | slope_adc, core extracted | met |
-| inl | at most 1 local step | 0.20 local step (code 201) | ss_hot | model, set from block runs (core extracted) | met |
-| model_agreement | at most 1 code | 0 codes (every conv input, both lists equal) | all | model against slope_adc, core extracted | met |
+| noise (stretch) | at most 0.5 mV rms | 0.38 mV rms, kT/C 0.014 mV | ff_hot | noise, core extracted, .noise | met |
+| buffer_phase_margin | at least 55 deg | 67.5 deg | ss_cold | buffer_ac, schematic | met |
+| bias_startup | at least 1.0 uA | 1.70 uA | ss_cold | startup, schematic, bias lines of 128 columns | met |
 | logic_bench | 0 failures | 0, TRIP at 40 and 49.5 ns | | Icarus, ideal model | met |
 | logic_reset | 0 unknown outputs | 0 | | Icarus, ideal model | met |
-| flow_violations | 0 | 0 | | stock flow, sky130hd, 128 columns | met |
-| flow_setup | at least 0 ns | +10.35 ns, on a trip pin to its sampling flop | slow and fast | stock flow, 5% derate, TRIP at 40 ns | met |
-| flow_hold | at least 0 ns | +0.24 ns | slow and fast | stock flow, 5% derate | met |
-| latch_offset (project row) | at most 10 mV sigma | 5.23 mV | tt | slope_adc, extracted latch, 30 seeds | met |
-| latch_delay (project row) | at most 15 ns | 14.8 ns (11.7, 11.7 and 9.2 at tt, ss_hot, ff_hot) | ss_cold | slope_adc, extracted latch and SR latch, 1 mV | met |
-| model_missing_codes, model_code_order (project rows) | 0 | 0 codes, 0 conversions | all | model | met |
+| latch_offset (project row) | at most 10 mV sigma | 5.23 mV | tt | latch_offset, extracted latch, 30 seeds | met |
+| latch_delay (project row) | at most 15 ns | 14.8 ns (11.7, 11.7 and 9.2 at tt, ss_hot, ff_hot) | ss_cold | latch_delay, extracted latch and SR latch, 1 mV | met |
+| model_missing_codes, model_code_order (project rows) | 0 | 0 codes, 0 conversions | all | model in conv | met |
+| dac_missing_codes (project row) | 0 | 0 codes | tt | dac_codes, model on the DAC's settled levels, schematic | met |
 | DRC, LVS, extraction of the core | clean, match | DRC clean, LVS match (preamp 9950 um2, latch 484, sr_latch 562) | | comparator_core | met |
 
 The four planted faults are caught in the same run: a start-up injector
 pulled to vn fails bias_startup, a drain strap across the common-centroid
 pair fails LVS, two DAC switches that take each other's taps leave 32
-codes missing for the model (model_missing_codes), and a column counter
-that keeps its count through hold fails the logic bench.
+codes missing for the model on the DAC's settled levels at tt
+(dac_missing_codes), and a column counter that keeps its count through
+hold fails the logic bench.
 
 Figures of the datasheet that no row holds, each from the run named:
 
@@ -103,34 +103,34 @@ Figures of the datasheet that no row holds, each from the run named:
 | power-up time, supply rise to a far-end column tail within 1% | 90 to 122 us | startup, schematic, sign-off run |
 | row noise referred to PIX, codes 128 and 255 | 0.27 to 0.35 and 0.30 to 0.39 mV rms | make row-noise, schematic, .noise estimate |
 | RAMP settling at the falling edge, ss_cold | at most 0.122 of a step (code 189) | make ramp-settle, schematic |
-| conversion at the ends of the trim range (VREFHI 0.638 and 0.663 V) | trim codes 63 and 1, every ideal code, boundary errors within 0.2 step | make trim-range, tt and ss_cold, core extracted |
+| ends of the trim range (VREFHI 0.638, 0.663 and 0.6625 V, at tt, ss_cold and ss at 1.9 V and -20 C) | trim codes 63, 1 and 2, every ideal code, boundary errors within 0.26 step, model INL within 0.24 step | make trim-range and make trim-range-probe, core extracted, INL from the model |
 | frame | 307 clocks, 15.35 us at 20 MHz | design |
 
 signoff/pending holds no row of the specification. It lists the budgets of
 the plan that are not met: the chain gain at two crossings of the ranges
 (17.8 and 19.6 against 20), the latch delay at one crossing (16.5 ns at
 ff, 1.9 V, -20 C with resistors high, against 15), the CPU time of one
-whole-circuit frame (about 15.7 minutes against 8) and the CI time, with
-the order in which signoff starts the benches. It also lists the parts of
-the plan not built yet: the columns at a 20 um pitch and the drawn ramp
-generator.
+whole-circuit frame (14.4 to 20.4 minutes against 8) and the CI's wall
+time. It also lists the parts of the plan not built yet: the columns at a
+20 um pitch and the drawn ramp generator.
 
 ### CI time
 
-`.ci/run` in a fresh clone of commit bfd2a6c, with an empty HOME and a
-read-only copy of shared/ beside it, took 81 minutes of wall time on 8
-cores and 460 CPU minutes (user and system time of the run and its
-children, from /usr/bin/time). The comparator_core configuration took
-about 7 minutes beside the whole circuit's, whose rows took 58 minutes and
-whose planted faults another 23. Other runs shared the machine in its
-last 25 minutes. The aim is 30 minutes. One whole-circuit frame takes
-about 15.7 CPU minutes against a budget of 8, twelve frames run in every
-sign-off, and signoff starts agreement's frames and the flow only after
-the block benches (signoff/pending, frame_cpu_time, ci_time and
-ci_longest_first). The run of commit af9bddb, which ended in SIGNOFF
-PASS on both configurations, took 68 minutes of wall time and 382 CPU
-minutes (rows 53 minutes, planted faults 14 minutes). The other fresh-clone
-run and a flow run shared the machine in its first 25 minutes.
+`.ci/run` in a fresh clone of commit 290c0c4, with an empty HOME and a
+read-only copy of shared/ beside it, took 50.2 minutes of wall time on 8
+cores and 217.6 CPU minutes (user and system time of the run and its
+children, from /usr/bin/time), against a budget of 220 CPU minutes and an
+aim of 30 minutes. One run of the whole circuit at another corner, outside
+CI, shared the machine in its first 14 minutes. The comparator_core
+configuration ended after 13 minutes. In the whole circuit's, the conv
+runs at tt, ss_cold and ss_hot started first and took 18 minutes, and the
+conv run at ff_hot then took 23 minutes beside the flow (14 minutes on
+three threads) and the offset samples. Its rows took 48.2 minutes and its
+planted faults 1.7 minutes. The longest parts in CPU time were the four
+conv runs (26 to 39 CPU minutes each, of which the frame 14.4 to 20.4),
+the 240 offset samples of the two configurations and the flow (35.5 CPU
+minutes). The budget of 220 CPU minutes is met, and the wall time stays
+listed in signoff/pending (ci_time).
 
 ## Running it
 
