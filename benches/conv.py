@@ -143,6 +143,11 @@ def main():
     for note in notes:
         print(note)
     codes = [values.get(f"code{number}") for number in range(COLUMNS)]
+
+    # A DOUT word between two whole numbers was read while it changed.
+    if None not in codes and any(abs(value - round(value)) > 0.01 for value in codes):
+        print(f"conv: DOUT words {codes} are not whole numbers", file=sys.stderr)
+        codes = [None]
     if None in codes:
         print("conv: the frame gave no codes", file=sys.stderr)
     else:
