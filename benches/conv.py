@@ -27,7 +27,6 @@ import frame  # noqa: E402
 import model  # noqa: E402
 import trim as trim_bench  # noqa: E402
 from nyala_slope import linearity  # noqa: E402
-from nyala_slope.trim import TrimError, choose_code  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "conv.sp"
@@ -118,12 +117,8 @@ def main():
     netlist = os.environ["SIGNOFF_NETLIST"]
     header = trim_bench.header_text()
 
-    typical = trim_bench.read_typical(header)
-    trim_bench.report("typ", typical)
-    try:
-        code = choose_code(*typical)
-    except TrimError as error:
-        print(f"conv: trim refused, {error}", file=sys.stderr)
+    typical, code = trim_bench.production_code("conv", header)
+    if code is None:
         return 1
     print(f"trim_code = {code}")
 

@@ -370,6 +370,20 @@ def read_typical(header):
     return convert("read", typical_header(header), PRESENT, "trim conversions at 27 C and 1.8 V")
 
 
+def production_code(bench, header):
+    """The typical trip points and the trim code chosen from them.
+
+    The code is None, with a message, when the trim refuses the reading.
+    """
+    typical = read_typical(header)
+    report("typ", typical)
+    try:
+        return typical, choose_code(*typical)
+    except TrimError as error:
+        print(f"{bench}: trim refused, {error}", file=sys.stderr)
+        return typical, None
+
+
 def ramp_deck(header, title, control):
     netlist = os.environ["SIGNOFF_NETLIST"]
     return "\n".join([
@@ -448,12 +462,8 @@ def main():
         return 2
     header = header_text()
 
-    typical = read_typical(header)
-    report("typ", typical)
-    try:
-        code = choose_code(*typical)
-    except TrimError as error:
-        print(f"trim: refused, {error}", file=sys.stderr)
+    typical, code = production_code("trim", header)
+    if code is None:
         return 1
 
     figures = corner_checks(header, typical, code)
