@@ -685,7 +685,7 @@ delay of 16.5 ns and 1 ns of margin), so that the slack covers the path
 from each column pin to its sampling flop. It is run with the product's
 128 columns, at a core utilisation of 35% and a placement density of 0.50,
 which let detailed routing converge in a few passes. The results are
-listed below (flow bench of the fresh-clone run of commit 290c0c4, 14.2
+listed below (flow bench of the fresh-clone run of commit d2a37d3, 9.7
 minutes on three threads).
 
 =====================================  ====================
@@ -708,7 +708,7 @@ below, and signoff/comparator_core.toml (kind analog) runs the drawn core's
 DRC, LVS, extraction and its own offset row. The sign-off run is
 `make test` (both configurations side by side), made by `.ci/run` in a
 fresh clone of the commit with an empty HOME. The figures of sections 4 to
-9 come from the run of commit 290c0c4, whose last lines were SIGNOFF PASS
+9 come from the run of commit d2a37d3, whose last lines were SIGNOFF PASS
 for both configurations.
 
 =============  ==================================================================
@@ -766,27 +766,26 @@ counter_kept_through_hold        the column counter is cleared only by      logi
 Each fault failed its row in the sign-off run: the start-up fault at
 ss_cold, the layout fault in LVS, the DAC fault with 32 missing codes at
 tt, and the logic fault with failures of the logic bench. The faults took
-1.7 minutes.
+1.3 minutes.
 
 The times of the sign-off run are listed below. signoff starts the runs in
 the order of the locked rows, so the whole circuit starts first. The
 whole circuit's configuration runs three benches at a time and the core's
 one, so that no more than eight processes run: a conv run holds two
 ngspice processes and the flow three threads. The conv runs at tt, ss_cold
-and ss_hot started at once and ended after 18 minutes, and conv at ff_hot
-then ran beside the flow and the offset samples. `.ci/run` took 50.2
-minutes of wall time and 217.6 CPU minutes, against a budget of 220 CPU
-minutes and an aim of 30 minutes (README, signoff/pending).
+and ss_hot started at once and ended after 10.3 to 10.7 minutes, and conv
+at ff_hot then ran beside the flow and the offset samples. `.ci/run` took
+31.0 minutes of wall time and 136.9 CPU minutes, against a budget of 220
+CPU minutes and an aim of 30 minutes (README, signoff/pending).
 
 =============  ==========================================================
 Bench          Time a corner in the sign-off run
 =============  ==========================================================
-conv           18 to 23 min wall, 26 to 39 CPU min: trim reading 2.4 to
-               2.8, frame 14.4 to 20.4 (the most at ff_hot), block runs
-               beside it 8.7 to 16.2
-flow           14.2 min wall, 35.5 CPU min, three threads, no corners
-offset         about 17 CPU s a sample
-dac_codes      2 CPU min, tt only
+conv           10.3 to 10.7 min wall, about 18 CPU min: trim reading 1.6
+               to 1.7, frame 8.5 to 9.0, block runs beside it 5.5 to 7.5
+flow           9.7 min wall, 24.1 CPU min, three threads, no corners
+offset         5 to 15 CPU s a sample
+dac_codes      1.2 min, tt only
 startup        under 1 min (160 us with the bias lines of 128 columns)
 latch_delay    under 1 min
 logic          about 1 s

@@ -801,12 +801,19 @@ of a step low and needs no mending.
 
 `.ci/run` in a fresh clone of commit 290c0c4 took 50.2 minutes of wall time
 and 217.6 CPU minutes, against the budget of 220 CPU minutes, where the run
-of commit af9bddb took 68 minutes and 382 CPU minutes. The whole circuit's
+of commit af9bddb took 68 minutes and 382 CPU minutes. A fresh-clone run of
+commit d2a37d3, whose circuits and benches are the same, took 31.0 minutes
+and 136.9 CPU minutes on a machine that ran them 1.6 times faster (frames
+of 8.5 to 9.0 CPU minutes against 14.4 to 20.4), so the CPU figures of this
+section belong to the machine that made them. The whole circuit's
 configuration runs three benches at a time, because a conv run holds two
 ngspice processes and the flow three threads, and the core's configuration
-runs one, so that no more than eight processes share the cores. The conv
-runs at tt, ss_cold and ss_hot ran together for 18 minutes, and the fourth,
-at ff_hot, took 23.4 minutes beside the flow and the offset samples, so the
-wall time is set by two conv runs in a row. conv's time limit is now 36
-minutes, half again over that run. The aim of 30 minutes stays open
-(signoff/pending, ci_time), held by the frame's CPU time.
+runs one, so that no more than eight processes share the cores. In the run
+of commit 290c0c4 the conv runs at tt, ss_cold and ss_hot ran together for
+18 minutes, and the fourth, at ff_hot, took 23.4 minutes beside the flow and
+the offset samples, so the wall time was set by two conv runs in a row.
+conv's time limit is now 36 minutes, half again over that run. In the run
+of commit d2a37d3 the two conv runs in a row ended at minute 21, and the 120
+offset samples of the whole circuit's configuration, which signoff ran one
+corner after another until minute 27, held the end. The aim of 30 minutes
+stays open (signoff/pending, ci_time).

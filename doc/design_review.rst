@@ -404,7 +404,7 @@ the figures of the runs named in the datasheet, section 10.
      - degrades landing margin
      - The frames and the flow are listed first, and the core's configuration runs beside the whole circuit's.
      - CI time recorded in the README
-     - open. The frames of conv, boundary and agreement became one conv run a corner (cases F1 and G1 to G5). The fresh-clone run of commit 290c0c4 took 50.2 minutes of wall time and 217.6 CPU minutes (README), so the aim of 30 minutes is still missed and stays listed as ci_time in signoff/pending.
+     - open. The frames of conv, boundary and agreement became one conv run a corner (cases F1 and G1 to G5). The fresh-clone run of commit d2a37d3 took 31.0 minutes of wall time and 136.9 CPU minutes (README; 50.2 and 217.6 for commit 290c0c4 on a slower machine), so the aim of 30 minutes is still missed and stays listed as ci_time in signoff/pending.
 
 8. Review of the integration change
 ===================================
@@ -442,7 +442,7 @@ input pair.
      - degrades landing margin
      - Longest runs first.
      - CI time recorded
-     - open for the wall time. One frame a corner replaces twelve frames, and CI took 217.6 CPU minutes against the budget of 220 and 50.2 minutes of wall time (fresh-clone run of commit 290c0c4). The frame itself takes 14.4 to 20.4 CPU minutes (frame_cpu_time and ci_time in signoff/pending).
+     - open for the wall time. One frame a corner replaces twelve frames, and CI took 136.9 CPU minutes against the budget of 220 and 31.0 minutes of wall time (fresh-clone run of commit d2a37d3). The frame itself takes 8.5 to 9.0 CPU minutes (frame_cpu_time and ci_time in signoff/pending).
    * - I4
      - Row noise read at code c alone shows 71% of the noise that a decision sees.
      - misleading noise figure
@@ -481,7 +481,7 @@ figures of the runs named.
      - degrades landing margin
      - One conv run a corner gives the conv, boundary, agreement, trim and model figures, and the locked rows start it first.
      - fresh-clone CI time in the README; start times in the sign-off logs
-     - open for the wall time. The fresh-clone run of commit 290c0c4 took 217.6 CPU minutes and 50.2 minutes of wall time, and the conv runs started at 0 minutes (ci_time in signoff/pending).
+     - open for the wall time. The fresh-clone run of commit d2a37d3 took 136.9 CPU minutes and 31.0 minutes of wall time, and the conv runs started at 0 minutes (ci_time in signoff/pending).
    * - F2
      - The plan gave code 8 for a span of 1012.03 mV, while the divider's law gives code 7, which the trim returns.
      - misleading test
@@ -493,13 +493,13 @@ figures of the runs named.
      - misleading record
      - States written from the runs.
      - this table
-     - fixed. Both states name the fresh-clone run of commit 290c0c4.
+     - fixed. Both states name the fresh-clone run of commit d2a37d3.
    * - F4
      - The flow's constraints gave TRIP an arrival of 25 + 15 ns, the budget, while a crossing recorded 16.5 ns.
      - misleading slack
      - TRIP arrives at 42.5 ns, the worst recorded delay and 1 ns of margin.
      - flow slack
-     - fixed. Setup slack +7.84 ns and hold slack +0.24 ns at the slow and fast corners, no violation (flow, sign-off run of commit 290c0c4).
+     - fixed. Setup slack +7.84 ns and hold slack +0.24 ns at the slow and fast corners, no violation (flow, sign-off runs of commits 290c0c4 and d2a37d3).
    * - F5
      - `make conv` stopped in a fresh clone, because its target built the logic and not the layout.
      - blocks a new user
@@ -548,7 +548,7 @@ the figures of the runs named.
      - misleading target
      - The DAC fault is aimed at a row of missing codes at tt alone, read from a short bench of the DAC's levels through the model.
      - dac_codes bench and its fault
-     - fixed. dac_codes takes 2 CPU minutes, and the three faults of the whole circuit took 1.7 minutes; the fault left 32 codes missing (sign-off run of commit 290c0c4).
+     - fixed. dac_codes takes 1.2 to 2 minutes, and the three faults of the whole circuit took 1.3 minutes; the fault left 32 codes missing (sign-off runs of commits 290c0c4 and d2a37d3).
    * - G3
      - column_load.spice fixed 124 lumped columns for every bench, so conv loaded the ramp with 132 columns and boundary with 136.
      - misleading phase margin, trim and settling

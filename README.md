@@ -49,7 +49,7 @@ The table below lists every row of the specification and of the project
 with its present figure, the worst over the four corners of the locked
 limits (tt, ss_cold, ss_hot, ff_hot). The figures come from `signoff run`
 on both configurations, made by `.ci/run` in a fresh clone of commit
-290c0c4 with an empty HOME, whose last lines were SIGNOFF PASS for both
+d2a37d3 with an empty HOME, whose last lines were SIGNOFF PASS for both
 configurations. Three of the seven analog blocks are drawn: the preamp,
 the latch and the SR latch. In every whole-circuit and column bench they
 are their extracted layout (capacitance only), while the ramp DAC, ramp
@@ -110,27 +110,31 @@ signoff/pending holds no row of the specification. It lists the budgets of
 the plan that are not met: the chain gain at two crossings of the ranges
 (17.8 and 19.6 against 20), the latch delay at one crossing (16.5 ns at
 ff, 1.9 V, -20 C with resistors high, against 15), the CPU time of one
-whole-circuit frame (14.4 to 20.4 minutes against 8) and the CI's wall
+whole-circuit frame (8.5 to 9.0 minutes against 8) and the CI's wall
 time. It also lists the parts of the plan not built yet: the columns at a
 20 um pitch and the drawn ramp generator.
 
 ### CI time
 
-`.ci/run` in a fresh clone of commit 290c0c4, with an empty HOME and a
-read-only copy of shared/ beside it, took 50.2 minutes of wall time on 8
-cores and 217.6 CPU minutes (user and system time of the run and its
+`.ci/run` in a fresh clone of commit d2a37d3, with an empty HOME and a
+read-only copy of shared/ beside it, took 31.0 minutes of wall time on 8
+cores and 136.9 CPU minutes (user and system time of the run and its
 children, from /usr/bin/time), against a budget of 220 CPU minutes and an
-aim of 30 minutes. One run of the whole circuit at another corner, outside
-CI, shared the machine in its first 14 minutes. The comparator_core
-configuration ended after 13 minutes. In the whole circuit's, the conv
-runs at tt, ss_cold and ss_hot started first and took 18 minutes, and the
-conv run at ff_hot then took 23 minutes beside the flow (14 minutes on
-three threads) and the offset samples. Its rows took 48.2 minutes and its
-planted faults 1.7 minutes. The longest parts in CPU time were the four
-conv runs (26 to 39 CPU minutes each, of which the frame 14.4 to 20.4),
-the 240 offset samples of the two configurations and the flow (35.5 CPU
-minutes). The budget of 220 CPU minutes is met, and the wall time stays
-listed in signoff/pending (ci_time).
+aim of 30 minutes. Three other jobs of about one core each (layout checks
+and short bench runs) shared the machine. The comparator_core
+configuration ended after 7.4 minutes. In the whole circuit's, the conv
+runs at tt, ss_cold and ss_hot started first and ended after 10.3 to 10.7
+minutes, and conv at ff_hot then took 10.7 minutes beside the flow (9.7
+minutes on three threads) and the offset samples. The 120 offset samples
+ran one corner after another from minute 10.7 to minute 27, and the rows
+ended at minute 29.5, the planted faults 1.3 minutes later. The longest
+parts in CPU time were the four conv runs (about 18 CPU minutes each, of
+which the frame 8.5 to 9.0), the offset samples of the two configurations
+and the flow (24.1 CPU minutes). The same circuits and benches ran 1.6 times
+faster here than on the machine of the run of commit 290c0c4 (50.2
+minutes, 217.6 CPU minutes, frames of 14.4 to 20.4 CPU minutes), so CPU
+figures hold for the machine that made them. The budget of 220 CPU minutes
+is met, and the wall time stays listed in signoff/pending (ci_time).
 
 ## Running it
 
