@@ -29,7 +29,7 @@ $(LOGIC): $(RTL) $(COSIM)
 # ----------------------------------------------------------------------------
 # Comparator core layout
 # ----------------------------------------------------------------------------
-CORE_CELLS := preamp latch sr_latch
+CORE_CELLS := preamp latch sr_latch column_array4
 CORE_GDS   := $(CORE_CELLS:%=build/gds/%.gds)
 
 layout: $(CORE_GDS)

@@ -1,6 +1,8 @@
 # ============================================================================
-# comparator_core.py  preamp, latch and sr_latch drawn in klayout.db
+# comparator_core.py  preamp, latch, sr_latch and the column array in klayout.db
 # ============================================================================
+import collections
+import contextlib
 import math
 import os
 import sys
@@ -67,7 +69,7 @@ SIZE = {
         "XMc2":   (0.42,  0.15,  1,       1),
         "XMc3":   (1.68,  0.15,  1,       1),
         "XMc4":   (1.68,  0.15,  1,       1),
-        "XMt":    (5.4,   2,     3,       1),
+        "XMt":    (5.4,   2,     2,       1),
         "XMip":   (4,     0.5,   1,       1),
         "XMin":   (4,     0.5,   1,       1),
         "XMyn":   (1,     0.5,   1,       1),
@@ -150,6 +152,17 @@ BIG_PAD = 0.5      # met3 and met4 pads meet the minimum area
 TRACK_PITCH = 0.56
 TRUNK = 0.5        # met3 trunk width
 
+# ----------------------------------------------------------------------------
+# Column strip
+# ----------------------------------------------------------------------------
+PITCH = 20.0       # every cell spans the column pitch
+STRAP = 3.0        # met3 supply strap width
+PIN = 0.4          # met2 pin width at a top or bottom edge
+CUT_MARGIN = 0.2   # tap cuts off a side edge, so abutted cuts keep their space
+GAP = 2.0          # between the cells of a column
+MIRROR = db.DTrans(db.DTrans.M90, db.DVector(PITCH, 0))
+PIN_P, PIN_N, PIN_HOLD, PIN_TRIP = 8.5, 11.5, 3.0, 10.0  # pin centres on the top and bottom edges
+
 
 def snap(value):
     return round(value / GRID) * GRID
@@ -167,15 +180,39 @@ class Drawing:
         self.layout = db.Layout()
         self.layout.dbu = 0.001
         self.cell = self.layout.create_cell(name)
+        self.transform = db.DTrans()
 
     def box(self, layer, x1, y1, x2, y2):
         index = self.layout.layer(*LAYERS[layer])
-        box = db.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2)))
+        box = self.transform * db.DBox(x1, y1, x2, y2)
+        box = db.DBox(snap(box.left), snap(box.bottom), snap(box.right), snap(box.top))
         self.cell.shapes(index).insert(box)
 
     def label(self, layer, name, x, y):
         index = self.layout.layer(*LABELS[layer])
-        self.cell.shapes(index).insert(db.DText(name, db.DTrans(db.DVector(snap(x), snap(y)))))
+        point = self.transform * db.DPoint(x, y)
+        self.cell.shapes(index).insert(db.DText(name, db.DTrans(db.DVector(snap(point.x), snap(point.y)))))
+
+    # ------------------------------------------------------------------------
+    # Frames
+    # ------------------------------------------------------------------------
+    @contextlib.contextmanager
+    def placed(self, transform):
+        """Draw in a frame moved by transform. Pins come back in that frame."""
+        outer = self.transform
+        self.transform = outer * transform
+        try:
+            yield
+        finally:
+            self.transform = outer
+
+    def twin(self, draw):
+        """draw() as given and mirrored about the strip's centre line, with
+        both results in the present frame."""
+        left = draw()
+        with self.placed(MIRROR):
+            right = draw()
+        return left, moved(MIRROR, right)
 
     # ------------------------------------------------------------------------
     # Cuts and vias
@@ -344,6 +381,42 @@ class Drawing:
         return x1, y, x2, top
 
     # ------------------------------------------------------------------------
+    # Strip edges: tap rails, supply straps, global tracks and pins
+    # ------------------------------------------------------------------------
+    def rail(self, y, polarity):
+        """Tap strip whose li and met1 cross the side edges, so that abutted
+        rails merge. Magic wants 0.18 um of nwell beside an n-tap, which a
+        cell alone lacks at its edge, so an n-tap stops 0.5 um inside."""
+        top = y + 0.41
+        inset = 0.0 if polarity == "p" else 0.5
+        tap_inset = inset + 0.125 if inset else 0.0
+        self.box("tap", tap_inset, y, PITCH - tap_inset, top)
+        self.box("psdm" if polarity == "p" else "nsdm", inset, y - 0.125, PITCH - inset, top + 0.125)
+        margin = max(CUT_MARGIN, inset + 0.245)
+        self.cuts("licon", margin, y + 0.12, PITCH - margin, top - 0.12, 0.17, 0.17)
+        self.box("li", 0, y + 0.12, PITCH, top - 0.12)
+        self.cuts("mcon", margin, y + 0.12, PITCH - margin, top - 0.12, 0.17, 0.19)
+        self.box("met1", 0, y, PITCH, top)
+        return 0, y, PITCH, top
+
+    def supply(self, net, rail, bottom, xs):
+        """met3 strap across the pitch from bottom, tied to a tap rail at xs."""
+        self.box("met3", 0, bottom, PITCH, bottom + STRAP)
+        for x in xs:
+            self.via_stack(x, rail_middle(rail), "met1", "met3")
+        self.label("met3", net, xs[0], bottom + STRAP / 2)
+        self.label("met1", net, xs[0], rail_middle(rail))
+
+    def crossing(self, net, y, width):
+        self.box("met3", 0, y - width / 2, PITCH, y + width / 2)
+        self.label("met3", net, PITCH / 2, y)
+
+    def pin(self, net, x, edge, end):
+        """met2 pin from a top or bottom edge at y = edge to y = end."""
+        self.box("met2", x - PIN / 2, edge, x + PIN / 2, end)
+        self.label("met2", net, x, (edge + end) / 2)
+
+    # ------------------------------------------------------------------------
     # MIM unit
     # ------------------------------------------------------------------------
     def mim(self, x, y, w, l):
@@ -392,6 +465,14 @@ class Drawing:
 
 def write(drawing, folder):
     drawing.layout.write(os.path.join(folder, drawing.cell.name + ".gds"))
+
+
+def moved(transform, shape):
+    """A pin box, or lists of them, under transform."""
+    if isinstance(shape[0], (list, tuple)):
+        return type(shape)(moved(transform, part) for part in shape)
+    box = transform * db.DBox(*shape)
+    return box.left, box.bottom, box.right, box.top
 
 
 def rail_middle(rail):
@@ -708,81 +789,130 @@ def preamp():
 def latch():
     size = SIZE["latch"]
     d = Drawing("latch")
-    # Empty tracks keep QN and QP apart, and lclkb lies midway between them
-    # so that its rise at the falling clock kicks both outputs alike.
-    order = ["tail", "xn", "xp", "VBN", "INP", "INN", "HOLD", "LCLK", "nc1", None, "QN", None, "lclkb",
-             None, "QP"]
-    tracks = {net: 6.2 + k * TRACK_PITCH for k, net in enumerate(order) if net}
+    # Pfets at the bottom by QP and QN, the input pair at the top under INP
+    # and INN. Each device of the left half has its mirror image on the
+    # right, so that both outputs, both pair drains and both inputs carry the
+    # same wiring. lclkb takes the lowest track, so that its drops from the
+    # pfet gates stop short of both output tracks and kick QP and QN alike.
+    order = ["lclkb", "nc1", None, "QP", None, "QN"]
+    tracks = {net: 3.7 + k * TRACK_PITCH for k, net in enumerate(order) if net}
     pins = {net: [] for net in tracks}
-    y_n, y_p = 1.0, 6.2 + len(order) * TRACK_PITCH + 0.5
-    x_tail = 11.5
-    width = max(x_tail + multi_finger_span(size["XMt"]), x_tail + 13.5) + 0.6
+    y_p = 1.1
+    y_pair = max(tracks.values()) + 0.94
+    y_tail = y_pair + 5.4
+    tail_w, tail_l, tail_fingers, _ = size["XMt"]
+    finger = tail_w / tail_fingers
 
-    vss = d.tap_strip(0.0, width, 0.0, "p")
-    vdd = d.tap_strip(0.0, width, y_p + 2.3, "n")
-    d.box("nwell", -0.4, y_p - 0.7, width + 0.4, y_p + 3.1)
-    d.label("met1", "VSSA", 0.3, 0.2)
-    d.label("met1", "VDDA", 0.3, y_p + 2.5)
+    # ------------------------------------------------------------------------
+    # Rails and supply straps
+    # ------------------------------------------------------------------------
+    vdd = d.rail(0.3, "n")
+    vss = d.rail(y_tail + finger + 0.3, "p")
+    height = vss[3] + 0.4
+    d.box("nwell", 0, 0, PITCH, y_p + size["XMc3"][0] + 0.3)
+    d.supply("VDDA", vdd, 0.2, (1.5, 5.0, 15.0, 18.5))
+    d.supply("VSSA", vss, height - STRAP - 0.3, (1.5, 6.0, 14.0, 18.5))
+    vdd_strap, vss_strap = vdd[3] - 0.1, vss[1] + 0.1
 
-    def single(name, x, y, polarity, nets, rail):
-        """One-finger device; nets are gate, source, drain."""
+    # ------------------------------------------------------------------------
+    # Reset pull-up, reset, cross-coupled pfets and equaliser
+    # ------------------------------------------------------------------------
+    # Mirrored devices share a size, so the left one's name serves both.
+    def pfet(name, x):
         w, l = size[name][:2]
-        side = "up" if polarity == "n" else "down"
-        columns, gate = d.mosfet(x, y, w, l, 1, polarity, gate_side=side)
-        pins[nets[0]].append(gate)
-        for pin, net in zip(columns, nets[1:]):
-            if net in ("VSSA", "VDDA"):
-                d.strap(pin, rail)
-            else:
+        return d.mosfet(x, y_p, w, l, 1, "p", gate_side="up")
+
+    c3, c4 = d.twin(lambda: pfet("XMc3", PIN_HOLD + 0.35))
+    rp, rn = d.twin(lambda: pfet("XMrp", 5.765))
+    # drain on the QP pin
+    xp, xn = d.twin(lambda: pfet("XMxp", PIN_P - 0.935))
+    # XMeq is its own mirror image, so drawing it twice contacts its gate on
+    # both sides and lclkb reaches QP and QN alike.
+    eq, eq_mirror = d.twin(lambda: pfet("XMeq", PITCH / 2 - 0.365))
+    for (columns, _), nets in ((c3, ("VDDA", "nc1")), (c4, ("lclkb", "nc1")),
+                               (rp, ("VDDA", None)), (rn, ("VDDA", None)),
+                               (xp, ("VDDA", "QP")), (xn, ("VDDA", "QN"))):
+        for pin, net in zip(columns, nets):
+            if net == "VDDA":
+                d.strap(pin, vdd_strap)
+            elif net:
                 pins[net].append(pin)
+    pins["lclkb"] += [rp[1], rn[1], eq[1], eq_mirror[1]]
+    pins["QN"].append(xp[1])
+    pins["QP"].append(xn[1])
+
+    # Each output joins its reset, load and equaliser drains and its pin on
+    # a met2 bar in the pfet row, which keeps them out of the channel.
+    y = y_p + 0.21
+    for drains, x, net in (((rp[0][1], xp[0][1], eq[0][0]), PIN_P, "QP"),
+                           ((rn[0][1], xn[0][1], eq[0][1]), PIN_N, "QN")):
+        # The bars end flush with the via pads to keep 0.14 um apart at XMeq.
+        xs = [d.drop(pin, y) for pin in drains]
+        d.box("met2", min(xs) - 0.13, y - 0.16, max(xs) + 0.13, y + 0.16)
+        d.pin(net, x, 0, y + 0.16)
 
     # ------------------------------------------------------------------------
-    # Reset drive, input pair and cross-coupled nfets
+    # Reset pull-down and tail
     # ------------------------------------------------------------------------
-    single("XMc1", 1.0, y_n, "n", ("LCLK", "VSSA", "lclkb"), vss[3] - 0.1)
-    single("XMc2", 2.8, y_n, "n", ("HOLD", "VSSA", "lclkb"), vss[3] - 0.1)
+    def nfet(name, x):
+        w, l = size[name][:2]
+        return d.mosfet(x, y_tail, w, l, 1, "n", gate_side="down")
 
+    c2, c1 = d.twin(lambda: nfet("XMc2", PIN_HOLD + 0.35))
+    # drains outside, away from the nc1 drains of the pull-up
+    for columns, _ in (c2, c1):
+        pins["lclkb"].append(columns[0])
+        d.strap(columns[1], vss_strap)
+
+    tail, tail_gate = d.mosfet(PITCH / 2 - multi_finger_span(size["XMt"]) / 2, y_tail,
+                               finger, tail_l, tail_fingers, "n", gate_side="down")
+    for pin in tail[::2]:
+        d.strap(pin, vss_strap)
+    y = (tail_gate[1] + tail_gate[3]) / 2
+    d.via_stack(centre(tail_gate), y, "met1", "met3")
+    d.crossing("VBN", y, 1.0)
+
+    # ------------------------------------------------------------------------
+    # Input pair and cross-coupled nfets
+    # ------------------------------------------------------------------------
     w, l = size["XMip"][:2]
-    columns, gates = d.fingers(4.6, y_n, w, l, 2, "n", lvt=True)
-    for pin, net in zip(columns + gates, ("xn", "tail", "xp", "INP", "INN")):
-        pins[net].append(pin)
+    pair, pair_gates = d.fingers(PITCH / 2 - (2 * (l + 0.29) + 0.29) / 2, y_pair, w, l, 2, "n", lvt=True)
+    d.strap(pair[1], tail[1][1] + 0.1)
 
-    single("XMyn", 7.8, y_n, "n", ("QP", "xn", "QN"), vss[3] - 0.1)
-    single("XMyp", 9.6, y_n, "n", ("QN", "xp", "QP"), vss[3] - 0.1)
+    def cross():
+        w, l = size["XMyn"][:2]
+        return d.fingers(7.135, y_pair, w, l, 1, "n", gate_side="down")
 
-    # ------------------------------------------------------------------------
-    # Tail
-    # ------------------------------------------------------------------------
-    w, l, fingers, units = size["XMt"]
-    columns, gate = d.mosfet(x_tail, y_n, w / fingers, l, fingers * units, "n", gate_side="up")
-    for index, pin in enumerate(columns):
-        if index % 2 == 0:
-            d.strap(pin, vss[3] - 0.1)
-        else:
-            pins["tail"].append(pin)
-    pins["VBN"].append(gate)
+    yn, yp = d.twin(cross)
+    d.track(y_pair + 0.5, [pair[0], yn[0][0]])
+    d.track(y_pair + 0.5, [pair[2], yp[0][0]])
+    pins["QN"] += [yn[0][1], yp[1][0]]
+    pins["QP"] += [yp[0][1], yn[1][0]]
 
     # ------------------------------------------------------------------------
-    # Loads, reset and equaliser over the tail
+    # HOLD and LCLK to both halves of the reset NOR
     # ------------------------------------------------------------------------
-    # Every pfet sits above the tail, whose pins end on tracks below every
-    # pfet track, so that no pfet drop meets an nfet drop.
-    rail = vdd[1] + 0.1
-    single("XMc3", x_tail + 1.0, y_p, "p", ("HOLD", "VDDA", "nc1"), rail)
-    single("XMc4", x_tail + 2.8, y_p, "p", ("LCLK", "nc1", "lclkb"), rail)
-    single("XMrp", x_tail + 4.6, y_p, "p", ("lclkb", "VDDA", "QP"), rail)
+    for lower, upper in ((c3[1], c2[1]), (c4[1], c1[1])):
+        d.box("met1", lower[0], lower[1], lower[2], upper[3])
+    y = (c2[1][1] + c2[1][3]) / 2
+    d.drop(c2[1], y)
+    d.pin("HOLD", PIN_HOLD, height, y - 0.16)
+    y = y_pair + 2.0
+    d.via_stack(centre(c1[1]), y, "met1", "met3")
+    d.crossing("LCLK", y, 1.0)
 
-    w, l = size["XMxp"][:2]
-    columns, gates = d.fingers(x_tail + 6.4, y_p, w, l, 2, "p", gate_side="down")
-    d.strap(columns[1], rail)
-    for pin, net in zip([columns[0], columns[2]] + gates, ("QP", "QN", "QN", "QP")):
-        pins[net].append(pin)
-
-    single("XMrn", x_tail + 9.4, y_p, "p", ("lclkb", "VDDA", "QN"), rail)
-    single("XMeq", x_tail + 11.2, y_p, "p", ("lclkb", "QP", "QN"), rail)
-
+    # ------------------------------------------------------------------------
+    # Pins and channel
+    # ------------------------------------------------------------------------
+    for gate, x, net in ((pair_gates[0], PIN_P, "INP"), (pair_gates[1], PIN_N, "INN")):
+        y = (gate[1] + gate[3]) / 2
+        d.drop(gate, y)
+        d.box("met2", x, y - 0.16, centre(gate), y + 0.16)
+        d.pin(net, x, height, y - 0.16)
+    # both outputs over the same length of channel
+    span = [centre(pin) for net in ("QP", "QN") for pin in pins[net]]
     for net, y in tracks.items():
-        d.track(y, pins[net], name=net if net.isupper() else None)
+        d.track(y, pins[net], extent=(min(span), max(span)) if net in ("QP", "QN") else ())
     return d
 
 
@@ -792,35 +922,29 @@ def latch():
 def sr_latch():
     size = SIZE["sr_latch"]
     d = Drawing("sr_latch")
-    # An nfet drain track lies below the pfet drain track of its column
-    # wherever the two differ (set under nb1, q under nc1, qb under nd1).
-    # Empty tracks part the nets that swing against each other.
-    order = ["QP", None, "QN", "qph", "qnl", "qpx", "qnx", "qnh", "set", "q", None, "qb",
-             None, "qn2", "SR_RST", "TRIP", "nb1", "nc1", "nd1"]
-    tracks = {net: 3.7 + k * TRACK_PITCH for k, net in enumerate(order) if net}
-    pins = {net: [] for net in tracks}
-    y_n, y_p = 1.0, 3.7 + len(order) * TRACK_PITCH + 0.44
-    rail = y_p + 2.3
+    # Two sections share the middle VSSA rail: the input inverters of the set
+    # decode above it, where QP and QN enter, and below it, flipped, the rest
+    # of the decode, the NOR latch and the output buffer, whose drains lie on
+    # the centre line over TRIP. Each section is drawn in a frame with its
+    # nfets over the VSSA rail at y = 0.
+    y_n = 1.0
+    upper_slots = [["qnx", "qnl"], ["qph", "qpx"], [], ["QP", "QN"]]
+    lower_slots = [["qph", "qnl"], ["qnh"], ["set"], ["q"], [], ["qb"], [], ["qn2"], ["SR_RST"],
+                   ["nb1"], ["nc1"], ["nd1"]]
+    # qph and qnl cross the VSSA rail on met2 here, between their drains
+    down = {"qph": 9.0, "qnl": 13.74}
 
-    columns = [
-        # nfet    pfet    gate      nfet drain  pfet source  pfet drain
-        ("XMa1", "XMa2", "QP",     "qph",      "VDDA",      "qph"),
-        ("XMa3", "XMa4", "QN",     "qnl",      "VDDA",      "qnl"),
-        ("XMx1", "XMx2", "QN",     "qpx",      "VDDA",      "qpx"),
-        ("XMx3", "XMx4", "QP",     "qnx",      "VDDA",      "qnx"),
-        ("XMa5", "XMa6", "qnl",    "qnh",      "VDDA",      "qnh"),
-        ("XMb1", "XMb3", "qph",    "set",      "VDDA",      "nb1"),
-        ("XMb2", "XMb4", "qnh",    "set",      "nb1",       "set"),
-        ("XMc1", "XMc3", "SR_RST", "q",        "VDDA",      "nc1"),
-        ("XMc2", "XMc4", "qb",     "q",        "nc1",       "q"),
-        ("XMd1", "XMd3", "set",    "qb",       "VDDA",      "nd1"),
-        ("XMd2", "XMd4", "q",      "qb",       "nd1",       "qb"),
-        ("XMe1", "XMe2", "q",      "qn2",      "VDDA",      "qn2"),
-        ("XMf1", "XMf2", "qn2",    "TRIP",     "VDDA",      "TRIP"),
-    ]
-    x = 1.0
-    for n_name, p_name, gate_net, n_drain, p_source, p_drain in columns:
-        n_cols, p_cols, gate = d.column_pair(x, y_n, y_p, size[n_name], size[p_name])
+    def section(slots, n_width, p_width):
+        """Track heights, pfet row and VDDA rail of one section's frame."""
+        first = y_n + n_width + 1.02
+        tracks = {net: first + k * TRACK_PITCH for k, nets in enumerate(slots) for net in nets}
+        y_p = first + len(slots) * TRACK_PITCH + 0.44
+        return tracks, y_p, y_p + p_width + 0.62
+
+    def wire(pins, columns, nets, rail):
+        """nets: gate, nfet drain, pfet source, pfet drain."""
+        n_cols, p_cols, gate = columns
+        gate_net, n_drain, p_source, p_drain = nets
         d.strap(n_cols[0], 0.31)
         pins[gate_net].append(gate)
         pins[n_drain].append(n_cols[1])
@@ -829,22 +953,148 @@ def sr_latch():
         else:
             pins[p_source].append(p_cols[0])
         pins[p_drain].append(p_cols[1])
-        x += 1.85 + max(size[n_name][1], size[p_name][1])
 
-    width = x
-    d.tap_strip(0.0, width, 0.0, "p")
-    d.tap_strip(0.0, width, rail, "n")
-    d.box("nwell", -0.4, y_p - 0.7, width + 0.4, rail + 0.8)
-    d.label("met1", "VSSA", 0.3, 0.2)
-    d.label("met1", "VDDA", 0.3, rail + 0.2)
+    upper_tracks, upper_p, upper_rail = section(upper_slots, 1.68, 1.68)
+    lower_tracks, lower_p, lower_rail = section(lower_slots, 0.84, 1.68)
+    middle = 0.3 + lower_rail
+    upper = db.DTrans(db.DVector(0, middle))
+    lower = db.DTrans(db.DTrans.M0, db.DVector(0, middle + 0.41))
 
-    for net, y in tracks.items():
-        d.track(y, pins[net], name=net if net.isupper() else None)
+    # ------------------------------------------------------------------------
+    # Rails and straps
+    # ------------------------------------------------------------------------
+    vdd_low = d.rail(0.3, "n")
+    vss = d.rail(middle, "p")
+    vdd_high = d.rail(middle + upper_rail, "n")
+    height = vdd_high[3] + 0.39
+    d.supply("VDDA", vdd_low, 0.2, (19.0, 15.0, 5.0, 2.5))
+    d.supply("VSSA", vss, rail_middle(vss) - STRAP / 2, (2.5, 6.0, 11.5, 16.0))
+    d.supply("VDDA", vdd_high, height - STRAP - 0.2, (19.0, 15.0, 5.0, 2.5))
+    d.box("met2", 18.84, rail_middle(vdd_low), 19.16, rail_middle(vdd_high))
+
+    # ------------------------------------------------------------------------
+    # Decode inputs
+    # ------------------------------------------------------------------------
+    # The dummies (XMx) mirror the inverters of QP and QN, so that both
+    # outputs of the latch see the same gates and the same wiring.
+    pins = collections.defaultdict(list)
+    with d.placed(upper):
+        d.box("nwell", 0, upper_p - 0.7, PITCH, upper_rail + 0.8)
+        outer = d.twin(lambda: d.column_pair(5.25, y_n, upper_p, size["XMx3"], size["XMx4"]))
+        inner = d.twin(lambda: d.column_pair(8.1, y_n, upper_p, size["XMa1"], size["XMa2"]))
+        for columns, gate, output in ((outer[0], "QP", "qnx"), (inner[0], "QP", "qph"),
+                                      (inner[1], "QN", "qpx"), (outer[1], "QN", "qnl")):
+            wire(pins, columns, (gate, output, "VDDA", output), upper_rail)
+        extent = dict(down, QP=PIN_P, QN=PIN_N)
+        for net, y in upper_tracks.items():
+            d.track(y, pins[net], extent=[extent[net]] if net in extent else ())
+    for net, x in (("QP", PIN_P), ("QN", PIN_N)):
+        d.pin(net, x, height, middle + upper_tracks[net] - 0.16)
+
+    # ------------------------------------------------------------------------
+    # Set decode, NOR latch and output buffer
+    # ------------------------------------------------------------------------
+    columns = [
+        # nfet    pfet    gate      nfet drain  pfet source  pfet drain
+        ("XMc1", "XMc3", "SR_RST", "q",        "VDDA",      "nc1"),
+        ("XMc2", "XMc4", "qb",     "q",        "nc1",       "q"),
+        ("XMd2", "XMd4", "q",      "qb",       "nd1",       "qb"),
+        ("XMe1", "XMe2", "q",      "qn2",      "VDDA",      "qn2"),
+        ("XMf1", "XMf2", "qn2",    "TRIP",     "VDDA",      "TRIP"),
+        ("XMd1", "XMd3", "set",    "qb",       "VDDA",      "nd1"),
+        ("XMb1", "XMb3", "qph",    "set",      "VDDA",      "nb1"),
+        ("XMb2", "XMb4", "qnh",    "set",      "nb1",       "set"),
+        ("XMa5", "XMa6", "qnl",    "qnh",      "VDDA",      "qnh"),
+    ]
+    pins = collections.defaultdict(list)
+    with d.placed(lower):
+        d.box("nwell", 0, lower_p - 0.7, PITCH, lower_rail + 0.71)
+        for k, (n_name, p_name, *nets) in enumerate(columns):
+            # XMf's drains, 0.585 um from its diffusion edge, on the centre line
+            x = PITCH / 2 - 0.585 + (k - 4) * 2.0
+            wire(pins, d.column_pair(x, y_n, lower_p, size[n_name], size[p_name]), nets, lower_rail)
+        low, high = pins.pop("TRIP")
+        d.box("met1", low[0], low[1], low[2], high[3])
+        y = lower_p + 0.8
+        d.drop(high, y)
+        trip_y = middle + 0.41 - y
+        for net, y in lower_tracks.items():
+            if net == "SR_RST":
+                d.via_stack(centre(pins[net][0]), y, "met1", "met3")
+                d.crossing(net, y, 0.6)
+            else:
+                d.track(y, pins[net], extent=[down[net]] if net in down else ())
+    d.pin("TRIP", PIN_TRIP, 0, trip_y + 0.16)
+    for net, x in down.items():
+        d.box("met2", x - 0.16, middle + 0.41 - lower_tracks[net], x + 0.16, middle + upper_tracks[net])
+    return d
+
+
+# ============================================================================
+# column and column_array4
+# ============================================================================
+COLUMN_PORTS = ["VDDA", "VSSA", "PIX", "RAMP", "AZI", "AZM", "AZO", "LCLK", "SR_RST", "VBP", "VBN",
+                "VCMI", "VCML", "TRIP"]
+# pins joined across the gaps: lower cell, upper cell, pin centres
+JOINS = [("sr_latch", "latch", (PIN_P, PIN_N)), ("latch", "preamp", (PIN_P, PIN_N, PIN_HOLD))]
+
+
+def labels(cell):
+    """(text, layer, position) of each label in the cell itself."""
+    found = []
+    for layer in LABELS.values():
+        for shape in cell.shapes(cell.layout().layer(*layer)).each(db.Shapes.STexts):
+            text = shape.dtext
+            found.append((text.string, layer, db.DVector(text.x, text.y)))
+    return found
+
+
+def place(d, cell, offset, rename=None):
+    """An instance of cell at offset, with its port labels repeated in d."""
+    d.cell.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(offset)))
+    for text, layer, position in labels(cell):
+        name = (rename or {}).get(text, text)
+        if name:
+            d.cell.shapes(d.layout.layer(*layer)).insert(db.DText(name, db.DTrans(position + offset)))
+
+
+def column(cells):
+    """sr_latch, latch and preamp stacked from the bottom at their drawn heights."""
+    d = Drawing("column")
+    spans, y = {}, 0.0
+    for name in ("sr_latch", "latch", "preamp"):
+        copy = d.layout.create_cell(name)
+        copy.copy_tree(cells[name].cell)
+        place(d, copy, db.DVector(0, y), {text: None for text, _, _ in labels(copy) if text not in COLUMN_PORTS})
+        spans[name] = y, y + copy.dbbox().top
+        y = spans[name][1] + GAP
+    for lower, upper, xs in JOINS:
+        for x in xs:
+            d.box("met2", x - PIN / 2, spans[lower][1], x + PIN / 2, spans[upper][0])
+    return d
+
+
+def column_array4(strip):
+    """Four columns abutted at the pitch, in the layout of strip."""
+    d = strip
+    one = d.cell
+    d.cell = d.layout.create_cell("column_array4")
+    for k in range(4):
+        place(d, one, db.DVector(k * PITCH, 0), {"PIX": f"PIX{k}", "TRIP": f"TRIP{k}"})
     return d
 
 
 if __name__ == "__main__":
     folder = sys.argv[1] if len(sys.argv) > 1 else "build/gds"
     os.makedirs(folder, exist_ok=True)
+    cells = {}
     for build in (preamp, latch, sr_latch):
-        write(build(), folder)
+        drawing = build()
+        write(drawing, folder)
+        box = drawing.cell.dbbox()
+        print(f"{drawing.cell.name:8} {box.width():6.2f} x {box.height():6.2f} um")
+        cells[drawing.cell.name] = drawing
+    strip = column(cells)
+    box = strip.cell.dbbox()
+    print(f"column   {box.width():6.2f} x {box.height():6.2f} um, {box.area():.0f} um2")
+    write(column_array4(strip), folder)
