@@ -15,10 +15,10 @@ import klayout.db as db
 SIZE = {
     "preamp": {
         #           w      l      fingers  units
-        "XCpix":  (9.85,  9.85,  1,       1),
-        "XCramp": (9.85,  9.85,  1,       1),
-        "XCref1": (9.85,  9.85,  1,       1),
-        "XCref2": (9.85,  9.85,  1,       1),
+        "XCpix":  (3.3,   29.4,  1,       1),
+        "XCramp": (3.3,   29.4,  1,       1),
+        "XCref1": (3.3,   29.4,  1,       1),
+        "XCref2": (3.3,   29.4,  1,       1),
         "XSsn":   (0.42,  0.15,  1,       1),
         "XSsp":   (0.42,  0.15,  1,       1),
         "XSrn":   (0.42,  0.15,  1,       1),
@@ -107,7 +107,7 @@ SIZE = {
         "XMf2":   (1.68,  0.15,  1,       1),
     },
 }
-SEGMENTS = 4  # res_high_po segments a side, even to end at the bottom
+SEGMENTS = 8  # res_high_po segments a side, even so that both ends lie on one side
 
 # ----------------------------------------------------------------------------
 # Layers and rules
@@ -150,6 +150,30 @@ BIG_PAD = 0.5      # met3 and met4 pads meet the minimum area
 TRACK_PITCH = 0.56
 TRUNK = 0.5        # met3 trunk width
 
+# ----------------------------------------------------------------------------
+# Column strip
+# ----------------------------------------------------------------------------
+WIDTH = 20.0
+MIDDLE = WIDTH / 2
+VSSA_LANE = (0.5, 0.8)     # met1 joining the VSSA tap rails
+VDDA_LANE = (19.2, 19.5)   # met1 joining the VDDA tap rails
+LANE = 0.28                # met2 riser width
+TRACK = 0.5                # local met3 track width
+TRACK_SPACE = 0.3
+TRACK_WIDTH = {"AZI": 0.6, "AZM": 0.6, "AZO": 0.6, "VBP": 1.0, "VCMI": 1.0, "VCML": 1.0}
+R_PITCH = 1.0              # one rpm over every segment of a block
+
+# lanes and device positions of the preamp
+DECP_X, DECN_X, AZO_X = 8.5, 11.5, 3.0
+OUTER_X = MIDDLE - SEGMENTS * R_PITCH          # outer resistor ends, outputs
+INPUT_X = (1.0, 5.9, 10.8, 15.7)               # capm of ref2, pix, ramp, ref1
+GREF_X = 3.6
+G2S_X = 5.8
+VBP_X, VCMI_X = 1.15, 18.85
+LOAD_X = 11.865
+TAIL1_X, TAIL2_X = 4.6, 3.675
+S1_X = 5.53
+
 
 def snap(value):
     return round(value / GRID) * GRID
@@ -167,8 +191,11 @@ class Drawing:
         self.layout = db.Layout()
         self.layout.dbu = 0.001
         self.cell = self.layout.create_cell(name)
+        self.mirror = None
 
     def box(self, layer, x1, y1, x2, y2):
+        if self.mirror is not None:
+            x1, x2 = self.mirror - x1, self.mirror - x2
         index = self.layout.layer(*LAYERS[layer])
         box = db.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2)))
         self.cell.shapes(index).insert(box)
@@ -245,6 +272,17 @@ class Drawing:
 
     def trunk(self, x, y1, y2):
         self.box("met3", x - TRUNK / 2, min(y1, y2) - TRUNK / 2, x + TRUNK / 2, max(y1, y2) + TRUNK / 2)
+
+    # ------------------------------------------------------------------------
+    # Strip wiring: met2 lanes up and down, met3 tracks across
+    # ------------------------------------------------------------------------
+    def lane(self, x, y1, y2):
+        self.box("met2", x - LANE / 2, min(y1, y2) - 0.185, x + LANE / 2, max(y1, y2) + 0.185)
+
+    def via2(self, x, y):
+        """Via2 onto a met3 track, enclosed by a narrow met2 pad."""
+        self.box("via2", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+        self.box("met2", x - 0.14, y - 0.185, x + 0.14, y + 0.185)
 
     # ------------------------------------------------------------------------
     # Diffusion with contacted source and drain columns
@@ -343,6 +381,18 @@ class Drawing:
         self.box("met1", x1, y, x2, top)
         return x1, y, x2, top
 
+    def rail(self, y, polarity):
+        """Tap rail inside the cell edges, its met1 reaching the supply lane
+        on its own side."""
+        if polarity == "p":
+            self.tap_strip(0.65, 19.0, y, "p")
+            box = (VSSA_LANE[0], y, VDDA_LANE[0] - 0.14, y + 0.41)
+        else:
+            self.tap_strip(1.0, 19.35, y, "n")
+            box = (VSSA_LANE[1] + 0.14, y, VDDA_LANE[1], y + 0.41)
+        self.box("met1", *box)
+        return box
+
     # ------------------------------------------------------------------------
     # MIM unit
     # ------------------------------------------------------------------------
@@ -408,297 +458,447 @@ def pair_span(size):
     return 2 * (2 * 0.29 + l) + 1.04 + 2 * fingers * (l + 0.29) + 0.29
 
 
+def centre_y(box):
+    return (box[1] + box[3]) / 2
+
+
+def mirrored(box):
+    return WIDTH - box[2], box[1], WIDTH - box[0], box[3]
+
+
 # ============================================================================
 # preamp
 # ============================================================================
+# From the bottom edge up: output clamps, second resistors under the output
+# storage and neutralising capacitors, second loads and channel, second pair
+# and tail, storage clamps, first storage, first pair and channel, first
+# loads and tail, gate clamps, first resistors under the summing and
+# reference capacitors, and the VSSA and RAMP tracks under PIX.
 def preamp():
     size = SIZE["preamp"]
     d = Drawing("preamp")
-    x_pair1 = 1.0 + multi_finger_span(size["XM1t"]) + 1.0
-    x_tail2 = x_pair1 + pair_span(size["XM1s"]) + 1.2
-    x_pair2 = x_tail2 + multi_finger_span(size["XM2t"]) + 1.0
+    tracks = {}
+    landings = {}
 
-    # Over the channel, left to right: input group, first resistors, first
-    # storage pair, neutralising pair, output storage pair, second
-    # resistors. The first storage and neutralising pairs lie between the
-    # two input pairs, where both stages reach them.
-    gx = 4.5
-    input_unit = size["XCpix"][0] + 0.4
-    input_step = input_unit + 1.4
-    right_trunk = gx + input_step + input_unit + 1.75
-    r_pitch = 2.15
-    x_res1 = right_trunk + 1.35
-    x_store = x_res1 + 2 * SEGMENTS * r_pitch + 1.9
-    store_unit = size["XC1s"][0] + 0.4
-    store_step = store_unit + 1.3
-    neutral_unit = size["XCns"][0] + 0.4
-    x_neutral = x_store + store_step + store_unit + 1.3
-    x_store2 = x_neutral + 2 * (neutral_unit + 1.3)
-    x_res2 = x_store2 + store_step + store_unit + 2.0
-    width = max(x_pair2 + pair_span(size["XM2s"]) + 0.6,
-                x_res2 + 2 * SEGMENTS * r_pitch + 1.5)
+    def land(net, x):
+        d.via2(x, tracks[net])
+        landings.setdefault(net, []).append(x)
 
-    # ------------------------------------------------------------------------
-    # Channel tracks
-    # ------------------------------------------------------------------------
-    tracks_a = {net: 2.5 + k * TRACK_PITCH for k, net in enumerate(
-        ["AZI", "AZM", "AZO", "VCMI", "VCML", "azib", "azmb", "azob"])}
-    # The first stage's nets end left of the second stage's, so that the
-    # two stages share the tracks of one short channel. Gates lie low,
-    # where a drain drop passes its own gate drops for a short length
-    # (Miller), and each source track lies midway between its two gates.
-    # Empty tracks rather than VSSA fences part the two sides of a pair,
-    # because a fence loads both neighbours.
-    left = ["gsum", None, "s1", None, "gref", None, "o1s", None, None, "o1r", None, "VBP", "c1"]
-    right = ["g2s", None, "s2", None, "g2r", "DECP", "o2s", None, None, "o2r", "DECN", None, "c2"]
-    tracks_b = {}
-    for k, nets in enumerate(zip(left, right)):
+    def connect(pin, y, net):
+        """Via from a met1 pin at y, and a met2 riser to the net's track."""
+        x = d.drop(pin, y)
+        d.lane(x, y, tracks[net])
+        land(net, x)
+        return x
+
+    def hop(pin, y, x):
+        """Met1 from a pin sideways to a met2 lane at x, with its via."""
+        d.box("met1", min(pin[0], x - 0.13), y - 0.16, max(pin[2], x + 0.13), y + 0.16)
+        d.drop((x - 0.13, y - 0.16, x + 0.13, y + 0.16), y)
+
+    def channel(bottom, nets):
+        """Tracks from bottom up, returns the top."""
+        y = bottom
         for net in nets:
-            if net:
-                tracks_b[net] = 15.3 + k * TRACK_PITCH
-    channel_top = max(tracks_b.values())
-    pins_a = {net: [] for net in tracks_a}
-    pins_b = {net: [] for net in tracks_b}
-    trunks_b = {net: [] for net in tracks_b}
+            width = TRACK_WIDTH.get(net, TRACK)
+            tracks[net] = y + width / 2
+            y += width + TRACK_SPACE
+        return y - TRACK_SPACE
 
     # ------------------------------------------------------------------------
-    # Rails and well
+    # Driver and two clamps
     # ------------------------------------------------------------------------
-    vss_low = d.tap_strip(0.0, width, 0.0, "p")
-    vdd = d.tap_strip(0.0, width, 8.7, "n")
-    vss_high = d.tap_strip(0.0, width, channel_top + 3.06, "p")
-    d.box("nwell", -0.4, 6.6, width + 0.4, 14.4)
-    d.label("met1", "VSSA", 0.3, 0.2)
-    d.label("met1", "VDDA", 0.3, 8.9)
-    for rail in (vss_low, vss_high):
-        d.via_stack(0.6, rail_middle(rail), "met1", "met3")
-    d.trunk(0.6, rail_middle(vss_low), rail_middle(vss_high))
+    def clamps(y, control, level, control_b, driver, x_driver, units, passing=()):
+        """nfets over a tap rail, the control channel, pfets under a tap rail.
+        Each unit is a transmission gate whose drain joins a lane at x_lane."""
+        vss = d.rail(y, "p")
+        y_n = vss[3] + 0.59
+        top = channel(y_n + 1.25, [control, *passing, level, control_b])
+        y_p = top + 0.83
+        vdd = d.rail(y_p + 1.4, "n")
+        d.box("nwell", 0, y_p - 0.7, WIDTH, vdd[3] + 0.3)
 
-    # ------------------------------------------------------------------------
-    # Clamp drivers and transmission-gate clamps
-    # ------------------------------------------------------------------------
-    y_n, y_p = 1.0, 7.3
-    drivers = [("XMain", "XMaip", "AZI", "azib"),
-               ("XMamn", "XMamp", "AZM", "azmb"),
-               ("XMaon", "XMaop", "AZO", "azob")]
-    clamps = [[("XSsn", "XSsp", "gsum", "VCMI"), ("XSrn", "XSrp", "gref", "VCMI")],
-              [("XS2sn", "XS2sp", "g2s", "VCMI"), ("XS2rn", "XS2rp", "g2r", "VCMI")],
-              [("XS3pn", "XS3pp", "DECP", "VCML"), ("XS3nn", "XS3np", "DECN", "VCML")]]
-    # The storage clamps sit under their capacitors, with the riser of the
-    # first clamp of a group right under the bottom-plate trunk of its net.
-    for (n_name, p_name, control, control_b), group, x in zip(
-            drivers, clamps, (3.0, x_store + store_unit - 4.485, x_store2 + store_unit - 4.485)):
-        n_cols, p_cols, gate = d.column_pair(x, y_n, y_p, size[n_name], size[p_name])
-        d.strap(n_cols[0], vss_low[3] - 0.1)
+        n_cols, p_cols, gate = d.column_pair(x_driver, y_n, y_p, size[driver[0]], size[driver[1]])
+        d.strap(n_cols[0], vss[3] - 0.1)
         d.strap(p_cols[0], vdd[1] + 0.1)
         d.box("met1", n_cols[1][0], n_cols[1][1], n_cols[1][2], p_cols[1][3])
-        pins_a[control].append(gate)
-        pins_a[control_b].append(n_cols[1])
-        x += 2.4
+        for x, net in ((centre(gate), control), (centre(n_cols[1]), control_b)):
+            d.via_stack(x, tracks[net], "met1", "met3")
+            landings.setdefault(net, []).append(x)
 
-        for n_name, p_name, node, level in group:
-            wn, ln = size[n_name][:2]
-            wp, lp = size[p_name][:2]
-            n_cols, n_gate = d.mosfet(x, y_n, wn, ln, 1, "n", gate_side="up")
-            p_cols, p_gate = d.mosfet(x, y_p, wp, lp, 1, "p", gate_side="down")
+        for n_name, p_name, x, x_lane in units:
+            n_cols, n_gate = d.mosfet(x, y_n, *size[n_name][:2], 1, "n", gate_side="up")
+            p_cols, p_gate = d.mosfet(x, y_p, *size[p_name][:2], 1, "p", gate_side="down")
             for index in (0, 1):
                 d.box("met1", n_cols[index][0], n_cols[index][1], n_cols[index][2], p_cols[index][3])
-            pins_a[level].append(n_cols[0])
-            pins_a[control].append(n_gate)
-            pins_a[control_b].append(p_gate)
-            riser = centre(p_cols[1])
-            d.via_stack(riser, y_p + wp / 2, "met1", "met3")
-            d.trunk(riser, y_p + wp / 2, tracks_b[node])
-            trunks_b[node].append(riser)
-            x += 2.4
-
-    for net, y in tracks_a.items():
-        d.track(y, pins_a[net], name=net if net.isupper() else None)
+            d.strap(n_gate, tracks[control])
+            d.strap(p_gate, tracks[control_b])
+            for x_via, net in ((centre(n_gate), control), (centre(p_gate), control_b),
+                               (centre(n_cols[0]), level)):
+                d.via_stack(x_via, tracks[net], "met1", "met3")
+                landings.setdefault(net, []).append(x_via)
+            hop(n_cols[1], tracks[level], x_lane)
+        return vss, vdd
 
     # ------------------------------------------------------------------------
-    # Tails and input pairs
+    # Tail rows
     # ------------------------------------------------------------------------
-    y_m = 10.0
+    def tail(name, x, y, rows, rail):
+        """Rows of fingers, lower first, gates joined on the left, sources
+        strapped up to the rail and drains down to a bar under the rows.
+        Returns the lower gate pin and the bar."""
+        w, l = size[name][:2]
+        pitch = l + 0.29
+        gates = []
+        for k, count in enumerate(rows):
+            columns, gate = d.mosfet(x, y + k * (w + 0.9), w, l, count, "p", gate_side="up")
+            gates.append(gate)
+            for index, pin in enumerate(columns):
+                d.strap(pin, rail[1] + 0.1 if index % 2 == 0 else y - 0.5)
+        d.box("met1", gates[0][0], gates[0][1], gates[0][2], gates[-1][3])
+        first, last = x + pitch + 0.145, x + (max(rows) - 1) * pitch + 0.145
+        bar = (first - 0.13, y - 0.66, last + 0.13, y - 0.34)
+        d.box("met1", *bar)
+        return gates[0], bar
 
-    def tail(name, x, source_net):
-        w, l, fingers, units = size[name]
-        columns, gate = d.mosfet(x, y_m, w / fingers, l, fingers * units, "p", gate_side="up")
-        for index, pin in enumerate(columns):
-            if index % 2 == 0:
-                d.strap(pin, vdd[3] - 0.1)
-            else:
-                pins_b[source_net].append(pin)
-        pins_b["VBP"].append(gate)
-
-    def pair(x, first, pattern, source, drains, gates):
+    # ------------------------------------------------------------------------
+    # Input pair
+    # ------------------------------------------------------------------------
+    def pair(x, y, first, pattern, drains, gates, rail, gate_side):
         """Both devices on one diffusion in the order of pattern, with a
-        dummy tied to VDDA at each end. Even columns are drains."""
+        dummy tied to VDDA at each end. Even columns are drains. Returns the
+        pins by net, sources under "source"."""
         w, l, fingers, units = size[first]
         w = w / fingers
         dummy = 2 * 0.29 + l
         span = pair_span(size[first])
         for dummy_x in (x, x + span - dummy):
-            dummy_cols, dummy_gates = d.fingers(dummy_x, y_m, w, l, 1, "p", lvt=True)
+            dummy_cols, dummy_gates = d.fingers(dummy_x, y, w, l, 1, "p", lvt=True, gate_side=gate_side)
             for pin in dummy_cols + dummy_gates:
-                d.strap(pin, vdd[3] - 0.1)
-        columns, gate_pins = d.fingers(x + dummy + 0.52, y_m, w, l, len(pattern), "p", lvt=True)
-        d.box("psdm", x - 0.125, y_m - 0.125, x + span + 0.125, y_m + w + 0.125)
+                d.strap(pin, rail[3] - 0.1)
+        columns, gate_pins = d.fingers(x + dummy + 0.52, y, w, l, len(pattern), "p", lvt=True,
+                                       gate_side=gate_side)
+        d.box("psdm", x - 0.125, y - 0.125, x + span + 0.125, y + w + 0.125)
+        pins = {"source": []}
         for index, pin in enumerate(columns):
             if index % 2:
-                pins_b[source].append(pin)
+                pins["source"].append(pin)
             else:
                 owner = pattern[index - 1] if index else pattern[0]
-                pins_b[drains[owner]].append(pin)
+                pins.setdefault(drains[owner], []).append(pin)
         for owner, pin in zip(pattern, gate_pins):
-            pins_b[gates[owner]].append(pin)
-
-    tail("XM1t", 1.0, "s1")
-    pair(x_pair1, "XM1s", "ABBAABBA", "s1", {"A": "o1s", "B": "o1r"}, {"A": "gsum", "B": "gref"})
-    pair(x_pair2, "XM2s", "ABBA", "s2", {"A": "o2s", "B": "o2r"}, {"A": "g2s", "B": "g2r"})
-    tail("XM2t", x_tail2, "s2")
+            pins.setdefault(gates[owner], []).append(pin)
+        return pins
 
     # ------------------------------------------------------------------------
-    # Loads
+    # Loads, mirrored about the middle
     # ------------------------------------------------------------------------
-    y_l = channel_top + 1.06
-    # The first loads sit over the second tail, whose pins end on the lowest
-    # tracks, and the second loads right of the second pair.
-    x_load2 = x_pair2 + pair_span(size["XM2s"]) + 1.1
-    for name, x, drain, control in (("XM1ls", x_tail2 + 0.6, "o1s", "c1"),
-                                    ("XM1lr", x_tail2 + 7.3, "o1r", "c1"),
-                                    ("XM2ls", x_load2, "o2s", "c2"),
-                                    ("XM2lr", x_load2 + 6.7, "o2r", "c2")):
-        w, l = size[name][:2]
-        columns, gate = d.mosfet(x, y_l, w, l, 1, "n", lvt=True, gate_side="down")
-        d.strap(columns[0], vss_high[1] + 0.1)
-        pins_b[drain].append(columns[1])
-        pins_b[control].append(gate)
+    def loads(names, y, gate_side, rail_y):
+        """The left load is the mirror image of the right one, so both keep
+        the drain outside and the gate inside. Returns (drain, gate) pins."""
+        pins = []
+        for name, mirror in zip(names, (True, False)):
+            w, l = size[name][:2]
+            d.mirror = WIDTH if mirror else None
+            columns, gate = d.mosfet(LOAD_X, y, w, l, 1, "n", lvt=True, gate_side=gate_side)
+            d.strap(columns[0], rail_y)
+            d.mirror = None
+            if mirror:
+                columns, gate = [mirrored(pin) for pin in columns], mirrored(gate)
+            pins.append((columns[1], gate))
+        return pins
 
     # ------------------------------------------------------------------------
     # Sensing resistors
     # ------------------------------------------------------------------------
-    # Each side is a serpentine of SEGMENTS segments with both ends at the
-    # bottom. The two sides of a stage are mirrored about an empty pitch,
-    # output ends inside and midpoint ends outside, so that o-s and o-r
-    # leave alike and apart.
-    y_r = channel_top + 6.46
-    sides = [("XR1s1", "XR1s2", "c1", "o1s"), ("XR1r1", "XR1r2", "o1r", "c1"),
-             ("XR2s1", "XR2s2", "c2", "o2s"), ("XR2r1", "XR2r2", "o2r", "c2")]
-    for side, (first, second, start_net, end_net) in enumerate(sides):
-        w = size[first][0]
-        length = (size[first][1] + size[second][1]) / SEGMENTS
-        heads = []
-        for k in range(SEGMENTS):
-            x = (x_res1, x_res2)[side // 2] + ((side % 2) * (SEGMENTS + 1) + k) * r_pitch
-            heads.append(d.res_high_po(x, y_r, length, w))
-        for k in range(SEGMENTS - 1):
-            low, high = heads[k], heads[k + 1]
-            if k % 2 == 0:
-                d.box("met1", low[1][0], y_r + length + 1.0, high[1][2], y_r + length + 1.5)
-            else:
-                d.box("met1", low[0][0], y_r - 1.5, high[0][2], y_r - 1.0)
-        for head, net in ((heads[0], start_net), (heads[-1], end_net)):
-            x = centre(head[0])
-            d.via_stack(x, y_r - 1.0, "met1", "met3")
-            d.trunk(x, y_r - 1.0, tracks_b[net])
-            trunks_b[net].append(x)
+    def resistors(y, names, nets, ends_up):
+        """Two serpentines of SEGMENTS segments mirrored about an empty pitch
+        in the middle, outputs at the outer ends. Returns the free heads by
+        net and the segment length."""
+        ends = {}
+        length = (size[names[0]][1] + size[names[1]][1]) / SEGMENTS
+        for side, (output, middle) in enumerate(nets):
+            step = R_PITCH if side else -R_PITCH
+            xs = [MIDDLE + step * (SEGMENTS - k) for k in range(SEGMENTS)]
+            heads = [d.res_high_po(x, y, length, size[names[0]][0]) for x in xs]
+            for k in range(SEGMENTS - 1):
+                low, high = heads[k], heads[k + 1]
+                left, right = min(low[0][0], high[0][0]), max(low[0][2], high[0][2])
+                if (k % 2 == 0) == ends_up:
+                    d.box("met1", left, y - 1.5, right, y - 1.0)
+                else:
+                    d.box("met1", left, y + length + 1.0, right, y + length + 1.5)
+            free = 1 if ends_up else 0
+            ends.setdefault(output, []).append(heads[0][free])
+            ends.setdefault(middle, []).append(heads[-1][free])
+        reach = SEGMENTS * R_PITCH + 0.635
+        d.box("rpm", MIDDLE - reach, y - 2.28, MIDDLE + reach, y + length + 2.28)
+        return ends, length
 
-    # ------------------------------------------------------------------------
-    # Summing and reference capacitors, 2 x 2 common centroid
-    # ------------------------------------------------------------------------
-    # Summing units on one diagonal. The top-row bottom plates leave sideways
-    # and run down outside the group, the bottom-row ones straight down, so
-    # that gsum and gref are mirror images of each other.
-    y_c = channel_top + 6.5
-    unit = input_unit
-    step = input_step
-    plate = {}
-    for name, column, row in (("XCref2", 0, 0), ("XCramp", 1, 0), ("XCpix", 0, 1), ("XCref1", 1, 1)):
-        plate[name] = d.mim(gx + column * step, y_c + row * step, *size[name][:2])
-    middle = y_c + step + unit / 2
-    # Magic wants 1.34 um from a capm to any met3 of another plate, where
-    # the KLayout deck asks only 0.5 um, so the side trunks keep 1.5 um.
-    left_trunk = gx - 1.75
-    d.box("met3", left_trunk - TRUNK / 2, middle - 0.5, gx, middle + 0.5)
-    d.box("met3", gx + step + unit, middle - 0.5, right_trunk + TRUNK / 2, middle + 0.5)
-    d.trunk(left_trunk, middle, tracks_b["gsum"])
-    d.trunk(right_trunk, middle, tracks_b["gref"])
-    trunks_b["gsum"].append(left_trunk)
-    trunks_b["gref"].append(right_trunk)
-    for name, net in (("XCref2", "gref"), ("XCramp", "gsum")):
-        x = centre(plate[name][0])
-        d.trunk(x, y_c, tracks_b[net])
-        trunks_b[net].append(x)
+    def plate_tab(plate, x):
+        """Met3 tab under a bottom plate with a via2 at x, clear of capm."""
+        d.box("met3", plate[0], plate[1] - 0.6, plate[2], plate[1])
+        d.via2(x, plate[1] - 0.35)
+        return plate[1] - 0.35
 
-    # top plates: PIX up, RAMP down, both reference units to VSSA in the gap
-    top = plate["XCpix"][1]
-    d.box("met4", gx + 1.5, top[3] - 0.2, gx + 2.5, top[3] + 2.0)
-    d.label("met4", "PIX", gx + 2.0, top[3] + 1.5)
-    top = plate["XCramp"][1]
-    ramp_x = gx + step + unit - 2.5
-    d.box("met4", ramp_x - 0.5, y_c - 1.5, ramp_x + 0.5, top[1] + 0.2)
-    d.label("met4", "RAMP", ramp_x, y_c - 1.0)
-    gap_x = gx + unit + 0.7
-    d.box("met4", gap_x - 0.25, y_c - 2.25, gap_x + 0.25, middle + 0.5)
-    top = plate["XCref1"][1]
-    d.box("met4", gap_x - 0.25, middle - 0.5, top[0] + 0.2, middle + 0.5)
-    top = plate["XCref2"][1]
-    d.box("met4", top[2] - 0.2, y_c + unit / 2 - 0.5, gap_x + 0.25, y_c + unit / 2 + 0.5)
-    d.via_stack(gap_x, y_c - 2.0, "met3", "met4")
-    d.trunk(gap_x, y_c - 2.0, rail_middle(vss_high))
-    d.via_stack(gap_x, rail_middle(vss_high), "met1", "met3")
+    # ========================================================================
+    # Output clamps
+    # ========================================================================
+    rails = []
+    vss, vdd = clamps(0.5, "AZO", "VCML", "azob", ("XMaon", "XMaop"), 4.6,
+                      [("XS3pn", "XS3pp", 7.2, DECP_X), ("XS3nn", "XS3np", 10.2, DECN_X)])
+    rails += [vss, vdd]
+    d.box("met2", AZO_X - 0.2, 0, AZO_X + 0.2, tracks["AZO"] + 0.185)
+    d.via2(AZO_X, tracks["AZO"])
+    d.label("met2", "AZO", AZO_X, 0.2)
 
-    # ------------------------------------------------------------------------
-    # Storage capacitors, each pair mirrored
-    # ------------------------------------------------------------------------
-    # Top plates outside, so that the two outputs of a pair leave far apart.
-    unit = store_unit
-    for x, first, second in ((x_store, ("XC1s", "o1s", "g2s"), ("XC1r", "o1r", "g2r")),
-                             (x_store2, ("XC2s", "o2s", "DECP"), ("XC2r", "o2r", "DECN"))):
-        for (name, upper, lower), mirrored in ((first, True), (second, False)):
-            _, top = d.mim(x, y_c, *size[name][:2])
-            bottom_x, top_x = x + 1.5, x + unit - 1.5
-            if mirrored:
-                bottom_x, top_x = top_x, bottom_x
-            d.trunk(bottom_x, y_c, tracks_b[lower])
-            trunks_b[lower].append(bottom_x)
-            d.box("met4", top_x - 0.25, y_c - 2.25, top_x + 0.25, top[1] + 0.2)
-            d.via_stack(top_x, y_c - 2.0, "met3", "met4")
-            d.trunk(top_x, y_c - 2.0, tracks_b[upper])
-            trunks_b[upper].append(top_x)
-            x += store_step
+    # ========================================================================
+    # Second resistors under the output storage
+    # ========================================================================
+    y_r = vdd[3] + 3.2
+    ends2, length = resistors(y_r, ("XR2s1", "XR2s2"), (("o2s", "c2"), ("o2r", "c2")), ends_up=True)
+    vss_load = d.rail(y_r + length + 2.28 + 0.6, "p")
+    rails.append(vss_load)
 
-    # ------------------------------------------------------------------------
-    # Neutralising capacitors between the storage pairs
-    # ------------------------------------------------------------------------
-    # The top-plate strap and its trunk run beside the bottom-plate trunk of
-    # the same unit, so their coupling only adds to the unit.
-    x = x_neutral
-    for name, upper, lower in (("XCns", "g2s", "o2r"), ("XCnr", "g2r", "o2s")):
-        _, top = d.mim(x, y_c, *size[name][:2])
-        bottom_x, top_x = x + 0.25, x + 1.15
-        d.trunk(bottom_x, y_c, tracks_b[lower])
-        trunks_b[lower].append(bottom_x)
-        d.box("met4", top_x - 0.25, y_c - 2.25, top_x + 0.25, top[3])
-        d.via_stack(top_x, y_c - 2.0, "met3", "met4")
-        d.trunk(top_x, y_c - 2.0, tracks_b[upper])
-        trunks_b[upper].append(top_x)
-        x += neutral_unit + 1.3
+    # DECP and DECN run straight down from their bottom plates to the pins.
+    y_c2 = y_r + 1.0
+    unit = size["XC2s"][0] + 0.4
+    storage = {}
+    for name, x, pin_x, net in (("XC2s", MIDDLE - 0.7 - unit, DECP_X, "DECP"),
+                                ("XC2r", MIDDLE + 0.7, DECN_X, "DECN")):
+        plate, storage[name] = d.mim(x, y_c2, *size[name][:2])
+        y_tab = plate_tab(plate, pin_x)
+        d.box("met2", pin_x - 0.2, 0, pin_x + 0.2, y_tab + 0.185)
+        d.label("met2", net, pin_x, 0.2)
 
-    # ------------------------------------------------------------------------
-    # Channel between pairs and loads
-    # ------------------------------------------------------------------------
+    # ========================================================================
+    # Second loads and channel, neutralising capacitors over the loads
+    # ========================================================================
+    y_l2 = vss_load[3] + 0.6
+    load_pins = loads(("XM2ls", "XM2lr"), y_l2, "up", vss_load[3] - 0.1)
+    channel_bottom = y_l2 + size["XM2ls"][0] + 0.48 + 1.0
+    channel_top = channel(channel_bottom, ["c2", "o2r", "o2s", "g2r", "g2s"])
+
+    for net in ("c2", "o2s", "o2r"):
+        for head in ends2[net]:
+            connect(head, head[3] - 0.2, net)
+    for (drain, gate), outer, inner in zip(load_pins, (OUTER_X, WIDTH - OUTER_X),
+                                           (MIDDLE - R_PITCH, MIDDLE + R_PITCH)):
+        hop(drain, centre_y(drain), outer)
+        hop(gate, centre_y(gate), inner)
+
+    for name, net, x in (("XC2s", "o2s", 2.9), ("XC2r", "o2r", WIDTH - 2.9)):
+        d.box("met4", x - 0.5, storage[name][3] - 0.2, x + 0.5, tracks[net] + 0.25)
+        d.via_stack(x, tracks[net], "met3", "met4")
+        landings.setdefault(net, []).append(x)
+
+    # Each unit's top-plate strap runs beside its own bottom-plate riser, so
+    # that their coupling only adds to the unit.
+    y_n2 = channel_bottom - 1.5 - size["XCns"][1] - 0.2
+    for name, x, upper, lower, outside in (("XCns", MIDDLE - 3.9, "g2s", "o2r", -1),
+                                           ("XCnr", MIDDLE + 2.1, "g2r", "o2s", 1)):
+        plate, top_plate = d.mim(x, y_n2, *size[name][:2])
+        riser_x = plate[2] - 0.35 if outside > 0 else plate[0] + 0.35
+        strap_x = top_plate[0] + 0.25 if outside > 0 else top_plate[2] - 0.25
+        d.box("met3", plate[0], plate[3], plate[2], plate[3] + 0.6)
+        d.via2(riser_x, plate[3] + 0.35)
+        d.lane(riser_x, plate[3] + 0.35, tracks[lower])
+        land(lower, riser_x)
+        d.box("met4", strap_x - 0.25, top_plate[1] + 0.2, strap_x + 0.25, tracks[upper] + 0.25)
+        d.via_stack(strap_x, tracks[upper], "met3", "met4")
+        landings.setdefault(upper, []).append(strap_x)
+
+    # ========================================================================
+    # Second pair and tail
+    # ========================================================================
+    vdd_pair = d.rail(channel_top + 0.6, "n")
+    y_m2 = vdd_pair[3] + 1.1
+    pins = pair(MIDDLE - pair_span(size["XM2s"]) / 2, y_m2, "XM2s", "ABBA",
+                {"A": "o2s", "B": "o2r"}, {"A": "g2s", "B": "g2r"}, vdd_pair, "down")
+    for net in ("o2s", "o2r"):
+        for pin in pins[net]:
+            connect(pin, y_m2 - 0.75, net)
+    for net in ("g2s", "g2r"):
+        for pin in pins[net]:
+            connect(pin, centre_y(pin), net)
+
+    y_t2 = y_m2 + size["XM2s"][0] / size["XM2s"][2] + 1.0
+    vdd = d.rail(y_t2 + 2 * size["XM2t"][1] + 0.9 + 0.48 + 0.5, "n")
+    rails += [vdd_pair, vdd]
+    gate, bar = tail("XM2t", TAIL2_X, y_t2, (3, 4), vdd)   # seven units
+    for pin in pins["source"]:
+        d.strap(pin, bar[3] - 0.1)
+    d.box("nwell", 0, vdd_pair[1] - 0.3, WIDTH, vdd[3] + 0.3)
+    hop(gate, centre_y(gate), VBP_X)
+    vbp_end = centre_y(gate)
+
+    # ========================================================================
+    # Storage clamps and first storage
+    # ========================================================================
+    vss, vdd = clamps(vdd[3] + 0.8, "AZM", "vcmi", "azmb", ("XMamn", "XMamp"), 8.8,
+                      [("XS2sn", "XS2sp", 4.4, G2S_X), ("XS2rn", "XS2rp", 12.8, WIDTH - G2S_X)])
+    rails += [vss, vdd]
+    land("vcmi", VCMI_X)
+
+    y_c1 = vdd[3] + 1.8
+    unit = size["XC1s"][0] + 0.4
+    for name, x, lane_x, net in (("XC1s", MIDDLE - 0.7 - unit, G2S_X, "g2s"),
+                                 ("XC1r", MIDDLE + 0.7, WIDTH - G2S_X, "g2r")):
+        plate, storage[name] = d.mim(x, y_c1, *size[name][:2])
+        y_tab = plate_tab(plate, lane_x)
+        d.lane(lane_x, y_tab, tracks[net])
+        land(net, lane_x)
+
+    # o1s and o1r come down past the dummies of the first pair and step up
+    # to met4 clear of the capacitors.
+    y_lift = y_c1 + unit - 0.2 + 1.4 + 0.25
+    for name, x in (("XC1s", OUTER_X), ("XC1r", WIDTH - OUTER_X)):
+        top_plate = storage[name]
+        inner = top_plate[0] + 0.5 if x < MIDDLE else top_plate[2] - 0.5
+        d.via_stack(x, y_lift, "met2", "met4")
+        d.box("met4", min(x, inner) - 0.25, y_lift - 0.25, max(x, inner) + 0.25, y_lift + 0.25)
+        d.box("met4", inner - 0.25, top_plate[3] - 0.2, inner + 0.25, y_lift + 0.25)
+
+    # ========================================================================
+    # First pair and channel
+    # ========================================================================
+    vdd_pair = d.rail(y_lift + 0.25 + 0.3 + 1.295, "n")
+    rails.append(vdd_pair)
+    d.box("met3", 0, vdd_pair[1] - 1.295, WIDTH, vdd_pair[3] + 1.295)
+    for x in (4.0, 7.0, 13.0, 16.0):
+        d.via_stack(x, rail_middle(vdd_pair), "met1", "met3")
+    d.label("met3", "VDDA", MIDDLE, rail_middle(vdd_pair))
+
+    y_m1 = vdd_pair[3] + 0.89
+    w = size["XM1s"][0] / size["XM1s"][2]
+    pins = pair(MIDDLE - pair_span(size["XM1s"]) / 2, y_m1, "XM1s", "ABBAABBA",
+                {"A": "o1s", "B": "o1r"}, {"A": "gsum", "B": "gref"}, vdd_pair, "up")
+    d.box("nwell", 0, vdd_pair[1] - 0.3, WIDTH, y_m1 + w + 0.8)
+    channel_top = channel(y_m1 + w + 1.3, ["o1s", "o1r", "s1", "gsum", "gref", "c1"])
+    for net, track in (("o1s", "o1s"), ("o1r", "o1r"), ("source", "s1")):
+        for pin in pins[net]:
+            connect(pin, y_m1 + w + 0.8, track)
+    for net in ("gsum", "gref"):
+        for pin in pins[net]:
+            connect(pin, centre_y(pin), net)
+
+    for net, x in (("o1s", OUTER_X), ("o1r", WIDTH - OUTER_X)):
+        d.lane(x, y_lift, tracks[net])
+        land(net, x)
+
+    # ========================================================================
+    # First loads and tail
+    # ========================================================================
+    y_l1 = channel_top + 1.0 + 0.48
+    vss_load = d.rail(y_l1 + size["XM1ls"][0] + 0.6, "p")
+    load_pins = loads(("XM1ls", "XM1lr"), y_l1, "down", vss_load[1] + 0.1)
+    for drain, gate in load_pins:
+        connect(gate, centre_y(gate), "c1")
+
+    y_t1 = vss_load[3] + 1.2
+    vdd = d.rail(y_t1 + 2 * size["XM1t"][1] + 0.9 + 0.48 + 0.5, "n")
+    rails += [vss_load, vdd]
+    gate, bar = tail("XM1t", TAIL1_X, y_t1, (4, 4), vdd)
+    d.box("met1", S1_X - 0.13, bar[1], bar[0], bar[3])
+    d.box("nwell", 0, y_t1 - 1.0, WIDTH, vdd[3] + 0.3)
+    hop(gate, centre_y(gate), VBP_X)
+    connect((S1_X - 0.13, bar[1], S1_X + 0.13, bar[3]), centre_y(bar), "s1")
+
+    # ========================================================================
+    # Gate clamps
+    # ========================================================================
+    vss, vdd = clamps(vdd[3] + 0.8, "AZI", "VCMI", "azib", ("XMain", "XMaip"), 4.6,
+                      [("XSsn", "XSsp", 7.4, MIDDLE), ("XSrn", "XSrp", 13.8, WIDTH - GREF_X)],
+                      passing=["VBP"])
+    rails += [vss, vdd]
+
+    # VBP down the left margin to both tails and VCMI down the right one to
+    # the storage clamps, each beside an output lane of the first stage for
+    # the same length.
+    d.lane(VBP_X, tracks["VBP"], vbp_end)
+    land("VBP", VBP_X)
+    d.lane(VCMI_X, tracks["VCMI"], tracks["vcmi"])
+    land("VCMI", VCMI_X)
+
+    # ========================================================================
+    # First resistors under the summing and reference capacitors
+    # ========================================================================
+    y_r = vdd[3] + 3.2
+    ends1, length = resistors(y_r, ("XR1s1", "XR1s2"), (("o1s", "c1"), ("o1r", "c1")), ends_up=False)
+    for net in ("c1", "o1s", "o1r"):
+        for head in ends1[net]:
+            connect(head, head[1] + 0.2, net)
+    for (drain, gate), outer in zip(load_pins, (OUTER_X, WIDTH - OUTER_X)):
+        hop(drain, centre_y(drain), outer)
+
+    # Summing units in the middle and reference units outside them, so that
+    # PIX and RAMP leave their top plates alike, upwards.
+    y_c = y_r + 1.0
+    plates = {}
+    for name, x in zip(("XCref2", "XCpix", "XCramp", "XCref1"), INPUT_X):
+        plates[name] = d.mim(x - 0.2, y_c - 0.2, *size[name][:2])
+    for name, x in (("XCref2", GREF_X), ("XCpix", MIDDLE - 1.0), ("XCramp", MIDDLE + 1.0),
+                    ("XCref1", WIDTH - GREF_X)):
+        y_tab = plate_tab(plates[name][0], x)
+    d.box("met2", MIDDLE - 1.14, y_tab - 0.185, MIDDLE + 1.14, y_tab + 0.185)
+    d.lane(MIDDLE, y_tab, tracks["gsum"])
+    land("gsum", MIDDLE)
+    for x in (GREF_X, WIDTH - GREF_X):
+        d.lane(x, y_tab, tracks["gref"])
+        land("gref", x)
+
+    # ========================================================================
+    # VSSA and RAMP tracks, PIX
+    # ========================================================================
+    capm_top = y_c + size["XCpix"][1]
+    vss = d.rail(max(capm_top + 1.55 + 1.295, y_r + length + 2.28 + 0.6), "p")
+    rails.append(vss)
+    y_vss = rail_middle(vss)
+    d.box("met3", 0, y_vss - 1.5, WIDTH, y_vss + 1.5)
+    for x in (2.75, 6.5, 13.5, 17.25):
+        d.via_stack(x, y_vss, "met1", "met3")
+    d.label("met3", "VSSA", MIDDLE, y_vss)
+    y_ramp = y_vss + 1.5 + 0.3 + 1.0
+    d.box("met3", 0, y_ramp - 1.0, WIDTH, y_ramp + 1.0)
+    d.label("met3", "RAMP", MIDDLE, y_ramp)
+    height = y_ramp + 1.5
+
+    for name, x, y_end in (("XCref2", 2.75, y_vss), ("XCref1", WIDTH - 2.75, y_vss),
+                           ("XCramp", MIDDLE + 1.5, y_ramp)):
+        top_plate = plates[name][1]
+        d.box("met4", x - 0.5, top_plate[3] - 0.2, x + 0.5, y_end + 0.5)
+        d.cuts("via3", x - 0.4, y_end - 0.4, x + 0.4, y_end + 0.4, 0.2, 0.2)
+    top_plate = plates["XCpix"][1]
+    d.box("met4", MIDDLE - 2.0, top_plate[3] - 0.2, MIDDLE - 1.0, y_vss + 0.5)
+    d.box("met4", MIDDLE - 2.0, y_vss - 0.5, MIDDLE + 0.5, y_vss + 0.5)
+    d.box("met4", MIDDLE - 0.5, y_vss - 0.5, MIDDLE + 0.5, height)
+    d.label("met4", "PIX", MIDDLE, height - 0.5)
+
+    # ========================================================================
+    # Tracks and supply lanes
+    # ========================================================================
     # The shorter output track of each stage is stretched to the length of
     # the other one, so that both outputs carry the same wiring.
-    extents = {net: [centre(pin) for pin in pins_b[net]] + trunks_b[net] for net in tracks_b}
-    stretch = {net: [] for net in tracks_b}
     for first, second in (("o1s", "o1r"), ("o2s", "o2r")):
-        spans = {net: max(extents[net]) - min(extents[net]) for net in (first, second)}
+        spans = {net: max(landings[net]) - min(landings[net]) for net in (first, second)}
         short, long = sorted(spans, key=spans.get)
-        stretch[short].append(max(extents[short]) - spans[long])
-    for net, y in tracks_b.items():
-        d.track(y, pins_b[net], trunks_b[net], name=net if net.isupper() else None,
-                extent=stretch[net])
+        if short == first:
+            landings[short].append(min(landings[short]) + spans[long])
+        else:
+            landings[short].append(max(landings[short]) - spans[long])
+    for net, y in tracks.items():
+        width = TRACK_WIDTH.get(net, TRACK)
+        if net.isupper():
+            d.box("met3", 0, y - width / 2, WIDTH, y + width / 2)
+            d.label("met3", net, MIDDLE, y)
+        else:
+            d.box("met3", min(landings[net]) - 0.3, y - width / 2, max(landings[net]) + 0.3, y + width / 2)
+
+    for lane, polarity in ((VSSA_LANE, "p"), (VDDA_LANE, "n")):
+        own = [rail for rail in rails if (rail[0] == VSSA_LANE[0]) == (polarity == "p")]
+        d.box("met1", lane[0], min(rail[1] for rail in own), lane[1], max(rail[3] for rail in own))
+
+    print("preamp %.2f x %.2f um" % (WIDTH, height))
     return d
 
 

@@ -8,10 +8,13 @@
 * ----------------------------------------------------------------------------
 * The reference gate carries two units to VSSA, so that the four units can
 * be drawn as one common-centroid group and both gates see the same load.
-XCpix  PIX  gsum sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
-XCramp RAMP gsum sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
-XCref1 VSSA gref sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
-XCref2 VSSA gref sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+* Each unit is 3.3 um by 29.4 um. Its area is that of a 9.85 um square
+* (97 um2), which keeps its value and mismatch, and the four units stand
+* side by side across the 20 um column with the summing units in the middle.
+XCpix  PIX  gsum sky130_fd_pr__cap_mim_m3_1 w=3.3 l=29.4
+XCramp RAMP gsum sky130_fd_pr__cap_mim_m3_1 w=3.3 l=29.4
+XCref1 VSSA gref sky130_fd_pr__cap_mim_m3_1 w=3.3 l=29.4
+XCref2 VSSA gref sky130_fd_pr__cap_mim_m3_1 w=3.3 l=29.4
 
 * gate clamps to VCMI
 XSsn gsum AZI  VCMI VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
