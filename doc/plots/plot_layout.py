@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ============================================================================
-# plot_layout.py  render the drawn comparator core to PNG
+# plot_layout.py  render the column strip and four columns to PNG
 # ============================================================================
 import os
 import sys
@@ -8,8 +8,6 @@ import tempfile
 
 import klayout.db as db
 import klayout.lay as lay
-
-CELLS = ["preamp", "latch", "sr_latch"]
 
 # ----------------------------------------------------------------------------
 # Layers shown, with their fill colours
@@ -28,31 +26,26 @@ STYLE = [
 ]
 
 
-def merged(folder):
-    """Place the three cells side by side in one layout."""
+def extract(folder, name):
+    """One cell of the four-column array's GDS, with its subcells."""
+    source = db.Layout()
+    source.read(os.path.join(folder, "column_array4.gds"))
     layout = db.Layout()
-    layout.dbu = 0.001
-    top = layout.create_cell("comparator_core")
-    x = 0.0
-    for name in CELLS:
-        source = db.Layout()
-        source.read(os.path.join(folder, name + ".gds"))
-        cell = layout.create_cell(name)
-        cell.copy_tree(source.top_cell())
-        top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DVector(x, 0))))
-        x += cell.dbbox().width() + 6.0
+    layout.dbu = source.dbu
+    top = layout.create_cell(name)
+    top.copy_tree(source.cell(name))
     return layout
 
 
-def render(folder, path, width=640, height=480):
+def render(folder, name, path, width, height):
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "false")
     with tempfile.TemporaryDirectory() as scratch:
-        merged_path = os.path.join(scratch, "comparator_core.gds")
-        merged(folder).write(merged_path)
-        view.load_layout(merged_path, False)
+        cell_path = os.path.join(scratch, name + ".gds")
+        extract(folder, name).write(cell_path)
+        view.load_layout(cell_path, False)
     view.clear_layers()
     for (layer, datatype), colour, name in STYLE:
         props = lay.LayerPropertiesNode()
@@ -70,5 +63,6 @@ def render(folder, path, width=640, height=480):
 
 if __name__ == "__main__":
     folder = sys.argv[1] if len(sys.argv) > 1 else "build/gds"
-    output = sys.argv[2] if len(sys.argv) > 2 else "doc/plots/comparator_core.png"
-    render(folder, output)
+    plots = sys.argv[2] if len(sys.argv) > 2 else "doc/plots"
+    render(folder, "column", os.path.join(plots, "column_strip.png"), 160, 960)
+    render(folder, "column_array4", os.path.join(plots, "column_array4.png"), 480, 960)
