@@ -132,6 +132,8 @@ LAYERS = {
     "met3":    (70, 20),
     "via3":    (70, 44),
     "met4":    (71, 20),
+    "via4":    (71, 44),
+    "met5":    (72, 20),
     "rpm":     (86, 20),
     "capm":    (89, 44),
     "nsdm":    (93, 44),
@@ -139,7 +141,7 @@ LAYERS = {
     "npc":     (95, 20),
     "lvtn":    (125, 44),
 }
-LABELS = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
+LABELS = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5), "met5": (72, 5)}
 
 # cut size, cut space, enclosure below and above
 CUTS = {
@@ -1235,6 +1237,29 @@ COLUMN_PORTS = ["VDDA", "VSSA", "PIX", "RAMP", "AZI", "AZM", "AZO", "LCLK", "SR_
 # pins joined across the gaps: lower cell, upper cell, pin centres
 JOINS = [("sr_latch", "latch", (PIN_P, PIN_N)), ("latch", "preamp", (PIN_P, PIN_N, PIN_HOLD))]
 
+# supply risers on met4 and bands on met5
+RISER = {"VSSA": (0.5, 1.1), "VDDA": (18.9, 19.5)}
+MET4_SPACE = 0.3
+VIA4, VIA4_SPACE, VIA4_MET4, VIA4_MET5 = 0.8, 0.8, 0.19, 0.31
+CAPM_CLEAR = 1.0   # met5 kept off the MIM units by this much
+# Bands from the bottom edge up (net, bottom, top). They keep 0.8 um inside
+# the top and bottom edges, so that met5 of the blocks above and below keeps
+# its spacing, and lie between the preamp's capacitor rows. The band over
+# the first channel and the gref and gsum lanes is VSSA, because a VDDA band
+# there adds about 3 fF more to gref than to gsum, and the VDDA band below
+# it is sized so that both rails carry the same width.
+BANDS = [
+    ("VDDA",   0.80,   7.00),   # sr_latch lower strap
+    ("VSSA",   8.60,  16.00),   # sr_latch middle strap
+    ("VDDA",  17.60,  28.00),   # sr_latch upper strap, latch lower strap
+    ("VSSA",  29.60,  54.20),   # latch upper strap, output clamps
+    ("VDDA",  63.20,  84.50),   # second loads and pair
+    ("VDDA",  87.95, 115.00),   # second tail, storage clamps
+    ("VDDA", 123.95, 128.90),   # first pair strap
+    ("VSSA", 130.50, 162.95),   # first channel, loads, tail and gate clamps
+    ("VSSA", 194.40, 199.90),   # preamp upper strap
+]
+
 
 def labels(cell):
     """(text, layer, position) of each label in the cell itself."""
@@ -1268,7 +1293,76 @@ def column(cells):
     for lower, upper, xs in JOINS:
         for x in xs:
             d.box("met2", x - PIN / 2, spans[lower][1], x + PIN / 2, spans[upper][0])
+    supplies(d, cells, spans)
     return d
+
+
+def leaf_shapes(cell, layer, offset):
+    """Boxes of one layer of a leaf cell, moved by offset."""
+    shapes = cell.shapes(cell.layout().layer(*LAYERS[layer]))
+    return [shape.dbox.moved(offset) for shape in shapes.each(db.Shapes.SBoxes)]
+
+
+def supplies(d, cells, spans):
+    """Join each supply's met3 straps on a met4 riser and carry the row
+    current on met5 bands across the pitch."""
+    offset = {name: db.DVector(0, spans[name][0]) for name in spans}
+    preamp = cells["preamp"].cell
+    keepout = db.Region()
+    for box in leaf_shapes(preamp, "met4", offset["preamp"]):
+        keepout.insert(box.enlarged(MET4_SPACE, MET4_SPACE).to_itype(d.layout.dbu))
+    capm = leaf_shapes(preamp, "capm", offset["preamp"])
+    met4 = d.layout.layer(*LAYERS["met4"])
+
+    straps = collections.defaultdict(list)
+    for name in spans:
+        cell = cells[name].cell
+        boxes = [box for box in leaf_shapes(cell, "met3", offset[name])
+                 if box.width() == PITCH and abs(box.height() - STRAP) < GRID]
+        for text, _, position in labels(cell):
+            if text in RISER:
+                point = db.DPoint(position.x, position.y) + offset[name]
+                straps[text] += [box for box in boxes if box.contains(point)]
+
+    # ------------------------------------------------------------------------
+    # Risers and their via3 onto the straps
+    # ------------------------------------------------------------------------
+    # Each riser ends at its last strap or band. The VDDA one thus stops
+    # below the input units instead of running beside XCref1, whose bottom
+    # plate is gref.
+    for net, (left, right) in RISER.items():
+        ends = [y for box in straps[net] for y in (box.bottom, box.top)]
+        ends += [y for band in BANDS if band[0] == net for y in band[1:]]
+        riser = db.Region(db.DBox(left, min(ends), right, max(ends)).to_itype(d.layout.dbu)) - keepout
+        if riser.count() != 1:
+            raise SystemExit(f"column: the {net} riser is cut by the preamp's met4")
+        d.cell.shapes(met4).insert(riser)
+        size, space, below, above = CUTS["via3"]
+        for strap in straps[net]:
+            d.cuts("via3", left + above, strap.bottom + below, right - above, strap.top - below, size, space)
+
+    # ------------------------------------------------------------------------
+    # Bands and their via4 onto the risers
+    # ------------------------------------------------------------------------
+    width = collections.Counter()
+    for net, bottom, top in BANDS:
+        band = db.DBox(0, bottom, PITCH, top)
+        if any(box.overlaps(band.enlarged(0, CAPM_CLEAR)) for box in capm):
+            raise SystemExit(f"column: the {net} band at y = {bottom} um lies over a capacitor")
+        d.box("met5", 0, bottom, PITCH, top)
+        d.label("met5", net, PITCH / 2, (bottom + top) / 2)
+        width[net] += top - bottom
+
+        left, right = RISER[net]
+        x = left + VIA4_MET4 if net == "VSSA" else right - VIA4_MET4 - VIA4
+        y = bottom + VIA4_MET5
+        while y + VIA4 + VIA4_MET5 <= top + 1e-6:
+            pad = db.DBox(x - VIA4_MET4, y - VIA4_MET4, x + VIA4 + VIA4_MET4, y + VIA4 + VIA4_MET4)
+            if not keepout.interacting(db.Region(pad.to_itype(d.layout.dbu))):
+                d.box("via4", x, y, x + VIA4, y + VIA4)
+                d.box("met4", pad.left, pad.bottom, pad.right, pad.top)
+            y += VIA4 + VIA4_SPACE
+    print("column supply met5: " + ", ".join(f"{net} {width[net]:.1f} um" for net in ("VDDA", "VSSA")))
 
 
 def column_array4(strip):
