@@ -23,6 +23,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
+import decks  # noqa: E402
 import frame  # noqa: E402
 import model  # noqa: E402
 import trim as trim_bench  # noqa: E402
@@ -70,7 +71,7 @@ def probed(text, environment):
 # ----------------------------------------------------------------------------
 def run_frame(text):
     """The frame's 'name = number' lines, and its misses as text."""
-    output = trim_bench.ngspice("conv", text)
+    output = decks.ngspice("conv", text)
     values = {}
     for match in re.finditer(r"^(\w+) = (\S+)$", output, re.M):
         values[match.group(1)] = float(match.group(2))
@@ -111,11 +112,11 @@ def code_figures(codes, steps):
 
 
 def main():
-    if trim_bench.environment_missing("conv"):
+    if decks.environment_missing("conv"):
         return 2
     work = Path(os.environ["SIGNOFF_DIR"])
     netlist = os.environ["SIGNOFF_NETLIST"]
-    header = trim_bench.header_text()
+    header = decks.header_text()
 
     typical, code = trim_bench.production_code("conv", header)
     if code is None:
@@ -178,7 +179,7 @@ def main():
         print(f"max_diff_codes = {max(abs(a - b) for a, b in zip(codes, modelled))}")
 
     # CPU time of the ngspice runs, the frame apart from the rest
-    seconds = trim_bench.CPU_SECONDS
+    seconds = decks.CPU_SECONDS
     print(f"read_cpu_min = {seconds.get('read', 0) / 60:.2f}")
     print(f"frame_cpu_min = {seconds.get('conv', 0) / 60:.2f}")
     print(f"blocks_cpu_min = {sum(value for name, value in seconds.items() if name not in ('read', 'conv')) / 60:.2f}")

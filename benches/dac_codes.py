@@ -19,8 +19,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
+import decks  # noqa: E402
 import model  # noqa: E402
-import trim as trim_bench  # noqa: E402
 from nyala_slope import linearity  # noqa: E402
 from nyala_slope.trim import PRESENT  # noqa: E402
 
@@ -34,20 +34,20 @@ IDEAL_COLUMN = {
 
 def dac_levels(header):
     """RAMP at every code at trim code 32, in volts."""
-    vdd = trim_bench.corner_vdd(header)
+    vdd = decks.corner_vdd(header)
 
     # Direct Newton fails from zero at nearly every code and costs more than
     # the gmin stepping that follows, so each op starts with gmin stepping.
     # With KLU as well the run takes a third of the time, with the same levels.
-    lines = ["option noopiter klu", trim_bench.set_trim(PRESENT, vdd)]
+    lines = ["option noopiter klu", decks.set_trim(PRESENT, vdd)]
 
     # Every op opens a plot of its own. The plots are destroyed ahead of it,
     # so that an op that fails leaves no v(ramp) of the code before.
     for code in range(linearity.CODES):
-        lines += [trim_bench.set_code(code, vdd), "destroy all", "op",
+        lines += [decks.set_code(code, vdd), "destroy all", "op",
                   "let level = v(ramp)", f'echo "level_{code} = $&level"']
-    deck = trim_bench.ramp_deck(header, "DAC levels at every code, trim code 32", "\n".join(lines))
-    values = trim_bench.run("dac_levels", deck)
+    deck = decks.ramp_deck(header, "DAC levels at every code, trim code 32", "\n".join(lines))
+    values = decks.run("dac_levels", deck)
 
     missing = [code for code in range(linearity.CODES) if f"level_{code}" not in values]
     if missing:
@@ -56,10 +56,10 @@ def dac_levels(header):
 
 
 def main():
-    if trim_bench.environment_missing("dac_codes"):
+    if decks.environment_missing("dac_codes"):
         return 2
     work = Path(os.environ["SIGNOFF_DIR"])
-    levels = dac_levels(trim_bench.header_text())
+    levels = dac_levels(decks.header_text())
 
     conversions = model.convert(work, levels, IDEAL_COLUMN, linearity.sweep_steps())
     missing, out_of_order = linearity.faults(conversions)

@@ -19,8 +19,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
-import frame  # noqa: E402
-import trim as trim_bench  # noqa: E402
+import decks  # noqa: E402
 from nyala_slope import linearity  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -134,27 +133,22 @@ end
 
 def circuit(path, header, netlist, code=None, vrefhi=None):
     """A deck's circuit, everything ahead of its .control block, with the header."""
-    lines = frame.expand(path.resolve(), {path.resolve()})
-    title, body = lines[0], lines[1:]
-    body = frame.drop_subckts(body, frame.netlist_subckts(netlist))
-    text = "\n".join(body).replace("$ROOT", str(ROOT))
+    title, text = decks.inlined(path, netlist, ROOT)
     text = re.split(r"^\.control\b", text, maxsplit=1, flags=re.M | re.I)[0]
     if code is not None:
-        text, count = frame.TRIM_LINE.subn(f".param trim_code = {code}", text)
-        if count != 1:
-            raise SystemExit(f"model: {path} must set trim_code once, found {count}")
+        text = decks.set_trim_code(text, code, "model", path)
     if vrefhi is not None:
         text, count = VREFHI_LINE.subn(f".param vrefhi = {vrefhi}", text)
         if count != 1:
             raise SystemExit(f"model: {path} must set vrefhi once, found {count}")
-    return "\n".join([title, header, f".include {netlist}", frame.kit_cells(text), text])
+    return "\n".join([title, header, f".include {netlist}", decks.kit_cells(text), text])
 
 
 def ramp_levels(header, netlist, code):
     """RAMP at the falling edge of each code, in volts."""
     deck = circuit(ROOT / "benches" / "ramp_settle.sp", header, netlist, code,
-                   trim_bench.VREFHI) + RAMP_CONTROL
-    values = trim_bench.run("model_ramp", deck)
+                   decks.VREFHI) + RAMP_CONTROL
+    values = decks.run("model_ramp", deck)
     missing = [c for c in range(256) if f"level_{c}" not in values]
     if missing:
         raise SystemExit(f"model: RAMP was not read at codes {missing[:8]}")
@@ -164,9 +158,9 @@ def ramp_levels(header, netlist, code):
 def column_parameters(header, netlist):
     """Gain, offset, time constant and trip delay of one column."""
     deck = circuit(ROOT / "benches" / "offset.sp", header, netlist) + COLUMN_CONTROL
-    values = trim_bench.run("model_column", deck)
+    values = decks.run("model_column", deck)
     deck = circuit(ROOT / "benches" / "noise.sp", header, netlist) + TAU_CONTROL
-    values.update(trim_bench.run("model_tau", deck))
+    values.update(decks.run("model_tau", deck))
     needed = [f"{name}_{sweep}" for name in ("rise", "fall", "delay") for sweep in (1, 2)] + ["tau"]
     missing = [name for name in needed if name not in values]
     if missing:

@@ -18,14 +18,16 @@ read_typical() and runs corner_checks() beside its frame.
 """
 
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 
+sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "python"))
+import decks  # noqa: E402
+from decks import (EDGE, corner_vdd, edge_points, environment_missing, header_text,  # noqa: E402
+                   nanoseconds, run, set_code, set_trim, static_sources, subckt, typical_header)
 from nyala_slope.trim import (CODES, PRESENT, TARGET_MV, TrimError, choose_code,  # noqa: E402
                               decision_level, largest_step)
 
@@ -36,7 +38,6 @@ from nyala_slope.trim import (CODES, PRESENT, TARGET_MV, TrimError, choose_code,
 # pixel line and the preamp settle for nearly a whole clock before the next
 # decision.
 TCLK     = 50e-9
-EDGE     = 1e-9
 RESET    = 1.30
 T_AZI    = 6 * TCLK
 T_AZM    = 7 * TCLK
@@ -63,37 +64,10 @@ SWEEPS = {
     "code255": (TARGET_MV * 1e-3, 3e-3, 23),
 }
 
-# VREFHI of the bench, moved off 0.65 V by a corner parameter vrefhi for
-# the runs at the ends of the trim range
-VREFHI = float(os.environ.get("SIGNOFF_VREFHI", "0.65"))
-
 
 # ----------------------------------------------------------------------------
 # Benches
 # ----------------------------------------------------------------------------
-# The static Gray code and trim bits reach the pins through 1 kohm, as in
-# the sequencer's hold mode. The tester adds 30 pF beside the column load,
-# which rests in its ramp state with the pixels at their reset level.
-RAMP_BENCH = """
-Vdd   vdda 0 {{vdd}}
-Vss   vssa 0 0
-Vhi   hi   0 {vrefhi}
-Rhi   hi   refhi 2
-Vlo   lo   0 0.15
-Rlo   lo   reflo 2
-Vclk  clks 0 0
-Rclk  clks clk 50
-{code_bits}
-{trim_bits}
-Vazi  azi  0 0
-Vpix  pixl 0 1.3
-Xramp vdda vssa refhi reflo clk g7 g6 g5 g4 g3 g2 g1 g0 t5 t4 t3 t2 t1 t0
-+ ramp lclk vbp vbn vcmi vcml ramp_gen
-Xload ramp lclk azi pixl vcmi vdda vssa column_load
-Ctest ramp vssa 30p
-.option num_threads=1
-"""
-
 # In the sequencer the hold input parks the DAC at code 255. The bench
 # drives G[7:0] itself instead, as the hold-mode readings always have.
 # G[6:0] stay low through 1 kohm and G7 rises through the control driver,
@@ -136,114 +110,9 @@ Xcol  vdda vssa pix ramp azi azm azo lclk sr vbp vbn vcmi vcml trip column
 """
 
 
-def subckt(file, name):
-    """One subcircuit of a spice/ file, without the file's .include lines."""
-    text = (ROOT / "spice" / file).read_text()
-    match = re.search(rf"^\.subckt {name}\b.*?^\.ends {name}", text, re.S | re.M | re.I)
-    if not match:
-        raise SystemExit(f"trim: no {name} subcircuit in spice/{file}")
-    return match.group(0)
-
-
-def static_sources(source, node, pin, bits):
-    """Static logic bits, each a source behind 1 kohm."""
-    lines = []
-    for bit in bits:
-        lines.append(f"V{source}{bit} {node}{bit} 0 0")
-        lines.append(f"R{source}{bit} {node}{bit} {pin}{bit} 1k")
-    return "\n".join(lines)
-
-
-def set_code(code, vdd):
-    """alter lines that set a DAC code."""
-    gray = code ^ (code >> 1)
-    return "\n".join(f"alter vb{bit} dc={vdd if gray >> bit & 1 else 0}" for bit in range(8))
-
-
-def set_trim(code, vdd):
-    return "\n".join(f"alter vt{bit} dc={vdd if code >> bit & 1 else 0}" for bit in range(6))
-
-
-def environment_missing(bench):
-    """True, with a message, when signoff has not set the bench's variables."""
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
-        if not os.environ.get(name):
-            print(f"{bench}: ${name} is not set", file=sys.stderr)
-            return True
-    return False
-
-
-def header_text():
-    return Path(os.environ["SIGNOFF_HEADER"]).read_text()
-
-
-def typical_header(text):
-    """The corner's process models at 27 C and 1.8 V."""
-    text, temps = re.subn(r"^\.temp\s+\S+", ".temp 27", text, flags=re.M | re.I)
-    text, vdds = re.subn(r"^(\.param\s+vdd\s*=\s*)\S+", r"\g<1>1.8", text, flags=re.M | re.I)
-    if temps != 1 or vdds != 1:
-        raise SystemExit(f"trim: header has {temps} .temp and {vdds} vdd lines, expected one each")
-    return text
-
-
-def corner_vdd(text):
-    match = re.search(r"^\.param\s+vdd\s*=\s*(\S+)", text, re.M | re.I)
-    if not match:
-        raise SystemExit("trim: header sets no vdd")
-    return float(match.group(1))
-
-
-# CPU seconds of each ngspice run by deck name, for the bench's time figures
-CPU_SECONDS = {}
-
-
-def ngspice(name, text):
-    """Run one deck in $SIGNOFF_DIR, keep its log and return its output."""
-    work = Path(os.environ["SIGNOFF_DIR"])
-    path = work / f"{name}.sp"
-    path.write_text(text)
-    log = work / f"{name}.log"
-
-    # reaped here rather than by subprocess, so that this child's own CPU
-    # time is known while another run goes on beside it; stderr is kept
-    # apart because its notes would split the figure lines
-    errors = work / f"{name}.err"
-    with log.open("w") as output, errors.open("w") as error_output:
-        process = subprocess.Popen(["ngspice", "-b", str(path)], cwd=work,
-                                   stdout=output, stderr=error_output)
-        _, status, usage = os.wait4(process.pid, 0)
-        process.returncode = os.waitstatus_to_exitcode(status)
-    CPU_SECONDS[name] = usage.ru_utime + usage.ru_stime
-
-    stdout = log.read_text(errors="replace")
-    stderr = errors.read_text(errors="replace")
-    log.write_text(stdout + stderr)
-    errors.unlink()
-    if process.returncode != 0 or re.search(r"^\s*error", stdout + stderr, re.M | re.I):
-        raise SystemExit(f"ngspice failed on {name}, see {name}.log")
-    return stdout
-
-
-def run(name, text):
-    """Run one deck and return its 'name = number' lines."""
-    values = {}
-    for match in re.finditer(r"^(\w+) = (\S+)$", ngspice(name, text), re.M):
-        values[match.group(1)] = float(match.group(2))
-    return values
-
-
 # ----------------------------------------------------------------------------
 # Reference conversions
 # ----------------------------------------------------------------------------
-def nanoseconds(time):
-    return f"{time * 1e9:.3f}n"
-
-
-def edge_points(time, before, after):
-    """pwl points of one logic edge."""
-    return f"0 {before} {nanoseconds(time)} {before} {nanoseconds(time + EDGE)} {after}"
-
-
 class Plan:
     """Times and pixel levels of the two reference conversions."""
 
@@ -286,7 +155,7 @@ class Plan:
 def conversion_deck(header, title, trim_code, vdd, plan):
     netlist = os.environ["SIGNOFF_NETLIST"]
     bench = CONVERSION_BENCH.format(
-        vdd=vdd, vrefhi=VREFHI, half=nanoseconds(TCLK / 2), edge=nanoseconds(EDGE),
+        vdd=vdd, vrefhi=decks.VREFHI, half=nanoseconds(TCLK / 2), edge=nanoseconds(EDGE),
         high=nanoseconds(TCLK / 2 - EDGE), tclk=nanoseconds(TCLK),
         code_bits=static_sources("b", "b", "g", range(7)),
         code_points=edge_points(plan.t_code, 0, vdd),
@@ -384,24 +253,6 @@ def production_code(bench, header):
         return typical, None
 
 
-def ramp_deck(header, title, control):
-    netlist = os.environ["SIGNOFF_NETLIST"]
-    return "\n".join([
-        title,
-        header,
-        f".include {netlist}",
-        f".include {ROOT / 'benches' / 'column_load.spice'}",
-        subckt("ramp_gen.spice", "ramp_gen"),
-        RAMP_BENCH.format(vrefhi=VREFHI, code_bits=static_sources("b", "b", "g", range(8)),
-                          trim_bits=static_sources("t", "ts", "t", range(6))),
-        ".control",
-        control,
-        ".endc",
-        ".end",
-        "",
-    ])
-
-
 def sweep_corner(header):
     """Full scale of RAMP at every trim code at the corner, in mV."""
     vdd = corner_vdd(header)
@@ -414,7 +265,7 @@ def sweep_corner(header):
                   set_code(0, vdd), "destroy all", "op", "let r0 = v(ramp)", 'set start = "$&r0"',
                   set_code(255, vdd), "destroy all", "op", "let fs = 1e3*(v(ramp) - $start)",
                   f'echo "fs_{code} = $&fs"']
-    values = run("sweep", ramp_deck(header, "trim sweep of RAMP at the corner", "\n".join(lines)))
+    values = run("sweep", decks.ramp_deck(header, "trim sweep of RAMP at the corner", "\n".join(lines)))
     full_scale = []
     for code in range(CODES):
         if f"fs_{code}" not in values:

@@ -61,7 +61,7 @@ def ramp_deck(monkeypatch, netlist, code=32):
         seen.append(text)
         return {f"level_{level}": 0.15 for level in range(256)}
 
-    monkeypatch.setattr(bench.trim_bench, "run", run)
+    monkeypatch.setattr(bench.decks, "run", run)
     bench.ramp_levels(HEADER, netlist, code)
     assert len(seen) == 1
     return seen[0]
@@ -71,43 +71,43 @@ def vrefhi_lines(text):
     return bench.VREFHI_LINE.findall(text)
 
 
-def reload_trim(monkeypatch, value):
+def reload_decks(monkeypatch, value):
     if value is None:
         monkeypatch.delenv("SIGNOFF_VREFHI", raising=False)
     else:
         monkeypatch.setenv("SIGNOFF_VREFHI", value)
-    importlib.reload(bench.trim_bench)
+    importlib.reload(bench.decks)
 
 
 # VREFHI is read once, on import, so the module is loaded again after a
 # test that moves it.
 @pytest.fixture
-def restore_trim(monkeypatch):
+def restore_decks(monkeypatch):
     yield
-    reload_trim(monkeypatch, None)
+    reload_decks(monkeypatch, None)
 
 
 # ----------------------------------------------------------------------------
 # VREFHI in the ramp deck
 # ----------------------------------------------------------------------------
-def test_default_vrefhi_stays_0_65(netlist, monkeypatch, restore_trim):
-    reload_trim(monkeypatch, None)
+def test_default_vrefhi_stays_0_65(netlist, monkeypatch, restore_decks):
+    reload_decks(monkeypatch, None)
     assert vrefhi_lines(ramp_deck(monkeypatch, netlist)) == [".param vrefhi = 0.65"]
 
 
-def test_signoff_vrefhi_reaches_the_ramp_deck(netlist, monkeypatch, restore_trim):
-    reload_trim(monkeypatch, "0.6625")
+def test_signoff_vrefhi_reaches_the_ramp_deck(netlist, monkeypatch, restore_decks):
+    reload_decks(monkeypatch, "0.6625")
     assert vrefhi_lines(ramp_deck(monkeypatch, netlist)) == [".param vrefhi = 0.6625"]
 
 
 def test_module_constant_reaches_the_ramp_deck(netlist, monkeypatch):
-    monkeypatch.setattr(bench.trim_bench, "VREFHI", 0.638)
+    monkeypatch.setattr(bench.decks, "VREFHI", 0.638)
     assert vrefhi_lines(ramp_deck(monkeypatch, netlist)) == [".param vrefhi = 0.638"]
 
 
 def test_ramp_deck_keeps_its_trim_code_and_drops_the_netlist_cells(netlist, monkeypatch):
     deck = ramp_deck(monkeypatch, netlist, 41)
-    assert bench.frame.TRIM_LINE.findall(deck) == [".param trim_code = 41"]
+    assert bench.decks.TRIM_LINE.findall(deck) == [".param trim_code = 41"]
     assert "Vhi   hi   0 {vrefhi}" in deck
     assert ".subckt ramp_dac" not in deck.lower()
 
