@@ -48,12 +48,17 @@ Vinj inj 0 dc 0 ac 1
 * ----------------------------------------------------------------------------
 * Columns
 * ----------------------------------------------------------------------------
-* 124 columns lumped and four at the far end of their own 60 ohm. A column
+* 124 columns lumped and the IP's four at the far end of the line. A column
 * shows C = 200 fF while AZI clamps its gate and C in series with C + Cgate
 * (105.9 fF) during the ramp; alter sets the four.
-Xload ramp lclk azi pixl vcmi vdda vssa column_load
-Rfour ramp four 60
+Xload ramp rampc lclk lclkc azi pixl vcmi vdda vssa column_load
 Cfour four vssa 0.424p
+
+* RAMP, met3 2.0 um, 20 um a column: 0.47 ohm (kit's res_generic_m3) and
+* 2.13 fF a column; the four columns' 80 um as one section with its loads
+* at the middle
+Rfour  rampc four sky130_fd_pr__res_generic_m3 w=2.0 l=40
+Ctrack four  vssa 8.5f
 
 * The summing gates float during the ramp and the operating point fails
 * without a DC path, and the transient fallback leaves the choke unsettled.

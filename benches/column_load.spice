@@ -1,11 +1,12 @@
 * ============================================================================
 * column_load.spice  lumped load of the row's other columns
 * ============================================================================
-* Not a part of the IP. The benches hang this on the ramp line and the latch
-* clock so that the ramp generator sees 128 columns: 124 beside the IP's four
-* by default, fewer where a bench carries more real columns.
+* Not a part of the IP. The benches place this between the ramp generator's
+* RAMP and LCLK and the far end of the row (RAMPC, LCLKC), where their own
+* columns join, so that the ramp generator sees 128 columns: 124 beside the
+* IP's four by default, fewer where a bench carries more real columns.
 
-.subckt column_load RAMP LCLK AZI PIXL VCMI VDDA VSSA columns=124
+.subckt column_load RAMP RAMPC LCLK LCLKC AZI PIXL VCMI VDDA VSSA columns=124
 
 * ----------------------------------------------------------------------------
 * Column values
@@ -14,45 +15,95 @@
 .param col_c     = 200f
 .param col_cgate = 25f
 .param col_lclk  = 4f
-.param lclk_line = 0.3p
-
-* side of a square MIM, 2 fF/um2 at tt over the drawn side plus 0.15 um
-.param side_c     = {sqrt(columns*col_c/2f) - 0.15}
-.param side_cgate = {sqrt(columns*col_cgate/2f) - 0.15}
-.param side_lclk  = {sqrt((columns*col_lclk + lclk_line)/2f) - 0.15}
 
 * ----------------------------------------------------------------------------
-* Ramp line, 60 ohm as a pi
+* Tracks
 * ----------------------------------------------------------------------------
-Rline RAMP far  60
-Cnear RAMP VSSA 0.3p
-Cfar  far  VSSA 0.3p
+* The line is four equal sections of columns/4 columns, 20 um each. Every
+* section's loads sit at its middle, with half a section of track at
+* either end of the line, so that the line's delay is that of the
+* distributed row. The tracks are the kit's res_generic_m3, whose sheet
+* resistance is 0.046 ohm/sq at tt (parameters_res_nom.spice of the combined
+* models; Magic's sky130A.tech gives 0.047), and it follows the corner and
+* the temperature. Their capacitance is met3 over the substrate from
+* Magic's sky130A.tech, 12.37 aF/um2 and 40.99 aF/um of edge on both long
+* edges, nominal as the real columns are extracted.
+.param pitch      = 20
+.param share      = {columns/4}
+.param ramp_w     = 2.0
+.param lclk_w     = 1.0
+.param ramp_track = 2.13f
+.param lclk_track = 1.89f
+
+* RAMP, met3 2.0 um, 20 um a column: 0.47 ohm, 2.13 fF
+Rr0 RAMP rl1   sky130_fd_pr__res_generic_m3 w={ramp_w} l={share*pitch/2}
+Rr1 rl1  rl2   sky130_fd_pr__res_generic_m3 w={ramp_w} l={share*pitch}
+Rr2 rl2  rl3   sky130_fd_pr__res_generic_m3 w={ramp_w} l={share*pitch}
+Rr3 rl3  rl4   sky130_fd_pr__res_generic_m3 w={ramp_w} l={share*pitch}
+Rr4 rl4  RAMPC sky130_fd_pr__res_generic_m3 w={ramp_w} l={share*pitch/2}
+Cr1 rl1  VSSA  {share*ramp_track}
+Cr2 rl2  VSSA  {share*ramp_track}
+Cr3 rl3  VSSA  {share*ramp_track}
+Cr4 rl4  VSSA  {share*ramp_track}
+
+* LCLK, met3 1.0 um, 20 um a column: 0.94 ohm, 1.89 fF
+Rk0 LCLK kl1   sky130_fd_pr__res_generic_m3 w={lclk_w} l={share*pitch/2}
+Rk1 kl1  kl2   sky130_fd_pr__res_generic_m3 w={lclk_w} l={share*pitch}
+Rk2 kl2  kl3   sky130_fd_pr__res_generic_m3 w={lclk_w} l={share*pitch}
+Rk3 kl3  kl4   sky130_fd_pr__res_generic_m3 w={lclk_w} l={share*pitch}
+Rk4 kl4  LCLKC sky130_fd_pr__res_generic_m3 w={lclk_w} l={share*pitch/2}
+Ck1 kl1  VSSA  {share*lclk_track}
+Ck2 kl2  VSSA  {share*lclk_track}
+Ck3 kl3  VSSA  {share*lclk_track}
+Ck4 kl4  VSSA  {share*lclk_track}
 
 * ----------------------------------------------------------------------------
-* Summing gates, lumped
+* Summing gates, a quarter of the row at each section
 * ----------------------------------------------------------------------------
 * During auto-zero the clamps hold the gate node, so RAMP sees C a column
 * (24.8 pF for 124). During the ramp it sees C in series with C + Cgate
-* (13.1 pF for 124).
-* The bench steps PIXL with the row's pixels at transfer.
-XCr far  gate sky130_fd_pr__cap_mim_m3_1 w={side_c} l={side_c}
-XCp PIXL gate sky130_fd_pr__cap_mim_m3_1 w={side_c} l={side_c}
-XCg gate VSSA sky130_fd_pr__cap_mim_m3_1 w={side_cgate} l={side_cgate}
+* (13.1 pF for 124). The bench steps PIXL with the row's pixels at transfer.
+
+* side of a square MIM, 2 fF/um2 at tt over the drawn side plus 0.15 um
+.param side_c     = {sqrt(share*col_c/2f) - 0.15}
+.param side_cgate = {sqrt(share*col_cgate/2f) - 0.15}
+.param side_lclk  = {sqrt(share*col_lclk/2f) - 0.15}
+
+XCr1 rl1  g1   sky130_fd_pr__cap_mim_m3_1 w={side_c} l={side_c}
+XCp1 PIXL g1   sky130_fd_pr__cap_mim_m3_1 w={side_c} l={side_c}
+XCg1 g1   VSSA sky130_fd_pr__cap_mim_m3_1 w={side_cgate} l={side_cgate}
+XCr2 rl2  g2   sky130_fd_pr__cap_mim_m3_1 w={side_c} l={side_c}
+XCp2 PIXL g2   sky130_fd_pr__cap_mim_m3_1 w={side_c} l={side_c}
+XCg2 g2   VSSA sky130_fd_pr__cap_mim_m3_1 w={side_cgate} l={side_cgate}
+XCr3 rl3  g3   sky130_fd_pr__cap_mim_m3_1 w={side_c} l={side_c}
+XCp3 PIXL g3   sky130_fd_pr__cap_mim_m3_1 w={side_c} l={side_c}
+XCg3 g3   VSSA sky130_fd_pr__cap_mim_m3_1 w={side_cgate} l={side_cgate}
+XCr4 rl4  g4   sky130_fd_pr__cap_mim_m3_1 w={side_c} l={side_c}
+XCp4 PIXL g4   sky130_fd_pr__cap_mim_m3_1 w={side_c} l={side_c}
+XCg4 g4   VSSA sky130_fd_pr__cap_mim_m3_1 w={side_cgate} l={side_cgate}
 
 * clamps to VCMI, transmission gates because VCMI lies between 0.8 and 1.2 V
-XSwn gate AZI  VCMI VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m={columns} ad=0.12 as=0.12 pd=1.42 ps=1.42
-XSwp gate azib VCMI VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m={columns} ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSn1 g1   AZI  VCMI VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m={share} ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSp1 g1   azib VCMI VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m={share} ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSn2 g2   AZI  VCMI VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m={share} ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSp2 g2   azib VCMI VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m={share} ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSn3 g3   AZI  VCMI VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m={share} ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSp3 g3   azib VCMI VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m={share} ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSn4 g4   AZI  VCMI VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m={share} ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSp4 g4   azib VCMI VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m={share} ad=0.12 as=0.12 pd=1.42 ps=1.42
 XIn  azib AZI  VSSA VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=5.16 ps=10.32
 XIp  azib AZI  VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
 
 * ----------------------------------------------------------------------------
-* Latch clock
+* Latch clock pins, a quarter of the row at each section
 * ----------------------------------------------------------------------------
 * One column's LCLK pin is the NOR input pair of its latch, nfet 0.42/0.15
 * and pfet 1.68/0.15. That is 0.32 um2 of gate, 2.6 fF at 8.3 fF/um2, and
-* with the overlap of both devices about 4 fF. 124 pins and 0.3 pF of line
-* give 0.8 pF.
-XCk LCLK VSSA sky130_fd_pr__cap_mim_m3_1 w={side_lclk} l={side_lclk}
+* with the overlap of both devices about 4 fF, 0.50 pF for 124 columns.
+XCk1 kl1 VSSA sky130_fd_pr__cap_mim_m3_1 w={side_lclk} l={side_lclk}
+XCk2 kl2 VSSA sky130_fd_pr__cap_mim_m3_1 w={side_lclk} l={side_lclk}
+XCk3 kl3 VSSA sky130_fd_pr__cap_mim_m3_1 w={side_lclk} l={side_lclk}
+XCk4 kl4 VSSA sky130_fd_pr__cap_mim_m3_1 w={side_lclk} l={side_lclk}
 .ends column_load
 
 * ============================================================================
@@ -62,27 +113,84 @@ XCk LCLK VSSA sky130_fd_pr__cap_mim_m3_1 w={side_lclk} l={side_lclk}
 * pfet 2.8/2.8, about 1 pF of gate to VDDA) on VBP, its latch tail (nfet
 * 5.4/2) on VBN, the sources of three gate-clamp pairs on VCMI and of two
 * output-clamp pairs on VCML. The summing-gate clamp pair of each column is
-* already in column_load. Each line runs 2.56 mm past the row; the whole
-* load sits at its far end behind the line, which is the slower case.
+* already in column_load. Each line runs columns x 20 um from the IP's
+* columns, in four sections laid out as in column_load, and VBPFAR is the
+* far end of VBP.
 .subckt column_bias_load VBP VBN VCMI VCML VBPFAR VDDA VSSA columns=124
 
-* metal 2, 1 um wide, 0.125 ohm/sq over 2.56 mm, as two pi sections
-Rbp1 VBP  bp1    160
-Rbp2 bp1  VBPFAR 160
-Rbn1 VBN  bn1    160
-Rbn2 bn1  bnfar  160
-Rcm1 VCMI cm1    160
-Rcm2 cm1  cmfar  160
-Rcl1 VCML cl1    160
-Rcl2 cl1  clfar  160
+.param pitch   = 20
+.param share   = {columns/4}
+.param bias_w  = 1.0
+.param bias_track = 1.89f
 
-* tail gates as MOS capacitors, channel ends on their own supply
-XTbp VDDA VBPFAR VDDA VDDA sky130_fd_pr__pfet_01v8 w=2.8 l=2.8 m={15*columns} ad=0.81 as=0.81 pd=6.18 ps=6.18
-XTbn VSSA bnfar  VSSA VSSA sky130_fd_pr__nfet_01v8 w=5.4 l=2   m={columns}    ad=1.57 as=1.57 pd=11.4 ps=11.4
+* ----------------------------------------------------------------------------
+* Tracks
+* ----------------------------------------------------------------------------
+* VBP, VBN, VCMI, VCML, met3 1.0 um, 20 um a column: 0.94 ohm, 1.89 fF
+* (res_generic_m3 and Magic's met3 coefficients, as in column_load)
+Rbp0 VBP bp1    sky130_fd_pr__res_generic_m3 w={bias_w} l={share*pitch/2}
+Rbp1 bp1 bp2    sky130_fd_pr__res_generic_m3 w={bias_w} l={share*pitch}
+Rbp2 bp2 bp3    sky130_fd_pr__res_generic_m3 w={bias_w} l={share*pitch}
+Rbp3 bp3 bp4    sky130_fd_pr__res_generic_m3 w={bias_w} l={share*pitch}
+Rbp4 bp4 VBPFAR sky130_fd_pr__res_generic_m3 w={bias_w} l={share*pitch/2}
+Rbn0 VBN bn1    sky130_fd_pr__res_generic_m3 w={bias_w} l={share*pitch/2}
+Rbn1 bn1 bn2    sky130_fd_pr__res_generic_m3 w={bias_w} l={share*pitch}
+Rbn2 bn2 bn3    sky130_fd_pr__res_generic_m3 w={bias_w} l={share*pitch}
+Rbn3 bn3 bn4    sky130_fd_pr__res_generic_m3 w={bias_w} l={share*pitch}
+Rcm0 VCMI cm1   sky130_fd_pr__res_generic_m3 w={bias_w} l={share*pitch/2}
+Rcm1 cm1 cm2    sky130_fd_pr__res_generic_m3 w={bias_w} l={share*pitch}
+Rcm2 cm2 cm3    sky130_fd_pr__res_generic_m3 w={bias_w} l={share*pitch}
+Rcm3 cm3 cm4    sky130_fd_pr__res_generic_m3 w={bias_w} l={share*pitch}
+Rcl0 VCML cl1   sky130_fd_pr__res_generic_m3 w={bias_w} l={share*pitch/2}
+Rcl1 cl1 cl2    sky130_fd_pr__res_generic_m3 w={bias_w} l={share*pitch}
+Rcl2 cl2 cl3    sky130_fd_pr__res_generic_m3 w={bias_w} l={share*pitch}
+Rcl3 cl3 cl4    sky130_fd_pr__res_generic_m3 w={bias_w} l={share*pitch}
+Cbp1 bp1 VSSA {share*bias_track}
+Cbp2 bp2 VSSA {share*bias_track}
+Cbp3 bp3 VSSA {share*bias_track}
+Cbp4 bp4 VSSA {share*bias_track}
+Cbn1 bn1 VSSA {share*bias_track}
+Cbn2 bn2 VSSA {share*bias_track}
+Cbn3 bn3 VSSA {share*bias_track}
+Cbn4 bn4 VSSA {share*bias_track}
+Ccm1 cm1 VSSA {share*bias_track}
+Ccm2 cm2 VSSA {share*bias_track}
+Ccm3 cm3 VSSA {share*bias_track}
+Ccm4 cm4 VSSA {share*bias_track}
+Ccl1 cl1 VSSA {share*bias_track}
+Ccl2 cl2 VSSA {share*bias_track}
+Ccl3 cl3 VSSA {share*bias_track}
+Ccl4 cl4 VSSA {share*bias_track}
 
-* clamp sources, both ends of an off device on the line
-XJin cmfar VSSA cmfar VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m={1.5*columns} ad=0.12 as=0.12 pd=1.42 ps=1.42
-XJip cmfar VDDA cmfar VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m={1.5*columns} ad=0.12 as=0.12 pd=1.42 ps=1.42
-XJon clfar VSSA clfar VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m={columns}     ad=0.12 as=0.12 pd=1.42 ps=1.42
-XJop clfar VDDA clfar VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m={columns}     ad=0.12 as=0.12 pd=1.42 ps=1.42
+* ----------------------------------------------------------------------------
+* Tail gates as MOS capacitors, channel ends on their own supply
+* ----------------------------------------------------------------------------
+XTp1 VDDA bp1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=2.8 l=2.8 m={15*share} ad=0.81 as=0.81 pd=6.18 ps=6.18
+XTp2 VDDA bp2 VDDA VDDA sky130_fd_pr__pfet_01v8 w=2.8 l=2.8 m={15*share} ad=0.81 as=0.81 pd=6.18 ps=6.18
+XTp3 VDDA bp3 VDDA VDDA sky130_fd_pr__pfet_01v8 w=2.8 l=2.8 m={15*share} ad=0.81 as=0.81 pd=6.18 ps=6.18
+XTp4 VDDA bp4 VDDA VDDA sky130_fd_pr__pfet_01v8 w=2.8 l=2.8 m={15*share} ad=0.81 as=0.81 pd=6.18 ps=6.18
+XTn1 VSSA bn1 VSSA VSSA sky130_fd_pr__nfet_01v8 w=5.4 l=2   m={share}    ad=1.57 as=1.57 pd=11.4 ps=11.4
+XTn2 VSSA bn2 VSSA VSSA sky130_fd_pr__nfet_01v8 w=5.4 l=2   m={share}    ad=1.57 as=1.57 pd=11.4 ps=11.4
+XTn3 VSSA bn3 VSSA VSSA sky130_fd_pr__nfet_01v8 w=5.4 l=2   m={share}    ad=1.57 as=1.57 pd=11.4 ps=11.4
+XTn4 VSSA bn4 VSSA VSSA sky130_fd_pr__nfet_01v8 w=5.4 l=2   m={share}    ad=1.57 as=1.57 pd=11.4 ps=11.4
+
+* ----------------------------------------------------------------------------
+* Clamp sources, both ends of an off device on the line
+* ----------------------------------------------------------------------------
+XJi1 cm1 VSSA cm1 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m={1.5*share} ad=0.12 as=0.12 pd=1.42 ps=1.42
+XJj1 cm1 VDDA cm1 VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m={1.5*share} ad=0.12 as=0.12 pd=1.42 ps=1.42
+XJi2 cm2 VSSA cm2 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m={1.5*share} ad=0.12 as=0.12 pd=1.42 ps=1.42
+XJj2 cm2 VDDA cm2 VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m={1.5*share} ad=0.12 as=0.12 pd=1.42 ps=1.42
+XJi3 cm3 VSSA cm3 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m={1.5*share} ad=0.12 as=0.12 pd=1.42 ps=1.42
+XJj3 cm3 VDDA cm3 VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m={1.5*share} ad=0.12 as=0.12 pd=1.42 ps=1.42
+XJi4 cm4 VSSA cm4 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m={1.5*share} ad=0.12 as=0.12 pd=1.42 ps=1.42
+XJj4 cm4 VDDA cm4 VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m={1.5*share} ad=0.12 as=0.12 pd=1.42 ps=1.42
+XJo1 cl1 VSSA cl1 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m={share}     ad=0.12 as=0.12 pd=1.42 ps=1.42
+XJq1 cl1 VDDA cl1 VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m={share}     ad=0.12 as=0.12 pd=1.42 ps=1.42
+XJo2 cl2 VSSA cl2 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m={share}     ad=0.12 as=0.12 pd=1.42 ps=1.42
+XJq2 cl2 VDDA cl2 VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m={share}     ad=0.12 as=0.12 pd=1.42 ps=1.42
+XJo3 cl3 VSSA cl3 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m={share}     ad=0.12 as=0.12 pd=1.42 ps=1.42
+XJq3 cl3 VDDA cl3 VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m={share}     ad=0.12 as=0.12 pd=1.42 ps=1.42
+XJo4 cl4 VSSA cl4 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m={share}     ad=0.12 as=0.12 pd=1.42 ps=1.42
+XJq4 cl4 VDDA cl4 VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m={share}     ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends column_bias_load

@@ -76,17 +76,34 @@ Cp8  pix8  0 1p
 * ----------------------------------------------------------------------------
 * Circuit: the IP, five more columns and the row's other columns lumped
 * ----------------------------------------------------------------------------
+* The lumped columns lie between the ramp generator and the real ones, the
+* five of the bench on their own tracks and the IP's four at the far end.
 Xadc vdda 0 vrefhi vreflo clk g7 g6 g5 g4 g3 g2 g1 g0 t5 t4 t3 t2 t1 t0
 + azi azm azo sr_rst pix3 pix2 pix1 pix0 trip3 trip2 trip1 trip0
-+ ramp lclk vbp vbn vcmi vcml slope_adc
++ ramp lclk rampc lclkc vbp vbn vcmi vcml slope_adc
 
-Xcol4  vddc 0 pix4  ramp azi azm azo lclk sr_rst vbp vbn vcmi vcml trip4  column
-Xcol5  vddc 0 pix5  ramp azi azm azo lclk sr_rst vbp vbn vcmi vcml trip5  column
-Xcol6  vddc 0 pix6  ramp azi azm azo lclk sr_rst vbp vbn vcmi vcml trip6  column
-Xcol7  vddc 0 pix7  ramp azi azm azo lclk sr_rst vbp vbn vcmi vcml trip7  column
-Xcol8  vddc 0 pix8  ramp azi azm azo lclk sr_rst vbp vbn vcmi vcml trip8  column
+Xload ramp rampl lclk lclkl azi pixl vcmi vdda 0 column_load columns={lumped}
 
-Xload ramp lclk azi pixl vcmi vdda 0 column_load columns={lumped}
+Xcol4  vddc 0 pix4  ramp4 azi azm azo lclk4 sr_rst vbp vbn vcmi vcml trip4  column
+Xcol5  vddc 0 pix5  ramp5 azi azm azo lclk5 sr_rst vbp vbn vcmi vcml trip5  column
+Xcol6  vddc 0 pix6  ramp6 azi azm azo lclk6 sr_rst vbp vbn vcmi vcml trip6  column
+Xcol7  vddc 0 pix7  ramp7 azi azm azo lclk7 sr_rst vbp vbn vcmi vcml trip7  column
+Xcol8  vddc 0 pix8  rampc azi azm azo lclkc sr_rst vbp vbn vcmi vcml trip8  column
+
+* RAMP, met3 2.0 um, 20 um a column: 0.47 ohm (kit's res_generic_m3); the
+* extracted cells hold the tracks' capacitance
+Rr4  rampl ramp4 sky130_fd_pr__res_generic_m3 w=2.0 l=20
+Rr5  ramp4 ramp5 sky130_fd_pr__res_generic_m3 w=2.0 l=20
+Rr6  ramp5 ramp6 sky130_fd_pr__res_generic_m3 w=2.0 l=20
+Rr7  ramp6 ramp7 sky130_fd_pr__res_generic_m3 w=2.0 l=20
+Rr8  ramp7 rampc sky130_fd_pr__res_generic_m3 w=2.0 l=20
+
+* LCLK, met3 1.0 um, 20 um a column: 0.94 ohm
+Rk4  lclkl lclk4 sky130_fd_pr__res_generic_m3 w=1.0 l=20
+Rk5  lclk4 lclk5 sky130_fd_pr__res_generic_m3 w=1.0 l=20
+Rk6  lclk5 lclk6 sky130_fd_pr__res_generic_m3 w=1.0 l=20
+Rk7  lclk6 lclk7 sky130_fd_pr__res_generic_m3 w=1.0 l=20
+Rk8  lclk7 lclkc sky130_fd_pr__res_generic_m3 w=1.0 l=20
 
 * ----------------------------------------------------------------------------
 * Logic, with three unused counters
@@ -127,7 +144,7 @@ Bw7 w7 0 v = (v(d7_0)>vth) + 2*(v(d7_1)>vth) + 4*(v(d7_2)>vth) + 8*(v(d7_3)>vth)
 * ----------------------------------------------------------------------------
 .control
 save v(w0) v(w1) v(w2) v(w3) v(w4) v(w5) v(w6) v(w7) v(sr_rst) v(vdda)
-+ i(vdda) i(vddc) i(vrefh) i(vrefl) v(ramp) v(refh)
++ i(vdda) i(vddc) i(vrefh) i(vrefl) v(rampc) v(refh)
 + v(xadc.xcol0.decp) v(xadc.xcol0.decn) v(xadc.xcol1.decp) v(xadc.xcol1.decn)
 + v(xadc.xcol2.decp) v(xadc.xcol2.decn) v(xadc.xcol3.decp) v(xadc.xcol3.decn)
 + v(xcol5.decp) v(xcol5.decn) v(xcol6.decp) v(xcol6.decn) v(xcol8.decp) v(xcol8.decn)
@@ -174,14 +191,14 @@ let ta = tfall + (48 + 64)*50e-9
 let tb = tfall + (48 + 65)*50e-9
 meas tran d5a find d5 at=$&ta
 meas tran d5b find d5 at=$&tb
-meas tran r5a find v(ramp) at=$&ta
-meas tran r5b find v(ramp) at=$&tb
+meas tran r5a find v(rampc) at=$&ta
+meas tran r5b find v(rampc) at=$&tb
 let ta = tfall + (48 + 217)*50e-9
 let tb = tfall + (48 + 218)*50e-9
 meas tran d6a find d6 at=$&ta
 meas tran d6b find d6 at=$&tb
-meas tran r6a find v(ramp) at=$&ta
-meas tran r6b find v(ramp) at=$&tb
+meas tran r6a find v(rampc) at=$&ta
+meas tran r6b find v(rampc) at=$&tb
 let chain_gain_dark = (d5b - d5a)/(r5b - r5a)
 let chain_gain_bright = (d6b - d6a)/(r6b - r6a)
 print chain_gain_dark chain_gain_bright

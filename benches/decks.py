@@ -157,7 +157,7 @@ Vazi  azi  0 0
 Vpix  pixl 0 1.3
 Xramp vdda vssa refhi reflo clk g7 g6 g5 g4 g3 g2 g1 g0 t5 t4 t3 t2 t1 t0
 + ramp lclk vbp vbn vcmi vcml ramp_gen
-Xload ramp lclk azi pixl vcmi vdda vssa column_load
+Xload ramp rampc lclk lclkc azi pixl vcmi vdda vssa column_load
 Ctest ramp vssa 30p
 .option num_threads=1
 """

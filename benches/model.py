@@ -32,17 +32,18 @@ VREFHI_LINE = re.compile(r"^\.param\s+vrefhi\s*=\s*\S+\s*$", re.M | re.I)
 # ----------------------------------------------------------------------------
 # Ramp, read at every falling edge
 # ----------------------------------------------------------------------------
-# Code c is set at 300 ns + c 50 ns and read 25 ns later.
+# Code c is set at 300 ns + c 50 ns and read 25 ns later at the far end of
+# the line (RAMPC), where the columns sit.
 RAMP_CONTROL = """
 .control
 set num_threads=1
-save v(ramp)
+save v(rampc)
 tran 2n 13.08u
 let code = 0
 while code < 256
   let at_edge = 300n + code*50n + 25n
   let sample = -1000
-  meas tran sample find v(ramp) at=$&at_edge
+  meas tran sample find v(rampc) at=$&at_edge
   if sample > -100
     echo "level_$&code = $&sample"
   end

@@ -92,10 +92,10 @@ Vazi  azi  0 0
 Vpix  pixl 0 1.3
 Xramp vdda vssa refhi reflo clk g7 g6 g5 g4 g3 g2 g1 g0 t5 t4 t3 t2 t1 t0
 + ramp lclk vbp vbn vcmi vcml ramp_gen
-Xload ramp lclk azi pixl vcmi vdda vssa column_load
+Xload ramp rampc lclk lclkc azi pixl vcmi vdda vssa column_load
 
 .option num_threads=1
-.save v(ramp) v(vdda)
+.save v(rampc) v(vdda)
 
 .control
 set num_threads=1
@@ -103,6 +103,8 @@ set num_threads=1
 * ----------------------------------------------------------------------------
 * Staircase through codes 0 to 255
 * ----------------------------------------------------------------------------
+* The ramp is read at RAMPC, the far end of the row's line, where the real
+* columns of a frame sit.
 tran 1n 13.08u
 set ramp_plot = $curplot
 let level = v(vdda)[0]
@@ -149,14 +151,14 @@ while $code < 256
   alter vo1 dc = $&u1
   alter vo0 dc = $&u0
   op
-  let level = v(ramp)
+  let level = v(rampc)
   set settled = "$&level"
   setplot $ramp_plot
 
   if $code > 0
     let at_edge = 300n + $code*50n + 25.5n
     let sample = -1000
-    meas tran sample find v(ramp) at=$&at_edge
+    meas tran sample find v(rampc) at=$&at_edge
     if sample < -100
       echo "ramp_settle: no sample at code $code"
       set failed = 1
@@ -193,6 +195,7 @@ if $code4 < 0
   echo "ramp_settle: the staircase did not reach the 4 LSB region"
 end
 if $failed = 0
+  echo "ramp_settle: RAMPC, the far end of the line, sampled at every falling edge"
   echo "settle_1lsb = $worst1"
   echo "settle_1lsb_code = $code1"
   echo "settle_2lsb = $worst2"

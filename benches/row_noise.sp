@@ -1,4 +1,4 @@
-row_noise: ramp generator noise at RAMP referred to PIX, codes 0, 128 and 255
+row_noise: ramp generator noise at RAMPC referred to PIX, codes 0, 128 and 255
 * ============================================================================
 * row_noise.sp  ramp generator noise seen by every column of a row
 * ============================================================================
@@ -58,7 +58,7 @@ Vazi  azi  0 0
 Vpix  pixl 0 1.3
 Xramp vdda vssa refhi reflo clk g7 g6 g5 g4 g3 g2 g1 g0 t5 t4 t3 t2 t1 t0
 + ramp lclk vbp vbn vcmi vcml ramp_gen
-Xload ramp lclk azi pixl vcmi vdda vssa column_load
+Xload ramp rampc lclk lclkc azi pixl vcmi vdda vssa column_load
 Xbload vbp vbn vcmi vcml vbpfar vdda vssa column_bias_load
 
 .option num_threads=1
@@ -66,9 +66,9 @@ Xbload vbp vbn vcmi vcml vbpfar vdda vssa column_bias_load
 .control
 set num_threads=1
 
-* Each column follows RAMP through its own first-order response of 10 ns
-* and refers it to PIX one to one, because the summing gate moves by k
-* times RAMP less the pixel's fall. Noise below 10 kHz is common to the
+* Each column follows RAMPC, the far end of the line, through its own
+* first-order response of 10 ns and refers it to PIX one to one, because
+* the summing gate moves by k times the ramp less the pixel's fall. Noise below 10 kHz is common to the
 * level stored at code 0 and the decision, so it cancels as in the
 * comparator's own figure.
 let tau = 10e-9
@@ -77,7 +77,7 @@ let tau = 10e-9
 op
 let supply = v(vdda)
 set supply = "$&supply"
-noise v(ramp) vlo dec 20 10k 1g 1
+noise v(rampc) vlo dec 20 10k 1g 1
 setplot noise1
 let psd = onoise_spectrum^2/(1 + (2*pi*frequency*tau)^2)
 let band = integ(psd)
@@ -90,7 +90,7 @@ setplot const
 alter vb7 dc = $supply
 alter vb6 dc = $supply
 op
-noise v(ramp) vlo dec 20 10k 1g 1
+noise v(rampc) vlo dec 20 10k 1g 1
 setplot noise3
 let psd = onoise_spectrum^2/(1 + (2*pi*frequency*tau)^2)
 let band = integ(psd)
@@ -101,7 +101,7 @@ setplot const
 * code 255 is Gray 1000_0000
 alter vb6 dc = 0
 op
-noise v(ramp) vlo dec 20 10k 1g 1
+noise v(rampc) vlo dec 20 10k 1g 1
 setplot noise5
 let psd = onoise_spectrum^2/(1 + (2*pi*frequency*tau)^2)
 let band = integ(psd)

@@ -72,7 +72,8 @@ SWEEPS = {
 # drives G[7:0] itself instead, as the hold-mode readings always have.
 # G[6:0] stay low through 1 kohm and G7 rises through the control driver,
 # which gives Gray 1000_0000. The row's other pixels rest at their reset
-# level behind the lumped column load, whose clamps follow AZI.
+# level behind the lumped column load, whose clamps follow AZI, and the
+# column sits at the far end of its line.
 CONVERSION_BENCH = """
 Vdd   vdda 0 {vdd}
 Vss   vssa 0 0
@@ -103,9 +104,9 @@ Vpixl pixl 0 {reset}
 
 Xramp vdda vssa refhi reflo clk g7 g6 g5 g4 g3 g2 g1 g0 t5 t4 t3 t2 t1 t0
 + ramp lclk vbp vbn vcmi vcml ramp_gen
-Xload ramp lclk azi pixl vcmi vdda vssa column_load
+Xload ramp rampc lclk lclkc azi pixl vcmi vdda vssa column_load
 Xbload vbp vbn vcmi vcml vbpfar vdda vssa column_bias_load
-Xcol  vdda vssa pix ramp azi azm azo lclk sr vbp vbn vcmi vcml trip column
+Xcol  vdda vssa pix rampc azi azm azo lclkc sr vbp vbn vcmi vcml trip column
 .option num_threads=1
 """
 
