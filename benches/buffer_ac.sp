@@ -48,10 +48,12 @@ Vinj inj 0 dc 0 ac 1
 * ----------------------------------------------------------------------------
 * Columns
 * ----------------------------------------------------------------------------
-* 124 columns lumped and the IP's four at the far end of the line. A column
-* shows C = 200 fF while AZI clamps its gate and C in series with C + Cgate
-* (105.9 fF) during the ramp; alter sets the four.
-Xload ramp rampc lclk lclkc azi pixl vcmi vdda vssa column_load
+* 124 columns lumped and the IP's four at the far end of the line, behind
+* the buffer's output resistor. A column shows C = 200 fF while AZI clamps
+* its gate and C in series with C + Cgate (105.9 fF) during the ramp; alter
+* sets the four.
+Xout  ramp rampo ramp_output
+Xload rampo rampc lclk lclkc azi pixl vcmi vdda vssa column_load
 Cfour four vssa 0.424p
 
 * RAMP, met3 2.0 um, 20 um a column: 0.47 ohm (kit's res_generic_m3) and

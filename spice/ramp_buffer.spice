@@ -143,9 +143,21 @@ XCC cz OUT sky130_fd_pr__cap_mim_m3_1 w=19 l=19
 .ends ramp_amp
 
 * ----------------------------------------------------------------------------
+* Output resistor
+* ----------------------------------------------------------------------------
+* 40 ohm outside the feedback, between the divider's tap and the row, sets
+* a zero with the column load near 200 MHz. The margin at ss_cold needs it,
+* because the row's line alone puts the columns behind only about 20 ohm
+* (58.9 degrees without it). No DC current flows through it.
+.subckt ramp_output OUT RAMP
+XRo OUT RAMP sky130_fd_pr__res_generic_po w=6 l=5
+.ends ramp_output
+
+* ----------------------------------------------------------------------------
 * Buffer
 * ----------------------------------------------------------------------------
 .subckt ramp_buffer VDDA VSSA IBIAS VIN RAMP T5 T4 T3 T2 T1 T0
-Xamp VDDA VSSA IBIAS VIN fb RAMP ramp_amp
-Xfb  VDDA VSSA RAMP fb T5 T4 T3 T2 T1 T0 ramp_feedback
+Xamp VDDA VSSA IBIAS VIN fb out ramp_amp
+Xfb  VDDA VSSA out fb T5 T4 T3 T2 T1 T0 ramp_feedback
+Xout out RAMP ramp_output
 .ends ramp_buffer
