@@ -196,12 +196,12 @@ if $code4 < 0
 end
 if $failed = 0
   echo "ramp_settle: RAMPC, the far end of the line, sampled at every falling edge"
-  echo "settle_1lsb = $worst1"
-  echo "settle_1lsb_code = $code1"
-  echo "settle_2lsb = $worst2"
-  echo "settle_2lsb_code = $code2"
-  echo "settle_4lsb = $worst4"
-  echo "settle_4lsb_code = $code4"
+  echo "rampc_settle_1lsb = $worst1"
+  echo "rampc_settle_1lsb_code = $code1"
+  echo "rampc_settle_2lsb = $worst2"
+  echo "rampc_settle_2lsb_code = $code2"
+  echo "rampc_settle_4lsb = $worst4"
+  echo "rampc_settle_4lsb_code = $code4"
 else
   echo "ramp_settle: a falling edge was not sampled, so no worst error is printed"
 end
