@@ -594,7 +594,7 @@ def preamp():
         Each unit is a transmission gate whose drain joins a lane at x_lane."""
         vss = d.inner_rail(y, "p")
         y_n = vss[3] + 0.59
-        top = channel(y_n + 1.25, [control, *passing, level, control_b])
+        top = channel(y_n + 1.25, [*passing, level, control, control_b])
         y_p = top + 0.83
         vdd = d.inner_rail(y_p + 1.4, "n")
         d.box("nwell", 0, y_p - 0.7, WIDTH, vdd[3] + 0.3)
