@@ -594,6 +594,8 @@ def preamp():
         Each unit is a transmission gate whose drain joins a lane at x_lane."""
         vss = d.inner_rail(y, "p")
         y_n = vss[3] + 0.59
+        # The clamp's control runs between its level and its complement, off
+        # VBP, whose 127 pF a whole row's AZI edges would otherwise kick.
         top = channel(y_n + 1.25, [*passing, level, control, control_b])
         y_p = top + 0.83
         vdd = d.inner_rail(y_p + 1.4, "n")
