@@ -37,7 +37,15 @@ can stand in for the analog part in a digital testbench (section 8).
 =======
 
 The pins of the slice (ramp generator and four columns) are listed below.
-Logic pins swing from VSSA to VDDA.
+Logic pins swing from VSSA to VDDA. The ramp generator sits at one end of
+the row and the slice's four columns at its far end, so RAMP is joined to
+RAMPC and LCLK to LCLKC through the tracks of the row's other 124 columns
+(2.48 mm of met3). A slice used without other columns must tie RAMPC to
+RAMP and LCLKC to LCLK. VDDA and VSSA are fed at both ends of the row.
+RAMP leaves the ramp buffer through a 40 ohm resistor outside its feedback
+(res_generic_po in the schematic, 35 to 48 ohm over the corners, and up to
+about 73 ohm once its contacts are drawn), so any DC load on RAMP must be
+1 Mohm or more to keep a reading there within 0.1 mV.
 
 =================  =========  =================================================
 Pin                Direction  Description
@@ -53,8 +61,11 @@ AZI, AZM, AZO      input      auto-zero of the gates, of the first stage's outpu
 SR_RST             input      clears every output latch, high outside the ramp
 PIX[3:0]           input      pixel column voltages
 TRIP[3:0]          output     column decisions to the logic
-RAMP               output     ramp line, also the analog test output
-LCLK               output     latch clock of the row of columns
+RAMP               output     ramp buffer output, the near end of the row's
+                              ramp line, also the analog test output
+LCLK               output     latch clock at the near end of the row
+RAMPC, LCLKC       input      ramp line and latch clock where the four columns
+                              join the row, at its far end
 VBP, VBN           output     column bias lines (1 uA and 2 uA units)
 VCMI, VCML         output     preamp input and latch-side clamp levels
 =================  =========  =================================================
@@ -566,39 +577,77 @@ staircase.
 7. Comparator core layout
 =========================
 
-The preamplifier, latch and SR latch are drawn by layout/comparator_core.py
-with klayout.db (`make layout`), each as its own cell with its ports
-labelled on metal. The first-stage input pair is interdigitated ABBAABBA on
-one diffusion with a dummy finger at each end, and the second pair ABBA.
-The four 200 fF summing and reference capacitors form one 2 x 2
-common-centroid group, with the two summing capacitors on one diagonal and
-the two reference capacitors on the other, and the summing and reference
-gates are wired as mirror images. Each pair of storage capacitors is drawn
-side by side with mirrored plate connections. The cells are listed below
-(sign-off run of signoff/comparator_core.toml, drawn checks).
+The column is drawn by layout/comparator_core.py with klayout.db
+(`make layout`) as one strip 20.0 um wide, so that 128 columns abut at the
+pitch of the pixel array. The preamp sits on top with PIX entering at its
+top edge on met4, then the latch and the SR latch, 2.0 um apart, with TRIP
+leaving at the bottom edge on met2. The cells are joined by met2 bars
+(DECP and DECN to the latch's inputs, QP and QN to the SR latch, AZO to
+the latch's HOLD). Every global net crosses the strip on one met3 track
+from edge to edge, listed below from the top, so that neighbours join by
+abutment.
 
-==========  ==============  ===========  =========  ======  =====
-Cell        Size (um)       Area (um2)   Wiring     DRC     LVS
-==========  ==============  ===========  =========  ======  =====
-preamp      109.5 x 90.9    9950         336 fF     clean   match
-latch       26.4 x 18.3     484          48 fF      clean   match
-sr_latch    31.2 x 18.0     562          60 fF      clean   match
-==========  ==============  ===========  =========  ======  =====
+==========  ================================================  ===========
+Cell        Tracks, from the top                              Width (um)
+==========  ================================================  ===========
+preamp      RAMP, VSSA, AZI, VCMI, VBP, VDDA, AZM, AZO, VCML  RAMP 2.0,
+                                                              supplies 3.0
+latch       VSSA, VBN, LCLK, VDDA                             1.0, 3.0
+sr_latch    VDDA, VSSA, SR_RST, VDDA                          0.6, 3.0
+==========  ================================================  ===========
 
-DRC is the kit's KLayout deck and Magic's full rules, LVS is Magic's
-extraction matched by netgen, and the extraction used by every
-whole-circuit run is capacitance only. Figure 5 shows the three cells.
+Each column joins its supply straps through a met4 riser a rail (VSSA on
+the left, VDDA on the right), and met5 bands across the strip, 69.9 um of
+each rail a column, carry the row's 3.84 mA. Fed at both ends of the row,
+a rail drops at most 0.45 mV at tt (1.8 mV fed at one end), computed from
+the drawn widths with the kit's 0.0285 ohm/sq of met5 and 0.047 ohm/sq of
+met3.
 
-.. figure:: plots/comparator_core.png
+The first-stage input pair is interdigitated ABBAABBA on one diffusion with
+a dummy finger at each end, and the second pair ABBA. The four 200 fF
+summing and reference capacitors are drawn side by side in the order
+reference, pixel, ramp, reference (units of 3.3 x 29.4 um, the area of
+the first drawing's 9.85 um squares), so that the summing and reference
+gates share one centroid and the pixel and ramp units are mirror images
+about the strip's centre. The storage capacitors sit over the resistors
+and loads that they follow, each pair mirrored. The latch and the SR latch
+are drawn symmetric about the strip's centre line. The cells are listed
+below (signoff/comparator_core.toml, drawn checks, in the fresh-clone run
+named in section 10).
 
-   Figure 5. Comparator core, preamp (left), latch and sr_latch, drawn by
-   doc/plots/plot_layout.py from build/gds.
+=============  ==============  ===========  =========  ======  =====
+Cell           Size (um)       Area (um2)   Wiring     DRC     LVS
+=============  ==============  ===========  =========  ======  =====
+preamp         20.0 x 158.0    3160         377 fF     clean   match
+latch          20.0 x 16.7     333          44 fF      clean   match
+sr_latch       20.0 x 22.1     442          67 fF      clean   match
+column         20.0 x 200.7    4015
+column_array4  80.0 x 200.7    16059        2282 fF    clean   match
+=============  ==============  ===========  =========  ======  =====
+
+The four-column array is listed only so that DRC and LVS judge the joins
+of abutted columns, and no bench uses it. A row of 128 columns is
+2.56 x 0.20 mm (0.51 mm2) beside the ramp generator, which is simulated as
+its schematic and not drawn yet. DRC is the kit's KLayout deck and Magic's
+full rules, LVS is Magic's extraction matched by netgen, and the
+extraction used by every whole-circuit run is capacitance only. Figures 5
+and 6 show one strip and the four abutted columns (met5 not shown).
+
+.. figure:: plots/column_strip.png
+
+   Figure 5. One column strip, preamp on top, latch and SR latch below,
+   drawn by doc/plots/plot_layout.py from build/gds.
+
+.. figure:: plots/column_array4.png
+
+   Figure 6. Four abutted columns, drawn by doc/plots/plot_layout.py from
+   build/gds.
 
 The latch regenerates through a cross-coupled NMOS pair between its input
 pair and its outputs as well as through its PMOS loads, so its decision
-starts at the falling clock. QN and QP, and the SR latch's q and qb, run on
-tracks kept apart by empty ones, with the reset clock midway between QN
-and QP.
+starts at the falling clock. Its reset clock lclkb takes the lowest track
+and the equaliser's gate is contacted on both sides, so lclkb couples to
+QP and QN alike (0.46 and 0.47 fF, extracted).
 
 The second gain stage carries two cross-coupled 4 fF MIM capacitors that
 neutralise the gate-drain capacitance of its pair and wiring. They are

@@ -817,3 +817,117 @@ of commit d2a37d3 the two conv runs in a row ended at minute 21, and the 120
 offset samples of the whole circuit's configuration, which signoff ran one
 corner after another until minute 27, held the end. The aim of 30 minutes
 stays open (signoff/pending, ci_time).
+
+12. Column strip at a 20 um pitch
+=================================
+
+The column is one strip 20.0 um wide: the preamp on top with PIX entering
+at its top edge, the latch, and the SR latch with TRIP leaving at its
+bottom edge, 2.0 um apart and joined by met2 bars. The global nets cross
+every cell on met3 tracks from edge to edge, so 128 strips abut into a row
+of 2.56 mm. The notes below are the failures met while drawing it and
+wiring the benches from it.
+
+12.1 n-tap at the side edge
+---------------------------
+
+Magic failed diff/tap.10 (n-tap with under 0.18 um of nwell beside it) on
+a latch whose n-tap ran to the side edges, because a cell alone has its
+nwell ending at the edge. The n-taps now stop 0.5 um inside the edges,
+while their li, met1 and nwell still cross, and the p-taps run the full
+width.
+
+12.2 Output bars of the latch
+-----------------------------
+
+The latch's two output met2 bars came 0.12 um apart at the equaliser and
+failed met2 spacing. They end flush with their via pads, 0.18 um apart.
+
+12.3 Reset clock coupling of the latch
+--------------------------------------
+
+The first 20 um latch coupled lclkb to its outputs unequally (1.23 against
+0.93 fF, then 1.29 against 1.59 fF), because lclkb's drops ran beside the
+drops of one output only. lclkb now takes the lowest track, the
+equaliser's gate is contacted on both sides, and the output drains gather
+on bars in the pfet row. The extracted couplings are 0.46 and 0.47 fF.
+
+12.4 Input load of the SR latch
+-------------------------------
+
+QN coupled 0.81 fF to qnl against 0.47 fF from QP to qnx, because qnl
+crossed QN's gate strap on its way to its inverter. That inverter moved to
+the lower half of the cell, and QP and QN now carry 3.99 and 3.98 fF.
+
+12.5 rpm at the middle of a resistor block
+------------------------------------------
+
+The preamp's load resistors are blocks of eight segments a side at a
+1.0 um pitch. With an rpm over each segment, KLayout reported rpm.2
+(0.73 um against 0.84 um) across the empty middle pitch. One rpm now covers
+each whole block.
+
+12.6 Loads of the first stage's outputs
+---------------------------------------
+
+The first drawing of the strip ran VCMI beside o1r for about 32 um and VBP
+beside o1s for about 14 um, because the VBP track sat in the first
+channel, so the outputs carried 1.98 and 0.97 fF to the bias lines. VBP's
+track moved into the gate-clamp channel, so both bias lanes run the same
+length beside the outputs (1.96 and 1.98 fF).
+
+12.7 Reference gate loaded by VDDA
+----------------------------------
+
+The column joins each supply's straps through a met4 riser at its side and
+carries the row's current on met5 bands. The first bands put VDDA over the
+first channel and ran the VDDA riser beside the reference capacitor XCref1,
+which raised gref's capacitance to VDDA by 2.7 fF against 0.6 fF for gsum.
+The band over the first channel is VSSA now, to which the reference plates
+already connect, and the VDDA riser stops at its last via. The difference
+of the two gates to VDDA is back to 0.78 fF.
+
+12.8 AZI beside VBP
+-------------------
+
+In the first strip the gate clamps' channel ran AZI, VBP, VCMI and azib in
+that order, and the extracted preamp coupled AZI to VBP by 2.42 fF. Over a
+row that is 310 fF, so each AZI edge would step VBP (about 127 pF) by
+about 4.4 mV, a tenth of a weak-inversion tail current, recovering over
+microseconds, while a bench with nine real columns sees a fourteenth of it.
+The channel now runs VBP, VCMI, AZI and azib, and the coupling is 0.15 fF.
+AZI's remaining neighbours, VCMI and azib, reach both gates of a pair alike.
+The two other clamp channels follow the same order (level, control,
+complement).
+
+12.9 Phase margin into the row's line
+-------------------------------------
+
+With the row's columns distributed along the line, buffer_ac at ss_cold
+read 58.9 degrees against the plan's 60. The old benches hung all 124
+lumped columns behind one 60 ohm pi, which gave the buffer's output a zero
+near 190 MHz, while the distributed line puts the load behind only about
+20 ohm and the zero near 600 MHz. A 40 ohm resistor (res_generic_po, 6 by
+5 um) between the amplifier's output node, where the divider is tapped,
+and RAMP restores 69.6 degrees at ss_cold (71.1, 76.3 and 69.7 at tt,
+ss_hot and ff_hot, buffer_ac on the schematic). A shorter zero resistor in
+the compensation gave 61 degrees, but the crossover fell to 20 MHz at
+ff_hot.
+
+12.10 Upper-case paths and d_cosim
+----------------------------------
+
+ngspice lowercases the path that d_cosim passes to Icarus, so a frame run
+from a folder with capital letters stops with "Unable to open input file"
+and conv then reports that DOUT was not read. Run the project from a path
+in lower case.
+
+12.11 Latch offset with the faster latch
+----------------------------------------
+
+The 20 um latch carries less wiring on its outputs (9.3 fF against 10.6)
+and on xn and xp (1.4 against 3.0 fF), so its delay with 1 mV at its input
+fell from 14.8 to 13.6 ns at ss_cold. Its offset sigma at tt rose from 5.2
+to 6.4 mV for the sign-off seed (5.7 to 5.1 and 5.7 to 6.7 mV for two more
+seeds, 30 samples each), while its systematic part fell from -3.4 to
++0.5 mV. The limit is 10 mV.

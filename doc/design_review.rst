@@ -18,9 +18,8 @@ IP was then read as it would be integrated (cases D1 to D7), and the
 plan's answers were reviewed before they were built (cases I1 to I5). The
 integrated IP was read again with held-out runs (cases F1 to F7), and the
 plan's answer to F1, one frame a corner, was reviewed before it was built
-(cases G1 to G5). No further review was made of the design that answers
-them, because it follows the plan's ports, phases and budgets, and the
-frame change moves only benches. The tables below keep
+(cases G1 to G5). The column strip at a 20 um pitch, with its new pins,
+was reviewed before it was signed off (cases J1 to J7, B1 and B2). The tables below keep
 each failing case, its severity, the fix, the test or run that covers it and
 its state. A state of "open" means that the case is listed in
 signoff/pending.
@@ -374,7 +373,7 @@ the figures of the runs named in the datasheet, section 10.
      - misleading settling and power figures
      - Columns drawn at a 20 um pitch that abut, with the benches' wiring taken from the drawing.
      - drawn width; an array of four columns through DRC and LVS; frames with the drawn wiring
-     - open, the next piece of work (signoff/pending, column_pitch).
+     - fixed. Every cell is 20.0 um wide and a column 20.0 x 200.7 um (4,015 um2, layout/comparator_core.py). The four-column array passes DRC and LVS in signoff/comparator_core.toml. RAMP, LCLK and the bias lines take their resistance and capacitance from the drawn met3 tracks, with the real columns at the far end of the row's line, in every whole-circuit frame and in make ramp-settle (cases J1 to J7).
    * - D3
      - Each DAC driver turned N through one inverter and P through two, so a rising Gray bit floated the switching branch and a falling one joined two taps. The worst ramp error was +0.284 of a step at code 125 at ss_cold.
      - degrades boundary margin
@@ -567,3 +566,78 @@ the figures of the runs named.
      - The deck keeps 0.65 V as its default and the model's deck assembly sets the corner's VREFHI exactly once, with a test, and the trim-range runs add the corner of F7.
      - tests/test_model.py; make trim-range
      - fixed. The tests pass, and the model follows the corner's VREFHI in the range-end runs (F6).
+
+11. Review of the column strip
+==============================
+
+The answer to D2, columns drawn at a 20 um pitch that abut with the
+benches' wiring taken from the drawn tracks and two new pins RAMPC and
+LCLKC, was read by one reviewer with only the specification and the plan
+of the change, by hand calculation alone. A second reviewer read the ramp
+buffer's output resistor that the change brought (cases B1 and B2). The
+cases below were found. The states give the figures of the runs named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 24 18 14
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - State
+   * - J1
+     - 128 columns draw 3.84 mA a rail, and one 3.0 um met3 strap is about 40 ohm over 2.56 mm, so the far columns lose 26 to 51 mV of supply fed from one end. VBP is referred to VDDA at the ramp generator, so a far preamp tail would lose half its current and its time constant would pass 20 ns.
+     - blocks a row in silicon
+     - Each column joins its supply straps through a met4 riser a rail and carries the row's current on met5 bands across the strip. VDDA and VSSA are fed at both ends of the row (datasheet, section 2).
+     - the script's printed met5 width; LVS of the four-column array with no joined supplies; drop computed from the drawn widths
+     - fixed in the drawing. 69.9 um of met5 a rail, 0.95 ohm over the row with the met3 straps, 0.45 mV of drop fed at both ends and 1.8 mV at one end (tt, computed). The benches carry no supply resistance.
+   * - J2
+     - The change's text listed no lumped pixel node on the row's line, which would drop the row's transfer step to 3% of its charge.
+     - misleading figure
+     - none needed: each section of the line couples its share of the lumped summing gates to the stepped pixel node.
+     - conv's transfer step through column_load
+     - held. column_load's four sections each carry C to the lumped pixel node PIXL, stepped by the frame.
+   * - J3
+     - Tracks beside RAMP or a bias line couple each column's control edges into it, and a bench with nine real columns sees a fourteenth of a row's coupling.
+     - degrades a margin
+     - RAMP's neighbours are the VSSA strap and the cell's top edge. AZI runs between VCMI and azib, off VBP (Design notes, section 12.8). LCLK and VBN are 2.1 um apart.
+     - extracted preamp and latch couplings
+     - fixed. AZI to VBP 0.15 fF (2.42 before), RAMP to any control track under 0.1 fF, extracted. The lumped columns' track capacitance is to the substrate only.
+   * - J4
+     - A bench that joins RAMP straight to RAMPC puts the real columns back at the near end, and every row still passes.
+     - misleading figure
+     - A test of every bench that instantiates the slice or the row's line.
+     - tests/test_wiring.py (ports given, RAMP apart from RAMPC and LCLK from LCLKC, the line's length for 119, 124 and 128 columns)
+     - fixed. No planted bench slip is run.
+   * - J5
+     - The change's text had the production trim read RAMP, which cannot see the systematic column gain.
+     - misleading figure
+     - none needed: the trim's conversions go through a column at RAMPC, and RAMP in hold mode gives only the trim step.
+     - trim and full_scale rows through the extracted column
+     - held.
+   * - J6
+     - The kit's separate model file of cap_mim_m3_1 gives a mismatch of 2.8% over the root of the area, which would put the summing pair at 0.40% and the offset row at 12 mV.
+     - blocks a row if it held
+     - none in the design. The combined models that every bench simulates give 0.47% over the root of the area (sw_mm_cmim), and the offset bench draws it.
+     - offset bench, sigma at dV = 1.0 V against dV = 0
+     - held for the simulated models. The two model sets of the kit disagree, and the sign-off uses the combined one.
+   * - J7
+     - Reshaped capacitors could change value by their perimeter, and the lumped track capacitance, taken over the substrate, is below that of a track over lower metal.
+     - misleading figure
+     - The four input units share one shape (3.3 by 29.4 um, the old square's area), and the combined models carry no perimeter term. The lumped columns take the track's substrate capacitance.
+     - LVS sizes; conv's power
+     - open for the lumped track capacitance (up to 0.5 pF of the ramp's 14 pF); the four units are equal.
+   * - B1
+     - The ramp at the far end leaves up to 0.137 of a step at a falling edge at ss_cold, twice the linear budget of tap and buffer, and the slowest crossover is at ff_hot, where ramp-settle is not run.
+     - degrades a margin
+     - The ramp's settling measured at ss_hot and ff_hot as well, and the boundary rows read at all four corners.
+     - make ramp-settle at ss_cold; ramp_settle at ss_hot and ff_hot; conv's b2_error_steps
+     - recorded (datasheet, section 5.2).
+   * - B2
+     - RAMP's DC output resistance is now the 40 ohm resistor (up to about 73 ohm with its contacts), so a DC load at RAMP moves a reading there.
+     - misleading figure
+     - The datasheet gives the resistance and asks for 1 Mohm or more on RAMP.
+     - datasheet, section 2
+     - fixed in the datasheet. Every bench reads RAMP with no DC load.

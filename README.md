@@ -22,6 +22,18 @@ Each column's TRIP is sampled by one flop before it enables the count, so
 a decision close to the clock edge can move a code by one count but never
 split its bits.
 
+Each column is drawn as one strip 20.0 um wide and 200.74 um tall
+(4,015 um2): the preamp (20.0 x 158.0 um) with PIX entering at its top,
+the latch (20.0 x 16.7 um) and the SR latch (20.0 x 22.1 um) with TRIP
+leaving at its bottom. RAMP, LCLK, the auto-zero lines, SR_RST, the bias
+lines and the supplies cross every strip on fixed met3 tracks from edge to
+edge, so the columns join by abutment, and met5 bands carry the row's
+supply current. A row of 128 columns is 2.56 x 0.20 mm (0.51 mm2), with
+the ramp generator at one end; the ramp generator is not drawn yet. The
+benches take the resistance and capacitance of RAMP, LCLK and the bias
+lines from these tracks, with their real columns at the far end of the
+row's line.
+
 ## Block diagram
 
 ```
@@ -111,8 +123,8 @@ the plan that are not met: the chain gain at two crossings of the ranges
 (17.8 and 19.6 against 20), the latch delay at one crossing (16.5 ns at
 ff, 1.9 V, -20 C with resistors high, against 15), the CPU time of one
 whole-circuit frame (8.5 to 9.0 minutes against 8) and the CI's wall
-time. It also lists the parts of the plan not built yet: the columns at a
-20 um pitch and the drawn ramp generator.
+time. It also lists the part of the plan not built yet, the drawn ramp
+generator.
 
 ### CI time
 
@@ -161,9 +173,14 @@ model's codes on the same inputs:
 
 `make model` and `make agreement` are the same run.
 
-The comparator core is drawn by a script, which writes build/gds/:
+The comparator core is drawn by a script, which writes build/gds/
+(preamp, latch, sr_latch and an array of four abutted columns) and prints
+each cell's size:
 
     make layout
+
+ngspice lowercases the path that d_cosim hands to Icarus, so the project
+must be run from a path in lower case.
 
 The tests build the logic and the layout from source, run `signoff run` on
 `signoff/slope_adc.toml` and on `signoff/comparator_core.toml`, install
@@ -171,8 +188,8 @@ pytest from requirements.txt and run the Python and logic tests:
 
     make test
 
-Longer records outside CI are `make ramp-settle` (RAMP at every falling edge
-of a frame at ss_cold), `make ramp-bow` (the ramp's bow over 30 mismatch
+Longer records outside CI are `make ramp-settle` (RAMPC, the far end of
+the row's ramp line, at every falling edge of a frame at ss_cold), `make ramp-bow` (the ramp's bow over 30 mismatch
 samples at ff_hot), `make trim-range` (conv at tt, ss_cold and ss at
 1.9 V and -20 C with VREFHI moved so that the trim chooses a code near
 each end of its range), `make row-noise` (the ramp generator's noise referred to PIX at
@@ -193,7 +210,7 @@ The folders are listed below.
 | rtl/ | ramp_sequencer, column_counter and slope_adc_logic in SystemVerilog |
 | model/ | real-number model of the ramp and columns around the logic |
 | flow/ | configuration and script of the stock OpenROAD flow on the logic |
-| layout/ | the klayout.db script that draws the comparator core |
+| layout/ | the klayout.db script that draws the comparator column, its strip and an array of four |
 | benches/ | ngspice decks, the command benches (conv, dac_codes, logic) with the trim, model and deck modules they join, and the d_cosim wrapper |
 | python/ | the production trim and the linearity measurement |
 | tests/ | tests of the trim, the linearity measurement and the logic, inputs in tests/cases/, planted faults in tests/faults/ |
