@@ -152,7 +152,6 @@ CUTS = {
 VIA_LEVELS = ["met1", "via", "met2", "via2", "met3", "via3", "met4"]
 BIG_PAD = 0.5      # met3 and met4 pads meet the minimum area
 TRACK_PITCH = 0.56
-TRUNK = 0.5        # met3 trunk width
 
 # ----------------------------------------------------------------------------
 # Column strip
@@ -282,7 +281,7 @@ class Drawing:
         return box
 
     # ------------------------------------------------------------------------
-    # Hand wiring: met1 drops, met2 tracks, met3 trunks
+    # Hand wiring: met1 drops and met2 tracks
     # ------------------------------------------------------------------------
     def drop(self, pin, y):
         """Stretch a met1 pin vertically to y and put a via1 there."""
@@ -299,16 +298,9 @@ class Drawing:
         """Stretch a met1 pin vertically to y, no via."""
         self.box("met1", pin[0], min(pin[1], y), pin[2], max(pin[3], y))
 
-    def track(self, y, pins, trunks=(), name=None, extent=()):
-        xs = [self.drop(pin, y) for pin in pins] + list(trunks) + list(extent)
-        for x in trunks:
-            self.via_stack(x, y, "met2", "met3")
+    def track(self, y, pins, extent=()):
+        xs = [self.drop(pin, y) for pin in pins] + list(extent)
         self.box("met2", min(xs) - 0.16, y - 0.16, max(xs) + 0.16, y + 0.16)
-        if name:
-            self.label("met2", name, min(xs), y)
-
-    def trunk(self, x, y1, y2):
-        self.box("met3", x - TRUNK / 2, min(y1, y2) - TRUNK / 2, x + TRUNK / 2, max(y1, y2) + TRUNK / 2)
 
     # ------------------------------------------------------------------------
     # Strip wiring: met2 lanes up and down, met3 tracks across
