@@ -1238,19 +1238,15 @@ VIA4, VIA4_SPACE, VIA4_MET4, VIA4_MET5 = 0.8, 0.8, 0.19, 0.31
 CAPM_CLEAR = 1.0   # met5 kept off the MIM units by this much
 # Bands from the bottom edge up (net, bottom, top). They keep 0.8 um inside
 # the top and bottom edges, so that met5 of the blocks above and below keeps
-# its spacing, and lie between the preamp's capacitor rows. The band over
-# the first channel and the gref and gsum lanes is VSSA, because a VDDA band
-# there adds about 3 fF more to gref than to gsum, and the VDDA band below
-# it is sized so that both rails carry the same width.
+# its spacing. Over the preamp they cover only its supply straps, because a
+# band over the gain stages adds about 5.5 fF to each output, which the
+# cell's own extraction, the one every bench simulates, would not see.
 BANDS = [
     ("VDDA",   0.80,   7.00),   # sr_latch lower strap
     ("VSSA",   8.60,  16.00),   # sr_latch middle strap
     ("VDDA",  17.60,  28.00),   # sr_latch upper strap, latch lower strap
-    ("VSSA",  29.60,  54.20),   # latch upper strap, output clamps
-    ("VDDA",  63.20,  84.50),   # second loads and pair
-    ("VDDA",  87.95, 115.00),   # second tail, storage clamps
+    ("VSSA",  29.60,  40.45),   # latch upper strap
     ("VDDA", 123.95, 128.90),   # first pair strap
-    ("VSSA", 130.50, 162.95),   # first channel, loads, tail and gate clamps
     ("VSSA", 194.40, 199.90),   # preamp upper strap
 ]
 
