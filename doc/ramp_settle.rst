@@ -8,10 +8,12 @@ Ramp settling
 The ramp_settle bench drives the schematic of the ramp generator through one
 whole ramp, codes 0 to 255 at one code a 50 ns clock, with the code changing
 on the rising clock edge. Each Gray bit reaches the DAC through a kit
-inverter, the trim code is 32, and RAMP carries the lumped columns in their
-ramp state. RAMP is sampled at every falling edge, 25 ns after its code was
-set, and compared with the settled level of that code from an operating
-point. The error is stated as a fraction of the step into that code, and the
+inverter, the trim code is 32, and RAMP drives the row's line of 124
+lumped columns in their ramp state, four sections of met3 2.0 um (0.47 ohm
+and 2.13 fF a 20 um column). RAMPC, the far end of the line where the
+real columns sit, is sampled at every falling edge, 25 ns after its code
+was set, and compared with the settled level of that code from an
+operating point. The error is stated as a fraction of the step into that code, and the
 bench prints the worst error of each slope region with its code. The limit
 is 0.3 of a step.
 
@@ -23,23 +25,32 @@ part of CI.
 2. Results
 ==========
 
-The table below gives the run on the schematic at ss_cold
-(``signoff sim signoff/slope_adc.toml ramp_settle --corner ss_cold``, the
-command behind ``make ramp-settle``), made with the make-before-break code
-drivers of the DAC. The run before that change, with the same buffer and
-load, is given beside it.
+The table below gives the runs on the schematic of the ramp generator with
+the row's line from the drawn tracks and the buffer's 40 ohm output
+resistor (``make ramp-settle`` at ss_cold, and
+``signoff sim signoff/slope_adc.toml ramp_settle --corner C`` at ss_hot and
+ff_hot, on commit 7238532). The run at ss_cold before the line was drawn,
+with RAMP sampled at the buffer and the 124 columns behind one 60 ohm pi,
+is given beside it.
 
-==========  ======  ===========  =======  ============  =======  ======
-Region      Step    Worst error  At code  Before        At code  Result
-==========  ======  ===========  =======  ============  =======  ======
-1 to 128    1 LSB   -0.121       125      +0.284        125      met
-129 to 192  2 LSB   -0.122       189      +0.151        181      met
-193 to 255  4 LSB   -0.099       193      -0.100        215      met
-==========  ======  ===========  =======  ============  =======  ======
+==========  ======  =======  =======  =======  =============  ======
+Region      Step    ss_cold  ss_hot   ff_hot   Before, ss_c.  Result
+==========  ======  =======  =======  =======  =============  ======
+1 to 128    1 LSB   -0.137   -0.197   -0.063   -0.121         met
+                    (125)    (125)    (125)    (125)
+129 to 192  2 LSB   -0.133   -0.172   -0.047   -0.122         met
+                    (189)    (189)    (181)    (189)
+193 to 255  4 LSB   -0.107   -0.128   -0.037   -0.099         met
+                    (193)    (193)    (193)    (193)
+==========  ======  =======  =======  =======  =============  ======
 
-The limit of 0.3 of a step is the budget of the tap, the ramp line and both
-preamplifier stages together. RAMP alone may use at most 0.2 of a step, so
-that the preamplifier's lag keeps its share, and now uses at most 0.122.
+The code of each worst error is given under it. The limit of 0.3 of a step
+is the budget of the tap, the ramp line and both preamplifier stages
+together. RAMP alone may use at most 0.2 of a step, so that the
+preamplifier's lag keeps its share, and at the far end of the line it uses
+at most 0.137 at ss_cold and 0.197 at ss_hot, where the buffer's resistors
+and the line's metal are slowest. The line and the output resistor add
+0.016 of a step at ss_cold.
 
 3. Discussion
 =============

@@ -61,10 +61,11 @@ The table below lists every row of the specification and of the project
 with its present figure, the worst over the four corners of the locked
 limits (tt, ss_cold, ss_hot, ff_hot). The figures come from `signoff run`
 on both configurations, made by `.ci/run` in a fresh clone of commit
-d2a37d3 with an empty HOME, whose last lines were SIGNOFF PASS for both
+7238532 with an empty HOME, whose last lines were SIGNOFF PASS for both
 configurations. Three of the seven analog blocks are drawn: the preamp,
 the latch and the SR latch. In every whole-circuit and column bench they
-are their extracted layout (capacitance only), while the ramp DAC, ramp
+are their extracted layout (capacitance only), drawn as one 20 um strip
+a column, while the ramp DAC, ramp
 buffer, bias generator and clock buffer are schematics, so signoff marks
 those rows "on the schematic". The whole circuit runs once a corner in the
 conv bench, which also gives the trim's figures at the corner and the
@@ -78,28 +79,28 @@ datasheet (doc/datasheet.rst) gives every corner.
 | conversion | at most 2 codes | 0 codes | all | conv, core extracted | met |
 | boundary1_distinct | at least 1 code | 1 code | all | conv, core extracted | met |
 | boundary2_distinct | at least 1 code | 1 code | all | conv, core extracted | met |
-| boundary1_level | within 0.5 local step | +0.15 local step | ss_cold | conv, core extracted | met |
-| boundary2_level | within 0.5 local step | -0.21 local step | ss_hot | conv, core extracted | met |
+| boundary1_level | within 0.5 local step | -0.07 local step | tt | conv, core extracted | met |
+| boundary2_level | within 0.5 local step | -0.22 local step | ss_cold | conv, core extracted | met |
 | model_agreement | at most 1 code | 0 codes (every conv input, both lists equal) | all | model against the conv frame, core extracted | met |
-| inl | at most 1 local step | 0.20 local step (code 201) | ss_hot | model in conv, set from block runs (core extracted) | met |
-| full_scale | within 3 mV | +0.16 mV after trim (-0.72 mV before, tt) | ss_hot, ff_hot | conv, trim through an extracted column | met |
+| inl | at most 1 local step | 0.20 local step (code 169) | ss_hot | model in conv, set from block runs (core extracted) | met |
+| full_scale | within 3 mV | +0.61 mV after trim (-0.58 mV before, tt) | ff_hot | conv, trim through an extracted column | met |
 | trim_step | at most 1 mV | 0.85 mV | ss_cold | conv, RAMP in hold mode, schematic | met |
-| power | at most 0.8 mW | 0.626 mW | tt | conv, core extracted | met |
+| power | at most 0.8 mW | 0.620 mW | tt | conv, core extracted | met |
 | flow_violations | 0 | 0 | | stock flow, sky130hd, 128 columns | met |
 | flow_setup | at least 0 ns | +7.84 ns | slow and fast | stock flow, 5% derate, TRIP at 42.5 ns | met |
 | flow_hold | at least 0 ns | +0.24 ns | slow and fast | stock flow, 5% derate | met |
-| offset | within 4 mV at 3 sigma | -1.98 to +2.47 mV | ss_cold, ss_hot | offset, core extracted, 30 seeds | met |
-| offset (core) | within 4 mV at 3 sigma | -1.88 to +2.27 mV | tt | comparator_core, extracted, 30 seeds | met |
-| noise (stretch) | at most 0.5 mV rms | 0.38 mV rms, kT/C 0.014 mV | ff_hot | noise, core extracted, .noise | met |
-| buffer_phase_margin | at least 55 deg | 67.5 deg | ss_cold | buffer_ac, schematic | met |
+| offset | within 4 mV at 3 sigma | -2.28 to +2.04 mV | ss_cold | offset, core extracted, 30 seeds | met |
+| offset (core) | within 4 mV at 3 sigma | -2.18 to +1.98 mV | tt | comparator_core, extracted, 30 seeds | met |
+| noise (stretch) | at most 0.5 mV rms | 0.37 mV rms, kT/C 0.014 mV | ff_hot | noise, core extracted, .noise | met |
+| buffer_phase_margin | at least 55 deg | 69.5 deg | ss_cold | buffer_ac, schematic, row's line from the drawn tracks | met |
 | bias_startup | at least 1.0 uA | 1.70 uA | ss_cold | startup, schematic, bias lines of 128 columns | met |
 | logic_bench | 0 failures | 0, TRIP at 40 and 49.5 ns | | Icarus, ideal model | met |
 | logic_reset | 0 unknown outputs | 0 | | Icarus, ideal model | met |
-| latch_offset (project row) | at most 10 mV sigma | 5.23 mV | tt | latch_offset, extracted latch, 30 seeds | met |
-| latch_delay (project row) | at most 15 ns | 14.8 ns (11.7, 11.7 and 9.2 at tt, ss_hot, ff_hot) | ss_cold | latch_delay, extracted latch and SR latch, 1 mV | met |
+| latch_offset (project row) | at most 10 mV sigma | 6.36 mV | tt | latch_offset, extracted latch, 30 seeds | met |
+| latch_delay (project row) | at most 15 ns | 13.6 ns (10.9, 11.2 and 8.6 at tt, ss_hot, ff_hot) | ss_cold | latch_delay, extracted latch and SR latch, 1 mV | met |
 | model_missing_codes, model_code_order (project rows) | 0 | 0 codes, 0 conversions | all | model in conv | met |
 | dac_missing_codes (project row) | 0 | 0 codes | tt | dac_codes, model on the DAC's settled levels, schematic | met |
-| DRC, LVS, extraction of the core | clean, match | DRC clean, LVS match (preamp 9950 um2, latch 484, sr_latch 562) | | comparator_core | met |
+| DRC, LVS, extraction of the core | clean, match | DRC clean, LVS match (preamp 3160 um2, latch 333, sr_latch 442, four abutted columns 16059) | | comparator_core | met |
 
 The four planted faults are caught in the same run: a start-up injector
 pulled to vn fails bias_startup, a drain strap across the common-centroid
@@ -114,7 +115,7 @@ Figures of the datasheet that no row holds, each from the run named:
 |---|---|---|
 | power-up time, supply rise to a far-end column tail within 1% | 90 to 122 us | startup, schematic, sign-off run |
 | row noise referred to PIX, codes 128 and 255 | 0.27 to 0.35 and 0.30 to 0.39 mV rms | make row-noise, schematic, .noise estimate |
-| RAMP settling at the falling edge, ss_cold | at most 0.122 of a step (code 189) | make ramp-settle, schematic |
+| RAMP settling at the falling edge, at the far end of the row's line | at most 0.137 of a step at ss_cold (code 125), 0.197 at ss_hot, 0.063 at ff_hot | make ramp-settle and ramp_settle at ss_hot and ff_hot, schematic, commit 7238532 |
 | ends of the trim range (VREFHI 0.638, 0.663 and 0.6625 V, at tt, ss_cold and ss at 1.9 V and -20 C) | trim codes 63, 1 and 2, every ideal code, boundary errors within 0.26 step, model INL within 0.24 step | make trim-range and make trim-range-probe, core extracted, INL from the model |
 | frame | 307 clocks, 15.35 us at 20 MHz | design |
 
@@ -128,25 +129,24 @@ generator.
 
 ### CI time
 
-`.ci/run` in a fresh clone of commit d2a37d3, with an empty HOME and a
-read-only copy of shared/ beside it, took 31.0 minutes of wall time on 8
-cores and 136.9 CPU minutes (user and system time of the run and its
+`.ci/run` in a fresh clone of commit 7238532, with an empty HOME and a
+read-only copy of shared/ beside it, took 32.7 minutes of wall time on 8
+cores and 143.0 CPU minutes (user and system time of the run and its
 children, from /usr/bin/time), against a budget of 220 CPU minutes and an
-aim of 30 minutes. Three other jobs of about one core each (layout checks
-and short bench runs) shared the machine. The comparator_core
-configuration ended after 7.4 minutes. In the whole circuit's, the conv
-runs at tt, ss_cold and ss_hot started first and ended after 10.3 to 10.7
-minutes, and conv at ff_hot then took 10.7 minutes beside the flow (9.7
-minutes on three threads) and the offset samples. The 120 offset samples
-ran one corner after another from minute 10.7 to minute 27, and the rows
-ended at minute 29.5, the planted faults 1.3 minutes later. The longest
-parts in CPU time were the four conv runs (about 18 CPU minutes each, of
-which the frame 8.5 to 9.0), the offset samples of the two configurations
-and the flow (24.1 CPU minutes). The same circuits and benches ran 1.6 times
-faster here than on the machine of the run of commit 290c0c4 (50.2
-minutes, 217.6 CPU minutes, frames of 14.4 to 20.4 CPU minutes), so CPU
-figures hold for the machine that made them. The budget of 220 CPU minutes
-is met, and the wall time stays listed in signoff/pending (ci_time).
+aim of 30 minutes. Nothing else ran on the machine. The comparator_core
+configuration, now with the four-column array, ended after 8.3 minutes.
+In the whole circuit's, the conv runs at tt, ss_cold and ss_hot started
+first and ended after 10.8 to 11.4 minutes, and conv at ff_hot then took
+10.8 minutes beside the flow (9.6 minutes on three threads) and the offset
+samples. The 120 offset samples ran one corner after another from minute
+11.4 to minute 28.5, and the rows ended at minute 31.2, the planted faults
+1.4 minutes later. The longest parts in CPU time were the four conv runs
+(16 to 19 CPU minutes each, of which the frame 8.8 to 9.4), the offset
+samples of the two configurations and the flow (24.0 CPU minutes). The
+budget of 220 CPU minutes is met, and the wall time stays listed in
+signoff/pending (ci_time). The fresh-clone run of commit d2a37d3, before
+the 20 um strip, took 31.0 minutes and 136.9 CPU minutes on the same
+machine.
 
 ## Running it
 
