@@ -287,25 +287,25 @@ Parameter                              Min       Typ       Max       Unit    Sou
 =====================================  ========  ========  ========  ======  ======================
 resolution                             8 bits over a 9-bit range             design
 LSB                                              1.953               mV      design
-full scale, 508 LSB after trim         992.24    992.24    992.35    mV      conv, through a column
+full scale, 508 LSB after trim         992.38    992.38    992.80    mV      conv, through a column
 conversion time (frame)                          15.35               us      design, 20 MHz clock
-INL                                    0.06      0.15      0.20      steps   model
-DNL                                    0.09      0.11      0.11      widths  model
-boundary 1 level error                 -0.09     -0.09     +0.15     steps   conv
-boundary 2 level error                 -0.21     -0.20     -0.04     steps   conv
-offset, 3 sigma range of 30 samples    -1.98               +2.47     mV      offset
-input noise (.noise estimate)          0.29      0.33      0.38      mV rms  noise
+INL                                    0.06      0.09      0.20      steps   model
+DNL                                    0.06      0.16      0.16      widths  model
+boundary 1 level error                 -0.07     -0.07     +0.02     steps   conv
+boundary 2 level error                 -0.22     -0.18     -0.07     steps   conv
+offset, 3 sigma range of 30 samples    -2.28               +2.04     mV      offset
+input noise (.noise estimate)          0.28      0.32      0.37      mV rms  noise
 row noise at code 255 (.noise)         0.30      0.31      0.39      mV rms  row_noise
-chain gain from PIX                    22.2      26.9      32.4              noise
-latch and SR latch delay, 1 mV         9.2       11.7      14.8      ns      latch_delay
+chain gain from PIX                    22.0      26.7      32.3              noise
+latch and SR latch delay, 1 mV         8.6       10.9      13.6      ns      latch_delay
 trim step                              0.82      0.84      0.85      mV      conv, RAMP
-buffer phase margin                    67.5      70.1      72.8      deg     buffer_ac
+buffer phase margin                    69.5      71.1      76.3      deg     buffer_ac
 power-up time                          90        106       122       us      startup
-power, ramp generator and one column   0.497     0.626     0.828     mW      conv
+power, ramp generator and one column   0.490     0.620     0.822     mW      conv
 =====================================  ========  ========  ========  ======  ======================
 
 The power row of the specification holds at tt, where it is stated. At
-ff_hot the same slice draws 0.828 mW. The row noise comes from
+ff_hot the same slice draws 0.822 mW. The row noise comes from
 `make row-noise` (section 4.4), not from the sign-off run.
 
 4.2 Rows of the specification
@@ -323,16 +323,15 @@ conversion_typical     at most 1 code      0 codes                       tt     
 conversion             at most 2 codes     0 codes                       all       met
 boundary1_distinct     at least 1 code     1 code                        all       met
 boundary2_distinct     at least 1 code     1 code                        all       met
-boundary1_level        within 0.5 step     +0.15 step                    ss_cold   met
-boundary2_level        within 0.5 step     -0.21 step                    ss_hot    met
-offset                 within 4 mV, 3 sd   -1.98 to +2.47 mV             ss_cold,  met
-                                                                         ss_hot
-noise (stretch)        at most 0.5 mV rms  0.38 mV rms                   ff_hot    met
-full_scale             within 3 mV         +0.16 mV                      ss_hot    met
+boundary1_level        within 0.5 step     -0.07 step                    tt        met
+boundary2_level        within 0.5 step     -0.22 step                    ss_cold   met
+offset                 within 4 mV, 3 sd   -2.28 to +2.04 mV             ss_cold   met
+noise (stretch)        at most 0.5 mV rms  0.37 mV rms                   ff_hot    met
+full_scale             within 3 mV         +0.61 mV                      ff_hot    met
 trim_step              at most 1 mV        0.85 mV                       ss_cold   met
-buffer_phase_margin    at least 55 deg     67.5 deg                      ss_cold   met
+buffer_phase_margin    at least 55 deg     69.5 deg                      ss_cold   met
 bias_startup           at least 1.0 uA     1.70 uA                       ss_cold   met
-power                  at most 0.8 mW      0.626 mW                      tt        met
+power                  at most 0.8 mW      0.620 mW                      tt        met
 inl                    at most 1 step      0.20 step (model)             ss_hot    met
 model_agreement        at most 1 code      0 codes                       all       met
 logic_bench            0 failures          0                             (none)    met
@@ -340,8 +339,8 @@ logic_reset            0 outputs           0                             (none) 
 flow_violations        0                   0                             (none)    met
 flow_setup             at least 0 ns       +7.84 ns                      slow/fast met
 flow_hold              at least 0 ns       +0.24 ns                      slow/fast met
-latch_offset (own)     at most 10 mV, sd   5.23 mV                       tt        met
-latch_delay (own)      at most 15 ns       14.8 ns                       ss_cold   met
+latch_offset (own)     at most 10 mV, sd   6.36 mV                       tt        met
+latch_delay (own)      at most 15 ns       13.6 ns                       ss_cold   met
 model_missing_codes    0 codes (own)       0 (model)                     all       met
 model_code_order       0 (own)             0 (model)                     all       met
 dac_missing_codes      0 codes (own)       0 (model, DAC levels)         tt        met
@@ -358,35 +357,35 @@ Figure                                  tt          ss_cold     ss_hot      ff_h
 ======================================  ==========  ==========  ==========  ==========
 trim code chosen at 27 C, 1.8 V         33          33          33          33
 conv codes, 8 columns                   ideal       ideal       ideal       ideal
-boundary 1 error, steps                 -0.09       +0.15       +0.03       -0.01
-boundary 2 error, steps                 -0.20       -0.17       -0.21       -0.04
-chain gain from PIX (noise)             26.9        32.4        31.1        22.2
-output time constant, ns                9.2         9.3         9.8         8.8
-input noise, mV rms                     0.33        0.29        0.35        0.38
+boundary 1 error, steps                 -0.07       -0.02       +0.01       +0.02
+boundary 2 error, steps                 -0.18       -0.22       -0.21       -0.07
+chain gain from PIX (noise)             26.7        32.3        30.9        22.0
+output time constant, ns                9.6         9.6         10.1        9.2
+input noise, mV rms                     0.32        0.28        0.34        0.37
 kT/C of the AZO sample, mV              0.011       0.008       0.010       0.014
-code 0 trip point, mV                   -0.09       -0.06       -0.13       -0.08
-code 255 trip point, mV                 992.15      992.22      992.21      992.27
-full scale before trim, mV              -0.72       -0.71       -0.60       -0.66
-full scale after trim, mV               +0.05       +0.09       +0.16       +0.16
+code 0 trip point, mV                   +0.08       +0.17       +0.17       +0.04
+code 255 trip point, mV                 992.46      992.55      992.62      992.84
+full scale before trim, mV              -0.58       -0.61       -0.49       -0.16
+full scale after trim, mV               +0.19       +0.19       +0.27       +0.61
 trim step, mV                           0.84        0.85        0.82        0.84
-phase margin, deg                       70.1        67.5        72.8        69.1
-crossover, MHz                          31.8        36.1        26.6        22.2
+phase margin, deg                       71.1        69.5        76.3        69.7
+crossover, MHz                          32.2        36.3        26.4        22.5
 master current, uA                      2.05        1.70        2.05        2.57
 power-up time, far-end tail, us         106         122         107         90
-latch and SR latch delay, 1 mV, ns      11.7        14.8        11.7        9.2
-power, mW                               0.626       0.497       0.595       0.828
-INL (model), local steps                0.15        0.17        0.20        0.06
-INL at code (model)                     193         169         201         1
-DNL (model), code widths                0.11        0.11        0.11        0.09
-model column gain                       0.9995      0.9995      0.9995      0.9995
-model column offset, mV                 -0.23       -0.23       -0.22       -0.23
-model preamp tau, ns                    9.2         9.3         9.8         8.8
-model trip delay, ns                    12.1        15.6        12.6        9.8
+latch and SR latch delay, 1 mV, ns      10.9        13.6        11.2        8.6
+power, mW                               0.620       0.490       0.588       0.822
+INL (model), local steps                0.09        0.15        0.20        0.06
+INL at code (model)                     128         193         169         1
+DNL (model), code widths                0.16        0.14        0.14        0.06
+model column gain                       1.0000      1.0000      1.0000      1.0000
+model column offset, mV                 -0.23       -0.23       -0.23       -0.23
+model preamp tau, ns                    9.6         9.6         10.1        9.2
+model trip delay, ns                    10.7        13.0        10.7        8.4
 model against transistors, codes        0           0           0           0
-offset at dV = 0, mean, mV (samples)    -0.15 (30)  -0.13 (30)  -0.06 (30)  -0.15 (30)
-offset at dV = 0, sigma, mV             0.27        0.24        0.24        0.27
-offset at dV = 1 V, mean, mV (samples)  +0.15 (30)  +0.15 (30)  +0.22 (30)  +0.13 (30)
-offset at dV = 1 V, sigma, mV           0.70        0.74        0.75        0.72
+offset at dV = 0, mean, mV (samples)    -0.12 (30)  -0.15 (30)  -0.19 (30)  -0.13 (30)
+offset at dV = 0, sigma, mV             0.25        0.19        0.23        0.28
+offset at dV = 1 V, mean, mV (samples)  -0.15 (30)  -0.25 (30)  -0.27 (30)  -0.13 (30)
+offset at dV = 1 V, sigma, mV           0.68        0.68        0.66        0.70
 ======================================  ==========  ==========  ==========  ==========
 
 The inputs of conv sit half a local step either side of each slope
@@ -597,11 +596,14 @@ sr_latch    VDDA, VSSA, SR_RST, VDDA                          0.6, 3.0
 ==========  ================================================  ===========
 
 Each column joins its supply straps through a met4 riser a rail (VSSA on
-the left, VDDA on the right), and met5 bands across the strip, 69.9 um of
-each rail a column, carry the row's 3.84 mA. Fed at both ends of the row,
-a rail drops at most 0.45 mV at tt (1.8 mV fed at one end), computed from
-the drawn widths with the kit's 0.0285 ohm/sq of met5 and 0.047 ohm/sq of
-met3.
+the left, VDDA on the right), and met5 bands across the strip carry the
+row's 3.84 mA: 21.6 um of VDDA and 23.8 um of VSSA a column, over the
+latch and the SR latch and, in the preamp, only over its supply straps, so
+that the gain stages carry no wiring that the preamp's own extraction
+lacks. Fed at both ends of the row, a rail drops at most 1.2 mV at tt
+(4.9 mV fed at one end), computed from the drawn widths with the kit's
+0.0285 ohm/sq of met5 and 0.047 ohm/sq of met3, so VDDA and VSSA must be
+fed at both ends.
 
 The first-stage input pair is interdigitated ABBAABBA on one diffusion with
 a dummy finger at each end, and the second pair ABBA. The four 200 fF
@@ -622,7 +624,7 @@ preamp         20.0 x 158.0    3160         377 fF     clean   match
 latch          20.0 x 16.7     333          44 fF      clean   match
 sr_latch       20.0 x 22.1     442          67 fF      clean   match
 column         20.0 x 200.7    4015
-column_array4  80.0 x 200.7    16059        2282 fF    clean   match
+column_array4  80.0 x 200.7    16059        2101 fF    clean   match
 =============  ==============  ===========  =========  ======  =====
 
 The four-column array is listed only so that DRC and LVS judge the joins
@@ -734,7 +736,7 @@ delay of 16.5 ns and 1 ns of margin), so that the slack covers the path
 from each column pin to its sampling flop. It is run with the product's
 128 columns, at a core utilisation of 35% and a placement density of 0.50,
 which let detailed routing converge in a few passes. The results are
-listed below (flow bench of the fresh-clone run of commit d2a37d3, 9.7
+listed below (flow bench of the fresh-clone run of commit 3cf4c86, 9.7
 minutes on three threads).
 
 =====================================  ====================
@@ -757,7 +759,7 @@ below, and signoff/comparator_core.toml (kind analog) runs the drawn core's
 DRC, LVS, extraction and its own offset row. The sign-off run is
 `make test` (both configurations side by side), made by `.ci/run` in a
 fresh clone of the commit with an empty HOME. The figures of sections 4 to
-9 come from the run of commit d2a37d3, whose last lines were SIGNOFF PASS
+9 come from the run of commit 3cf4c86, whose last lines were SIGNOFF PASS
 for both configurations.
 
 =============  ==================================================================
@@ -765,7 +767,8 @@ Bench          What it runs
 =============  ==================================================================
 conv           benches/conv.py: the production trim's reference conversions
                at 27 C and 1.8 V, then one frame of the slice with five more
-               columns and 119 lumped ones at the chosen code, the logic
+               columns at the far end of the line of 119 lumped ones at
+               the chosen code, the logic
                through d_cosim, eight inputs across both boundaries and the
                range read from DOUT, three decision levels from the latch
                inputs; beside the frame, RAMP at every falling edge of a
@@ -815,24 +818,24 @@ counter_kept_through_hold        the column counter is cleared only by      logi
 Each fault failed its row in the sign-off run: the start-up fault at
 ss_cold, the layout fault in LVS, the DAC fault with 32 missing codes at
 tt, and the logic fault with failures of the logic bench. The faults took
-1.3 minutes.
+1.4 minutes.
 
 The times of the sign-off run are listed below. signoff starts the runs in
 the order of the locked rows, so the whole circuit starts first. The
 whole circuit's configuration runs three benches at a time and the core's
 one, so that no more than eight processes run: a conv run holds two
 ngspice processes and the flow three threads. The conv runs at tt, ss_cold
-and ss_hot started at once and ended after 10.3 to 10.7 minutes, and conv
+and ss_hot started at once and ended after 10.7 to 11.3 minutes, and conv
 at ff_hot then ran beside the flow and the offset samples. `.ci/run` took
-31.0 minutes of wall time and 136.9 CPU minutes, against a budget of 220
+33.0 minutes of wall time and 144.3 CPU minutes, against a budget of 220
 CPU minutes and an aim of 30 minutes (README, signoff/pending).
 
 =============  ==========================================================
 Bench          Time a corner in the sign-off run
 =============  ==========================================================
-conv           10.3 to 10.7 min wall, about 18 CPU min: trim reading 1.6
-               to 1.7, frame 8.5 to 9.0, block runs beside it 5.5 to 7.5
-flow           9.7 min wall, 24.1 CPU min, three threads, no corners
+conv           10.7 to 11.6 min wall, 17 to 19 CPU min: trim reading 1.6
+               to 1.8, frame 8.8 to 9.7, block runs beside it 5.9 to 7.6
+flow           9.7 min wall, 24.2 CPU min, three threads, no corners
 offset         5 to 15 CPU s a sample
 dac_codes      1.2 min, tt only
 startup        under 1 min (160 us with the bias lines of 128 columns)

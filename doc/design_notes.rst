@@ -883,9 +883,15 @@ The column joins each supply's straps through a met4 riser at its side and
 carries the row's current on met5 bands. The first bands put VDDA over the
 first channel and ran the VDDA riser beside the reference capacitor XCref1,
 which raised gref's capacitance to VDDA by 2.7 fF against 0.6 fF for gsum.
-The band over the first channel is VSSA now, to which the reference plates
-already connect, and the VDDA riser stops at its last via. The difference
-of the two gates to VDDA is back to 0.78 fF.
+The band over the first channel was made VSSA, to which the reference
+plates already connect, and the VDDA riser stops at its last via, so the
+difference of the two gates to VDDA came back to 0.78 fF. The extraction of
+the four-column array then showed the bands over the second stage adding
+about 5.5 fF to each of its outputs (o2s 21.3 fF in the array against 15.9
+in the preamp's own extraction), which every bench would miss, since the
+benches simulate the cells' own extractions. Over the preamp the bands now
+cover only its supply straps, 21.6 um of VDDA and 23.8 um of VSSA a column
+in all, and o2s carries 16.5 fF in the array.
 
 12.8 AZI beside VBP
 -------------------

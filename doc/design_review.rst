@@ -403,7 +403,7 @@ the figures of the runs named in the datasheet, section 10.
      - degrades landing margin
      - The frames and the flow are listed first, and the core's configuration runs beside the whole circuit's.
      - CI time recorded in the README
-     - open. The frames of conv, boundary and agreement became one conv run a corner (cases F1 and G1 to G5). The fresh-clone run of commit d2a37d3 took 31.0 minutes of wall time and 136.9 CPU minutes (README; 50.2 and 217.6 for commit 290c0c4 on a slower machine), so the aim of 30 minutes is still missed and stays listed as ci_time in signoff/pending.
+     - open. The frames of conv, boundary and agreement became one conv run a corner (cases F1 and G1 to G5). The fresh-clone run of commit 3cf4c86 took 33.0 minutes of wall time and 144.3 CPU minutes (README; 31.0 and 136.9 for commit d2a37d3, and 50.2 and 217.6 for commit 290c0c4 on a slower machine), so the aim of 30 minutes is still missed and stays listed as ci_time in signoff/pending.
 
 8. Review of the integration change
 ===================================
@@ -441,7 +441,7 @@ input pair.
      - degrades landing margin
      - Longest runs first.
      - CI time recorded
-     - open for the wall time. One frame a corner replaces twelve frames, and CI took 136.9 CPU minutes against the budget of 220 and 31.0 minutes of wall time (fresh-clone run of commit d2a37d3). The frame itself takes 8.5 to 9.0 CPU minutes (frame_cpu_time and ci_time in signoff/pending).
+     - open for the wall time. One frame a corner replaces twelve frames, and CI took 144.3 CPU minutes against the budget of 220 and 33.0 minutes of wall time (fresh-clone run of commit 3cf4c86). The frame itself takes 8.8 to 9.7 CPU minutes (frame_cpu_time and ci_time in signoff/pending).
    * - I4
      - Row noise read at code c alone shows 71% of the noise that a decision sees.
      - misleading noise figure
@@ -480,7 +480,7 @@ figures of the runs named.
      - degrades landing margin
      - One conv run a corner gives the conv, boundary, agreement, trim and model figures, and the locked rows start it first.
      - fresh-clone CI time in the README; start times in the sign-off logs
-     - open for the wall time. The fresh-clone run of commit d2a37d3 took 136.9 CPU minutes and 31.0 minutes of wall time, and the conv runs started at 0 minutes (ci_time in signoff/pending).
+     - open for the wall time. The fresh-clone run of commit 3cf4c86 took 144.3 CPU minutes and 33.0 minutes of wall time, and the conv runs started at 0 minutes (ci_time in signoff/pending).
    * - F2
      - The plan gave code 8 for a span of 1012.03 mV, while the divider's law gives code 7, which the trim returns.
      - misleading test
@@ -492,7 +492,7 @@ figures of the runs named.
      - misleading record
      - States written from the runs.
      - this table
-     - fixed. Both states name the fresh-clone run of commit d2a37d3.
+     - fixed. Both states name the fresh-clone run of commit 3cf4c86.
    * - F4
      - The flow's constraints gave TRIP an arrival of 25 + 15 ns, the budget, while a crossing recorded 16.5 ns.
      - misleading slack
@@ -592,7 +592,7 @@ cases below were found. The states give the figures of the runs named.
      - blocks a row in silicon
      - Each column joins its supply straps through a met4 riser a rail and carries the row's current on met5 bands across the strip. VDDA and VSSA are fed at both ends of the row (datasheet, section 2).
      - the script's printed met5 width; LVS of the four-column array with no joined supplies; drop computed from the drawn widths
-     - fixed in the drawing. 69.9 um of met5 a rail, 0.95 ohm over the row with the met3 straps, 0.45 mV of drop fed at both ends and 1.8 mV at one end (tt, computed). The benches carry no supply resistance.
+     - fixed in the drawing. 21.6 um of met5 for VDDA and 23.8 um for VSSA a column, 2.5 ohm over the row with the met3 straps, 1.2 mV of drop fed at both ends and 4.9 mV at one end (tt, computed), so both ends are fed (datasheet, section 2). The benches carry no supply resistance.
    * - J2
      - The change's text listed no lumped pixel node on the row's line, which would drop the row's transfer step to 3% of its charge.
      - misleading figure
@@ -604,7 +604,7 @@ cases below were found. The states give the figures of the runs named.
      - degrades a margin
      - RAMP's neighbours are the VSSA strap and the cell's top edge. AZI runs between VCMI and azib, off VBP (Design notes, section 12.8). LCLK and VBN are 2.1 um apart.
      - extracted preamp and latch couplings
-     - fixed. AZI to VBP 0.15 fF (2.42 before), RAMP to any control track under 0.1 fF, extracted. The lumped columns' track capacitance is to the substrate only.
+     - fixed for RAMP and VBP: AZI to VBP 0.15 fF (2.42 before), RAMP to any control track under 0.01 fF, extracted. Open for VBN (signoff/pending, vbn_clock_coupling): LCLK couples 0.65 fF a column to VBN in the extracted latch, about 83 fF over the row, which swings VBN by about 6 mV either way at the clock, a sixth of the latch tail at each falling edge, while the benches carry nine columns' share. The lumped columns' track capacitance is to the substrate only.
    * - J4
      - A bench that joins RAMP straight to RAMPC puts the real columns back at the near end, and every row still passes.
      - misleading figure
@@ -634,7 +634,7 @@ cases below were found. The states give the figures of the runs named.
      - degrades a margin
      - The ramp's settling measured at ss_hot and ff_hot as well, and the boundary rows read at all four corners.
      - make ramp-settle at ss_cold; ramp_settle at ss_hot and ff_hot; conv's b2_error_steps
-     - recorded (datasheet, section 5.2).
+     - recorded. At the far end of the line the ramp leaves at most 0.137, 0.197 and 0.063 of a step at ss_cold, ss_hot and ff_hot (Ramp settling runs, commit 7238532), and conv's second boundary reads -0.18, -0.22, -0.21 and -0.07 local step at tt, ss_cold, ss_hot and ff_hot (sign-off run), within the plan's 0.25. The excess over the linear budget was there before the line (0.121 at ss_cold) and is not traced yet.
    * - B2
      - RAMP's DC output resistance is now the 40 ohm resistor (up to about 73 ohm with its contacts), so a DC load at RAMP moves a reading there.
      - misleading figure

@@ -61,7 +61,7 @@ The table below lists every row of the specification and of the project
 with its present figure, the worst over the four corners of the locked
 limits (tt, ss_cold, ss_hot, ff_hot). The figures come from `signoff run`
 on both configurations, made by `.ci/run` in a fresh clone of commit
-7238532 with an empty HOME, whose last lines were SIGNOFF PASS for both
+3cf4c86 with an empty HOME, whose last lines were SIGNOFF PASS for both
 configurations. Three of the seven analog blocks are drawn: the preamp,
 the latch and the SR latch. In every whole-circuit and column bench they
 are their extracted layout (capacitance only), drawn as one 20 um strip
@@ -129,20 +129,20 @@ generator.
 
 ### CI time
 
-`.ci/run` in a fresh clone of commit 7238532, with an empty HOME and a
-read-only copy of shared/ beside it, took 32.7 minutes of wall time on 8
-cores and 143.0 CPU minutes (user and system time of the run and its
+`.ci/run` in a fresh clone of commit 3cf4c86, with an empty HOME and a
+read-only copy of shared/ beside it, took 33.0 minutes of wall time on 8
+cores and 144.3 CPU minutes (user and system time of the run and its
 children, from /usr/bin/time), against a budget of 220 CPU minutes and an
 aim of 30 minutes. Nothing else ran on the machine. The comparator_core
-configuration, now with the four-column array, ended after 8.3 minutes.
+configuration, now with the four-column array, ended after 8.2 minutes.
 In the whole circuit's, the conv runs at tt, ss_cold and ss_hot started
-first and ended after 10.8 to 11.4 minutes, and conv at ff_hot then took
-10.8 minutes beside the flow (9.6 minutes on three threads) and the offset
+first and ended after 10.7 to 11.3 minutes, and conv at ff_hot then took
+11.6 minutes beside the flow (9.7 minutes on three threads) and the offset
 samples. The 120 offset samples ran one corner after another from minute
-11.4 to minute 28.5, and the rows ended at minute 31.2, the planted faults
+11.3 to minute 28.8, and the rows ended at minute 31.4, the planted faults
 1.4 minutes later. The longest parts in CPU time were the four conv runs
-(16 to 19 CPU minutes each, of which the frame 8.8 to 9.4), the offset
-samples of the two configurations and the flow (24.0 CPU minutes). The
+(17 to 19 CPU minutes each, of which the frame 8.8 to 9.7), the offset
+samples of the two configurations and the flow (24.2 CPU minutes). The
 budget of 220 CPU minutes is met, and the wall time stays listed in
 signoff/pending (ci_time). The fresh-clone run of commit d2a37d3, before
 the 20 um strip, took 31.0 minutes and 136.9 CPU minutes on the same
