@@ -826,7 +826,10 @@ at its top edge, the latch, and the SR latch with TRIP leaving at its
 bottom edge, 2.0 um apart and joined by met2 bars. The global nets cross
 every cell on met3 tracks from edge to edge, so 128 strips abut into a row
 of 2.56 mm. The notes below are the failures met while drawing it and
-wiring the benches from it.
+wiring the benches from it. Every capacitance below is from Magic's
+extraction (capacitance only) in `signoff run signoff/comparator_core.toml`
+of the drawing named, and every time from the bench named, with the core
+extracted and the ramp generator as its schematic.
 
 12.1 n-tap at the side edge
 ---------------------------
@@ -936,4 +939,5 @@ and on xn and xp (1.4 against 3.0 fF), so its delay with 1 mV at its input
 fell from 14.8 to 13.6 ns at ss_cold. Its offset sigma at tt rose from 5.2
 to 6.4 mV for the sign-off seed (5.7 to 5.1 and 5.7 to 6.7 mV for two more
 seeds, 30 samples each), while its systematic part fell from -3.4 to
-+0.5 mV. The limit is 10 mV.
++0.5 mV. The limit is 10 mV. These are latch_offset runs on the extracted latch and
+SR latch.

@@ -165,8 +165,7 @@ MIRROR = db.DTrans(db.DTrans.M90, db.DVector(PITCH, 0))
 PIN_P, PIN_N, PIN_HOLD, PIN_TRIP = 8.5, 11.5, 3.0, 10.0  # pin centres on the top and bottom edges
 
 # preamp
-WIDTH = 20.0
-MIDDLE = WIDTH / 2
+MIDDLE = PITCH / 2
 VSSA_LANE = (0.5, 0.8)     # met1 joining the VSSA tap rails
 VDDA_LANE = (19.2, 19.5)   # met1 joining the VDDA tap rails
 LANE = 0.28                # met2 riser width
@@ -176,7 +175,6 @@ TRACK_WIDTH = {"AZI": 0.6, "AZM": 0.6, "AZO": 0.6, "VBP": 1.0, "VCMI": 1.0, "VCM
 R_PITCH = 1.0              # one rpm over every segment of a block
 
 # lanes and device positions of the preamp
-DECP_X, DECN_X, AZO_X = 8.5, 11.5, 3.0
 OUTER_X = MIDDLE - SEGMENTS * R_PITCH          # outer resistor ends, outputs
 INPUT_X = (1.0, 5.9, 10.8, 15.7)               # capm of ref2, pix, ramp, ref1
 GREF_X = 3.6
@@ -204,11 +202,8 @@ class Drawing:
         self.layout.dbu = 0.001
         self.cell = self.layout.create_cell(name)
         self.transform = db.DTrans()
-        self.mirror = None
 
     def box(self, layer, x1, y1, x2, y2):
-        if self.mirror is not None:
-            x1, x2 = self.mirror - x1, self.mirror - x2
         index = self.layout.layer(*LAYERS[layer])
         box = self.transform * db.DBox(x1, y1, x2, y2)
         box = db.DBox(snap(box.left), snap(box.bottom), snap(box.right), snap(box.top))
@@ -535,10 +530,6 @@ def centre_y(box):
     return (box[1] + box[3]) / 2
 
 
-def mirrored(box):
-    return WIDTH - box[2], box[1], WIDTH - box[0], box[3]
-
-
 # ============================================================================
 # preamp
 # ============================================================================
@@ -591,7 +582,7 @@ def preamp():
         top = channel(y_n + 1.25, [*passing, level, control, control_b])
         y_p = top + 0.83
         vdd = d.inner_rail(y_p + 1.4, "n")
-        d.box("nwell", 0, y_p - 0.7, WIDTH, vdd[3] + 0.3)
+        d.box("nwell", 0, y_p - 0.7, PITCH, vdd[3] + 0.3)
 
         n_cols, p_cols, gate = d.column_pair(x_driver, y_n, y_p, size[driver[0]], size[driver[1]])
         d.strap(n_cols[0], vss[3] - 0.1)
@@ -672,15 +663,12 @@ def preamp():
         """The left load is the mirror image of the right one, so both keep
         the drain outside and the gate inside. Returns (drain, gate) pins."""
         pins = []
-        for name, mirror in zip(names, (True, False)):
+        for name, frame in zip(names, (MIRROR, db.DTrans())):
             w, l = size[name][:2]
-            d.mirror = WIDTH if mirror else None
-            columns, gate = d.mosfet(LOAD_X, y, w, l, 1, "n", lvt=True, gate_side=gate_side)
-            d.strap(columns[0], rail_y)
-            d.mirror = None
-            if mirror:
-                columns, gate = [mirrored(pin) for pin in columns], mirrored(gate)
-            pins.append((columns[1], gate))
+            with d.placed(frame):
+                columns, gate = d.mosfet(LOAD_X, y, w, l, 1, "n", lvt=True, gate_side=gate_side)
+                d.strap(columns[0], rail_y)
+            pins.append((moved(frame, columns[1]), moved(frame, gate)))
         return pins
 
     # ------------------------------------------------------------------------
@@ -721,11 +709,11 @@ def preamp():
     # ========================================================================
     rails = []
     vss, vdd = clamps(0.5, "AZO", "VCML", "azob", ("XMaon", "XMaop"), 4.6,
-                      [("XS3pn", "XS3pp", 7.2, DECP_X), ("XS3nn", "XS3np", 10.2, DECN_X)])
+                      [("XS3pn", "XS3pp", 7.2, PIN_P), ("XS3nn", "XS3np", 10.2, PIN_N)])
     rails += [vss, vdd]
-    d.box("met2", AZO_X - 0.2, 0, AZO_X + 0.2, tracks["AZO"] + 0.185)
-    d.via2(AZO_X, tracks["AZO"])
-    d.label("met2", "AZO", AZO_X, 0.2)
+    d.box("met2", PIN_HOLD - 0.2, 0, PIN_HOLD + 0.2, tracks["AZO"] + 0.185)
+    d.via2(PIN_HOLD, tracks["AZO"])
+    d.label("met2", "AZO", PIN_HOLD, 0.2)
 
     # ========================================================================
     # Second resistors under the output storage
@@ -739,8 +727,8 @@ def preamp():
     y_c2 = y_r + 1.0
     unit = size["XC2s"][0] + 0.4
     storage = {}
-    for name, x, pin_x, net in (("XC2s", MIDDLE - 0.7 - unit, DECP_X, "DECP"),
-                                ("XC2r", MIDDLE + 0.7, DECN_X, "DECN")):
+    for name, x, pin_x, net in (("XC2s", MIDDLE - 0.7 - unit, PIN_P, "DECP"),
+                                ("XC2r", MIDDLE + 0.7, PIN_N, "DECN")):
         plate, storage[name] = d.mim(x, y_c2, *size[name][:2])
         y_tab = plate_tab(plate, pin_x)
         d.box("met2", pin_x - 0.2, 0, pin_x + 0.2, y_tab + 0.185)
@@ -757,12 +745,12 @@ def preamp():
     for net in ("c2", "o2s", "o2r"):
         for head in ends2[net]:
             connect(head, head[3] - 0.2, net)
-    for (drain, gate), outer, inner in zip(load_pins, (OUTER_X, WIDTH - OUTER_X),
+    for (drain, gate), outer, inner in zip(load_pins, (OUTER_X, PITCH - OUTER_X),
                                            (MIDDLE - R_PITCH, MIDDLE + R_PITCH)):
         hop(drain, centre_y(drain), outer)
         hop(gate, centre_y(gate), inner)
 
-    for name, net, x in (("XC2s", "o2s", 2.9), ("XC2r", "o2r", WIDTH - 2.9)):
+    for name, net, x in (("XC2s", "o2s", 2.9), ("XC2r", "o2r", PITCH - 2.9)):
         d.box("met4", x - 0.5, storage[name][3] - 0.2, x + 0.5, tracks[net] + 0.25)
         d.via_stack(x, tracks[net], "met3", "met4")
         landings.setdefault(net, []).append(x)
@@ -803,7 +791,7 @@ def preamp():
     gate, bar = tail("XM2t", TAIL2_X, y_t2, (3, 4), vdd)   # seven units
     for pin in pins["source"]:
         d.strap(pin, bar[3] - 0.1)
-    d.box("nwell", 0, vdd_pair[1] - 0.3, WIDTH, vdd[3] + 0.3)
+    d.box("nwell", 0, vdd_pair[1] - 0.3, PITCH, vdd[3] + 0.3)
     hop(gate, centre_y(gate), VBP_X)
     vbp_end = centre_y(gate)
 
@@ -811,14 +799,14 @@ def preamp():
     # Storage clamps and first storage
     # ========================================================================
     vss, vdd = clamps(vdd[3] + 0.8, "AZM", "vcmi", "azmb", ("XMamn", "XMamp"), 8.8,
-                      [("XS2sn", "XS2sp", 4.4, G2S_X), ("XS2rn", "XS2rp", 12.8, WIDTH - G2S_X)])
+                      [("XS2sn", "XS2sp", 4.4, G2S_X), ("XS2rn", "XS2rp", 12.8, PITCH - G2S_X)])
     rails += [vss, vdd]
     land("vcmi", VCMI_X)
 
     y_c1 = vdd[3] + 1.8
     unit = size["XC1s"][0] + 0.4
     for name, x, lane_x, net in (("XC1s", MIDDLE - 0.7 - unit, G2S_X, "g2s"),
-                                 ("XC1r", MIDDLE + 0.7, WIDTH - G2S_X, "g2r")):
+                                 ("XC1r", MIDDLE + 0.7, PITCH - G2S_X, "g2r")):
         plate, storage[name] = d.mim(x, y_c1, *size[name][:2])
         y_tab = plate_tab(plate, lane_x)
         d.lane(lane_x, y_tab, tracks[net])
@@ -827,7 +815,7 @@ def preamp():
     # o1s and o1r come down past the dummies of the first pair and step up
     # to met4 clear of the capacitors.
     y_lift = y_c1 + unit - 0.2 + 1.4 + 0.25
-    for name, x in (("XC1s", OUTER_X), ("XC1r", WIDTH - OUTER_X)):
+    for name, x in (("XC1s", OUTER_X), ("XC1r", PITCH - OUTER_X)):
         top_plate = storage[name]
         inner = top_plate[0] + 0.5 if x < MIDDLE else top_plate[2] - 0.5
         d.via_stack(x, y_lift, "met2", "met4")
@@ -839,16 +827,13 @@ def preamp():
     # ========================================================================
     vdd_pair = d.inner_rail(y_lift + 0.25 + 0.3 + 1.295, "n")
     rails.append(vdd_pair)
-    d.box("met3", 0, vdd_pair[1] - 1.295, WIDTH, vdd_pair[3] + 1.295)
-    for x in (4.0, 7.0, 13.0, 16.0):
-        d.via_stack(x, rail_middle(vdd_pair), "met1", "met3")
-    d.label("met3", "VDDA", MIDDLE, rail_middle(vdd_pair))
+    d.supply("VDDA", vdd_pair, rail_middle(vdd_pair) - STRAP / 2, (4.0, 7.0, 13.0, 16.0))
 
     y_m1 = vdd_pair[3] + 0.89
     w = size["XM1s"][0] / size["XM1s"][2]
     pins = pair(MIDDLE - pair_span(size["XM1s"]) / 2, y_m1, "XM1s", "ABBAABBA",
                 {"A": "o1s", "B": "o1r"}, {"A": "gsum", "B": "gref"}, vdd_pair, "up")
-    d.box("nwell", 0, vdd_pair[1] - 0.3, WIDTH, y_m1 + w + 0.8)
+    d.box("nwell", 0, vdd_pair[1] - 0.3, PITCH, y_m1 + w + 0.8)
     channel_top = channel(y_m1 + w + 1.3, ["o1s", "o1r", "s1", "gsum", "gref", "c1"])
     for net, track in (("o1s", "o1s"), ("o1r", "o1r"), ("source", "s1")):
         for pin in pins[net]:
@@ -857,7 +842,7 @@ def preamp():
         for pin in pins[net]:
             connect(pin, centre_y(pin), net)
 
-    for net, x in (("o1s", OUTER_X), ("o1r", WIDTH - OUTER_X)):
+    for net, x in (("o1s", OUTER_X), ("o1r", PITCH - OUTER_X)):
         d.lane(x, y_lift, tracks[net])
         land(net, x)
 
@@ -875,7 +860,7 @@ def preamp():
     rails += [vss_load, vdd]
     gate, bar = tail("XM1t", TAIL1_X, y_t1, (4, 4), vdd)
     d.box("met1", S1_X - 0.13, bar[1], bar[0], bar[3])
-    d.box("nwell", 0, y_t1 - 1.0, WIDTH, vdd[3] + 0.3)
+    d.box("nwell", 0, y_t1 - 1.0, PITCH, vdd[3] + 0.3)
     hop(gate, centre_y(gate), VBP_X)
     connect((S1_X - 0.13, bar[1], S1_X + 0.13, bar[3]), centre_y(bar), "s1")
 
@@ -883,7 +868,7 @@ def preamp():
     # Gate clamps
     # ========================================================================
     vss, vdd = clamps(vdd[3] + 0.8, "AZI", "VCMI", "azib", ("XMain", "XMaip"), 4.6,
-                      [("XSsn", "XSsp", 7.4, MIDDLE), ("XSrn", "XSrp", 13.8, WIDTH - GREF_X)],
+                      [("XSsn", "XSsp", 7.4, MIDDLE), ("XSrn", "XSrp", 13.8, PITCH - GREF_X)],
                       passing=["VBP"])
     rails += [vss, vdd]
 
@@ -903,7 +888,7 @@ def preamp():
     for net in ("c1", "o1s", "o1r"):
         for head in ends1[net]:
             connect(head, head[1] + 0.2, net)
-    for (drain, gate), outer in zip(load_pins, (OUTER_X, WIDTH - OUTER_X)):
+    for (drain, gate), outer in zip(load_pins, (OUTER_X, PITCH - OUTER_X)):
         hop(drain, centre_y(drain), outer)
 
     # Summing units in the middle and reference units outside them, so that
@@ -913,12 +898,12 @@ def preamp():
     for name, x in zip(("XCref2", "XCpix", "XCramp", "XCref1"), INPUT_X):
         plates[name] = d.mim(x - 0.2, y_c - 0.2, *size[name][:2])
     for name, x in (("XCref2", GREF_X), ("XCpix", MIDDLE - 1.0), ("XCramp", MIDDLE + 1.0),
-                    ("XCref1", WIDTH - GREF_X)):
+                    ("XCref1", PITCH - GREF_X)):
         y_tab = plate_tab(plates[name][0], x)
     d.box("met2", MIDDLE - 1.14, y_tab - 0.185, MIDDLE + 1.14, y_tab + 0.185)
     d.lane(MIDDLE, y_tab, tracks["gsum"])
     land("gsum", MIDDLE)
-    for x in (GREF_X, WIDTH - GREF_X):
+    for x in (GREF_X, PITCH - GREF_X):
         d.lane(x, y_tab, tracks["gref"])
         land("gref", x)
 
@@ -929,16 +914,12 @@ def preamp():
     vss = d.inner_rail(max(capm_top + 1.55 + 1.295, y_r + length + 2.28 + 0.6), "p")
     rails.append(vss)
     y_vss = rail_middle(vss)
-    d.box("met3", 0, y_vss - 1.5, WIDTH, y_vss + 1.5)
-    for x in (2.75, 6.5, 13.5, 17.25):
-        d.via_stack(x, y_vss, "met1", "met3")
-    d.label("met3", "VSSA", MIDDLE, y_vss)
-    y_ramp = y_vss + 1.5 + 0.3 + 1.0
-    d.box("met3", 0, y_ramp - 1.0, WIDTH, y_ramp + 1.0)
-    d.label("met3", "RAMP", MIDDLE, y_ramp)
+    d.supply("VSSA", vss, y_vss - STRAP / 2, (2.75, 6.5, 13.5, 17.25))
+    y_ramp = y_vss + STRAP / 2 + 0.3 + 1.0
+    d.crossing("RAMP", y_ramp, 2.0)
     height = y_ramp + 1.5
 
-    for name, x, y_end in (("XCref2", 2.75, y_vss), ("XCref1", WIDTH - 2.75, y_vss),
+    for name, x, y_end in (("XCref2", 2.75, y_vss), ("XCref1", PITCH - 2.75, y_vss),
                            ("XCramp", MIDDLE + 1.5, y_ramp)):
         top_plate = plates[name][1]
         d.box("met4", x - 0.5, top_plate[3] - 0.2, x + 0.5, y_end + 0.5)
@@ -964,8 +945,7 @@ def preamp():
     for net, y in tracks.items():
         width = TRACK_WIDTH.get(net, TRACK)
         if net.isupper():
-            d.box("met3", 0, y - width / 2, WIDTH, y + width / 2)
-            d.label("met3", net, MIDDLE, y)
+            d.crossing(net, y, width)
         else:
             d.box("met3", min(landings[net]) - 0.3, y - width / 2, max(landings[net]) + 0.3, y + width / 2)
 

@@ -23,7 +23,7 @@ a decision close to the clock edge can move a code by one count but never
 split its bits.
 
 Each column is drawn as one strip 20.0 um wide and 200.74 um tall
-(4,015 um2): the preamp (20.0 x 158.0 um) with PIX entering at its top,
+(4,015 um2, as `make layout` prints): the preamp (20.0 x 158.0 um) with PIX entering at its top,
 the latch (20.0 x 16.7 um) and the SR latch (20.0 x 22.1 um) with TRIP
 leaving at its bottom. RAMP, LCLK, the auto-zero lines, SR_RST, the bias
 lines and the supplies cross every strip on fixed met3 tracks from edge to
