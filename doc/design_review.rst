@@ -628,7 +628,7 @@ cases below were found. The states give the figures of the runs named.
      - misleading figure
      - The four input units share one shape (3.3 by 29.4 um, the old square's area), and the combined models carry no perimeter term. The lumped columns take the track's substrate capacitance.
      - LVS sizes; conv's power
-     - open for the lumped track capacitance (up to 0.5 pF of the ramp's 14 pF); the four units are equal.
+     - open for the lumped track capacitance (signoff/pending, lumped_track_capacitance; up to 0.5 pF of the ramp's 14 pF); the four units are equal.
    * - B1
      - The ramp at the far end leaves up to 0.137 of a step at a falling edge at ss_cold, twice the linear budget of tap and buffer, and the slowest crossover is at ff_hot, where ramp-settle is not run.
      - degrades a margin
