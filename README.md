@@ -146,7 +146,11 @@ samples of the two configurations and the flow (24.2 CPU minutes). The
 budget of 220 CPU minutes is met, and the wall time stays listed in
 signoff/pending (ci_time). The fresh-clone run of commit d2a37d3, before
 the 20 um strip, took 31.0 minutes and 136.9 CPU minutes on the same
-machine.
+machine. A fresh-clone run of commit 5b7296d, whose drawing is the same
+shape for shape, gave the same figures and SIGNOFF PASS for both
+configurations in 35.3 minutes and 150.9 CPU minutes, with `make conv
+CORNER=tt` run beside it in another fresh clone with an empty HOME for its
+first 14 minutes (every tt row of conv met, the same figures).
 
 ## Running it
 
