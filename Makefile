@@ -12,7 +12,7 @@ RTL      := rtl/ramp_sequencer.sv rtl/column_counter.sv rtl/slope_adc_logic.sv
 COSIM    := benches/logic_cosim.sv
 LOGIC    := build/logic/slope_adc_logic.vvp
 
-.PHONY: all logic layout conv sim model agreement flow ramp-settle ramp-bow latch-offset latch-delay row-noise \
+.PHONY: all logic layout conv powerup sim model agreement flow ramp-settle ramp-bow latch-offset latch-delay row-noise \
         trim-range trim-range-probe crossings plots test signoff signoff-models signoff-core pytest clean
 
 all: logic layout
@@ -50,6 +50,14 @@ conv: all
 	$(SIGNOFF) sim $(CONFIG) conv --corner $(CORNER) --out build/run/conv_$(CORNER)
 
 model agreement: conv
+
+# Frames from reset with the row's auto-zero storage discharged; FRAMES
+# sets how many
+FRAMES ?= 1
+
+powerup: all
+	SIGNOFF_FRAMES=$(FRAMES) $(SIGNOFF) sim $(CONFIG) powerup --corner $(CORNER) \
+	  --out build/run/powerup_$(CORNER)_$(FRAMES)
 
 sim: all
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER) --out build/run/$(BENCH)

@@ -111,12 +111,12 @@ XCk4 kl4 VSSA sky130_fd_pr__cap_mim_m3_1 w={side_lclk} l={side_lclk}
 * ============================================================================
 * Each column hangs its first- and second-stage tails (15 VBP units,
 * pfet 2.8/2.8, about 1 pF of gate to VDDA) on VBP, its latch tail (nfet
-* 5.4/2) on VBN, the sources of three gate-clamp pairs on VCMI and of two
-* output-clamp pairs on VCML. The summing-gate clamp pair of each column is
-* already in column_load. Each line runs columns x 20 um from the IP's
-* columns, in four sections laid out as in column_load, and VBPFAR is the
-* far end of VBP.
-.subckt column_bias_load VBP VBN VCMI VCML VBPFAR VDDA VSSA columns=124
+* 5.4/2) on VBN, its reference gate and first storage on VCMI through the
+* AZI and AZM clamps, and its output storage on VCML through the AZO clamps.
+* The summing gate and its clamp are already in column_load. Each line runs
+* columns x 20 um from the IP's columns, in four sections laid out as in
+* column_load, and VBPFAR is the far end of VBP.
+.subckt column_bias_load VBP VBN VCMI VCML VBPFAR AZI AZM AZO VDDA VSSA columns=124
 
 .param pitch   = 20
 .param share   = {columns/4}
@@ -175,22 +175,66 @@ XTn3 VSSA bn3 VSSA VSSA sky130_fd_pr__nfet_01v8 w=5.4 l=2   m={share}    ad=1.57
 XTn4 VSSA bn4 VSSA VSSA sky130_fd_pr__nfet_01v8 w=5.4 l=2   m={share}    ad=1.57 as=1.57 pd=11.4 ps=11.4
 
 * ----------------------------------------------------------------------------
-* Clamp sources, both ends of an off device on the line
+* Auto-zero storage, a quarter of the row at each section
 * ----------------------------------------------------------------------------
-XJi1 cm1 VSSA cm1 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m={1.5*share} ad=0.12 as=0.12 pd=1.42 ps=1.42
-XJj1 cm1 VDDA cm1 VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m={1.5*share} ad=0.12 as=0.12 pd=1.42 ps=1.42
-XJi2 cm2 VSSA cm2 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m={1.5*share} ad=0.12 as=0.12 pd=1.42 ps=1.42
-XJj2 cm2 VDDA cm2 VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m={1.5*share} ad=0.12 as=0.12 pd=1.42 ps=1.42
-XJi3 cm3 VSSA cm3 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m={1.5*share} ad=0.12 as=0.12 pd=1.42 ps=1.42
-XJj3 cm3 VDDA cm3 VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m={1.5*share} ad=0.12 as=0.12 pd=1.42 ps=1.42
-XJi4 cm4 VSSA cm4 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m={1.5*share} ad=0.12 as=0.12 pd=1.42 ps=1.42
-XJj4 cm4 VDDA cm4 VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m={1.5*share} ad=0.12 as=0.12 pd=1.42 ps=1.42
-XJo1 cl1 VSSA cl1 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m={share}     ad=0.12 as=0.12 pd=1.42 ps=1.42
-XJq1 cl1 VDDA cl1 VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m={share}     ad=0.12 as=0.12 pd=1.42 ps=1.42
-XJo2 cl2 VSSA cl2 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m={share}     ad=0.12 as=0.12 pd=1.42 ps=1.42
-XJq2 cl2 VDDA cl2 VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m={share}     ad=0.12 as=0.12 pd=1.42 ps=1.42
-XJo3 cl3 VSSA cl3 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m={share}     ad=0.12 as=0.12 pd=1.42 ps=1.42
-XJq3 cl3 VDDA cl3 VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m={share}     ad=0.12 as=0.12 pd=1.42 ps=1.42
-XJo4 cl4 VSSA cl4 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m={share}     ad=0.12 as=0.12 pd=1.42 ps=1.42
-XJq4 cl4 VDDA cl4 VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m={share}     ad=0.12 as=0.12 pd=1.42 ps=1.42
+* The reference gate is two 200 fF units to VSSA and the pair's gate. The
+* first storage is 100 fF a side with the second pair's gate behind it, the
+* output storage 100 fF a side with the latch input behind it. The far
+* plates sit on driven stage outputs during auto-zero, so they are taken to
+* VSSA here. Each storage node is a plate of a square MIM of the section's
+* total (2 fF/um2 at tt over the drawn side plus 0.15 um).
+.param col_ref    = 425f
+.param col_store1 = 230f
+.param col_store2 = 220f
+.param side_ref    = {sqrt(share*col_ref/2f) - 0.15}
+.param side_store1 = {sqrt(share*col_store1/2f) - 0.15}
+.param side_store2 = {sqrt(share*col_store2/2f) - 0.15}
+
+XCr1 sr1 VSSA sky130_fd_pr__cap_mim_m3_1 w={side_ref} l={side_ref}
+XCr2 sr2 VSSA sky130_fd_pr__cap_mim_m3_1 w={side_ref} l={side_ref}
+XCr3 sr3 VSSA sky130_fd_pr__cap_mim_m3_1 w={side_ref} l={side_ref}
+XCr4 sr4 VSSA sky130_fd_pr__cap_mim_m3_1 w={side_ref} l={side_ref}
+XCf1 sf1 VSSA sky130_fd_pr__cap_mim_m3_1 w={side_store1} l={side_store1}
+XCf2 sf2 VSSA sky130_fd_pr__cap_mim_m3_1 w={side_store1} l={side_store1}
+XCf3 sf3 VSSA sky130_fd_pr__cap_mim_m3_1 w={side_store1} l={side_store1}
+XCf4 sf4 VSSA sky130_fd_pr__cap_mim_m3_1 w={side_store1} l={side_store1}
+XCo1 so1 VSSA sky130_fd_pr__cap_mim_m3_1 w={side_store2} l={side_store2}
+XCo2 so2 VSSA sky130_fd_pr__cap_mim_m3_1 w={side_store2} l={side_store2}
+XCo3 so3 VSSA sky130_fd_pr__cap_mim_m3_1 w={side_store2} l={side_store2}
+XCo4 so4 VSSA sky130_fd_pr__cap_mim_m3_1 w={side_store2} l={side_store2}
+
+* clamps, transmission gates as in the column: one pair a column on the
+* reference gate, two pairs on each storage
+XSri1 sr1 AZI  cm1 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m={share}   ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSrj1 sr1 azib cm1 VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m={share}   ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSri2 sr2 AZI  cm2 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m={share}   ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSrj2 sr2 azib cm2 VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m={share}   ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSri3 sr3 AZI  cm3 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m={share}   ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSrj3 sr3 azib cm3 VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m={share}   ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSri4 sr4 AZI  cm4 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m={share}   ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSrj4 sr4 azib cm4 VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m={share}   ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSfi1 sf1 AZM  cm1 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m={2*share} ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSfj1 sf1 azmb cm1 VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m={2*share} ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSfi2 sf2 AZM  cm2 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m={2*share} ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSfj2 sf2 azmb cm2 VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m={2*share} ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSfi3 sf3 AZM  cm3 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m={2*share} ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSfj3 sf3 azmb cm3 VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m={2*share} ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSfi4 sf4 AZM  cm4 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m={2*share} ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSfj4 sf4 azmb cm4 VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m={2*share} ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSoi1 so1 AZO  cl1 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m={2*share} ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSoj1 so1 azob cl1 VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m={2*share} ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSoi2 so2 AZO  cl2 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m={2*share} ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSoj2 so2 azob cl2 VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m={2*share} ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSoi3 so3 AZO  cl3 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m={2*share} ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSoj3 so3 azob cl3 VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m={2*share} ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSoi4 so4 AZO  cl4 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m={2*share} ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSoj4 so4 azob cl4 VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m={2*share} ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* clamp drivers of the section's columns
+XIin azib AZI VSSA VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=5.16 ps=10.32
+XIip azib AZI VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
+XImn azmb AZM VSSA VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=5.16 ps=10.32
+XImp azmb AZM VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
+XIon azob AZO VSSA VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=5.16 ps=10.32
+XIop azob AZO VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
 .ends column_bias_load

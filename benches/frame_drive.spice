@@ -65,4 +65,4 @@ Cpl   pixl 0 {lumped*1p}
 * ----------------------------------------------------------------------------
 * Bias lines of the lumped columns
 * ----------------------------------------------------------------------------
-Xbload vbp vbn vcmi vcml vbpfar vdda 0 column_bias_load columns={lumped}
+Xbload vbp vbn vcmi vcml vbpfar azi azm azo vdda 0 column_bias_load columns={lumped}

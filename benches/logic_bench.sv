@@ -217,10 +217,10 @@ module logic_bench;
         // Reset. The model's latches clear TRIP one trip delay after SR_RST
         // rises, so TRIP is judged only once reset has lasted half a clock.
         if (rst_n !== 1'b1) begin
-            if (gray !== 8'd0 || azi !== 1'b0 || azm !== 1'b0 || azo !== 1'b0 || sr_rst !== 1'b1 ||
+            if (gray !== 8'd0 || azi !== 1'b1 || azm !== 1'b1 || azo !== 1'b1 || sr_rst !== 1'b1 ||
                 (trip !== '0 && $realtime - reset_start >= T_CLOCK / 2) || dout !== '0 || done !== 1'b0 ||
                 valid !== 1'b0)
-                fail($sformatf("in reset: gray %b azi %b azm %b azo %b sr_rst %b trip %b dout %h done %b valid %b, expected all low but sr_rst",
+                fail($sformatf("in reset: gray %b azi %b azm %b azo %b sr_rst %b trip %b dout %h done %b valid %b, expected clamps and sr_rst high, the rest low",
                                gray, azi, azm, azo, sr_rst, trip, dout, done, valid));
             valid_expected = 1'b0;
             dout_before    = '0;
@@ -261,9 +261,9 @@ module logic_bench;
 
         // parked by reset until the first rising edge after its release
         else if (frame_clock < 0) begin
-            if (gray !== 8'd0 || azi !== 1'b0 || azm !== 1'b0 || azo !== 1'b0 || sr_rst !== 1'b1 || trip !== '0 ||
+            if (gray !== 8'd0 || azi !== 1'b1 || azm !== 1'b1 || azo !== 1'b1 || sr_rst !== 1'b1 || trip !== '0 ||
                 done !== 1'b0)
-                fail($sformatf("after reset: gray %b azi %b azm %b azo %b sr_rst %b trip %b done %b, expected all low but sr_rst",
+                fail($sformatf("after reset: gray %b azi %b azm %b azo %b sr_rst %b trip %b done %b, expected clamps and sr_rst high, the rest low",
                                gray, azi, azm, azo, sr_rst, trip, done));
             trip_expected = '0;
         end

@@ -59,7 +59,7 @@ Vpix  pixl 0 1.3
 Xramp vdda vssa refhi reflo clk g7 g6 g5 g4 g3 g2 g1 g0 t5 t4 t3 t2 t1 t0
 + ramp lclk vbp vbn vcmi vcml ramp_gen
 Xload ramp rampc lclk lclkc azi pixl vcmi vdda vssa column_load
-Xbload vbp vbn vcmi vcml vbpfar vdda vssa column_bias_load
+Xbload vbp vbn vcmi vcml vbpfar azi azi azi vdda vssa column_bias_load
 
 .option num_threads=1
 

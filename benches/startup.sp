@@ -19,9 +19,10 @@ XMload ibuf ibuf 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=
 Xbias vdda 0 ibuf vbp vbn vcmi vcml bias_gen
 
 * ----------------------------------------------------------------------------
-* Bias lines of 128 columns
+* Bias lines of 128 columns, their clamps closed as under reset
 * ----------------------------------------------------------------------------
-Xcols vbp vbn vcmi vcml vbpfar vdda 0 column_bias_load columns=128
+Xcols vbp vbn vcmi vcml vbpfar vdda vdda vdda vdda 0 column_bias_load columns=128
+Xsums 0 rampc 0 lclkc vdda 0 vcmi vdda 0 column_load columns=128
 
 * One VBP unit at the far end, its drain held at 60 % of the supply as a
 * column's tail node sits. The 1 % window is judged on its current, because
@@ -32,7 +33,7 @@ XMtail tdrain vbpfar vdda vdda sky130_fd_pr__pfet_01v8 w=2.8 l=2.8 ad=0.81 as=0.
 
 .control
 set num_threads=1
-save @m.xbias.xmp2.msky130_fd_pr__pfet_01v8[id] v(vdda) v(sup) i(vtail)
+save @m.xbias.xmp2.msky130_fd_pr__pfet_01v8[id] v(vdda) v(sup) i(vtail) v(vcmi) v(vcml)
 tran 20n 160u
 meas tran imaster avg @m.xbias.xmp2.msky130_fd_pr__pfet_01v8[id] from=150u to=160u
 meas tran vsupply avg v(vdda) from=150u to=160u
@@ -58,5 +59,17 @@ if itail > 0 and drift < 0.2*window and t_last > 0
   let tail_ua = itail*1e6
   print powerup_us tail_ua
 end
+
+* VCMI and VCML with the row's auto-zero storage on them: last exit from
+* 5 mV of their final level
+meas tran vcmi_end avg v(vcmi) from=150u to=160u
+meas tran vcml_end avg v(vcml) from=150u to=160u
+let vcmi_off = abs(v(vcmi) - vcmi_end) - 5m
+let vcml_off = abs(v(vcml) - vcml_end) - 5m
+meas tran t_vcmi when vcmi_off=0 fall=last
+meas tran t_vcml when vcml_off=0 fall=last
+let vcmi_settle_us = (t_vcmi - 1u)*1e6
+let vcml_settle_us = (t_vcml - 1u)*1e6
+print vcmi_settle_us vcml_settle_us
 .endc
 .end

@@ -105,7 +105,7 @@ Vpixl pixl 0 {reset}
 Xramp vdda vssa refhi reflo clk g7 g6 g5 g4 g3 g2 g1 g0 t5 t4 t3 t2 t1 t0
 + ramp lclk vbp vbn vcmi vcml ramp_gen
 Xload ramp rampc lclk lclkc azi pixl vcmi vdda vssa column_load
-Xbload vbp vbn vcmi vcml vbpfar vdda vssa column_bias_load
+Xbload vbp vbn vcmi vcml vbpfar azi azm azo vdda vssa column_bias_load
 Xcol  vdda vssa pix rampc azi azm azo lclkc sr vbp vbn vcmi vcml trip column
 .option num_threads=1
 """

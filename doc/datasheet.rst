@@ -76,7 +76,8 @@ The logic (slope_adc_logic) has the ports below.
 Port               Direction  Description
 =================  =========  =================================================
 clk                input      conversion clock
-rst_n              input      asynchronous reset, active low
+rst_n              input      asynchronous reset, active low, which holds
+                              every clamp closed (section 3.1)
 hold, full         input      test hold of the DAC at code 0 or code 255
                               (section 3.3)
 trip[N-1:0]        input      column decisions
@@ -85,7 +86,8 @@ azi, azm, azo      output     auto-zero phases
 sr_rst             output     output latch reset
 dout[8N-1:0]       output     column n's code in bits 8n+7 to 8n; in hold,
                               column n's TRIP in bit 8n
-done, valid        output     done phase, and DOUT holds a finished frame
+done, valid        output     done phase, and DOUT holds a finished frame,
+                              the first frame after reset included
 =================  =========  =================================================
 
 3. Operation
@@ -97,6 +99,15 @@ done, valid        output     done phase, and DOUT holds a finished frame
 A frame is 307 clocks (15.35 us at 20 MHz). The first rising edge of CLK
 at which rst_n is high starts auto-zero clock 0, and frames then follow
 without a gap. The phases are shown below.
+
+While rst_n is low the sequencer parks GRAY at code 0 and holds AZI, AZM,
+AZO and SR_RST high, so every column stays in auto-zero. The row's storage
+(about 140 pF of gates and first storage on VCMI and 28 pF of output
+storage on VCML over 128 columns) then stays at the clamp levels, and the
+first frame after reset starts from the state of every later frame. VCMI
+and VCML are driven by source followers that recharge this storage from
+0 V within the first auto-zero, so the first frame after reset converts
+correctly even when reset has been short (section 4.5).
 
 ===========  ======  =========  ================  ================  =====  ======
 Phase        Clocks  DAC code   AZI               AZM               AZO    SR_RST
@@ -176,7 +187,8 @@ is low. Hold is taken only after AZO has fallen in a frame that ran its
 whole auto-zero. A request made earlier waits for it. The procedure is
 listed below.
 
-1. Run a frame with the pixel at its reset level through auto-zero.
+1. Run a frame with the pixel at its reset level through auto-zero. The
+   first frame after reset may be this frame (section 4.5).
 2. In the transfer phase, set the pixel's fall a few millivolts above the
    expected code 0 trip point, on the side where the column does not trip,
    and assert hold with full low.
@@ -429,6 +441,47 @@ replica tail at the far end of VBP carries its final current within 1%.
 That power-up time is 90 to 122 us over the corners (section 4.3), and no
 frame should be converted before it.
 
+The bias generator drives VCMI and VCML through lvt source followers. Each
+follower's gate sits one nfet Vgs above the unchanged replica, through a
+level shift at the follower's current density, so the lines keep their
+levels (within 5 mV of the replica at every corner, operating point of the
+schematic). A follower sources milliamps while its line is far below its
+level and sinks only its own bias (2.4 uA on VCMI, 0.6 uA on VCML). The
+sequencer holds every clamp closed while rst_n is low, so the storage of
+the row follows the lines as they come up. In the startup bench, with the
+storage of 128 columns behind closed clamps, VCMI last leaves 5 mV of its
+final level 19 to 36 us after the supply starts to rise and VCML 11 to
+14 us after, well inside the power-up time.
+
+The powerup bench shows the worst start, a reset of 100 ns with every
+storage node of the row at 0 V. It runs the conv bench's circuit at the
+trim code chosen for the corner and reads the codes of the first frame.
+The table below lists `make powerup` at the four corners (schematic ramp
+generator, comparator core extracted, 119 lumped columns with their
+storage), with VCMI as AZI opens and VCML as AZO opens in that frame, and
+their final levels from the startup bench.
+
+======================================  ==========  ==========  ==========  ==========
+Figure                                  tt          ss_cold     ss_hot      ff_hot
+======================================  ==========  ==========  ==========  ==========
+first frame with every code right       1           1           1           1
+first frame's largest code error        0           0           0           0
+VCMI as AZI opens in frame 1, V         0.833       0.626       0.677       1.027
+VCMI final level, V                     0.865       0.659       0.723       1.057
+VCML as AZO opens in frame 1, V         0.767       0.793       0.768       0.747
+VCML final level, V                     0.788       0.816       0.801       0.766
+======================================  ==========  ==========  ==========  ==========
+
+Charge pushed onto the storage from above drains only at the followers'
+bias currents. A pixel line that rises while rst_n is low and the lines are
+already up pushes its share through the summing capacitors, and a 1.6 V
+rise of PIX and RAMP together holds VCMI high for about 20 us (design
+review, section 12). rst_n must therefore stay low for at least 30 us after
+the pixel lines have reached their reset level, and must not be released
+before the power-up time. Before the followers, the first frame after
+such a reset read every column 3 to 8 codes high at tt (powerup bench,
+design notes, section 13.1).
+
 5. Linearity
 ============
 
@@ -538,15 +591,16 @@ Item                               Current       Power (mW)
 ramp buffer, output stage          195 uA        0.351
 ramp buffer, input stage           53 uA         0.095
 ramp buffer, bias                  11 uA         0.020
+bias generator, less the above     13.2 uA       0.024
 string, from VREFHI and VREFLO     13.4 uA       0.007
 preamplifier, one column           14.2 uA       0.026
 latch, one column                  about 10 uA   0.018
 clock buffer and code drivers      dynamic       the rest
 =================================  ============  ==========
 
-The static items add up to 0.52 mW. The conv figure also holds bias_gen,
-the dynamic power of the clock buffer into 128 columns of LCLK and of the
-code drivers, and the feedback divider of the buffer.
+The static items add up to 0.54 mW. The conv figure also holds the
+dynamic power of the clock buffer into 128 columns of LCLK and of the code
+drivers, and the feedback divider of the buffer.
 
 6.2 Offset
 ----------
@@ -786,7 +840,11 @@ latch_delay    latch and sr_latch behind the output storage and clamps, 1 mV
 noise          .noise of one column at both ends, kT/C estimate, chain gain
                and output time constant
 startup        bias generator with VDDA ramped from 0 V, the bias lines of 128
-               columns, and a replica tail at the far end of VBP, 160 us
+               columns with their auto-zero storage behind closed clamps,
+               and a replica tail at the far end of VBP, 160 us
+powerup        benches/powerup.py: the conv circuit at the chosen trim code
+               from a reset of 100 ns with every storage node of the row at
+               0 V, the first frame read from DOUT, ss_hot only
 buffer_ac      loop gain of the ramp buffer, DAC codes 0, 128, 255, trim codes
                0, 32, 63, ramp and auto-zero loads
 dac_codes      tt only: RAMP from an operating point at every DAC code at trim

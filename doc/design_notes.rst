@@ -9,7 +9,8 @@ the two-stage summing comparator and the drawn core, section 9 to the
 real-number model, the logic's benches and flow, and the trim through a
 column, section 10 to the sampled TRIP, the faster latch, the DAC's
 make-before-break drivers, the trim's whole range and the loaded bias
-lines, and section 11 to the whole circuit run once a corner. Every figure
+lines, section 11 to the whole circuit run once a corner, section 12 to the
+column strip and section 13 to the first frames after reset. Every figure
 is from a
 schematic simulation unless it says extracted: the bench named beside it,
 or else a short transient, AC run or operating point of the block alone,
@@ -941,3 +942,67 @@ to 6.4 mV for the sign-off seed (5.7 to 5.1 and 5.7 to 6.7 mV for two more
 seeds, 30 samples each), while its systematic part fell from -3.4 to
 +0.5 mV. The limit is 10 mV. These are latch_offset runs on the extracted latch and
 SR latch.
+
+13. First frames after reset
+============================
+
+The notes below come from the powerup bench (`make powerup`, schematic
+ramp generator, comparator core extracted) and from a short transient of
+the bias generator alone with the auto-zero storage of 128 lumped columns
+behind their clamps, the clamps driven through the frame's auto-zero
+pulses, run outside the committed benches.
+
+13.1 Codes high until the clamp levels recover
+----------------------------------------------
+
+With the row's storage discharged when reset was released, every column of
+the first frame read high, and inputs one local step apart gave one code
+(powerup bench at tt, @BEFORE_TT@). VCML came from a 1 uA replica with
+0.8 pF, and each output auto-zero hangs about 28 pF of output storage on
+it, so it recovered by tens of millivolts a frame, and the lvt latch pair
+decided only after several codes of overdrive. VCMI, with a 1 uA sink and a
+350 kohm pull-up, carries about 140 pF of gates and first storage in the
+gate auto-zero. The benches had not seen it, because the lumped columns
+carried only the clamps' junctions on VCML and VCMI, and conv's nine real
+columns hold about 2 pF, which the replicas recharge within one auto-zero.
+
+The lumped columns now carry their storage behind the clamps, and each line
+is driven by an lvt source follower whose gate sits one Vgs above the
+unchanged replica. From 0 V the followers leave VCMI 30 to 46 mV and VCML
+19 to 33 mV below their levels when the clamps open in the first frame, and
+that frame reads every code right at all four corners (datasheet,
+section 4.5).
+
+13.2 Level shift returned through a VBN unit
+--------------------------------------------
+
+The first VCMI follower put its level shift's 1.2 uA from vp into the
+replica node and took it back out through a VBN unit, which carries 1.0 uA.
+The replica's pfet then carried 0.76 uA, and the 350 kohm headroom resistor
+raised the replica by 106 mV and VCMI by 116 mV at tt. The shift's current is now copied from its own
+pfet (XMhq into XMhd), so the current taken back matches the current put
+in, and VCMI stays within 7 mV of the old replica at every corner.
+
+13.3 Complementary follower on VCMI
+-----------------------------------
+
+A pfet follower beside the nfet would pull VCMI down as strongly as it is
+pulled up. Its gate must sit a pfet Vsg below VCMI, and at ss_cold that left
+the level shift's sink 57 mV of drain voltage, so it carried 0.37 uA of
+its 0.54 uA and VCMI rose by 99 mV. The complementary half was dropped, and each
+line pulls down with its follower's bias alone (2.4 uA on VCMI, 0.6 uA on
+VCML).
+
+13.4 Storage floating through reset
+-----------------------------------
+
+Reset held the clamps open, so the storage floated through reset. In the
+operating point it sits at half the supply (0.85 V at ss_cold), above VCMI
+(0.66 V), and the followers pull down only with their bias, so VCMI stood
+0.18 V high as AZI opened in the first frame at ss_cold. The sequencer now
+holds every clamp closed while rst_n is low, so the storage follows the
+lines through reset and the conv frame starts from the clamp levels too.
+Charge pushed onto the storage from above under reset, by a pixel line
+that rises late, still drains only at the followers' bias (design review,
+section 12, K1).
+

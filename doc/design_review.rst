@@ -19,7 +19,10 @@ plan's answers were reviewed before they were built (cases I1 to I5). The
 integrated IP was read again with held-out runs (cases F1 to F7), and the
 plan's answer to F1, one frame a corner, was reviewed before it was built
 (cases G1 to G5). The column strip at a 20 um pitch, with its new pins,
-was reviewed before it was signed off (cases J1 to J7, B1 and B2). The tables below keep
+was reviewed before it was signed off (cases J1 to J7, B1 and B2). The
+clamps closed through reset and the followers on VCMI and VCML, the answer
+to the first frames after reset (case K0), were reviewed before sign-off
+(cases K1 to K4). The tables below keep
 each failing case, its severity, the fix, the test or run that covers it and
 its state. A state of "open" means that the case is listed in
 signoff/pending.
@@ -641,3 +644,60 @@ cases below were found. The states give the figures of the runs named.
      - The datasheet gives the resistance and asks for 1 Mohm or more on RAMP.
      - datasheet, section 2
      - fixed in the datasheet. Every bench reads RAMP with no DC load.
+
+12. Review of the reset and clamp-level change
+==============================================
+
+The first frames after reset read high (case K0). The answer holds every
+clamp closed while rst_n is low and drives VCMI and VCML through lvt source
+followers above the unchanged replicas. It was read by one reviewer with
+only the specification, the plan and the text of the change. The reviewer
+ran small ngspice decks of the two lines at the four corners, with ideal
+switches and lumped ideal storage in place of the columns and an ideal
+master current, and worked the rest by hand. The cases below were found.
+The reviewer also worked the lines' levels, the level shifts' headroom,
+the recharge from 0 V, the followers' stability, the clamps' charge
+injection, the logic's reset sequence, hold mode and the power row, which
+held.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 24 18 14
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - State
+   * - K0
+     - The first frames after reset read 2 to 9 codes high, because 1 uA replicas recharge about 28 pF of output storage on VCML and 140 pF of gates on VCMI by tens of millivolts a frame.
+     - degrades a row after reset
+     - Clamps closed through reset, lvt followers on VCMI and VCML, storage in the lumped load.
+     - powerup row at ss_hot; make powerup at every corner
+     - fixed. @K0_STATE@
+   * - K1
+     - The followers pull down only with their bias, 2.4 uA on VCMI and 0.6 uA on VCML. A 1.6 V rise of PIX and RAMP under reset, after the lines are up, pushes 41 pC into VCMI, which stays 268 mV high 1.5 us later and leaves 5 mV only after 19 to 21 us. A 0.5 V rise of the second-stage outputs under AZO holds VCML high for 25 to 27 us. The powerup bench starts from storage below the lines, and the startup bench holds the far plates at VSSA.
+     - degrades a margin
+     - The datasheet asks for rst_n to stay low for 30 us after the later of the power-up time and the pixel lines reaching their reset level (section 4.5). A pull-down switched on during reset would need a reset input on the bias generator, and is not built.
+     - the reviewer's decks of the two lines; startup (VCMI within 5 mV 19 to 36 us and VCML 11 to 14 us after the supply starts to rise)
+     - open (signoff/pending, reset_pulldown). No whole-circuit bench runs from a supply ramp with the pixel lines rising under reset.
+   * - K2
+     - The change's text said that the followers recharge the storage with milliamps. Only the first hundreds of millivolts go that fast, and the last tens settle with a time constant of 1.5 to 2.1 us on VCMI and 1.5 to 1.9 us on VCML against auto-zero windows of 1.5 and 1.6 us, so each auto-zero removes about half of a small error.
+     - misleading figure
+     - The datasheet gives the residual of each line when its clamps open in the first frame, and the followers' bias.
+     - make powerup at every corner (VCMI 30 to 46 mV and VCML 19 to 33 mV below their levels, every code right)
+     - fixed in the datasheet (section 4.5).
+   * - K3
+     - The change's text had the three clamps open in the last two clocks of auto-zero, which three releases one clock apart cannot do.
+     - misleading statement
+     - none in the design. The sequencer lowers AZI, AZM and AZO at the edges that start clocks 30, 31 and 32, as the frame table gives.
+     - logic bench (AZI, AZM and AZO in every clock, in reset and after its release)
+     - held.
+   * - K4
+     - The bias generator draws 24.2 uA at tt and 30.3 uA at ff_hot with the ramp buffer's 11 to 14 uA bias, against the plan's budget of 20 uA. Before the change it drew 19.7 and 24.8 uA.
+     - misleading budget
+     - Budget of the bias generator revised to 31 uA at the worst corner. The power row holds at tt.
+     - operating point of the bias generator (schematic); conv's power at tt
+     - revised. @K4_STATE@
+

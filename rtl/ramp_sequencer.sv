@@ -75,13 +75,18 @@ module ramp_sequencer (
     // Every output is registered, so the DAC tree never sees a decoding glitch.
     // Reset and hold park the frame in its last clock, so the first rising edge
     // after either is released starts auto-zero clock 0.
+    //
+    // Reset keeps every clamp closed. The row's auto-zero storage then stays
+    // on VCMI and VCML for as long as reset lasts, and the first frame starts
+    // from the clamp levels, as every later frame does. With the clamps open
+    // through reset the storage floats to wherever leakage takes it.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             frame_clock  <= 9'(FRAME_LAST);
             gray         <= 8'd0;
-            azi          <= 1'b0;
-            azm          <= 1'b0;
-            azo          <= 1'b0;
+            azi          <= 1'b1;
+            azm          <= 1'b1;
+            azo          <= 1'b1;
             sr_rst       <= 1'b1;
             count_enable <= 1'b0;
             load         <= 1'b0;

@@ -46,20 +46,48 @@ XMqp  VBP VBN VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=7.5 ad=0.58 as=0.58 pd=4.5
 XMdp  VBP VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=2.8 l=2.8 ad=0.81 as=0.81 pd=6.18 ps=6.18
 
 * ----------------------------------------------------------------------------
+* Follower current, 0.6 uA from vp
+* ----------------------------------------------------------------------------
+* XMhd copies the level shifters' pfet current, so that XMrj takes back from
+* cmr exactly what XMis puts in and XMr keeps its own 1 uA. A VBN unit here
+* gave 1.0 uA against 1.2 uA from the pfet and moved VCMI by 100 mV through
+* XRh.
+XMhq hd   vp   VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMhd hd   hd   VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=7.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* ----------------------------------------------------------------------------
 * VCMI, replica of the preamp pair and its tail headroom
 * ----------------------------------------------------------------------------
 * XRh drops 0.35 V of tail headroom. XMr is one finger of the first-stage
 * pair at its current density, with its body at VDDA like the pair.
 XRh  VDDA hs   VSSA sky130_fd_pr__res_high_po w=0.35 l=350
-XMr  VCMI VCMI hs   VDDA sky130_fd_pr__pfet_01v8_lvt w=4.8 l=1.2 ad=1.39 as=1.39 pd=10.2 ps=10.2
-XMri VCMI VBN  VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=7.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMr  cmr  cmr  hs   VDDA sky130_fd_pr__pfet_01v8_lvt w=4.8 l=1.2 ad=1.39 as=1.39 pd=10.2 ps=10.2
+XMri cmr  VBN  VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=7.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* level shift, an nfet Vgs above the replica
+XMiq cmg  vp   VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMis cmg  cmg  cmr  VSSA sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMrj cmr  hd   VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=7.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Follower at four times the shifter's current and width, so that its Vgs
+* matches. After reset VCMI charges the row's gates and first storage,
+* about 140 pF, and the follower sources milliamps until the line is within
+* a few tens of millivolts. Its 2.4 uA then sets the last approach.
+XMif VDDA cmg  VCMI VSSA sky130_fd_pr__nfet_01v8_lvt w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XMik VCMI hd   VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=7.5 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XCi  VCMI VSSA sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * ----------------------------------------------------------------------------
 * VCML, replica of the latch input and its tail headroom
 * ----------------------------------------------------------------------------
-XMlq VCML vp   VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMl  VCML VCML ls   VSSA sky130_fd_pr__nfet_01v8_lvt w=0.8 l=0.5 ad=0.23 as=0.23 pd=2.18 ps=2.18
+* XMls sits in the replica's own branch as its level shift, at the density
+* of the follower XMlf. The follower recharges the row's output storage,
+* about 28 pF, within the output auto-zero.
+XMlq clg  vp   VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMls clg  clg  clr  VSSA sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMl  clr  clr  ls   VSSA sky130_fd_pr__nfet_01v8_lvt w=0.8 l=0.5 ad=0.23 as=0.23 pd=2.18 ps=2.18
 XRl  ls   VSSA VSSA sky130_fd_pr__res_high_po w=0.35 l=140
+XMlf VDDA clg  VCML VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMlk VCML hd   VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=7.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XCl  VCML VSSA sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 .ends bias_gen

@@ -99,6 +99,7 @@ SLIPS = [
     ("azm_released_with_azi", "ramp_sequencer.sv", "azm          <= next_clock < 9'(AUTOZERO_CLOCKS - 1);",
      "azm          <= next_clock < 9'(AUTOZERO_CLOCKS - 2);"),
     ("binary_hold_code", "ramp_sequencer.sv", "8'b1000_0000", "8'hff"),
+    ("output_clamp_open_in_reset", "ramp_sequencer.sv", "azo          <= 1'b1;", "azo          <= 1'b0;"),
     ("sr_rst_held_in_hold", "ramp_sequencer.sv", "sr_rst       <= clear_start || clear_count != 5'd0;",
      "sr_rst       <= 1'b1;"),
     ("one_clock_clear", "ramp_sequencer.sv", "localparam int CLEAR_CLOCKS    = 16;",

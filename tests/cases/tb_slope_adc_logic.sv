@@ -336,7 +336,7 @@ module tb_slope_adc_logic #(
         // reset, released at a falling edge
         repeat (3) @(negedge clk);
         #1;
-        if ({gray, azi, azm, azo, sr_rst, dout, done, valid} !== {8'd0, 1'b0, 1'b0, 1'b0, 1'b1, {8*COLUMNS{1'b0}}, 1'b0, 1'b0})
+        if ({gray, azi, azm, azo, sr_rst, dout, done, valid} !== {8'd0, 1'b1, 1'b1, 1'b1, 1'b1, {8*COLUMNS{1'b0}}, 1'b0, 1'b0})
             fail("outputs in reset");
         rst_n = 1'b1;
 
@@ -430,7 +430,7 @@ module tb_slope_adc_logic #(
         rst_n = 1'b0;
         hold  = 1'b1;
         #1;
-        if ({gray, azi, azm, azo, sr_rst, dout, done, valid} !== {8'd0, 1'b0, 1'b0, 1'b0, 1'b1, {8*COLUMNS{1'b0}}, 1'b0, 1'b0})
+        if ({gray, azi, azm, azo, sr_rst, dout, done, valid} !== {8'd0, 1'b1, 1'b1, 1'b1, 1'b1, {8*COLUMNS{1'b0}}, 1'b0, 1'b0})
             fail("outputs after a second reset");
         repeat (2) @(negedge clk);
         #1 rst_n = 1'b1;
