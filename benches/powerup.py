@@ -117,9 +117,8 @@ def control(frames):
 
 
 def powerup_deck(header, netlist, code, frames):
-    title, _ = decks.inlined(DECK, netlist, ROOT)
-    text = frame.frame_deck(DECK, header, netlist, code)
-    text = text.replace(title, "powerup: frames from reset, the row's auto-zero storage at 0 V", 1)
+    _, body = frame.frame_deck(DECK, header, netlist, code).split("\n", 1)
+    text = "powerup: frames from reset, the row's auto-zero storage at 0 V\n" + body
     text = repeated_pixels(text, frames)
     initial = "\n".join(f".ic v({node}) = 0" for node in storage_nodes())
     text, count = CONTROL.subn(lambda _: initial + "\n" + control(frames), text)

@@ -301,23 +301,24 @@ resolution                             8 bits over a 9-bit range             des
 LSB                                              1.953               mV      design
 full scale, 508 LSB after trim         992.38    992.38    992.80    mV      conv, through a column
 conversion time (frame)                          15.35               us      design, 20 MHz clock
-INL                                    0.06      0.09      0.20      steps   model
-DNL                                    0.06      0.16      0.16      widths  model
+INL                                    0.06      0.14      0.17      steps   model
+DNL                                    0.06      0.08      0.14      widths  model
 boundary 1 level error                 -0.07     -0.07     +0.02     steps   conv
-boundary 2 level error                 -0.22     -0.18     -0.07     steps   conv
-offset, 3 sigma range of 30 samples    -2.28               +2.04     mV      offset
-input noise (.noise estimate)          0.28      0.32      0.37      mV rms  noise
+boundary 2 level error                 -0.21     -0.17     -0.07     steps   conv
+offset, 3 sigma range of 30 samples    -1.80               +1.91     mV      offset
+input noise (.noise estimate)          0.29      0.32      0.37      mV rms  noise
 row noise at code 255 (.noise)         0.30      0.31      0.39      mV rms  row_noise
-chain gain from PIX                    22.0      26.7      32.3              noise
-latch and SR latch delay, 1 mV         8.6       10.9      13.6      ns      latch_delay
+chain gain from PIX                    22.0      26.7      32.2              noise
+latch and SR latch delay, 1 mV         8.6       10.9      13.8      ns      latch_delay
 trim step                              0.82      0.84      0.85      mV      conv, RAMP
 buffer phase margin                    69.5      71.1      76.3      deg     buffer_ac
 power-up time                          90        106       122       us      startup
-power, ramp generator and one column   0.490     0.620     0.822     mW      conv
+first frame after reset, every code              1                   frame   powerup, ss_hot
+power, ramp generator and one column   0.496     0.628     0.834     mW      conv
 =====================================  ========  ========  ========  ======  ======================
 
 The power row of the specification holds at tt, where it is stated. At
-ff_hot the same slice draws 0.822 mW. The row noise comes from
+ff_hot the same slice draws 0.834 mW. The row noise comes from
 `make row-noise` (section 4.4), not from the sign-off run.
 
 4.2 Rows of the specification
@@ -336,23 +337,24 @@ conversion             at most 2 codes     0 codes                       all    
 boundary1_distinct     at least 1 code     1 code                        all       met
 boundary2_distinct     at least 1 code     1 code                        all       met
 boundary1_level        within 0.5 step     -0.07 step                    tt        met
-boundary2_level        within 0.5 step     -0.22 step                    ss_cold   met
-offset                 within 4 mV, 3 sd   -2.28 to +2.04 mV             ss_cold   met
+boundary2_level        within 0.5 step     -0.21 step                    ss_cold   met
+offset                 within 4 mV, 3 sd   -1.80 to +1.91 mV             ff_hot    met
 noise (stretch)        at most 0.5 mV rms  0.37 mV rms                   ff_hot    met
-full_scale             within 3 mV         +0.61 mV                      ff_hot    met
+full_scale             within 3 mV         +0.62 mV                      ff_hot    met
 trim_step              at most 1 mV        0.85 mV                       ss_cold   met
 buffer_phase_margin    at least 55 deg     69.5 deg                      ss_cold   met
 bias_startup           at least 1.0 uA     1.70 uA                       ss_cold   met
-power                  at most 0.8 mW      0.620 mW                      tt        met
-inl                    at most 1 step      0.20 step (model)             ss_hot    met
+power                  at most 0.8 mW      0.628 mW                      tt        met
+inl                    at most 1 step      0.17 step (model)             ss_hot    met
 model_agreement        at most 1 code      0 codes                       all       met
 logic_bench            0 failures          0                             (none)    met
 logic_reset            0 outputs           0                             (none)    met
 flow_violations        0                   0                             (none)    met
 flow_setup             at least 0 ns       +7.84 ns                      slow/fast met
-flow_hold              at least 0 ns       +0.24 ns                      slow/fast met
-latch_offset (own)     at most 10 mV, sd   6.36 mV                       tt        met
-latch_delay (own)      at most 15 ns       13.6 ns                       ss_cold   met
+flow_hold              at least 0 ns       +0.22 ns                      slow/fast met
+latch_offset (own)     at most 10 mV, sd   4.92 mV                       tt        met
+latch_delay (own)      at most 15 ns       13.8 ns                       ss_cold   met
+powerup_first_frame    at most 1 frame     1 frame                       ss_hot    met
 model_missing_codes    0 codes (own)       0 (model)                     all       met
 model_code_order       0 (own)             0 (model)                     all       met
 dac_missing_codes      0 codes (own)       0 (model, DAC levels)         tt        met
@@ -370,34 +372,34 @@ Figure                                  tt          ss_cold     ss_hot      ff_h
 trim code chosen at 27 C, 1.8 V         33          33          33          33
 conv codes, 8 columns                   ideal       ideal       ideal       ideal
 boundary 1 error, steps                 -0.07       -0.02       +0.01       +0.02
-boundary 2 error, steps                 -0.18       -0.22       -0.21       -0.07
-chain gain from PIX (noise)             26.7        32.3        30.9        22.0
+boundary 2 error, steps                 -0.17       -0.21       -0.21       -0.07
+chain gain from PIX (noise)             26.7        32.2        31.0        22.0
 output time constant, ns                9.6         9.6         10.1        9.2
-input noise, mV rms                     0.32        0.28        0.34        0.37
+input noise, mV rms                     0.32        0.29        0.34        0.37
 kT/C of the AZO sample, mV              0.011       0.008       0.010       0.014
-code 0 trip point, mV                   +0.08       +0.17       +0.17       +0.04
-code 255 trip point, mV                 992.46      992.55      992.62      992.84
+code 0 trip point, mV                   +0.06       +0.17       +0.16       +0.04
+code 255 trip point, mV                 992.44      992.55      992.61      992.84
 full scale before trim, mV              -0.58       -0.61       -0.49       -0.16
-full scale after trim, mV               +0.19       +0.19       +0.27       +0.61
+full scale after trim, mV               +0.19       +0.19       +0.27       +0.62
 trim step, mV                           0.84        0.85        0.82        0.84
 phase margin, deg                       71.1        69.5        76.3        69.7
 crossover, MHz                          32.2        36.3        26.4        22.5
 master current, uA                      2.05        1.70        2.05        2.57
 power-up time, far-end tail, us         106         122         107         90
-latch and SR latch delay, 1 mV, ns      10.9        13.6        11.2        8.6
-power, mW                               0.620       0.490       0.588       0.822
-INL (model), local steps                0.09        0.15        0.20        0.06
-INL at code (model)                     128         193         169         1
-DNL (model), code widths                0.16        0.14        0.14        0.06
+latch and SR latch delay, 1 mV, ns      10.9        13.8        11.3        8.6
+power, mW                               0.628       0.496       0.595       0.834
+INL (model), local steps                0.14        0.13        0.17        0.06
+INL at code (model)                     173         193         165         1
+DNL (model), code widths                0.08        0.11        0.14        0.06
 model column gain                       1.0000      1.0000      1.0000      1.0000
-model column offset, mV                 -0.23       -0.23       -0.23       -0.23
+model column offset, mV                 -0.18       -0.18       -0.17       -0.18
 model preamp tau, ns                    9.6         9.6         10.1        9.2
-model trip delay, ns                    10.7        13.0        10.7        8.4
+model trip delay, ns                    10.7        13.0        10.3        8.4
 model against transistors, codes        0           0           0           0
-offset at dV = 0, mean, mV (samples)    -0.12 (30)  -0.15 (30)  -0.19 (30)  -0.13 (30)
-offset at dV = 0, sigma, mV             0.25        0.19        0.23        0.28
-offset at dV = 1 V, mean, mV (samples)  -0.15 (30)  -0.25 (30)  -0.27 (30)  -0.13 (30)
-offset at dV = 1 V, sigma, mV           0.68        0.68        0.66        0.70
+offset at dV = 0, mean, mV (samples)    -0.11 (30)  -0.11 (30)  -0.11 (30)  -0.03 (30)
+offset at dV = 0, sigma, mV             0.17        0.17        0.17        0.23
+offset at dV = 1 V, mean, mV (samples)  -0.06 (30)  -0.10 (30)  -0.04 (30)  +0.04 (30)
+offset at dV = 1 V, sigma, mV           0.57        0.53        0.59        0.61
 ======================================  ==========  ==========  ==========  ==========
 
 The inputs of conv sit half a local step either side of each slope
@@ -443,10 +445,11 @@ frame should be converted before it.
 
 The bias generator drives VCMI and VCML through lvt source followers. Each
 follower's gate sits one nfet Vgs above the unchanged replica, through a
-level shift at the follower's current density, so the lines keep their
-levels (within 5 mV of the replica at every corner, operating point of the
-schematic). A follower sources milliamps while its line is far below its
-level and sinks only its own bias (2.4 uA on VCMI, 0.6 uA on VCML). The
+level shift at the follower's current density, so each line sits within
+7 mV of its replica node and within 12 mV of its level before the
+followers at every corner (operating points of the schematic). A follower
+sources up to milliamps while its line is far below its level and sinks
+only its own bias (2.4 uA on VCMI, 0.6 uA on VCML). The
 sequencer holds every clamp closed while rst_n is low, so the storage of
 the row follows the lines as they come up. In the startup bench, with the
 storage of 128 columns behind closed clamps, VCMI last leaves 5 mV of its
@@ -456,10 +459,11 @@ final level 19 to 36 us after the supply starts to rise and VCML 11 to
 The powerup bench shows the worst start, a reset of 100 ns with every
 storage node of the row at 0 V. It runs the conv bench's circuit at the
 trim code chosen for the corner and reads the codes of the first frame.
-The table below lists `make powerup` at the four corners (schematic ramp
-generator, comparator core extracted, 119 lumped columns with their
-storage), with VCMI as AZI opens and VCML as AZO opens in that frame, and
-their final levels from the startup bench.
+The table below lists `make powerup` at the four corners on the circuit of
+commit 5b8f2de (schematic ramp generator, comparator core extracted, 119 lumped
+columns with their storage), with VCMI as AZI opens and VCML as AZO opens
+in that frame, and their final levels from the startup bench on the same
+commit (schematic).
 
 ======================================  ==========  ==========  ==========  ==========
 Figure                                  tt          ss_cold     ss_hot      ff_hot
@@ -476,11 +480,11 @@ Charge pushed onto the storage from above drains only at the followers'
 bias currents. A pixel line that rises while rst_n is low and the lines are
 already up pushes its share through the summing capacitors, and a 1.6 V
 rise of PIX and RAMP together holds VCMI high for about 20 us (design
-review, section 12). rst_n must therefore stay low for at least 30 us after
-the pixel lines have reached their reset level, and must not be released
-before the power-up time. Before the followers, the first frame after
-such a reset read every column 3 to 8 codes high at tt (powerup bench,
-design notes, section 13.1).
+review, section 12, a deck of the two lines with ideal switches and
+storage). rst_n must therefore stay low until 30 us after the later of the
+power-up time and the pixel lines reaching their reset level. Before the
+followers, every column read 255 in the first two frames after the same
+short reset at tt (powerup bench, design notes, section 13.1).
 
 5. Linearity
 ============
@@ -580,7 +584,7 @@ The worst of the 60 samples has a bow of 0.51 LSB at code 160.
 6.1 Power
 ---------
 
-The ramp generator and one column draw 0.626 mW at tt (conv,
+The ramp generator and one column draw 0.628 mW at tt (conv,
 sign-off run, extracted core), against a limit of 0.8 mW. The breakdown
 below comes from operating points of the blocks at tt (schematic) and is
 given at 1.8 V, with the string's current drawn from the references.
@@ -602,6 +606,11 @@ The static items add up to 0.54 mW. The conv figure also holds the
 dynamic power of the clock buffer into 128 columns of LCLK and of the code
 drivers, and the feedback divider of the buffer.
 
+The bias generator draws 24.2 uA at tt and 30.3 uA at ff_hot with the
+buffer's bias (operating points of the schematic), against a budget of
+31 uA at the worst corner. Its followers on VCMI and VCML added 4.4 uA
+at tt.
+
 6.2 Offset
 ----------
 
@@ -610,7 +619,7 @@ which auto-zero stored the offsets of both stages, so the stage offsets
 cancel at both ends of the range. What remains is the latch offset with the
 release of the output clamps, divided by the chain gain from PIX, and the
 mismatch of the two summing capacitors times dV. The latch alone shows a
-sigma of 5.23 mV at its input at tt (latch_offset row of the sign-off run,
+sigma of 4.92 mV at its input at tt (latch_offset row of the sign-off run,
 30 samples, extracted), which is 0.2 mV at PIX over a chain gain of 22 to
 32. Two 200 fF MIM capacitors differ by about 0.066% sigma, 0.66 mV at
 dV = 1.0 V. The offset bench measures each sample near dV = 0 and near
@@ -618,14 +627,15 @@ dV = 1.0 V and gives the larger magnitude to the row.
 
 Figure 4 shows the offset of each of the 30 samples at each corner at both
 ends of the range, with the mean and three sigma (offset bench of the
-sign-off run, extracted core). The samples lie on a grid of 0.5 mV because
+sign-off run of commit 3cf4c86, extracted core). The samples lie on a grid of 0.5 mV because
 each decision level is placed midway between two steps of the bench's
 staircase.
 
 .. figure:: plots/offset.png
 
    Figure 4. Offset at dV = 0 and dV = 1.0 V, 30 samples a corner, drawn by
-   doc/plots/plot_offset.py from the offset bench of the sign-off run.
+   doc/plots/plot_offset.py from the offset bench of the sign-off run of
+   commit 3cf4c86.
 
 7. Comparator core layout
 =========================
@@ -790,15 +800,16 @@ delay of 16.5 ns and 1 ns of margin), so that the slack covers the path
 from each column pin to its sampling flop. It is run with the product's
 128 columns, at a core utilisation of 35% and a placement density of 0.50,
 which let detailed routing converge in a few passes. The results are
-listed below (flow bench of the fresh-clone run of commit 3cf4c86, 9.7
-minutes on three threads).
+listed below (flow bench of the fresh-clone run of commit 5b8f2de, 12.5
+minutes on three threads, for the violations and slacks; cells, die and
+utilisation from the run of commit 3cf4c86).
 
 =====================================  ====================
 Figure                                 Value
 =====================================  ====================
 routing violations                     0
 worst setup slack, slow and fast       +7.84 ns
-worst hold slack, slow and fast        +0.24 ns
+worst hold slack, slow and fast        +0.22 ns
 cells, fill excluded                   16,460
 flip-flops                             2,338 (128 of them sample TRIP)
 die                                    553 x 553 um
@@ -812,9 +823,15 @@ The configuration signoff/slope_adc.toml (kind models) lists the benches
 below, and signoff/comparator_core.toml (kind analog) runs the drawn core's
 DRC, LVS, extraction and its own offset row. The sign-off run is
 `make test` (both configurations side by side), made by `.ci/run` in a
-fresh clone of the commit with an empty HOME. The figures of sections 4 to
-9 come from the run of commit 3cf4c86, whose last lines were SIGNOFF PASS
-for both configurations.
+fresh clone of the commit with an empty HOME. The figures of sections 4.1
+to 4.3, 6.1, the power-up and first-frame figures of section 4.5, the
+latch offset of section 6.2 and the flow's slacks come from the run of
+commit 5b8f2de, whose last lines were SIGNOFF PASS for both
+configurations. The figures and plots of sections 3.2, 5, 6.2 and 8 and
+the times below come from the run of commit 3cf4c86, before the followers
+on VCMI and VCML and the clamps closed through reset. Its codes, boundary
+errors and INL at every corner differ from the later run by at most
+0.05 local step (section 4.3 against that run's table).
 
 =============  ==================================================================
 Bench          What it runs
@@ -886,7 +903,10 @@ ngspice processes and the flow three threads. The conv runs at tt, ss_cold
 and ss_hot started at once and ended after 10.7 to 11.3 minutes, and conv
 at ff_hot then ran beside the flow and the offset samples. `.ci/run` took
 33.0 minutes of wall time and 144.3 CPU minutes, against a budget of 220
-CPU minutes and an aim of 30 minutes (README, signoff/pending).
+CPU minutes and an aim of 30 minutes. The run of commit 5b8f2de, with the
+powerup bench at ss_hot, took 75.9 minutes and 261.9 CPU minutes on a
+machine on which a frame took about twice as long (README,
+signoff/pending).
 
 =============  ==========================================================
 Bench          Time a corner in the sign-off run

@@ -955,9 +955,10 @@ pulses, run outside the committed benches.
 13.1 Codes high until the clamp levels recover
 ----------------------------------------------
 
-With the row's storage discharged when reset was released, every column of
-the first frame read high, and inputs one local step apart gave one code
-(powerup bench at tt, @BEFORE_TT@). VCML came from a 1 uA replica with
+With the row's storage at 0 V when reset was released, every column read
+255 in both of the first two frames (powerup bench at tt, two frames).
+VCMI stood at 0.04 and 0.10 V as AZI opened and VCML at 0.11 and 0.21 V as
+AZO opened, against 0.86 and 0.79 V settled. VCML came from a 1 uA replica with
 0.8 pF, and each output auto-zero hangs about 28 pF of output storage on
 it, so it recovered by tens of millivolts a frame, and the lvt latch pair
 decided only after several codes of overdrive. VCMI, with a 1 uA sink and a

@@ -671,11 +671,11 @@ held.
      - Covered by
      - State
    * - K0
-     - The first frames after reset read 2 to 9 codes high, because 1 uA replicas recharge about 28 pF of output storage on VCML and 140 pF of gates on VCMI by tens of millivolts a frame.
+     - With the row's storage at 0 V at reset, every column read 255 in the first two frames at tt, because 1 uA replicas recharge about 28 pF of output storage on VCML and 140 pF on VCMI by tens of millivolts a frame.
      - degrades a row after reset
      - Clamps closed through reset, lvt followers on VCMI and VCML, storage in the lumped load.
      - powerup row at ss_hot; make powerup at every corner
-     - fixed. @K0_STATE@
+     - fixed. The powerup row read every code right in frame 1 at ss_hot in the sign-off run of commit 5b8f2de, and make powerup did at all four corners. Before the change every column read 255 in frames 1 and 2 at tt and in frame 1 at ss_hot (powerup bench).
    * - K1
      - The followers pull down only with their bias, 2.4 uA on VCMI and 0.6 uA on VCML. A 1.6 V rise of PIX and RAMP under reset, after the lines are up, pushes 41 pC into VCMI, which stays 268 mV high 1.5 us later and leaves 5 mV only after 19 to 21 us. A 0.5 V rise of the second-stage outputs under AZO holds VCML high for 25 to 27 us. The powerup bench starts from storage below the lines, and the startup bench holds the far plates at VSSA.
      - degrades a margin
@@ -699,5 +699,5 @@ held.
      - misleading budget
      - Budget of the bias generator revised to 31 uA at the worst corner. The power row holds at tt.
      - operating point of the bias generator (schematic); conv's power at tt
-     - revised. @K4_STATE@
+     - revised. conv's power at tt is 0.628 mW in the sign-off run of commit 5b8f2de (0.620 mW before), and the datasheet gives the budget (section 6.1).
 

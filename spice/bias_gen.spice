@@ -49,9 +49,9 @@ XMdp  VBP VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=2.8 l=2.8 ad=0.81 as=0.81 pd=6
 * Follower current, 0.6 uA from vp
 * ----------------------------------------------------------------------------
 * XMhd copies the level shifters' pfet current, so that XMrj takes back from
-* cmr exactly what XMis puts in and XMr keeps its own 1 uA. A VBN unit here
-* gave 1.0 uA against 1.2 uA from the pfet and moved VCMI by 100 mV through
-* XRh.
+* cmr exactly what XMis puts in and XMr keeps its own 1 uA. A VBN unit in
+* place of XMrj returns a different current, and XRh turns 0.2 uA of
+* difference into about 100 mV of VCMI.
 XMhq hd   vp   VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMhd hd   hd   VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=7.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -70,9 +70,10 @@ XMis cmg  cmg  cmr  VSSA sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 p
 XMrj cmr  hd   VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=7.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Follower at four times the shifter's current and width, so that its Vgs
-* matches. After reset VCMI charges the row's gates and first storage,
-* about 140 pF, and the follower sources milliamps until the line is within
-* a few tens of millivolts. Its 2.4 uA then sets the last approach.
+* matches. It sources up to milliamps while VCMI is far below its level, as
+* when the clamps join the row's discharged gates and first storage (about
+* 140 pF), but sinks only its 2.4 uA, which also sets the approach over the
+* last few tens of millivolts.
 XMif VDDA cmg  VCMI VSSA sky130_fd_pr__nfet_01v8_lvt w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
 XMik VCMI hd   VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=7.5 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XCi  VCMI VSSA sky130_fd_pr__cap_mim_m3_1 w=20 l=20

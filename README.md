@@ -20,7 +20,10 @@ and the column latch decides on the falling edge, half a clock later, so
 every decision belongs to the step that made it in all three slope regions.
 Each column's TRIP is sampled by one flop before it enables the count, so
 a decision close to the clock edge can move a code by one count but never
-split its bits.
+split its bits. Reset holds every column in auto-zero, and the bias
+generator drives the clamp levels VCMI and VCML through source followers
+that recharge the row's auto-zero storage within one auto-zero, so the
+first frame after reset converts like every later one.
 
 Each column is drawn as one strip 20.0 um wide and 200.74 um tall
 (4,015 um2, as `make layout` prints): the preamp (20.0 x 158.0 um) with PIX entering at its top,
@@ -45,7 +48,7 @@ row's line.
               | units, code 0 at   |    | 64 trim taps at the |  |   (128 columns)
               | VREFLO, Gray tree  |    | inverting input     |  |
               +--------------------+    +---------------------+  |
- bias_gen --- IBUF, VBP, VBN, VCMI (replica), VCML --------+      |
+ bias_gen --- IBUF, VBP, VBN, VCMI, VCML (followers) -----+      |
  CLK -> clock_buffer -> LCLK ----------------------+       |      |
                                                    v       v      v
  PIX[n] -----------------------------------> +--------------------------+
@@ -61,7 +64,7 @@ The table below lists every row of the specification and of the project
 with its present figure, the worst over the four corners of the locked
 limits (tt, ss_cold, ss_hot, ff_hot). The figures come from `signoff run`
 on both configurations, made by `.ci/run` in a fresh clone of commit
-3cf4c86 with an empty HOME, whose last lines were SIGNOFF PASS for both
+5b8f2de with an empty HOME, whose last lines were SIGNOFF PASS for both
 configurations. Three of the seven analog blocks are drawn: the preamp,
 the latch and the SR latch. In every whole-circuit and column bench they
 are their extracted layout (capacitance only), drawn as one 20 um strip
@@ -80,24 +83,25 @@ datasheet (doc/datasheet.rst) gives every corner.
 | boundary1_distinct | at least 1 code | 1 code | all | conv, core extracted | met |
 | boundary2_distinct | at least 1 code | 1 code | all | conv, core extracted | met |
 | boundary1_level | within 0.5 local step | -0.07 local step | tt | conv, core extracted | met |
-| boundary2_level | within 0.5 local step | -0.22 local step | ss_cold | conv, core extracted | met |
+| boundary2_level | within 0.5 local step | -0.21 local step | ss_cold | conv, core extracted | met |
 | model_agreement | at most 1 code | 0 codes (every conv input, both lists equal) | all | model against the conv frame, core extracted | met |
-| inl | at most 1 local step | 0.20 local step (code 169) | ss_hot | model in conv, set from block runs (core extracted) | met |
-| full_scale | within 3 mV | +0.61 mV after trim (-0.58 mV before, tt) | ff_hot | conv, trim through an extracted column | met |
+| inl | at most 1 local step | 0.17 local step (code 165) | ss_hot | model in conv, set from block runs (core extracted) | met |
+| full_scale | within 3 mV | +0.62 mV after trim (-0.58 mV before, tt) | ff_hot | conv, trim through an extracted column | met |
 | trim_step | at most 1 mV | 0.85 mV | ss_cold | conv, RAMP in hold mode, schematic | met |
-| power | at most 0.8 mW | 0.620 mW | tt | conv, core extracted | met |
+| power | at most 0.8 mW | 0.628 mW | tt | conv, core extracted | met |
 | flow_violations | 0 | 0 | | stock flow, sky130hd, 128 columns | met |
 | flow_setup | at least 0 ns | +7.84 ns | slow and fast | stock flow, 5% derate, TRIP at 42.5 ns | met |
-| flow_hold | at least 0 ns | +0.24 ns | slow and fast | stock flow, 5% derate | met |
-| offset | within 4 mV at 3 sigma | -2.28 to +2.04 mV | ss_cold | offset, core extracted, 30 seeds | met |
-| offset (core) | within 4 mV at 3 sigma | -2.18 to +1.98 mV | tt | comparator_core, extracted, 30 seeds | met |
+| flow_hold | at least 0 ns | +0.22 ns | slow and fast | stock flow, 5% derate | met |
+| offset | within 4 mV at 3 sigma | -1.80 to +1.91 mV | ff_hot | offset, core extracted, 30 seeds | met |
+| offset (core) | within 4 mV at 3 sigma | -1.77 to +1.64 mV | tt | comparator_core, extracted, 30 seeds | met |
 | noise (stretch) | at most 0.5 mV rms | 0.37 mV rms, kT/C 0.014 mV | ff_hot | noise, core extracted, .noise | met |
 | buffer_phase_margin | at least 55 deg | 69.5 deg | ss_cold | buffer_ac, schematic, row's line from the drawn tracks | met |
 | bias_startup | at least 1.0 uA | 1.70 uA | ss_cold | startup, schematic, bias lines of 128 columns | met |
 | logic_bench | 0 failures | 0, TRIP at 40 and 49.5 ns | | Icarus, ideal model | met |
 | logic_reset | 0 unknown outputs | 0 | | Icarus, ideal model | met |
-| latch_offset (project row) | at most 10 mV sigma | 6.36 mV | tt | latch_offset, extracted latch, 30 seeds | met |
-| latch_delay (project row) | at most 15 ns | 13.6 ns (10.9, 11.2 and 8.6 at tt, ss_hot, ff_hot) | ss_cold | latch_delay, extracted latch and SR latch, 1 mV | met |
+| latch_offset (project row) | at most 10 mV sigma | 4.92 mV | tt | latch_offset, extracted latch, 30 seeds | met |
+| latch_delay (project row) | at most 15 ns | 13.8 ns (10.9, 11.3 and 8.6 at tt, ss_hot, ff_hot) | ss_cold | latch_delay, extracted latch and SR latch, 1 mV | met |
+| powerup_first_frame (project row) | at most 1 frame | frame 1, every code right | ss_hot | powerup, core extracted, storage of the row at 0 V after a 100 ns reset | met |
 | model_missing_codes, model_code_order (project rows) | 0 | 0 codes, 0 conversions | all | model in conv | met |
 | dac_missing_codes (project row) | 0 | 0 codes | tt | dac_codes, model on the DAC's settled levels, schematic | met |
 | DRC, LVS, extraction of the core | clean, match | DRC clean, LVS match (preamp 3160 um2, latch 333, sr_latch 442, four abutted columns 16059) | | comparator_core | met |
@@ -114,6 +118,8 @@ Figures of the datasheet that no row holds, each from the run named:
 | Figure | Value | Run |
 |---|---|---|
 | power-up time, supply rise to a far-end column tail within 1% | 90 to 122 us | startup, schematic, sign-off run |
+| VCMI and VCML within 5 mV after the supply's rise, storage of 128 columns on them | 19 to 36 us and 11 to 14 us | startup, schematic, sign-off run |
+| first frame after a 100 ns reset with the row's storage at 0 V | every code right at all four corners; VCMI 30 to 46 mV and VCML 19 to 33 mV below their levels as the clamps open | make powerup, core extracted, circuit of commit 5b8f2de |
 | row noise referred to PIX, codes 128 and 255 | 0.27 to 0.35 and 0.30 to 0.39 mV rms | make row-noise, schematic, .noise estimate |
 | RAMP settling at the falling edge, at the far end of the row's line | at most 0.137 of a step at ss_cold (code 125), 0.197 at ss_hot, 0.063 at ff_hot | make ramp-settle and ramp_settle at ss_hot and ff_hot, schematic, commit 7238532 |
 | ends of the trim range (VREFHI 0.638, 0.663 and 0.6625 V, at tt, ss_cold and ss at 1.9 V and -20 C) | trim codes 63, 1 and 2, every ideal code, boundary errors within 0.26 step, model INL within 0.24 step | make trim-range and make trim-range-probe, core extracted, INL from the model |
@@ -123,34 +129,37 @@ signoff/pending holds no row of the specification. It lists the budgets of
 the plan that are not met: the chain gain at two crossings of the ranges
 (17.8 and 19.6 against 20), the latch delay at one crossing (16.5 ns at
 ff, 1.9 V, -20 C with resistors high, against 15), the CPU time of one
-whole-circuit frame (8.5 to 9.0 minutes against 8) and the CI's wall
-time. It also lists the part of the plan not built yet, the drawn ramp
+whole-circuit frame (8.8 to 9.7 minutes against 8 in the run of commit
+3cf4c86), the CI's wall and CPU time, and the followers' weak pull-down
+on VCMI and VCML, which asks for 30 us of reset after the pixel lines
+settle (reset_pulldown). It also lists the part of the plan not built yet, the drawn ramp
 generator.
 
 ### CI time
 
-`.ci/run` in a fresh clone of commit 3cf4c86, with an empty HOME and a
-read-only copy of shared/ beside it, took 33.0 minutes of wall time on 8
-cores and 144.3 CPU minutes (user and system time of the run and its
+`.ci/run` in a fresh clone of commit 5b8f2de, with an empty HOME and a
+read-only copy of shared/ beside it, took 75.9 minutes of wall time on 8
+cores and 261.9 CPU minutes (user and system time of the run and its
 children, from /usr/bin/time), against a budget of 220 CPU minutes and an
-aim of 30 minutes. Nothing else ran on the machine. The comparator_core
-configuration, now with the four-column array, ended after 8.2 minutes.
-In the whole circuit's, the conv runs at tt, ss_cold and ss_hot started
-first and ended after 10.7 to 11.3 minutes, and conv at ff_hot then took
-11.6 minutes beside the flow (9.7 minutes on three threads) and the offset
-samples. The 120 offset samples ran one corner after another from minute
-11.3 to minute 28.8, and the rows ended at minute 31.4, the planted faults
-1.4 minutes later. The longest parts in CPU time were the four conv runs
-(17 to 19 CPU minutes each, of which the frame 8.8 to 9.7), the offset
-samples of the two configurations and the flow (24.2 CPU minutes). The
-budget of 220 CPU minutes is met, and the wall time stays listed in
-signoff/pending (ci_time). The fresh-clone run of commit d2a37d3, before
-the 20 um strip, took 31.0 minutes and 136.9 CPU minutes on the same
-machine. A fresh-clone run of commit 5b7296d, whose drawing is the same
-shape for shape, gave the same figures and SIGNOFF PASS for both
-configurations in 35.3 minutes and 150.9 CPU minutes, with `make conv
-CORNER=tt` run beside it in another fresh clone with an empty HOME for its
-first 14 minutes (every tt row of conv met, the same figures).
+aim of 30 minutes. Both configurations ended in SIGNOFF PASS, and pytest
+passed 209 tests with 1 expected failure. Two make powerup runs of the
+design work ran beside it for its first 26 minutes. The machine was slower
+than that of the earlier runs: a frame took 17.8 to 19.0 CPU minutes in
+this run against 8.8 to 9.7 in the run of commit 3cf4c86, and conv at tt
+on the commit before the change, run alone on the same machine the same
+day, took 16.2 CPU minutes for its frame. In the whole circuit's
+configuration the conv runs at tt, ss_cold and ss_hot ended after about
+22 minutes, conv at ff_hot ran from minute 22 to 43 beside the flow
+(12.5 minutes on three threads) and the 120 offset samples (minutes 23 to
+48), and the powerup run at ss_hot, whose row comes after the locked rows,
+started at minute 49.5 and ended at minute 73 (about 23 CPU minutes, of
+which 19.7 in its frame). The planted faults took 2.5 minutes more. The
+comparator_core configuration passed beside them. The CPU budget and the
+wall time are not met on this machine, and both stay listed in
+signoff/pending (ci_time): at this machine's speed a 2-core machine would
+need about 131 minutes, past CI's limit of 120. The run of commit 3cf4c86,
+before this change, took 33.0 minutes and 144.3 CPU minutes on a faster
+machine with nothing beside it.
 
 ## Running it
 
@@ -176,6 +185,13 @@ model's codes on the same inputs:
     make conv CORNER=tt
 
 `make model` and `make agreement` are the same run.
+
+The first frames after a reset of 100 ns, with every auto-zero storage
+node of the row at 0 V, are converted by the same circuit after its own
+reading of the trim, and the first frame whose eight codes are all right is
+printed (FRAMES gives the number of frames, one by default):
+
+    make powerup CORNER=ss_hot FRAMES=1
 
 The comparator core is drawn by a script, which writes build/gds/
 (preamp, latch, sr_latch and an array of four abutted columns) and prints
@@ -215,8 +231,8 @@ The folders are listed below.
 | model/ | real-number model of the ramp and columns around the logic |
 | flow/ | configuration and script of the stock OpenROAD flow on the logic |
 | layout/ | the klayout.db script that draws the comparator column, its strip and an array of four |
-| benches/ | ngspice decks, the command benches (conv, dac_codes, logic) with the trim, model and deck modules they join, and the d_cosim wrapper |
+| benches/ | ngspice decks, the command benches (conv, powerup, dac_codes, logic) with the trim, model and deck modules they join, and the d_cosim wrapper |
 | python/ | the production trim and the linearity measurement |
-| tests/ | tests of the trim, the linearity measurement and the logic, inputs in tests/cases/, planted faults in tests/faults/ |
+| tests/ | tests of the trim, the linearity measurement, the power-up bench's reading and the logic, inputs in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | the two sign-off configurations, their locked limits and the pending list |
 | doc/ | datasheet, design review, design notes, crossing and ramp-settling records, plots and their generators |
