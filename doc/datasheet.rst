@@ -106,8 +106,9 @@ AZO and SR_RST high, so every column stays in auto-zero. The row's storage
 storage on VCML over 128 columns) then stays at the clamp levels, and the
 first frame after reset starts from the state of every later frame. VCMI
 and VCML are driven by source followers that recharge this storage from
-0 V within the first auto-zero, so the first frame after reset converts
-correctly even when reset has been short (section 4.5).
+0 V to within a few tens of millivolts in the first auto-zero, so the
+first frame after reset converts correctly even when reset has been short
+(section 4.5).
 
 ===========  ======  =========  ================  ================  =====  ======
 Phase        Clocks  DAC code   AZI               AZM               AZO    SR_RST

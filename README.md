@@ -22,8 +22,9 @@ Each column's TRIP is sampled by one flop before it enables the count, so
 a decision close to the clock edge can move a code by one count but never
 split its bits. Reset holds every column in auto-zero, and the bias
 generator drives the clamp levels VCMI and VCML through source followers
-that recharge the row's auto-zero storage within one auto-zero, so the
-first frame after reset converts like every later one.
+that recharge the row's auto-zero storage to within a few tens of
+millivolts in one auto-zero, so the first frame after reset converts like
+every later one.
 
 Each column is drawn as one strip 20.0 um wide and 200.74 um tall
 (4,015 um2, as `make layout` prints): the preamp (20.0 x 158.0 um) with PIX entering at its top,
