@@ -477,6 +477,11 @@ VCML as AZO opens in frame 1, V         0.767       0.793       0.768       0.74
 VCML final level, V                     0.788       0.816       0.801       0.766
 ======================================  ==========  ==========  ==========  ==========
 
+In a second frame at ss_hot (`make powerup CORNER=ss_hot FRAMES=2` in a
+fresh clone of commit 202a187) every code was right again, with VCMI
+20 mV and VCML 12 mV below their levels as the clamps opened, so each
+auto-zero removes about half of what the one before left.
+
 Charge pushed onto the storage from above drains only at the followers'
 bias currents. A pixel line that rises while rst_n is low and the lines are
 already up pushes its share through the summing capacitors, and a 1.6 V

@@ -687,7 +687,7 @@ held.
      - misleading figure
      - The datasheet gives the residual of each line when its clamps open in the first frame, and the followers' bias.
      - make powerup at every corner (VCMI 30 to 46 mV and VCML 19 to 33 mV below their levels, every code right)
-     - fixed in the datasheet (section 4.5).
+     - fixed in the datasheet (section 4.5). A second frame at ss_hot read every code right with VCMI 20 mV and VCML 12 mV low (make powerup, two frames).
    * - K3
      - The change's text had the three clamps open in the last two clocks of auto-zero, which three releases one clock apart cannot do.
      - misleading statement
