@@ -910,9 +910,10 @@ and ss_hot started at once and ended after 10.7 to 11.3 minutes, and conv
 at ff_hot then ran beside the flow and the offset samples. `.ci/run` took
 33.0 minutes of wall time and 144.3 CPU minutes, against a budget of 220
 CPU minutes and an aim of 30 minutes. The run of commit 5b8f2de, with the
-powerup bench at ss_hot, took 75.9 minutes and 261.9 CPU minutes on a
-machine on which a frame took about twice as long (README,
-signoff/pending).
+powerup bench at ss_hot, took 75.9 minutes and 261.9 CPU minutes, and
+that of commit 7863e76, with the same circuits and benches, 80.0 minutes
+and 294.5 CPU minutes, on a machine on which a frame took about twice as
+long (README, signoff/pending).
 
 =============  ==========================================================
 Bench          Time a corner in the sign-off run

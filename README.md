@@ -66,7 +66,8 @@ with its present figure, the worst over the four corners of the locked
 limits (tt, ss_cold, ss_hot, ff_hot). The figures come from `signoff run`
 on both configurations, made by `.ci/run` in a fresh clone of commit
 5b8f2de with an empty HOME, whose last lines were SIGNOFF PASS for both
-configurations. Three of the seven analog blocks are drawn: the preamp,
+configurations. The run of commit 7863e76, whose circuits and benches are
+the same, passed again with the same rows met (CI time, below). Three of the seven analog blocks are drawn: the preamp,
 the latch and the SR latch. In every whole-circuit and column bench they
 are their extracted layout (capacitance only), drawn as one 20 um strip
 a column, while the ramp DAC, ramp
@@ -138,29 +139,28 @@ generator.
 
 ### CI time
 
-`.ci/run` in a fresh clone of commit 5b8f2de, with an empty HOME and a
-read-only copy of shared/ beside it, took 75.9 minutes of wall time on 8
-cores and 261.9 CPU minutes (user and system time of the run and its
+`.ci/run` in a fresh clone of commit 7863e76, with an empty HOME and a
+read-only copy of shared/ beside it, took 80.0 minutes of wall time on 8
+cores and 294.5 CPU minutes (user and system time of the run and its
 children, from /usr/bin/time), against a budget of 220 CPU minutes and an
-aim of 30 minutes. Both configurations ended in SIGNOFF PASS, and pytest
-passed 209 tests with 1 expected failure. Two make powerup runs of the
-design work ran beside it for its first 26 minutes. The machine was slower
-than that of the earlier runs: a frame took 17.8 to 19.0 CPU minutes in
-this run against 8.8 to 9.7 in the run of commit 3cf4c86, and conv at tt
-on the commit before the change, run alone on the same machine the same
-day, took 16.2 CPU minutes for its frame. In the whole circuit's
-configuration the conv runs at tt, ss_cold and ss_hot ended after about
-22 minutes, conv at ff_hot ran from minute 22 to 43 beside the flow
-(12.5 minutes on three threads) and the 120 offset samples (minutes 23 to
-48), and the powerup run at ss_hot, whose row comes after the locked rows,
-started at minute 49.5 and ended at minute 73 (about 23 CPU minutes, of
-which 19.7 in its frame). The planted faults took 2.5 minutes more. The
-comparator_core configuration passed beside them. The CPU budget and the
-wall time are not met on this machine, and both stay listed in
-signoff/pending (ci_time): at this machine's speed a 2-core machine would
-need about 131 minutes, past CI's limit of 120. The run of commit 3cf4c86,
-before this change, took 33.0 minutes and 144.3 CPU minutes on a faster
-machine with nothing beside it.
+aim of 30 minutes. Nothing else ran on the machine. Both configurations
+ended in SIGNOFF PASS, and pytest passed 209 tests with 1 expected
+failure. The machine was slower than that of the earlier runs: a frame
+took 19.7 to 23.1 CPU minutes against 8.8 to 9.7 in the run of commit
+3cf4c86, and conv at tt on the commit before this change, run alone on the
+same machine the same day, took 16.2 CPU minutes for its frame. In the
+whole circuit's configuration the conv runs at tt, ss_cold and ss_hot ended
+after 26 to 27 minutes, conv at ff_hot ran from minute 26 to 50 beside the
+flow (13.4 minutes on three threads) and the 120 offset samples (minutes
+27 to 54), and the powerup run at ss_hot, whose row comes after the locked
+rows, ran from minute 56 to 77 (18.2 CPU minutes in its frame). The planted
+faults took 2.2 minutes more, and the comparator_core configuration passed
+beside them. The CPU budget and the wall time are not met on this machine,
+and both stay listed in signoff/pending (ci_time): at this speed a 2-core
+machine would need about 147 minutes, past CI's limit of 120. The same
+circuit at commit 5b8f2de took 75.9 minutes and 261.9 CPU minutes with two
+other ngspice runs beside it for 26 minutes, and the run of commit 3cf4c86,
+before this change, 33.0 minutes and 144.3 CPU minutes on a faster machine.
 
 ## Running it
 
