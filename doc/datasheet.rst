@@ -702,7 +702,11 @@ of abutted columns, and no bench uses it. A row of 128 columns is
 2.56 x 0.20 mm (0.51 mm2) beside the ramp generator, which is simulated as
 its schematic and not drawn yet. DRC is the kit's KLayout deck and Magic's
 full rules, LVS is Magic's extraction matched by netgen, and the
-extraction used by every whole-circuit run is capacitance only. Figures 5
+extraction used by every whole-circuit run is capacitance only. Neither
+DRC reports the kit's rule psd.5a (psdm enclosing diffusion or tap by
+0.125 um). The taps stop inside their implant at the side edges, p-taps
+0.135 um and n-taps 0.125 um (design notes, section 12.1), and no check
+of the sign-off run confirms that rule. Figures 5
 and 6 show one strip and the four abutted columns (met5 not shown).
 
 .. figure:: plots/column_strip.png

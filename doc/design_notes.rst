@@ -832,14 +832,19 @@ extraction (capacitance only) in `signoff run signoff/comparator_core.toml`
 of the drawing named, and every time from the bench named, with the core
 extracted and the ramp generator as its schematic.
 
-12.1 n-tap at the side edge
+12.1 Taps at the side edges
 ---------------------------
 
 Magic failed diff/tap.10 (n-tap with under 0.18 um of nwell beside it) on
 a latch whose n-tap ran to the side edges, because a cell alone has its
-nwell ending at the edge. The n-taps now stop 0.5 um inside the edges,
-while their li, met1 and nwell still cross, and the p-taps run the full
-width.
+nwell ending at the edge. The kit's rule psd.5a (psdm enclosing diffusion
+or tap by 0.125 um) failed at the side edges of the latch, the SR latch and
+the four-column array, whose p-taps ran the full width under a psdm that
+ended at the edge; the sign-off run's DRC does not report that rule.
+The n-taps now stop 0.625 um inside the edges, 0.125 um inside their nsdm,
+and the p-taps 0.135 um inside, under a psdm that spans the pitch, so that
+abutted p-taps keep the tap spacing of 0.27 um. Their li, met1 and nwell
+still cross the edges, so abutted rails merge.
 
 12.2 Output bars of the latch
 -----------------------------

@@ -159,7 +159,6 @@ TRACK_PITCH = 0.56
 PITCH = 20.0       # every cell spans the column pitch
 STRAP = 3.0        # met3 supply strap width
 PIN = 0.4          # met2 pin width at a top or bottom edge
-CUT_MARGIN = 0.2   # tap cuts off a side edge, so abutted cuts keep their space
 GAP = 2.0          # between the cells of a column
 MIRROR = db.DTrans(db.DTrans.M90, db.DVector(PITCH, 0))
 PIN_P, PIN_N, PIN_HOLD, PIN_TRIP = 8.5, 11.5, 3.0, 10.0  # pin centres on the top and bottom edges
@@ -422,14 +421,18 @@ class Drawing:
     # ------------------------------------------------------------------------
     def rail(self, y, polarity):
         """Tap strip whose li and met1 cross the side edges, so that abutted
-        rails merge. Magic wants 0.18 um of nwell beside an n-tap, which a
-        cell alone lacks at its edge, so an n-tap stops 0.5 um inside."""
+        rails merge. The implant ends at or inside the side edges and
+        encloses the tap by at least 0.125 um, so that a cell alone meets
+        psd.5a and nsd.5a at its edges: a p-tap
+        stops 0.135 um inside (abutted p-taps 0.27 um apart, the tap
+        spacing), and an n-tap 0.625 um inside, because Magic wants 0.18 um
+        of nwell beside it, which a cell alone lacks at its edge."""
         top = y + 0.41
         inset = 0.0 if polarity == "p" else 0.5
-        tap_inset = inset + 0.125 if inset else 0.0
+        tap_inset = inset + (0.135 if polarity == "p" else 0.125)
         self.box("tap", tap_inset, y, PITCH - tap_inset, top)
         self.box("psdm" if polarity == "p" else "nsdm", inset, y - 0.125, PITCH - inset, top + 0.125)
-        margin = max(CUT_MARGIN, inset + 0.245)
+        margin = tap_inset + 0.12  # the tap encloses its cuts by 0.12 um
         self.cuts("licon", margin, y + 0.12, PITCH - margin, top - 0.12, 0.17, 0.17)
         self.box("li", 0, y + 0.12, PITCH, top - 0.12)
         self.cuts("mcon", margin, y + 0.12, PITCH - margin, top - 0.12, 0.17, 0.19)
