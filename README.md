@@ -162,6 +162,16 @@ circuit at commit 5b8f2de took 75.9 minutes and 261.9 CPU minutes with two
 other ngspice runs beside it for 26 minutes, and the run of commit 3cf4c86,
 before this change, 33.0 minutes and 144.3 CPU minutes on a faster machine.
 
+The run of commit 25c917c, whose extracted core netlists are those of
+commit 7863e76 (its drawing moved only the taps at the side edges), failed
+on a slower machine: it took 121.5 minutes of wall time and 366.0 CPU
+minutes, conv at tt, ss_cold and ss_hot passed their time-out of 36
+minutes before their frames ended, so the whole circuit's configuration
+met 12 of its 25 rows and gave no value for the rest, and pytest did not
+run. conv at ff_hot, started after that time-out, ended with a frame of
+28.9 CPU minutes. The comparator_core configuration passed, and the
+planted faults were caught, 3 of 3 and 1 of 1.
+
 ## Running it
 
 The project needs the SKY130 PDK at `$PDK_ROOT` (sky130A), ngspice 45 with
