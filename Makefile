@@ -142,11 +142,15 @@ plots: all
 # ----------------------------------------------------------------------------
 test: signoff pytest
 
-# Both configurations run side by side within eight processes. A conv run
-# holds two ngspice processes and the flow three threads, so three runs of
-# the whole circuit's configuration take at most seven (two conv runs and
-# the flow), and the core's configuration takes the eighth.
-MODELS_JOBS ?= 3
+# Both configurations run side by side. The whole circuit's configuration
+# takes half again as many runs as there are cores. Its four conv runs hold
+# two ngspice processes each for most of their time, and signoff starts the
+# 120 offset samples, the short benches and the powerup frame only after
+# them, in the order of the rows; with fewer runs than that, the powerup
+# frame started after the offset samples and ran alone at the end while
+# most cores stood idle. The conv runs' time limits allow for the cores
+# being shared. The core's configuration takes one process.
+MODELS_JOBS ?= $(shell echo $$(( $(JOBS) * 3 / 2 )))
 CORE_JOBS   ?= 1
 
 signoff: logic layout
