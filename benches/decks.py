@@ -1,6 +1,8 @@
 # ============================================================================
 # decks.py  deck assembly and ngspice runs of the benches
 # ============================================================================
+import fcntl
+import hashlib
 import os
 import re
 import subprocess
@@ -88,12 +90,71 @@ def ngspice(name, text):
     return stdout
 
 
-def run(name, text):
-    """Run one deck and return its 'name = number' lines."""
+def figures(output):
+    """The 'name = number' lines of a run's output."""
     values = {}
-    for match in re.finditer(r"^(\w+) = (\S+)$", ngspice(name, text), re.M):
+    for match in re.finditer(r"^(\w+) = (\S+)$", output, re.M):
         values[match.group(1)] = float(match.group(2))
     return values
+
+
+def run(name, text):
+    """Run one deck and return its 'name = number' lines."""
+    return figures(ngspice(name, text))
+
+
+# ----------------------------------------------------------------------------
+# Runs shared within one sign-off run
+# ----------------------------------------------------------------------------
+# The production trim's reading at 27 C and 1.8 V depends only on the
+# corner's process models, so conv at ss_cold and ss_hot and powerup at
+# ss_hot run the same deck. A deck given to shared_run() runs once in a
+# sign-off run: the first bench to reach it runs it while any other waits,
+# and the others take its output. The store is a folder beside the benches'
+# own folders of the sign-off run, which signoff empties at every run. The
+# key is the deck's text with comment lines left out and the netlist's text
+# in place of its path, because each bench has a netlist file of its own.
+def shared_store():
+    return Path(os.environ["SIGNOFF_DIR"]).resolve().parents[1] / "shared_runs"
+
+
+def deck_key(text):
+    """A digest of what a deck simulates, whichever bench wrote it."""
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    lines = []
+    for line in text.splitlines():
+        match = INCLUDE_LINE.match(line)
+        if match and match.group(1) == netlist:
+            lines += [part for part in Path(netlist).read_text().splitlines() if not part.startswith("*")]
+        elif not line.startswith("*"):
+            lines.append(line)
+    return hashlib.sha256("\n".join(lines).encode()).hexdigest()[:20]
+
+
+def shared_run(name, text):
+    """run(), taking the output of an identical deck of this sign-off run."""
+    store = shared_store()
+    store.mkdir(exist_ok=True)
+    key = deck_key(text)
+    output, origin = store / f"{key}.out", store / f"{key}.from"
+    work = Path(os.environ["SIGNOFF_DIR"])
+    with (store / f"{key}.lock").open("w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if output.exists():
+            stdout = output.read_text()
+            source = origin.read_text().strip()
+            (work / f"{name}.sp").write_text(text)
+            (work / f"{name}.log").write_text(f"* the output of {source}, the same deck run before in this sign-off run\n"
+                                               + stdout)
+            CPU_SECONDS[name] = 0.0
+            print(f"{name}: the output of {source}, the same deck")
+        else:
+            stdout = ngspice(name, text)
+            origin.write_text(f"{work / name}.sp\n")
+            partial = store / f"{key}.part"
+            partial.write_text(stdout)
+            partial.rename(output)
+    return figures(stdout)
 
 
 # ----------------------------------------------------------------------------

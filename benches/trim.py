@@ -217,11 +217,11 @@ def trip_point(values, name, count, vdd):
     return decision_level(series("fall"), series("vdec"), series("trip"), trip_low, vdd / 2)
 
 
-def convert(name, header, trim_code, title):
+def convert(name, header, trim_code, title, runner=run):
     """Trip points at codes 0 and 255 in volts of pixel fall, None where missing."""
     vdd = corner_vdd(header)
     plan = Plan()
-    values = run(name, conversion_deck(header, title, trim_code, vdd, plan))
+    values = runner(name, conversion_deck(header, title, trim_code, vdd, plan))
     if abs(values.get("pix0", -1000) - RESET) > 0.01:
         return None, None
     return tuple(trip_point(values, sweep, len(falls), vdd)
@@ -236,8 +236,10 @@ def read_typical(header):
 
     header is the text of the corner's $SIGNOFF_HEADER. Returns the two
     pixel falls in volts, None for a trip point that the run did not give.
+    Corners of one process share the reading within a sign-off run.
     """
-    return convert("read", typical_header(header), PRESENT, "trim conversions at 27 C and 1.8 V")
+    return convert("read", typical_header(header), PRESENT, "trim conversions at 27 C and 1.8 V",
+                   runner=decks.shared_run)
 
 
 def production_code(bench, header):
