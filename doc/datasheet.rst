@@ -905,19 +905,20 @@ ss_cold, the layout fault in LVS, the DAC fault with 32 missing codes at
 tt, and the logic fault with failures of the logic bench. The faults took
 1.4 minutes.
 
-The times of the sign-off run are listed below. signoff starts the runs in
-the order of the locked rows, so the whole circuit starts first. The
-whole circuit's configuration runs three benches at a time and the core's
-one, so that no more than eight processes run: a conv run holds two
-ngspice processes and the flow three threads. The conv runs at tt, ss_cold
-and ss_hot started at once and ended after 10.7 to 11.3 minutes, and conv
-at ff_hot then ran beside the flow and the offset samples. `.ci/run` took
-33.0 minutes of wall time and 144.3 CPU minutes, against a budget of 220
-CPU minutes and an aim of 30 minutes. The run of commit 5b8f2de, with the
-powerup bench at ss_hot, took 75.9 minutes and 261.9 CPU minutes, and
-that of commit 7863e76, with the same circuits and benches, 80.0 minutes
-and 294.5 CPU minutes, on a machine on which a frame took about twice as
-long (README, signoff/pending).
+The times of the sign-off run of commit 3cf4c86 are listed below. signoff
+starts the runs in the order of the locked rows, so the whole circuit
+starts first. That run's whole-circuit configuration ran three benches at
+a time and the core's one, so that no more than eight processes ran: a
+conv run holds two ngspice processes and the flow three threads. The conv
+runs at tt, ss_cold and ss_hot started at once and ended after 10.7 to
+11.3 minutes, and conv at ff_hot then ran beside the flow and the offset
+samples. `.ci/run` took 33.0 minutes of wall time and 144.3 CPU minutes,
+against a budget of 220 CPU minutes and an aim of 30 minutes. On slower
+machines three runs at a time left most cores idle, and the run of commit
+25c917c failed its time limits; `make test` now runs half again as many
+runs of the whole circuit as cores, and the run of commit f0d55da took
+82.3 minutes and 578.8 CPU minutes, with frames of 32.8 to 35.0 CPU
+minutes (README, CI time; signoff/pending, ci_time).
 
 =============  ==========================================================
 Bench          Time a corner in the sign-off run

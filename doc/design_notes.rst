@@ -807,17 +807,63 @@ commit d2a37d3, whose circuits and benches are the same, took 31.0 minutes
 and 136.9 CPU minutes on a machine that ran them 1.6 times faster (frames
 of 8.5 to 9.0 CPU minutes against 14.4 to 20.4), so the CPU figures of this
 section belong to the machine that made them. The whole circuit's
-configuration runs three benches at a time, because a conv run holds two
-ngspice processes and the flow three threads, and the core's configuration
-runs one, so that no more than eight processes share the cores. In the run
+configuration then ran three benches at a time, because a conv run holds
+two ngspice processes and the flow three threads, and the core's
+configuration ran one, so that no more than eight processes shared the
+cores (section 11.9 gives the present count). In the run
 of commit 290c0c4 the conv runs at tt, ss_cold and ss_hot ran together for
 18 minutes, and the fourth, at ff_hot, took 23.4 minutes beside the flow and
 the offset samples, so the wall time was set by two conv runs in a row.
-conv's time limit is now 36 minutes, half again over that run. In the run
+conv's time limit was set to 36 minutes, half again over that run. In the run
 of commit d2a37d3 the two conv runs in a row ended at minute 21, and the 120
 offset samples of the whole circuit's configuration, which signoff ran one
 corner after another until minute 27, held the end. The aim of 30 minutes
 stays open (signoff/pending, ci_time).
+
+11.9 Runs at a time
+-------------------
+
+The fresh-clone run of commit 25c917c failed after 121.5 minutes: conv at
+tt, ss_cold and ss_hot passed their 36-minute limit before their frames
+ended, and the whole circuit's configuration gave no value for 13 of its
+25 rows. With three benches at a time the run used 366.0 CPU minutes, on
+average three of its eight cores, on a machine on which a frame took up to
+28.9 CPU minutes (8.8 to 9.7 in the run of commit 3cf4c86). signoff starts
+the benches in the order of the rows, so the four conv runs held the
+configuration, the 120 offset samples followed one slot at a time, and
+the powerup frame, whose row is the project's own and came after the
+locked rows and the latch rows, started at minute 87 and ran alone to the
+end. Later on the same machine, conv at tt alone took 5.9 minutes
+for the trim's reading, and its frame had used 25 CPU minutes without
+ending when it was stopped.
+
+`make test` now gives the whole circuit's configuration half again as many
+runs as cores (12 on 8), so that the offset samples, the short benches and
+the powerup frame start beside the frames. In the fresh-clone run of
+commit ef41dfb, both configurations ended in SIGNOFF PASS after 89.0
+minutes of wall time and 582.2 CPU minutes. The conv runs ended at minutes
+69.8 to 74.6, the flow at minute 55.0, and the powerup run went from
+minute 36.5 to 85.4, 16 minutes of it on its own reading of the trim. The
+shared cores stretch every run: the frames took 32.6 to 34.9 CPU minutes,
+the block runs beside them 28.9 to 37.2 and each reading 8.7 to 9.0,
+against 5.9 for a reading alone, and the flow's detailed routing took 53.8
+CPU minutes against 43.6 in the run of commit 25c917c. The wall time fell
+by at least 32 minutes and the CPU time rose by 216.
+
+Two changes followed. conv at ss_cold and ss_hot and powerup at ss_hot
+read the production trim with one deck, the ss models at 27 C and 1.8 V,
+so that deck now runs once in a sign-off run: the first bench to reach it
+runs it, a bench that comes while it runs waits, and the others take its
+output (benches/decks.py, shared_run, with its key and store). The powerup
+row now comes first of the project's rows. The limits of conv, powerup and
+the flow give the runs of commit ef41dfb half again: 74.5, 48.9 and 55.0
+minutes. In the fresh-clone run of commit f0d55da, conv at ss_hot and
+powerup at ss_hot took the reading of conv at ss_cold, the powerup run
+went from minute 33.3 to 77.7, the conv runs ended at minutes 69.2 to
+74.5 and the flow at 55.6, and the run took 82.3 minutes and 578.8 CPU
+minutes, with both configurations in SIGNOFF PASS and every figure as in
+the run of commit ef41dfb. The CPU budget of 220 minutes and the aim of
+30 minutes stay open (signoff/pending, ci_time).
 
 12. Column strip at a 20 um pitch
 =================================

@@ -544,7 +544,7 @@ the figures of the runs named.
      - blocks sign-off
      - As few boundary columns as keep the fit, a time limit from a measured run with half again as margin, and two processes counted for a conv run.
      - fresh-clone CI; start and end times in the sign-off logs
-     - fixed. The frame carries one boundary column and reads each level from two columns half a step either side (Design notes, section 11.2). conv's limit is now 36 minutes, half again over the 23.4 minutes of its longest run there (the run itself had a limit of 45). The whole circuit's configuration runs three benches at a time and the core's one, at most eight processes. In the sign-off run of commit 290c0c4 conv at tt, ss_cold and ss_hot ran from 0 to 18 minutes and conv at ff_hot from 18 to 41 minutes.
+     - fixed. The frame carries one boundary column and reads each level from two columns half a step either side (Design notes, section 11.2). conv's limit was then set to 36 minutes, half again over the 23.4 minutes of its longest run there (the run itself had a limit of 45), and the whole circuit's configuration ran three benches at a time and the core's one, at most eight processes. In the sign-off run of commit 290c0c4 conv at tt, ss_cold and ss_hot ran from 0 to 18 minutes and conv at ff_hot from 18 to 41 minutes. On a slower machine that count left most cores idle and conv passed its limit (run of commit 25c917c); the configuration now runs half again as many benches as cores, and each limit is half again over the run of commit ef41dfb (Design notes, section 11.9).
    * - G2
      - The planted DAC fault reran the model bench at four corners after every row, 14 to 22 minutes.
      - misleading target

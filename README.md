@@ -65,9 +65,9 @@ The table below lists every row of the specification and of the project
 with its present figure, the worst over the four corners of the locked
 limits (tt, ss_cold, ss_hot, ff_hot). The figures come from `signoff run`
 on both configurations, made by `.ci/run` in a fresh clone of commit
-5b8f2de with an empty HOME, whose last lines were SIGNOFF PASS for both
-configurations. The run of commit 7863e76, whose circuits and benches are
-the same, passed again with the same rows met (CI time, below). Three of the seven analog blocks are drawn: the preamp,
+f0d55da with an empty HOME, whose last lines were SIGNOFF PASS for both
+configurations. The runs of commits 5b8f2de, 7863e76 and ef41dfb, whose
+circuits are the same, gave the same figures (CI time, below). Three of the seven analog blocks are drawn: the preamp,
 the latch and the SR latch. In every whole-circuit and column bench they
 are their extracted layout (capacitance only), drawn as one 20 um strip
 a column, while the ramp DAC, ramp
@@ -139,38 +139,36 @@ generator.
 
 ### CI time
 
-`.ci/run` in a fresh clone of commit 7863e76, with an empty HOME and a
-read-only copy of shared/ beside it, took 80.0 minutes of wall time on 8
-cores and 294.5 CPU minutes (user and system time of the run and its
+`.ci/run` in a fresh clone of commit f0d55da, with an empty HOME and a
+read-only copy of shared/ beside it, took 82.3 minutes of wall time on 8
+cores and 578.8 CPU minutes (user and system time of the run and its
 children, from /usr/bin/time), against a budget of 220 CPU minutes and an
 aim of 30 minutes. Nothing else ran on the machine. Both configurations
-ended in SIGNOFF PASS, and pytest passed 209 tests with 1 expected
-failure. The machine was slower than that of the earlier runs: a frame
-took 19.7 to 23.1 CPU minutes against 8.8 to 9.7 in the run of commit
-3cf4c86, and conv at tt on the commit before this change, run alone on the
-same machine the same day, took 16.2 CPU minutes for its frame. In the
-whole circuit's configuration the conv runs at tt, ss_cold and ss_hot ended
-after 26 to 27 minutes, conv at ff_hot ran from minute 26 to 50 beside the
-flow (13.4 minutes on three threads) and the 120 offset samples (minutes
-27 to 54), and the powerup run at ss_hot, whose row comes after the locked
-rows, ran from minute 56 to 77 (18.2 CPU minutes in its frame). The planted
-faults took 2.2 minutes more, and the comparator_core configuration passed
-beside them. The CPU budget and the wall time are not met on this machine,
-and both stay listed in signoff/pending (ci_time): at this speed a 2-core
-machine would need about 147 minutes, past CI's limit of 120. The same
-circuit at commit 5b8f2de took 75.9 minutes and 261.9 CPU minutes with two
-other ngspice runs beside it for 26 minutes, and the run of commit 3cf4c86,
-before this change, 33.0 minutes and 144.3 CPU minutes on a faster machine.
+ended in SIGNOFF PASS, the planted faults were caught (3 of 3 and 1 of 1),
+and pytest passed 214 tests with 1 expected failure. `make test` gives the
+whole circuit's configuration half again as many runs as cores (12 on 8)
+and the core's configuration one, so that the 120 offset samples, the
+short benches and the powerup frame run beside the four conv runs. The
+conv runs ended at minutes 69.2 to 74.5, the flow at minute 55.6, and the
+powerup run went from minute 33.3 to 77.7. conv at ss_hot and powerup at
+ss_hot took the production trim's reading of conv at ss_cold, the same
+deck on the same models (Design notes, section 11.9). Twelve runs on 8
+cores stretch each other: the frames took 32.8 to 35.0 CPU minutes, and a
+frame at tt alone on the same machine had used 25 CPU minutes without
+ending when it was stopped. The CPU budget and the aim are not met: a
+2-core machine would need about 290 minutes, past CI's limit of 120, and
+both stay listed in signoff/pending (ci_time).
 
-The run of commit 25c917c, whose extracted core netlists are those of
-commit 7863e76 (its drawing moved only the taps at the side edges), failed
-on a slower machine: it took 121.5 minutes of wall time and 366.0 CPU
-minutes, conv at tt, ss_cold and ss_hot passed their time-out of 36
-minutes before their frames ended, so the whole circuit's configuration
-met 12 of its 25 rows and gave no value for the rest, and pytest did not
-run. conv at ff_hot, started after that time-out, ended with a frame of
-28.9 CPU minutes. The comparator_core configuration passed, and the
-planted faults were caught, 3 of 3 and 1 of 1.
+The run of commit ef41dfb, before the reading was shared, took 89.0
+minutes and 582.2 CPU minutes and passed with the same figures. The run of
+commit 25c917c, with three runs of the whole circuit's configuration at a
+time, failed on the same machine: it took 121.5 minutes and 366.0 CPU
+minutes, conv at tt, ss_cold and ss_hot passed their limit of 36 minutes
+before their frames ended, so that configuration met 12 of its 25 rows,
+and pytest did not run. Earlier runs with three at a time took 80.0
+minutes and 294.5 CPU minutes (commit 7863e76) and 33.0 minutes and 144.3
+CPU minutes (commit 3cf4c86, on a machine on which a frame took 8.8 to 9.7
+CPU minutes).
 
 ## Running it
 
