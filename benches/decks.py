@@ -107,9 +107,10 @@ def run(name, text):
 # Runs shared within one sign-off run
 # ----------------------------------------------------------------------------
 # The production trim's reading at 27 C and 1.8 V depends only on the
-# corner's process models, so conv at ss_cold and ss_hot and powerup at
-# ss_hot run the same deck. A deck given to shared_run() runs once in a
-# sign-off run: the first bench to reach it runs it while any other waits,
+# corner's process, resistor and capacitor models, so conv at ss_cold and
+# ss_hot and powerup at ss_hot run the same deck. A deck given to
+# shared_run() runs once in a sign-off run: the first bench to reach it
+# runs it while any other waits,
 # and the others take its output. The store is a folder beside the benches'
 # own folders of the sign-off run, which signoff empties at every run. The
 # key is the deck's text with comment lines left out and the netlist's text

@@ -2,7 +2,9 @@
 # test_decks.py  runs shared within one sign-off run
 # ============================================================================
 import importlib.util
+import os
 import shutil
+import subprocess
 import sys
 from pathlib import Path
 
@@ -44,12 +46,17 @@ R2 B 0 1k
 """
 
 
-def bench_run(monkeypatch, run_root, bench, corner, value="1k"):
+def bench_folder(run_root, bench, corner, value="1k"):
     """One bench's run folder and netlist, as signoff lays them out."""
     work = run_root / "spec" / bench / corner
     work.mkdir(parents=True)
     netlist = work / "cells.spice"
     netlist.write_text(NETLIST.format(bench=bench, value=value))
+    return work, netlist
+
+
+def bench_run(monkeypatch, run_root, bench, corner, value="1k"):
+    work, netlist = bench_folder(run_root, bench, corner, value)
     monkeypatch.setenv("SIGNOFF_DIR", str(work))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
     return DECK.format(corner=corner, netlist=netlist), work
@@ -115,15 +122,10 @@ decks.shared_run("read", open({deck!r}).read())
 
 
 def test_two_benches_that_arrive_together_run_the_deck_once(tmp_path):
-    import os
-    import subprocess
     processes = []
     folders = []
     for bench in ("conv", "powerup"):
-        work = tmp_path / "spec" / bench / "ss_hot"
-        work.mkdir(parents=True)
-        netlist = work / "cells.spice"
-        netlist.write_text(NETLIST.format(bench=bench, value="1k"))
+        work, netlist = bench_folder(tmp_path, bench, "ss_hot")
         deck = work / "deck.txt"
         deck.write_text(SLOW_DECK.format(netlist=netlist))
         environment = dict(os.environ, SIGNOFF_DIR=str(work), SIGNOFF_NETLIST=str(netlist))
