@@ -701,3 +701,69 @@ held.
      - operating point of the bias generator (schematic); conv's power at tt
      - revised. conv's power at tt is 0.628 mW in the sign-off run of commit 5b8f2de (0.620 mW before), and the datasheet gives the budget (section 6.1).
 
+
+13. Review of the sign-off runs on shared cores
+===============================================
+
+The fresh-clone run of commit 25c917c passed CI's limit of 120 minutes
+with three runs of the whole circuit at a time (Design notes, section
+11.9). The answer runs half again as many as cores, shares the production
+trim's reading between the benches of one process within a sign-off run,
+starts the powerup row first of the project's rows and sets each limit
+half again over the run of commit ef41dfb. It was read by one reviewer
+with only the specification, the plan and the text of the change, who
+worked the cases below by hand. The reviewer found no fault in the order
+of the rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 24 18 14
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - State
+   * - L1
+     - On 2 cores make test gives -j 3, and 579 CPU minutes need at least 290 minutes of wall time, or 145 on 4 cores, past CI's 120. Sharing the cores raised the CPU time from 366 to 579 minutes, the frames from about 25 alone to 33 to 35.
+     - blocks sign-off on small machines
+     - The plan's CPU budget of 220 minutes, which needs a cheaper frame or fewer frames in CI.
+     - fresh-clone CI with /usr/bin/time
+     - open (signoff/pending, ci_time and frame_cpu_time). No run on 2 or 4 cores was made.
+   * - L2
+     - The limits were measured with about two processes a core. On 2 cores at -j 3 conv would stretch to about 123 minutes, past its 112, and a limit three times the old one no longer catches a frame grown by the plan's 10%.
+     - weakens a guard
+     - Limits measured with each bench holding its own cores.
+     - fresh-clone CI
+     - open, with L1. On 8 cores the runs of commits ef41dfb and f0d55da ended within their limits.
+   * - L3
+     - nproc gives the cores that the process may run on, and a CPU quota without a CPU set would give more runs than the quota carries.
+     - degrades a margin
+     - -j from the CI file or the quota.
+     - none
+     - open. On the machines of the runs named here nproc gave 8, the cores that lscpu lists.
+   * - L4
+     - The key holds only the deck and the netlist's text, so a deck whose nested include changed would keep its key.
+     - could hide a fault
+     - Every included file in the key.
+     - tests/test_decks.py (separate sign-off runs share nothing)
+     - not a fault as run. The store lies in the sign-off run's own folder, which signoff empties, and within one run every bench reads the same files. A planted fault runs in a tree of its own (faults/NAME/run/spec), and none is aimed at conv or powerup.
+   * - L5
+     - The core's configuration could empty the store, a killed first reader could leave the second waiting, and a rename across file systems is not atomic.
+     - could fail a run
+     - One store a run, flock, the partial file inside the store.
+     - tests/test_decks.py (a failed deck leaves nothing to take, two benches at once)
+     - not a fault as built. The core's configuration has its own folder, flock is released when its holder exits and the waiting bench then runs the deck itself, and the partial file is renamed within the store.
+   * - L6
+     - The CPU time fell by 3 minutes between the two runs, so the saving of the shared reading is not shown.
+     - misleading figure
+     - Each reading says whether it was run or taken.
+     - conv's and powerup's command logs (read_cpu_min = 0.00 and a line naming the source deck), read.log's first line
+     - held. The wall time of the powerup run fell from 48.9 to 44.4 minutes and it started 3.2 minutes earlier. CPU times of two runs on a shared machine differ by more than one reading.
+   * - L7
+     - A helper that runs decks for benches and substitutes their logs could count as a runner around what signoff checks.
+     - rule
+     - Drop the helper.
+     - none
+     - disputed. The helper lies inside the project's own conv and powerup commands, whose figures signoff reads and judges as before, and it touches none of signoff's checks or settings.
