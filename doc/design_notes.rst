@@ -833,8 +833,8 @@ the benches in the order of the rows, so the four conv runs held the
 configuration, the 120 offset samples followed one slot at a time, and
 the powerup frame, whose row is the project's own and came after the
 locked rows and the latch rows, started at minute 87 and ran alone to the
-end. Later on the same machine, conv at tt alone took 5.9 minutes
-for the trim's reading, and its frame had used 25 CPU minutes without
+end. Later on the same machine, conv at tt alone (`make conv` on commit
+67f9970) took 5.9 minutes for the trim's reading, and its frame had used 25 CPU minutes without
 ending when it was stopped.
 
 `make test` now gives the whole circuit's configuration half again as many
