@@ -846,7 +846,8 @@ minutes of wall time and 582.2 CPU minutes. The conv runs ended at minutes
 minute 36.5 to 85.4, 16 minutes of it on its own reading of the trim. The
 shared cores stretch every run: the frames took 32.6 to 34.9 CPU minutes,
 the block runs beside them 28.9 to 37.2 and each reading 8.7 to 9.0,
-against 5.9 for a reading alone, and the flow's detailed routing took 53.8
+against 5.9 for a reading alone and 27.9 for a frame alone (`make conv`
+at tt in a fresh clone of commit 848fea3), and the flow's detailed routing took 53.8
 CPU minutes against 43.6 in the run of commit 25c917c. The wall time fell
 by at least 32 minutes and the CPU time rose by 216.
 

@@ -153,9 +153,10 @@ conv runs ended at minutes 69.2 to 74.5, the flow at minute 55.6, and the
 powerup run went from minute 33.3 to 77.7. conv at ss_hot and powerup at
 ss_hot took the production trim's reading of conv at ss_cold, the same
 deck on the same models (Design notes, section 11.9). Twelve runs on 8
-cores stretch each other: the frames took 32.8 to 35.0 CPU minutes, and a
-frame at tt alone on the same machine (`make conv` on commit 67f9970) had
-used 25 CPU minutes without ending when it was stopped. The CPU budget and the aim are not met: a
+cores stretch each other: the frames took 32.8 to 35.0 CPU minutes, where
+a frame at tt alone on the same machine took 27.9 (`make conv` in a fresh
+clone of commit 848fea3 with an empty HOME, which met every row at tt in
+35.1 minutes). The CPU budget and the aim are not met: a
 2-core machine would need about 290 minutes, past CI's limit of 120, and
 both stay listed in signoff/pending (ci_time).
 
